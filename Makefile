@@ -1,0 +1,42 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := zcstage strongarm bootsw refladder biasgen phasegen testgate
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG := signoff/unazca.toml
+
+.PHONY: convert setup netlists rtl check test signoff crossings clean
+
+convert: setup netlists rtl
+	signoff sim $(CONFIG) convert --corner tt
+
+setup: build/.setup
+
+build/.setup: pyproject.toml
+	@mkdir -p build
+	python3 -m pip install --quiet -e '.[test]'
+	@touch $@
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $<
+	@grep -q '^\*\*\.subckt' $@
+
+rtl: build/rtl/unazca_ctrl.vvp
+
+build/rtl/unazca_ctrl.vvp: rtl/unazca_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+test: setup
+	python3 -m pytest -q tests
+
+signoff: setup netlists rtl
+	signoff run $(CONFIG)
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,55 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix that the design now carries.
+
+Comparator
+----------
+
+Decision memory
+   Every 2 mV decision repeated the previous result. The SR latch loaded the two regeneration nodes unequally, according to the state that it held. Equal inverters now isolate the regeneration nodes from a NOR latch.
+
+Kickback on the taps
+   An input pair of 2 um² gave about 5 fC per strobe and 18 mV peak-to-peak on a tap shared by two comparators. A 1 um² pair halves the kick, and the offset sigma rises from about 7 to about 8.5 mV, within the 15 mV budget.
+
+Bootstrapped switch
+-------------------
+
+Boost droop
+   The boosted gate drooped 484 mV over a 15 us track at ff_hot, because a pfet_01v8 precharge device of L = 0.15 um leaked 8 nA at zero gate drive. A pfet_01v8_hvt of L = 0.5 um now droops 0.4 mV.
+
+Floating cascode source
+   The source of the discharge cascode floated while the switch was on and was pumped to 2.7 to 3.7 V, which overstressed the device below it. An inverter now holds that node at VDD while the switch is on.
+
+Gate stress at turn-on
+   The gate jumped to VIN + VDD while the output still held its old level, which gave 2.56 V gate to source at ff_hot. A weak boost device and a delayed bottom-plate switch bring it to 2.0 V.
+
+Delay inverter overshoot
+   Long-channel delay inverters lifted their outputs to 2.26 V by Miller coupling. Minimum-length inverters with a 50 fF MIM load replace them.
+
+Phase generator
+---------------
+
+Latch lost its state
+   The kit's dlxtp_1 latch lost its state at a clock edge at ff_hot with a 0.2 ns time step, which dropped one amplify request of stage B. The latch holds at 0.01 ns, so the cause is numerical, but a latch that depends on the time step cannot stand in a bench. Static NAND latches now hold RUNA and RUNB.
+
+Loop gate and boot switch overlap
+   When TRACK rose with stage A idle, LOOPEN_A and BOOT overlapped by 0.46 V at ff_hot, because a two-buffer gap was too short. A dlygate4sd3_1 on TRACK brings the overlap under 0.06 V.
+
+Test gate
+---------
+
+Tap pulled by an idle test pin
+   With L = 0.35 um, the low-threshold pfet (0.14 V threshold at ff_hot) leaked from a VTEST pin held at VDD and lifted THI by 1.7 mV. L = 1 um brings the error under 20 uV.
+
+Controller
+----------
+
+Undriven outputs after mapping
+   After flip-flop mapping, Yosys reported every output undriven because it did not know the kit's cells. Reading the Liberty with ``read_liberty -lib`` first fixed it.
+
+Port bits renamed
+   ``splitnets -ports`` renamed the port bits to ``FORCE[1]`` and ``DOUT[10]``, so the gate-level subcircuit left FORCE and DOUT open, and the first gate-level run drew 2.99 uA instead of 0.64 uA with floating inputs. The script now maps port bits from Yosys's JSON and fails if a port reaches no cell.
+
+Tie cell with an open output
+   The single ``conb_1`` tie cell has an unused output, which was rejected as an open pin. Open outputs now get their own node, and open inputs still fail.

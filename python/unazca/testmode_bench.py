@@ -1,0 +1,158 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from unazca import tester
+
+ROOT = Path(__file__).resolve().parents[2]
+VCM = 0.8
+STEP = 0.5
+OVERSHOOT = 0.02
+HALF_WIDTH = 0.2
+STEPS = 15
+FIRST_STOP_US = 9.5
+FRAME_US = 2.0
+
+# forced decision and force pins, two inputs each, then the comparator's own search
+SEARCHES = [(-1, "0 vdd", 0.50), (-1, "0 vdd", 0.60), (0, "vdd 0", 0.75), (0, "vdd 0", 0.85),
+            (1, "vdd vdd", 1.00), (1, "vdd vdd", 1.10), (0, "vdd 0", 0.80)]
+
+# searches per ngspice process; the processes run side by side, one thread each
+GROUPS = [[0, 1, 6], [2, 3], [4, 5]]
+
+RESULT = re.compile(r"^search (\d+) vin (\S+) d (\S+) lo (\S+) hi (\S+) moved_lo (\S+) moved_hi (\S+) residue (\S+)\s*$")
+
+
+def design_residue(vin, decision):
+    return VCM + 2 * (vin - VCM) - decision * STEP + OVERSHOOT
+
+
+def inline(path):
+    """The file's text with its .include lines read in and $ROOT filled in, since ngspice expands neither."""
+    text = []
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            text.append(inline(Path(path).parent / match[1]))
+        else:
+            text.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(text)
+
+
+def deck(header, netlist, vdd, searches):
+    lines = ["unazca testmode: tester null search on vtest", f".include {header}", f".include {netlist}",
+             inline(ROOT / "spice" / "unazca.spice"),
+             f"vdd vdd 0 pwl(0 0 1u {vdd})",
+             "vrefp refp_src 0 pwl(0 0 1u 1.3)", "vcm cm_src 0 pwl(0 0 1u 0.8)", "vrefn refn_src 0 pwl(0 0 1u 0.3)",
+             "rrefp refp_src refp 100", "rcm cm_src cm 100", "rrefn refn_src refn 100",
+             "crefp refp 0 100p", "ccm cm 0 100p", "crefn refn 0 100p",
+             "ibias ibias 0 1u", "ribias ibias 0 10meg", "cibias ibias 0 1p",
+             f"vclk clk_src 0 pulse(0 {vdd} 2u 1n 1n 499n 1u)", "rclk clk_src clk 50",
+             f"vrst rst_src 0 pwl(0 0 4.25u 0 4.251u {vdd})", "rrst rst_src rst_n 50",
+             f"vhalt halt_src 0 {vdd}", "rhalt halt_src halt 50",
+             "vforce1 force1_src 0 dc 0", "rforce1 force1_src force1 50",
+             "vforce0 force0_src 0 dc 0", "rforce0 force0_src force0 50",
+             "vvtest vtest_src 0 dc 0.8", "rvtest vtest_src vtest 1k",
+             "vvin vin_src 0 dc 0.5", "rvin vin_src vin 1k",
+             "xdut vin refp cm refn ibias clk rst_n halt force1 force0 vtest",
+             "+ dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy tdec vdd 0 unazca",
+             ".control", "set num_threads=1", "save vdd tdec xdut.xcore.outa"]
+    stop = FIRST_STOP_US
+    frames = len(searches) * (STEPS + 1) + 1
+    lines += [f"stop when time = {stop}u", f"tran 10n {FIRST_STOP_US + FRAME_US * frames}u 0 50n"]
+    for index in searches:
+        decision, force, vin = SEARCHES[index]
+        high, low = (vdd if word == "vdd" else 0 for word in force.split())
+        center = design_residue(vin, decision)
+        lines += [f"alter vvin dc = {vin}", f"alter vforce1 dc = {high}", f"alter vforce0 dc = {low}",
+                  f"let lo = {center - HALF_WIDTH}", f"let hi = {center + HALF_WIDTH}",
+                  "let moved_lo = 0", "let moved_hi = 0", "let vtest = (lo + hi) / 2",
+                  "alter vvtest dc = $&vtest"]
+        stop += FRAME_US
+        lines += [f"stop when time = {stop}u", "resume"]
+        for step in range(STEPS):
+            stop += FRAME_US
+            lines += [f"stop when time = {stop}u", "resume",
+                      "let vth = v(vdd)[length(v(vdd)) - 1] / 2",
+                      "if v(tdec)[length(v(tdec)) - 1] > vth",
+                      "  let lo = vtest", "  let moved_lo = 1",
+                      "else", "  let hi = vtest", "  let moved_hi = 1", "end",
+                      "let vtest = (lo + hi) / 2", "alter vvtest dc = $&vtest"]
+        probe = stop - FRAME_US / 2 - 0.002
+        lines += [f"meas tran residue_{index} find v(xdut.xcore.outa) at={probe}u",
+                  f"let residue = residue_{index}",
+                  f'echo "search {index} vin {vin} d {decision} lo $&lo hi $&hi moved_lo $&moved_lo moved_hi $&moved_hi residue $&residue"']
+    lines += ["rusage time", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse(text):
+    results = {}
+    for line in text.splitlines():
+        match = RESULT.match(line.strip())
+        if match:
+            results[int(match[1])] = tuple(float(word) for word in match.groups()[1:])
+    missing = [index for index in range(len(SEARCHES)) if index not in results]
+    if missing:
+        raise ValueError(f"searches {missing} gave no result")
+    return results
+
+
+def figures(results):
+    nulls, residues = [], []
+    for index, (decision, _, vin) in enumerate(SEARCHES):
+        got_vin, got_decision, low, high, moved_low, moved_high, residue = results[index]
+        if abs(got_vin - vin) > 1e-9 or got_decision != decision:
+            raise ValueError(f"search {index} reports vin {got_vin} d {got_decision}")
+        null = (low + high) / 2 if moved_low and moved_high else None
+        nulls.append((decision, vin, null))
+        residues.append((decision, vin, residue))
+    *search_nulls, (_, _, reference_null) = nulls
+    *direct, (_, _, reference_residue) = residues
+    if reference_null is None:
+        raise ValueError("the comparator's own search did not find its null")
+    offset = tester.comparator_offset(reference_null, reference_residue)
+    procedure = tester.fit(search_nulls)
+    measured = tester.fit(direct)
+    return {"gain_error_pct": tester.gain_error_pct(procedure, measured),
+            "offset_error_mv": tester.offset_error_mv(procedure, measured, offset),
+            "comparator_offset_mv": offset * 1e3,
+            "procedure_gain": procedure.gain, "direct_gain": measured.gain}
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist, vdd = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
+    runs = []
+    for number, searches in enumerate(GROUPS):
+        name = f"testmode{number}"
+        (folder / f"{name}.sp").write_text(deck(header, netlist, vdd, searches))
+        log = open(folder / f"{name}.log", "w")
+        runs.append((name, log, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                                 stderr=subprocess.STDOUT)))
+    output, seconds = [], 0.0
+    for name, log, process in runs:
+        code = process.wait()
+        log.close()
+        text = (folder / f"{name}.log").read_text()
+        if code != 0:
+            raise RuntimeError(f"ngspice exited with {code}, see {name}.log")
+        output.append(text)
+        seconds += sum(float(line.split("=")[1]) for line in text.splitlines() if "Total analysis time" in line)
+    text = "\n".join(output)
+    for line in text.splitlines():
+        if line.startswith("search "):
+            print(line)
+    for name, value in figures(parse(text)).items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {seconds:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (KeyError, OSError, RuntimeError, ValueError) as error:
+        print(f"testmode bench: {error}", file=sys.stderr)
+        sys.exit(1)
