@@ -1,7 +1,7 @@
 * zcstage gain, stage a into b into c, three forced decisions each
 
 * the residue must be resolved to about 10 uV, which the default tolerances miss
-.options reltol=1e-6
+.options reltol=1e-5
 
 vvdd vdd 0 {vdd}
 

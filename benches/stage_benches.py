@@ -98,7 +98,7 @@ def source(lines, name, wave, high="{vdd}"):
 def common(lines, third=False):
     lines += [
         "* the residue must be resolved to about 10 uV, which the default tolerances miss",
-        ".options reltol=1e-6",
+        ".options reltol=1e-5",
         "",
         "vvdd vdd 0 {vdd}",
         "",

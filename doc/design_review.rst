@@ -67,3 +67,18 @@ The plan was reviewed before design work began by readers who had no part in it 
      - medium
      - Each forced decision has its own two inputs, chosen so that the residue sits near 0.7 V and 0.9 V (0.50/0.60, 0.75/0.85 and 1.00/1.10 V).
      - testmode bench at every corner
+   * - S1
+     - A StrongARM's offset changes with its input level, and the tester's gain is a difference of two nulls taken 0.2 V apart in residue, so 0.2 mV of change is 0.1% of gain. A run of the project's strongarm at tt with both inputs at 0.7 V and then at 0.9 V gave a change of 4.6 mV with no mismatch (the offset is -12.6 mV at 0.7 V and -8.0 mV at 0.9 V) and 5.6 to 16.5 mV over twelve mismatch draws. The fit cannot separate this from gain, because every decision uses the same two levels.
+     - high
+     - Not fixed yet. The fix is a pair of swap gates in the test path, so that the tester takes each null with the comparator's inputs both ways, gain from the mean of the two and the comparator's offset from their difference, and a testmode run with fixed mismatch seeds.
+     - testmode bench at every corner, where ``testmode_gain`` stays open in ``signoff/pending``
+   * - S2
+     - A search over 50 mV either side of the design residue rejects a good die with 45 mV of overshoot and a comparator offset of +30 mV.
+     - medium
+     - The search covers 200 mV either side of the design residue in 15 steps, which keeps a resolution of 12 uV.
+     - testmode bench; the bracket case in ``tests/test_testmode_bench.py`` with 45 mV of overshoot and 45 mV of comparator offset
+   * - S3
+     - With the detector's noise at the residue near 240 uV rms, a single bisection ends near a random decision, so one null carries an error of that order and the gain misses 0.1% on many good dies.
+     - medium
+     - The tester repeats the conversion about 100 times at each of the last levels and takes the 50% point, which ``unazca.tester.null_from_decisions`` computes. The transient benches are noiseless, so the bench runs the plain bisection.
+     - ``tests/test_tester.py`` with seeded noise of 240 uV rms
