@@ -2,6 +2,9 @@ unazca power: whole converter with the gate-level controller, two frames after t
 
 .include ../spice/unazca_core.spice
 
+* an average current needs no finer tolerance, and the gate-level controller triples the circuit
+.options reltol=1e-3
+
 vdd vdd 0 pwl(0 0 1u {vdd})
 vrefp refp_src 0 pwl(0 0 1u 1.3)
 vcm cm_src 0 pwl(0 0 1u 0.8)

@@ -38,11 +38,9 @@ xla2 in_a vdd cmpload
 xlb1 in_b vdd cmpload
 xlb2 in_b vdd cmpload
 
-* input through 1 kohm and a 100 ohm track switch standing in for bootsw, whose
-* resistance is flat; a transistor gate here would add its own level-dependent error
+* input through 1 kohm and the bootstrapped switch
 rvin vin_drive vin 1k
-strack in_a vin boot 0 track
-.model track sw vt=0.8 vh=0.05 ron=100 roff=1e12
+xboot vin in_a boot vdd 0 bootsw
 vvin vin_drive 0 pwl(0.000n 0.6000 1100.000n 0.6000 1110.000n 0.6250 2100.000n 0.6250 2110.000n 0.6500 3100.000n 0.6500 3110.000n 0.6750 4100.000n 0.6750 4110.000n 0.7000 5100.000n 0.7000 5110.000n 0.7250 6100.000n 0.7250 6110.000n 0.7500 7100.000n 0.7500 7110.000n 0.7750 8100.000n 0.7750 8110.000n 0.8000 9100.000n 0.8000 9110.000n 0.8250 10100.000n 0.8250 10110.000n 0.8500 11100.000n 0.8500 11110.000n 0.8750 12100.000n 0.8750 12110.000n 0.9000 13100.000n 0.9000 13110.000n 0.9250 14100.000n 0.9250 14110.000n 0.9500 15100.000n 0.9500 15110.000n 0.9750 16100.000n 0.9750 16110.000n 1.0000)
 
 * phase signals with the phasegen timing
@@ -72,7 +70,7 @@ vloopen_b loopen_b_drive 0 pwl(0 0 12.000n 0 13.000n {vdd})
 rdrive_loopen_b loopen_b_drive loopen_b 100
 vboot boot_drive 0 pwl(0 0 12.000n 0 13.000n {vdd} 1004.000n {vdd} 1005.000n 0 1512.000n 0 1513.000n {vdd} 2004.000n {vdd} 2005.000n 0 2512.000n 0 2513.000n {vdd} 3004.000n {vdd} 3005.000n 0 3512.000n 0 3513.000n {vdd} 4004.000n {vdd} 4005.000n 0 4512.000n 0 4513.000n {vdd} 5004.000n {vdd} 5005.000n 0 5512.000n 0 5513.000n {vdd} 6004.000n {vdd} 6005.000n 0 6512.000n 0 6513.000n {vdd} 7004.000n {vdd} 7005.000n 0 7512.000n 0 7513.000n {vdd} 8004.000n {vdd} 8005.000n 0 8512.000n 0 8513.000n {vdd} 9004.000n {vdd} 9005.000n 0 9512.000n 0 9513.000n {vdd} 10004.000n {vdd} 10005.000n 0 10512.000n 0 10513.000n {vdd} 11004.000n {vdd} 11005.000n 0 11512.000n 0 11513.000n {vdd} 12004.000n {vdd} 12005.000n 0 12512.000n 0 12513.000n {vdd} 13004.000n {vdd} 13005.000n 0 13512.000n 0 13513.000n {vdd} 14004.000n {vdd} 14005.000n 0 14512.000n 0 14513.000n {vdd} 15004.000n {vdd} 15005.000n 0 15512.000n 0 15513.000n {vdd} 16004.000n {vdd} 16005.000n 0 16512.000n 0 16513.000n {vdd} 17004.000n {vdd} 17005.000n 0 17512.000n 0 17513.000n {vdd})
 rdrive_boot boot_drive boot 100
-vbias_en bias_en_drive 0 pwl(0 {vdd})
+vbias_en bias_en_drive 0 pwl(0 0 10.000n 0 11.000n {vdd})
 rdrive_bias_en bias_en_drive bias_en 100
 
 * forced decisions

@@ -42,11 +42,9 @@ xlb2 in_b vdd cmpload
 xlc1 in_c vdd cmpload
 xlc2 in_c vdd cmpload
 
-* input through 1 kohm and a 100 ohm track switch standing in for bootsw, whose
-* resistance is flat; a transistor gate here would add its own level-dependent error
+* input through 1 kohm and the bootstrapped switch
 rvin vin_drive vin 1k
-strack in_a vin boot 0 track
-.model track sw vt=0.8 vh=0.05 ron=100 roff=1e12
+xboot vin in_a boot vdd 0 bootsw
 vvin vin_drive 0 pwl(0.000n 0.4700 1100.000n 0.4700 1110.000n 0.6800 2100.000n 0.6800 2110.000n 0.7200 3100.000n 0.7200 3110.000n 0.8600 4100.000n 0.8600 4110.000n 1.0900 5100.000n 1.0900 5110.000n 0.9000)
 
 * phase signals with the phasegen timing
@@ -80,7 +78,7 @@ vsamp_c samp_c_drive 0 pwl(0 0 12.000n 0 13.000n {vdd})
 rdrive_samp_c samp_c_drive samp_c 100
 vboot boot_drive 0 pwl(0 0 12.000n 0 13.000n {vdd} 1004.000n {vdd} 1005.000n 0 1512.000n 0 1513.000n {vdd} 2004.000n {vdd} 2005.000n 0 2512.000n 0 2513.000n {vdd} 3004.000n {vdd} 3005.000n 0 3512.000n 0 3513.000n {vdd} 4004.000n {vdd} 4005.000n 0 4512.000n 0 4513.000n {vdd} 5004.000n {vdd} 5005.000n 0 5512.000n 0 5513.000n {vdd} 6004.000n {vdd} 6005.000n 0 6512.000n 0 6513.000n {vdd})
 rdrive_boot boot_drive boot 100
-vbias_en bias_en_drive 0 pwl(0 {vdd})
+vbias_en bias_en_drive 0 pwl(0 0 10.000n 0 11.000n {vdd})
 rdrive_bias_en bias_en_drive bias_en 100
 
 * forced decisions

@@ -21,6 +21,9 @@ RAMP_FALL, AMP_FALL, SAMP_RISE = 1e-9, 8e-9, 12e-9
 
 VCM = 0.8
 
+# the bias wakes with the enable one clock cycle before the first ramp, as in a frame
+ENABLE = 10e-9
+
 
 def ns(t):
     return f"{t * 1e9:.3f}n"
@@ -142,11 +145,9 @@ def common(lines, third=False):
         lines += [f"xl{stage}1 in_{stage} vdd cmpload", f"xl{stage}2 in_{stage} vdd cmpload"]
     lines += [
         "",
-        "* input through 1 kohm and a 100 ohm track switch standing in for bootsw, whose",
-        "* resistance is flat; a transistor gate here would add its own level-dependent error",
+        "* input through 1 kohm and the bootstrapped switch",
         "rvin vin_drive vin 1k",
-        "strack in_a vin boot 0 track",
-        ".model track sw vt=0.8 vh=0.05 ron=100 roff=1e12",
+        "xboot vin in_a boot vdd 0 bootsw",
     ]
 
 
@@ -154,9 +155,8 @@ def stimuli(lines, windows_a, windows_b, track, decisions_a, decisions_b, enable
     a, b = Phases(windows_a), Phases(windows_b)
     loopen_a = combine(a.samp, track, lambda s, t: s and not t)
     boot = combine(a.samp, track, lambda s, t: s and t)
-    enable = Wave(1 if enable_at < 0 else 0)
-    if enable_at >= 0:
-        enable.set(enable_at, 1)
+    enable = Wave(0)
+    enable.set(enable_at, 1)
     lines.append("")
     lines.append("* phase signals with the phasegen timing")
     for stage, phases, loopen in (("a", a, loopen_a), ("b", b, b.samp)):
@@ -214,7 +214,7 @@ def stage_deck():
     lines = ["* zcstage gain, stage a into b into c, three forced decisions each", ""]
     common(lines, third=True)
     vin_source(lines, vin_points)
-    stimuli(lines, windows_a, windows_b, Wave(1), decisions_a, decisions_b, -1.0, third=True)
+    stimuli(lines, windows_a, windows_b, Wave(1), decisions_a, decisions_b, ENABLE, third=True)
 
     control = [
         "",
@@ -290,7 +290,7 @@ def residue_deck():
     lines = ["* zcstage residue linearity, stage a with d = 0 loaded by stage b", ""]
     common(lines)
     vin_source(lines, vin_points)
-    stimuli(lines, windows_a, [], Wave(1), [(0.0, 0)], [(0.0, 0)], -1.0)
+    stimuli(lines, windows_a, [], Wave(1), [(0.0, 0)], [(0.0, 0)], ENABLE)
     control = [
         "",
         ".control",
@@ -335,11 +335,11 @@ def residue_deck():
 
 
 def timing_deck():
-    phase = 0.5e-6
+    phase = PERIOD
     lines = ["* zcstage firing time and overshoot, 1.2 V residue", ""]
     common(lines)
     vin_source(lines, [(0.0, 1.0)])
-    stimuli(lines, [(phase, phase + HALF)], [], Wave(1), [(0.0, 0)], [(0.0, 0)], -1.0)
+    stimuli(lines, [(phase, phase + HALF)], [], Wave(1), [(0.0, 0)], [(0.0, 0)], ENABLE)
     stop = phase + HALF
     control = [
         "",

@@ -38,23 +38,21 @@ xla2 in_a vdd cmpload
 xlb1 in_b vdd cmpload
 xlb2 in_b vdd cmpload
 
-* input through 1 kohm and a 100 ohm track switch standing in for bootsw, whose
-* resistance is flat; a transistor gate here would add its own level-dependent error
+* input through 1 kohm and the bootstrapped switch
 rvin vin_drive vin 1k
-strack in_a vin boot 0 track
-.model track sw vt=0.8 vh=0.05 ron=100 roff=1e12
+xboot vin in_a boot vdd 0 bootsw
 vvin vin_drive 0 pwl(0.000n 1.0000)
 
 * phase signals with the phasegen timing
-vsampe_a sampe_a_drive 0 pwl(0 0 12.000n 0 13.000n {vdd} 501.000n {vdd} 502.000n 0 1012.000n 0 1013.000n {vdd})
+vsampe_a sampe_a_drive 0 pwl(0 0 12.000n 0 13.000n {vdd} 1001.000n {vdd} 1002.000n 0 1512.000n 0 1513.000n {vdd})
 rdrive_sampe_a sampe_a_drive sampe_a 100
-vsamp_a samp_a_drive 0 pwl(0 0 12.000n 0 13.000n {vdd} 504.000n {vdd} 505.000n 0 1012.000n 0 1013.000n {vdd})
+vsamp_a samp_a_drive 0 pwl(0 0 12.000n 0 13.000n {vdd} 1004.000n {vdd} 1005.000n 0 1512.000n 0 1513.000n {vdd})
 rdrive_samp_a samp_a_drive samp_a 100
-vamp_a amp_a_drive 0 pwl(0 0 508.000n 0 509.000n {vdd} 1008.000n {vdd} 1009.000n 0)
+vamp_a amp_a_drive 0 pwl(0 0 1008.000n 0 1009.000n {vdd} 1508.000n {vdd} 1509.000n 0)
 rdrive_amp_a amp_a_drive amp_a 100
-vpreset_a preset_a_drive 0 pwl(0 {vdd} 524.000n {vdd} 525.000n 0 1008.000n 0 1009.000n {vdd})
+vpreset_a preset_a_drive 0 pwl(0 {vdd} 1024.000n {vdd} 1025.000n 0 1508.000n 0 1509.000n {vdd})
 rdrive_preset_a preset_a_drive preset_a 100
-vramp_a ramp_a_drive 0 pwl(0 0 526.000n 0 527.000n {vdd} 1001.000n {vdd} 1002.000n 0)
+vramp_a ramp_a_drive 0 pwl(0 0 1026.000n 0 1027.000n {vdd} 1501.000n {vdd} 1502.000n 0)
 rdrive_ramp_a ramp_a_drive ramp_a 100
 vloopen_a loopen_a_drive 0 pwl(0 0)
 rdrive_loopen_a loopen_a_drive loopen_a 100
@@ -70,9 +68,9 @@ vramp_b ramp_b_drive 0 pwl(0 0)
 rdrive_ramp_b ramp_b_drive ramp_b 100
 vloopen_b loopen_b_drive 0 pwl(0 0 12.000n 0 13.000n {vdd})
 rdrive_loopen_b loopen_b_drive loopen_b 100
-vboot boot_drive 0 pwl(0 0 12.000n 0 13.000n {vdd} 504.000n {vdd} 505.000n 0 1012.000n 0 1013.000n {vdd})
+vboot boot_drive 0 pwl(0 0 12.000n 0 13.000n {vdd} 1004.000n {vdd} 1005.000n 0 1512.000n 0 1513.000n {vdd})
 rdrive_boot boot_drive boot 100
-vbias_en bias_en_drive 0 pwl(0 {vdd})
+vbias_en bias_en_drive 0 pwl(0 0 10.000n 0 11.000n {vdd})
 rdrive_bias_en bias_en_drive bias_en 100
 
 * forced decisions
@@ -90,15 +88,15 @@ vfrc_b frc_b 0 {vdd}
 .control
 set num_threads=1
 save v(out_a) v(xa.x) v(vcm) v(xa.fire) v(vdd)
-tran 1n 1000.000n
+tran 1n 1500.000n
 let failed = 0
 let half = v(vdd)[0] / 2
 let tfire = 1e30
-meas tran tfire when v(xa.fire)=$&half rise=1 from=500.000n
+meas tran tfire when v(xa.fire)=$&half rise=1 from=1000.000n
 let ocross = 1e30
-meas tran ocross find v(out_a) when v(xa.x)=v(vcm) rise=1 from=526.000n
+meas tran ocross find v(out_a) when v(xa.x)=v(vcm) rise=1 from=1026.000n
 let ofinal = 1e30
-meas tran ofinal find v(out_a) at=999.000n
+meas tran ofinal find v(out_a) at=1499.000n
 if tfire > 1e29
   let failed = failed + 1
 end
@@ -108,7 +106,7 @@ end
 if ofinal > 1e29
   let failed = failed + 1
 end
-let fire_ns = (tfire - 5.000e-07) * 1e9
+let fire_ns = (tfire - 1.000e-06) * 1e9
 let overshoot_mv = (ofinal - ocross) * 1000
 let residue_v = ofinal
 if failed = 0

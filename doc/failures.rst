@@ -53,3 +53,18 @@ Port bits renamed
 
 Tie cell with an open output
    The single ``conb_1`` tie cell has an unused output, which was rejected as an open pin. Open outputs now get their own node, and open inputs still fail.
+
+Converter
+---------
+
+Loose simulator tolerance moved the codes
+   With reltol = 1e-3 the convert bench at tt gave codes up to 5 steps away from those at reltol = 1e-4, and the code error at 0.41 V grew from 0.3 to 1.55 LSB. The overshoot is settled to well under 1 mV only at the tighter tolerance. Every bench now runs at reltol = 1e-4 or tighter.
+
+Simulation time at phase edges
+   A first whole-converter run at tt took 29 CPU minutes for seven frames against a plan of about 10. Each phase edge cost about 700 time points in the first 40 ns, because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges, while a ramp cost only a few points. The KLU solver and a 50 ns step limit bring the run to 24 minutes. The rest of the gap is still open and is described in the README.
+
+Test comparator offset moves with level
+   Stage B's upper comparator compares the residue with VTEST in test mode at residues near 0.7 V and 0.9 V. Its offset moves by 4.6 mV between those levels with no mismatch, and by 5.6 to 16.5 mV over twelve mismatch draws, which the tester reads as gain. This is open: swap gates in the test path will let the tester cancel the offset at each level.
+
+Stage B's loop gate after a long idle at ff_hot
+   At ff_hot the whole converter converts with errors up to 44.9 LSB, while the residue bench at ff_hot, which pulses every phase signal each cycle, is linear to 0.04 mV. In the whole converter stage B's LOOPEN stays high for the 15 us between frames, and in the first amplify phase of a frame stage A's output ramped at about 18 mV/ns while stage B's input followed it only slowly. Stage B's bottom plates were therefore not loading A's output through the loop gate, the detector fired on a light load, and the residue collapsed as the charge shared afterwards. The loop gate is bootstrapped, and its boosted gate droops by leakage at 85 C when it is held on for long, as the input switch's did before its precharge device was changed. This is open. The fix is either a low-leakage precharge device in the loop gate's booster or a LOOPEN_B that opens between frames so that the booster recharges.

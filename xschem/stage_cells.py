@@ -69,6 +69,18 @@ class Schematic:
         model = "pfet_01v8_lvt" if lvt else "pfet_01v8"
         self.mos(name, model, d, g, s, b, w, l, note, nf)
 
+    def resistor(self, name, plus, minus, w, l, note, body="VSS"):
+        x, y = self.x, self.y
+        self.lines.append(
+            f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 "
+            f"{{name={name} W={w} L={l} model=res_high_po spiceprefix=X mult=1}}"
+        )
+        self.label(plus, x, y - 30, right=False)
+        self.label(minus, x, y + 30, right=False)
+        self.label(body, x - 20, y, right=False)
+        self.text(f"{w}/{l}: {note}", x - 40, y + 50)
+        self.advance()
+
     def mim(self, name, top, bottom, side, note):
         x, y = self.x, self.y
         self.lines.append(
@@ -171,7 +183,9 @@ def zcstage(path):
     sch.inverter("AMP3", "AMP_BUF", "AMP_D1", note="slow, C2 switch after the dac", l=0.5)
     sch.inverter("AMP4", "AMP_D1", "AMP_D2", note="slow, C2 switch after the dac", l=0.5)
     sch.inverter("AMP5", "AMP_D2", "AMP_LATE_N", note="slow, C2 switch after the dac", l=0.5)
-    sch.inverter("AMP6", "AMP_LATE_N", "AMP_LATE")
+    # C2 leaves OUT with the dac, before the preset pulls OUT down
+    sch.nor("FBEN", ["AMP_N", "AMP_LATE_N"], "FB_EN")
+    sch.inverter("FBEN1", "FB_EN", "FB_EN_N")
     sch.inverter("RAMP1", "RAMP", "RAMP_N")
     sch.inverter("FRC1", "FRC", "FRC_N")
 
@@ -196,8 +210,10 @@ def zcstage(path):
 
     # switches
     sch.group("switches", 0, 2000)
-    sch.nfet("MTOPN", "X", "SAMPE_BUF", "VCM", 2, 0.15, "top plate, settles X in 7 ns at ss", lvt=True)
-    sch.pfet("MTOPP", "VCM", "SAMPE_N", "X", 3, 0.35, "top plate, pfet half", lvt=True)
+    # the top-plate switch holds X while the other stage ramps this stage's bottom plates,
+    # and the lift it allows leaves that stage's residue as its output relaxes
+    sch.nfet("MTOPN", "X", "SAMPE_BUF", "VCM", 6, 0.15, "top plate, 3 kohm at ss, lifts X by 12 mV", lvt=True, nf=2)
+    sch.pfet("MTOPP", "VCM", "SAMPE_N", "X", 8, 0.35, "top plate, pfet half", lvt=True, nf=2)
     sch.nfet("MS1", "C1B", "SAMPLE_GATE", "IN", 4, 0.15, "boosted lvt, 250 ohm within 10%", lvt=True)
     sch.nfet("MS2", "C2B", "SAMPLE_GATE", "IN", 4, 0.15, "boosted lvt, 250 ohm within 10%", lvt=True)
     sch.nfet("MLOOP", "IN", "LOOP_GATE", "LOOP", 8, 0.15, "boosted lvt, carries 1 pF of charge", lvt=True)
@@ -207,11 +223,14 @@ def zcstage(path):
     sch.nfet("MDACZ", "C1B", "DACMID_GATE", "VCM", 4, 0.15, "boosted, 300 ohm like the other legs")
     sch.pfet("MDACP", "VREFP", "SELP_N", "C1B", 16, 0.15, "about 450 ohm at 1.3 V", nf=4)
     sch.nfet("MDACN", "C1B", "SELN", "VREFN", 4, 0.15, "about 250 ohm at 0.3 V")
-    sch.nfet("MPRESET", "OUT", "PRESET_BUF", "VSS", 2, 0.5, "long for leakage, tau < 2 ns")
+    sch.nfet("MPRESET", "OUT", "PRESET_BUF", "VSS", 4, 0.5, "long for leakage, tau 1.5 ns at ss", nf=2)
+    # the nfet junctions on the output net shrink as the residue rises, which steepens the
+    # ramp and the overshoot; this pfet junction grows instead
+    sch.pfet("MCOMP", "OUT", "VDD", "OUT", 16, 0.15, "junction only, flattens the ramp slope", nf=4)
 
     booster(sch, "SAMPLE", "SAMP_BUF", "SAMP_N", "IN", 0, 2400, "both bottom-plate switches")
     booster(sch, "LOOP", "LOOPEN_BUF", "LOOPEN_N", "IN", 0, 2800, "loop gate")
-    booster(sch, "FEEDBACK", "AMP_LATE", "AMP_LATE_N", "OUT", 0, 3200, "C2 to OUT")
+    booster(sch, "FEEDBACK", "FB_EN", "FB_EN_N", "OUT", 0, 3200, "C2 to OUT")
     booster(sch, "DACMID", "SELZ", "SELZ_N", "VCM", 0, 3600, "C1 to VCM")
 
     # ramp
@@ -232,23 +251,28 @@ def zcstage(path):
 
     # detector
     sch.group("zero-crossing detector: preamplifier, latch, output stage", 0, 4900)
-    sch.nfet("MPA1", "PRE_N1", "X", "PRE_TAIL", 4, 0.5, "input pair, lvt for tail headroom", lvt=True)
-    sch.nfet("MPA2", "PRE_N2", "VCM", "PRE_TAIL", 4, 0.5, "input pair, lvt for tail headroom", lvt=True)
-    sch.nfet("MPATAIL", "PRE_TAIL", "VBN", "VSS", 4, 2, "4 uA, 4:1 of the VBN diode", nf=4)
-    sch.pfet("MPALOAD1", "VDD", "PRE_N1", "PRE_N1", 0.6, 0.35, "lvt diode keeps N1 high", lvt=True)
-    sch.pfet("MPALOAD2", "VDD", "PRE_N2", "PRE_N2", 0.6, 0.35, "lvt diode keeps N2 high", lvt=True)
-    sch.pfet("MPAX1", "VDD", "PRE_N2", "PRE_N1", 0.42, 0.35, "0.7x the diode, gain about 9", lvt=True)
-    sch.pfet("MPAX2", "VDD", "PRE_N1", "PRE_N2", 0.42, 0.35, "0.7x the diode, gain about 9", lvt=True)
-    sch.nfet("MLA1", "LAT_P1", "PRE_N1", "LAT_TAIL", 1, 0.15, "small, light load on the preamp", lvt=True)
-    sch.nfet("MLA2", "LAT_P2", "PRE_N2", "LAT_TAIL", 1, 0.15, "small, light load on the preamp", lvt=True)
-    sch.nfet("MLATAIL", "LAT_TAIL", "VBN", "VSS", 3, 2, "3 uA, 3:1 of the VBN diode", nf=3)
-    sch.pfet("MLALOAD1", "VDD", "LAT_P1", "LAT_P1", 0.6, 0.35, "diode load", lvt=True)
-    sch.pfet("MLALOAD2", "VDD", "LAT_P2", "LAT_P2", 0.6, 0.35, "diode load", lvt=True)
-    sch.pfet("MLAX1", "VDD", "LAT_P2", "LAT_P1", 0.75, 0.35, "1.25x the diode, latches", lvt=True)
-    sch.pfet("MLAX2", "VDD", "LAT_P1", "LAT_P2", 0.75, 0.35, "1.25x the diode, latches", lvt=True)
-    sch.pfet("MLARST", "VDD", "PRESET_N", "LAT_P2", 0.84, 0.15, "reset to not fired")
-    sch.pfet("MOS1", "VDD", "LAT_P2", "DET_Q", 0.6, 0.35, "copy of the latch diode", lvt=True)
-    sch.nfet("MOS2", "DET_Q", "VBN", "VSS", 1, 2, "1 uA, trips at the latch midpoint")
+    sch.nfet("MPA1", "PRE_N1", "X", "PRE_TAIL", 10, 1, "input pair, 2.4 mV offset sigma, lvt for headroom", lvt=True, nf=2)
+    sch.nfet("MPA2", "PRE_N2", "VCM", "PRE_TAIL", 10, 1, "input pair, 2.4 mV offset sigma, lvt for headroom", lvt=True, nf=2)
+    sch.nfet("MPATAIL", "PRE_TAIL", "VBN", "VSS", 3, 2, "3 uA, 3:1 of the VBN diode", nf=3)
+    sch.resistor("RPA1", "VDD", "PRE_N1", 0.35, 100, "93 kohm, gain 4, matches far better than a pfet")
+    sch.resistor("RPA2", "VDD", "PRE_N2", 0.35, 100, "93 kohm, gain 4, matches far better than a pfet")
+    sch.nfet("MPB1", "PRE_M1", "PRE_N1", "PRE_TAIL2", 2, 0.4, "second gain stage", lvt=True)
+    sch.nfet("MPB2", "PRE_M2", "PRE_N2", "PRE_TAIL2", 2, 0.4, "second gain stage", lvt=True)
+    sch.nfet("MPBTAIL", "PRE_TAIL2", "VBN", "VSS", 2, 2, "2 uA, 2:1 of the VBN diode", nf=2)
+    sch.resistor("RPB1", "VDD", "PRE_M1", 0.35, 150, "140 kohm, gain 4")
+    sch.resistor("RPB2", "VDD", "PRE_M2", 0.35, 150, "140 kohm, gain 4")
+    sch.nfet("MPC1", "MIR_D", "PRE_M2", "PRE_TAIL3", 1, 0.3, "mirror stage, diode side", lvt=True)
+    sch.nfet("MPC2", "MIR_O", "PRE_M1", "PRE_TAIL3", 1, 0.3, "mirror stage, output side", lvt=True)
+    sch.nfet("MPCTAIL", "PRE_TAIL3", "VBN", "VSS", 2, 2, "2 uA, 1 uA per side at balance", nf=2)
+    sch.pfet("MPCLOAD1", "VDD", "MIR_D", "MIR_D", 0.6, 0.6, "mirror, its offset divided by a gain of 16", lvt=True)
+    sch.pfet("MPCLOAD2", "VDD", "MIR_D", "MIR_O", 0.6, 0.6, "mirror, its offset divided by a gain of 16", lvt=True)
+    sch.nfet("MPCLAMP", "MIR_O", "MIR_O", "MIR_D", 0.42, 0.5, "limits the idle swing of MIR_O", lvt=True)
+    # output latch: a copy of the mirror load against a 1 uA sink, so it trips close to
+    # balance at every corner; the feedback pfet makes it regenerative
+    sch.pfet("MOS1", "VDD", "MIR_O", "DET_Q", 0.6, 0.6, "copy of the mirror load", lvt=True)
+    sch.nfet("MOS2", "DET_Q", "VBN", "VSS", 1, 2, "1 uA sink")
+    sch.pfet("MOSFB", "VDD", "FIRE_N", "DET_Q", 0.42, 0.5, "weak regenerative pull-up")
+    sch.nfet("MOSRST", "DET_Q", "PRESET_BUF", "VSS", 0.84, 0.15, "reset, beats both pull-ups")
     sch.inverter("FIRE1", "DET_Q", "FIRE_N")
     sch.inverter("FIRE2", "FIRE_N", "FIRE")
 

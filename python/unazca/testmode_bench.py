@@ -20,7 +20,7 @@ SEARCHES = [(-1, "0 vdd", 0.50), (-1, "0 vdd", 0.60), (0, "vdd 0", 0.75), (0, "v
             (1, "vdd vdd", 1.00), (1, "vdd vdd", 1.10), (0, "vdd 0", 0.80)]
 
 # searches per ngspice process; the processes run side by side, one thread each
-GROUPS = [[0, 1, 6], [2, 3], [4, 5]]
+GROUPS = [[0, 1], [2, 3], [4, 5], [6]]
 
 RESULT = re.compile(r"^search (\d+) vin (\S+) d (\S+) lo (\S+) hi (\S+) moved_lo (\S+) moved_hi (\S+) residue (\S+)\s*$")
 

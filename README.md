@@ -10,7 +10,22 @@ The diagram is drawn by `scripts/block_diagram.py`.
 
 ## Results
 
-RESULTS_TABLE
+Figures come from `signoff sim signoff/unazca.toml BENCH --corner CORNER` runs of the schematic (no layout is drawn yet) made while closing this revision, before the CI run recorded at the end of this section. The model and the logic flow are not built yet.
+
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| codes_typical, worst code error after trim | 1 LSB at tt | 0.33 LSB | | | schematic, convert |
+| codes, worst code error after trim | 2 LSB | 0.33 LSB | 0.33 LSB | 44.9 LSB, open | schematic, convert |
+| offset before trim | 80 mV | 31.3 mV | 21.1 mV | 27.0 mV | schematic, convert |
+| stage gain error, no mismatch | 0.2% | 0.049% | | | schematic, stage |
+| residue nonlinearity | 0.5 mV | 0.026 mV | 0.021 mV | 0.042 mV | schematic, residue |
+| detector firing for a 1.2 V residue | 400 ns at ss_cold | | 334 ns | | schematic, timing |
+| overshoot | 50 mV at ss_cold | | 16.0 mV | | schematic, timing |
+| power at 50 kS/s | 40 uW at tt | 29.9 uW | | | schematic, power with the gate-level controller |
+| test comparator's level shift | 0.2 mV | 5.3 mV in one mismatch draw, open | | | schematic, strongarm_levels |
+| testmode gain | 0.1% | about 56%, open | | | schematic, testmode |
+
+The stage gain row with ten mismatch seeds at each corner, the testmode rows at every corner and the remaining cells are filled by the CI run. Open rows stand in `signoff/pending` with their reasons.
 
 ## Use
 
@@ -77,7 +92,17 @@ The schematics are typed out by `xschem/stage_cells.py` (zcstage, biasgen) and `
 
 Benches feed VIN through 1 kOhm, each reference through 100 Ohm with 100 pF at the pin, CLK with 1 ns edges through 50 Ohm, and IBIAS as 1 uA with 10 MOhm and 1 pF. Every ngspice run uses one thread and saves only the nodes that it measures. Short benches of the leaf cells are in benches/blocks/.
 
-CPU_TABLE
+CPU time of one run on this machine, one thread each, from `rusage` in the run logs:
+
+| bench | simulated time | CPU minutes, tt |
+|---|---|---|
+| convert | 136 us | 24.9 (ss_cold 27.4, ff_hot 24.1) |
+| testmode | 4 processes of 42 to 74 us | about 24 for each of the three longer processes |
+| power | 65 us, gate-level controller | about 15 at reltol 1e-3 |
+| stage, per sample | 7 us | about 6 |
+| residue, timing | 18 us, 1 us | about 5, 2 |
+
+The whole-converter benches are slower than the plan's 1.5 CPU minutes per frame. Each phase edge costs about 700 time points in its first 40 ns, because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges, and the residue must be settled to reltol 1e-4. A ramp costs only a few points. The idle cycles cost about 190 points per microsecond, most of them at the clock edges.
 
 ## Repository
 
