@@ -30,7 +30,7 @@ build/rtl/unazca_ctrl.vvp: rtl/unazca_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-test: setup
+test: setup rtl
 	python3 -m pytest -q tests
 
 signoff: setup netlists rtl

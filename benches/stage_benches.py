@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Types out the stage, residue and timing decks.
 
-The decks drive two zcstage cells with the phase timing of phasegen as ideal
-sources (1 ns edges through 100 ohm). Run from the project root:
+The decks drive zcstage cells, each loaded by the next, with the phase timing of
+phasegen as ideal sources (1 ns edges through 100 ohm). Run from the project root:
 python3 benches/stage_benches.py
 """
 
@@ -18,8 +18,6 @@ SAMPE_FALL, SAMP_FALL, AMP_RISE = 1e-9, 4e-9, 8e-9
 PRESET_FALL = AMP_RISE + EDGE + 15e-9
 RAMP_RISE = PRESET_FALL + 2e-9
 RAMP_FALL, AMP_FALL, SAMP_RISE = 1e-9, 8e-9, 12e-9
-
-VCM = 0.8
 
 # the bias wakes with the enable one clock cycle before the first ramp, as in a frame
 ENABLE = 10e-9

@@ -62,3 +62,10 @@ def test_garbled_line_fails():
     text = log().replace("residue", "residue nan", 1)
     with pytest.raises(ValueError):
         testmode_bench.figures(testmode_bench.parse(text))
+
+
+def test_cosim_model_is_copied_under_a_lower_case_name(tmp_path):
+    text = testmode_bench.inline(testmode_bench.ROOT / "spice" / "unazca_ctrl_cosim.spice", tmp_path)
+    assert "$ROOT" not in text
+    assert 'sim_args=["./unazca_ctrl.vvp"]' in text
+    assert (tmp_path / "unazca_ctrl.vvp").is_file()

@@ -17,7 +17,6 @@ UNIT_SIDE = 7.75
 PIN_OFFSETS = {
     "nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
     "pmos": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
-    "cap": {"c0": (0, -30), "c1": (0, 30)},
 }
 
 
@@ -25,17 +24,20 @@ class Schematic:
     def __init__(self):
         self.lines = []
         self.label_count = 0
-        self.x = self.y = self.left = 0
+        self.x = self.y = 0
+        self.bottom = -400
 
-    # placement
-    def group(self, title, x, y):
-        self.x, self.y, self.left = x, y, x
-        self.text(title, x - 40, y - 110, size=0.3)
+    # placement: each group starts on fresh rows below the previous one
+    def group(self, title):
+        self.x, self.y = 0, self.bottom + 400
+        self.bottom = self.y
+        self.text(title, -40, self.y - 110, size=0.3)
 
     def advance(self):
+        self.bottom = max(self.bottom, self.y)
         self.x += 260
-        if self.x - self.left > 2300:
-            self.x = self.left
+        if self.x > 2300:
+            self.x = 0
             self.y += 220
 
     def text(self, words, x, y, size=0.15):
@@ -93,17 +95,18 @@ class Schematic:
         self.advance()
 
     # logic from kit transistors
-    def inverter(self, name, a, y, note="logic", wn=0.42, wp=0.84, l=0.15):
+    def inverter(self, name, a, y, note="minimum inverter", wn=0.42, wp=0.84, l=0.15):
         self.nfet(f"MNINV{name}", y, a, "VSS", wn, l, note)
         self.pfet(f"MPINV{name}", "VDD", a, y, wp, l, note)
 
-    def nand(self, name, inputs, y, note="logic"):
+    def nand(self, name, inputs, y):
         chain = [y] + [f"{name}_S{i}" for i in range(1, len(inputs))] + ["VSS"]
         for i, a in enumerate(inputs):
-            self.nfet(f"MNNAND{name}{i}", chain[i], a, chain[i + 1], 0.42 * len(inputs), 0.15, note)
-            self.pfet(f"MPNAND{name}{i}", "VDD", a, y, 0.84, 0.15, note)
+            self.nfet(f"MNNAND{name}{i}", chain[i], a, chain[i + 1], 0.42 * len(inputs), 0.15,
+                      f"nand, stack of {len(inputs)}")
+            self.pfet(f"MPNAND{name}{i}", "VDD", a, y, 0.84, 0.15, "nand, minimum")
 
-    def latch(self, name, d, q, enable, enable_n, note="logic"):
+    def latch(self, name, d, q, enable, enable_n, note="minimum latch"):
         """Transparent while ENABLE is high, holds while it is low."""
         node = f"{name}_HOLD"
         self.nfet(f"MNLATI{name}", node, enable, d, 0.42, 0.15, note)
@@ -113,11 +116,12 @@ class Schematic:
         self.nfet(f"MNLATF{name}", node, enable_n, q, 0.42, 0.15, note)
         self.pfet(f"MPLATF{name}", q, enable, node, 0.84, 0.15, note)
 
-    def nor(self, name, inputs, y, note="logic"):
+    def nor(self, name, inputs, y):
         chain = ["VDD"] + [f"{name}_S{i}" for i in range(1, len(inputs))] + [y]
         for i, a in enumerate(inputs):
-            self.nfet(f"MNNOR{name}{i}", y, a, "VSS", 0.42, 0.15, note)
-            self.pfet(f"MPNOR{name}{i}", chain[i], a, chain[i + 1], 0.84 * len(inputs), 0.15, note)
+            self.nfet(f"MNNOR{name}{i}", y, a, "VSS", 0.42, 0.15, "nor, minimum")
+            self.pfet(f"MPNOR{name}{i}", chain[i], a, chain[i + 1], 0.84 * len(inputs), 0.15,
+                      f"nor, stack of {len(inputs)}")
 
     def write(self, path, ports):
         names = [line.split("{name=")[1].split()[0] for line in self.lines if "{name=" in line]
@@ -133,11 +137,11 @@ class Schematic:
         path.write_text("\n".join(body) + "\n")
 
 
-def booster(sch, role, enable, enable_n, source, x, y, note):
+def booster(sch, role, enable, enable_n, source, note):
     """Bootstrapped gate drive: the gate sits one boot-capacitor voltage above SOURCE."""
     top, bottom, gate = f"{role}_TOP", f"{role}_BOT", f"{role}_GATE"
     pgate, mid = f"{role}_PG", f"{role}_MID"
-    sch.group(f"{role.lower()} gate booster ({note})", x, y)
+    sch.group(f"{role.lower()} gate booster ({note})")
     sch.mim(f"CB{role}", top, bottom, UNIT_SIDE, "boot cap, 5x the gate load")
     sch.pfet(f"MCHG{role}", "VDD", gate, top, 0.42, 0.5, "long, its leakage drains the boot cap at ff", b=top)
     sch.pfet(f"MPASS{role}", top, pgate, gate, 1.5, 0.25, "boot top to gate, 0.25 to cut idle leakage", b=top)
@@ -165,7 +169,7 @@ def zcstage(path):
     ]
 
     # capacitors
-    sch.group("sampling and feedback capacitors, four units each, top plates on X", 0, 0)
+    sch.group("sampling and feedback capacitors, four units each, top plates on X")
     for i in "ABCD":
         sch.mim(f"C1{i}", "X", "C1B", UNIT_SIDE, "C1 unit, 125 fF at tt")
     for i in "ABCD":
@@ -175,7 +179,7 @@ def zcstage(path):
     sch.mim("CWX", "X", "VSS", 1.5, "wire load, X to detector and switch")
 
     # phase buffers
-    sch.group("phase buffers and complements", 0, 500)
+    sch.group("phase buffers and complements")
     for signal in ("SAMPE", "SAMP", "LOOPEN", "AMP", "PRESET"):
         sch.inverter(f"{signal}1", signal, f"{signal}_N")
         sch.inverter(f"{signal}2", f"{signal}_N", f"{signal}_BUF")
@@ -190,7 +194,7 @@ def zcstage(path):
     sch.inverter("FRC1", "FRC", "FRC_N")
 
     # decision decode
-    sch.group("decision mux and dac decode", 0, 1200)
+    sch.group("decision mux and dac decode")
     sch.nand("HISEL", ["FRC_N", "HI"], "HI_SEL")
     sch.nand("FHISEL", ["FRC", "FHI"], "FHI_SEL")
     sch.nand("DHIN", ["HI_SEL", "FHI_SEL"], "DH_IN")
@@ -209,7 +213,7 @@ def zcstage(path):
     sch.inverter("SELZ1", "SELZ_N", "SELZ")
 
     # switches
-    sch.group("switches", 0, 2000)
+    sch.group("switches")
     # the top-plate switch holds X while the other stage ramps this stage's bottom plates,
     # and the lift it allows leaves that stage's residue as its output relaxes
     sch.nfet("MTOPN", "X", "SAMPE_BUF", "VCM", 6, 0.15, "top plate, 3 kohm at ss, lifts X by 12 mV", lvt=True, nf=2)
@@ -228,13 +232,13 @@ def zcstage(path):
     # ramp and the overshoot; this pfet junction grows instead
     sch.pfet("MCOMP", "OUT", "VDD", "OUT", 16, 0.15, "junction only, flattens the ramp slope", nf=4)
 
-    booster(sch, "SAMPLE", "SAMP_BUF", "SAMP_N", "IN", 0, 2400, "both bottom-plate switches")
-    booster(sch, "LOOP", "LOOPEN_BUF", "LOOPEN_N", "IN", 0, 2800, "loop gate")
-    booster(sch, "FEEDBACK", "FB_EN", "FB_EN_N", "OUT", 0, 3200, "C2 to OUT")
-    booster(sch, "DACMID", "SELZ", "SELZ_N", "VCM", 0, 3600, "C1 to VCM")
+    booster(sch, "SAMPLE", "SAMP_BUF", "SAMP_N", "IN", "both bottom-plate switches")
+    booster(sch, "LOOP", "LOOPEN_BUF", "LOOPEN_N", "IN", "loop gate")
+    booster(sch, "FEEDBACK", "FB_EN", "FB_EN_N", "OUT", "C2 to OUT")
+    booster(sch, "DACMID", "SELZ", "SELZ_N", "VCM", "C1 to VCM")
 
     # ramp
-    sch.group("ramp source with switched cascodes", 0, 4100)
+    sch.group("ramp source with switched cascodes")
     sch.pfet("MRAMP", "VDD", "VBP", "RAMP_S", 32, 1, "8:1 mirror of the bias diode, 6 uA", nf=4)
     sch.pfet("MCASOUT", "RAMP_S", "CAS_OUT", "OUT", 4, 0.3, "small gate, small kick on VBPC", nf=2)
     sch.pfet("MCASDUMP", "RAMP_S", "CAS_DUMP", "VSS", 4, 0.3, "same as MCASOUT", nf=2)
@@ -250,7 +254,7 @@ def zcstage(path):
     sch.pfet("MCDUP", "VDD", "ON_N_DLY", "CAS_DUMP", 0.84, 0.15, "dump off")
 
     # detector
-    sch.group("zero-crossing detector: preamplifier, latch, output stage", 0, 4900)
+    sch.group("zero-crossing detector: three gain stages and a regenerative latch reset by PRESET")
     sch.nfet("MPA1", "PRE_N1", "X", "PRE_TAIL", 10, 1, "input pair, 2.4 mV offset sigma, lvt for headroom", lvt=True, nf=2)
     sch.nfet("MPA2", "PRE_N2", "VCM", "PRE_TAIL", 10, 1, "input pair, 2.4 mV offset sigma, lvt for headroom", lvt=True, nf=2)
     sch.nfet("MPATAIL", "PRE_TAIL", "VBN", "VSS", 3, 2, "3 uA, 3:1 of the VBN diode", nf=3)
@@ -285,7 +289,7 @@ def biasgen(path):
         ("iopin", "IBIAS"), ("ipin", "EN"), ("opin", "VBP"), ("opin", "VBPC"),
         ("opin", "VBN"), ("iopin", "VDD"), ("iopin", "VSS"),
     ]
-    sch.group("bias diode and enable", 0, 0)
+    sch.group("bias diode and enable")
     sch.pfet("MDIODE", "VDD", "IBIAS", "IBIAS", 4, 1, "unit of the 8:1 ramp mirror")
     sch.inverter("EN1", "EN", "EN_N")
     sch.inverter("EN2", "EN_N", "EN_BUF")
@@ -293,12 +297,12 @@ def biasgen(path):
     sch.pfet("MVBPP", "IBIAS", "EN_N", "VBP", 0.84, 0.35, "passes VBP, no dc current", lvt=True)
     sch.pfet("MVBPOFF", "VDD", "EN_BUF", "VBP", 0.42, 0.15, "ramps off")
 
-    sch.group("detector tail bias", 0, 500)
+    sch.group("detector tail bias")
     sch.pfet("MNMIR", "VDD", "VBP", "VBN", 4, 1, "1:1 copy of the diode, 1 uA")
     sch.nfet("MNDIODE", "VBN", "VBN", "VSS", 1, 2, "unit of the tail mirrors")
     sch.nfet("MVBNOFF", "VBN", "EN_N", "VSS", 0.42, 0.15, "tails off")
 
-    sch.group("cascode bias", 0, 900)
+    sch.group("cascode bias")
     sch.nfet("MCMIR", "VBPC", "VBN", "VSS", 2, 2, "2 uA, wakes VBPC within 1 us", nf=2)
     sch.pfet("MCDIODE", "VDD", "VBPC", "VBPC", 0.42, 1.5, "narrow and long, 0.25 V above the cascode")
     sch.pfet("MVBPCOFF", "VDD", "EN_BUF", "VBPC", 0.42, 0.15, "cascodes off")

@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -29,21 +30,29 @@ def design_residue(vin, decision):
     return VCM + 2 * (vin - VCM) - decision * STEP + OVERSHOOT
 
 
-def inline(path):
-    """The file's text with its .include lines read in and $ROOT filled in, since ngspice expands neither."""
+def inline(path, folder):
+    """The file's text with its .include lines read in, since ngspice reads no $ROOT.
+
+    ngspice lowers the case of a model's strings, so each d_cosim model is copied into the run folder
+    under a lower-case name and named from there.
+    """
     text = []
     for line in Path(path).read_text().splitlines():
         match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
         if match:
-            text.append(inline(Path(path).parent / match[1]))
-        else:
-            text.append(line.replace("$ROOT", str(ROOT)))
+            text.append(inline(Path(path).parent / match[1], folder))
+            continue
+        for model in re.findall(r'"\$ROOT/([^"]+)"', line):
+            local = Path(model).name.lower()
+            shutil.copyfile(ROOT / model, Path(folder) / local)
+            line = line.replace(f'"$ROOT/{model}"', f'"./{local}"')
+        text.append(line)
     return "\n".join(text)
 
 
-def deck(header, netlist, vdd, searches):
+def deck(header, netlist, vdd, searches, folder):
     lines = ["unazca testmode: tester null search on vtest", f".include {header}", f".include {netlist}",
-             inline(ROOT / "spice" / "unazca.spice"),
+             inline(ROOT / "spice" / "unazca.spice", folder),
              f"vdd vdd 0 pwl(0 0 1u {vdd})",
              "vrefp refp_src 0 pwl(0 0 1u 1.3)", "vcm cm_src 0 pwl(0 0 1u 0.8)", "vrefn refn_src 0 pwl(0 0 1u 0.3)",
              "rrefp refp_src refp 100", "rcm cm_src cm 100", "rrefn refn_src refn 100",
@@ -128,7 +137,7 @@ def main():
     runs = []
     for number, searches in enumerate(GROUPS):
         name = f"testmode{number}"
-        (folder / f"{name}.sp").write_text(deck(header, netlist, vdd, searches))
+        (folder / f"{name}.sp").write_text(deck(header, netlist, vdd, searches, folder))
         log = open(folder / f"{name}.log", "w")
         runs.append((name, log, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                                  stderr=subprocess.STDOUT)))
