@@ -25,7 +25,7 @@ The plan was reviewed before design work began by readers who had no part in it 
    * - R3
      - At ss, 1.62 V and -40 C a standard-threshold switch passing 0.7 to 1.0 V has less gate drive than its threshold with body effect, and its pfet is off as well. The residue is sampled short.
      - high
-     - Mid-rail switches use the kit's low-threshold devices. The C2 switch in the ramp path is sized for a low and flat resistance over 0.3 to 1.3 V.
+     - Low-threshold gates alone went from 0.4 to 12 kOhm over 0.3 to 1.3 V at ss_cold, so the bottom-plate, C2, DAC VCM and loop switches are bootstrapped, with a resistance flat within about 10%. The top-plate switch is a low-threshold gate at VCM.
      - residue and stage benches at ss_cold
    * - R4
      - A 4.5 uA ramp assumes 1.25 pF with no parasitics. At ss_cold with cap high the load is about 1.5 pF, the slope falls below 3.1 mV/ns and a 1.2 V residue fires after 400 ns.

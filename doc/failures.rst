@@ -54,6 +54,51 @@ Port bits renamed
 Tie cell with an open output
    The single ``conb_1`` tie cell has an unused output, which was rejected as an open pin. Open outputs now get their own node, and open inputs still fail.
 
+Multiplying stage
+-----------------
+
+Low-threshold gates at ss_cold
+   Low-threshold pass gates went from 0.4 to 12 kOhm over 0.3 to 1.3 V at ss_cold. The charge then lagged behind the ramp and left residue errors of millivolts. The bottom-plate, C2, DAC VCM and loop switches are now bootstrapped, and their resistance is flat within about 10%.
+
+Detector offset and a latch-up of the preamplifier
+   A preamplifier with cross-coupled pfet loads was fast (4.8 ns) but had about 12 mV of offset sigma at the summing node, and in one mismatch draw it latched by itself and took 18 ns. Two resistor-loaded gain stages, a mirror stage and a regenerative output latch replace it, with about 3 mV of sigma and 5.8 ns of delay at tt.
+
+Booster shorted at turn-off
+   The pull-down of the boot capacitor's bottom plate came on while the input device was still on, which shorted the signal node. The pull-down is now driven by the NOR of the enable and its delayed copy.
+
+Summing node below ground at the start of amplification
+   C2 joined OUT before C1 had reached its DAC level, so the summing node dipped below ground and a junction conducted. C2 now connects after a short delay.
+
+C1 bottom plate below ground at the end of amplification
+   The preset pulled OUT down while C2 was still connected. C2 now disconnects together with the DAC.
+
+Decision change moved the residue
+   FHI and FLO changing at the edge that ends the amplify phase moved the residue before the next stage had sampled it. The decision is now latched while PRESET is low, so HI and LO must settle before PRESET falls, about 23 ns after the edge.
+
+Leakage at ff_hot
+   At ff_hot the gain read 0.45% low. The boot capacitor's recharge pfet leaked about 7 nA at zero gate drive from the signal node, and a low-threshold C2 switch drained the held residue into the preset node. The recharge pfet is now 0.42/0.5 um and the C2 switch is a standard-threshold device.
+
+Slow bias wake-up
+   VBPC on 1 uA with 0.5 pF of decoupling took more than 1.5 us to settle after EN rose. The branch now carries 2 uA with less decoupling and the ramp current is within 0.02% of its final value 0.9 us after EN at ss_cold. The bias generator therefore draws 4 uA while a frame runs, against 3 uA in the plan.
+
+Ramp mirror short of current
+   A 6:1 mirror gave only 3.5 to 5 uA because of the drain-voltage difference. An 8:1 mirror of longer devices gives 6.1 uA at ss_cold, a slope of 4.0 mV/ns.
+
+Negative overshoot at ss_cold
+   The next stage's top-plate gate of 10 kOhm let its summing node rise 25 mV during the ramp, and its relaxation pulled the residue down, so the overshoot came out negative. A wider top-plate gate removes it.
+
+Benches
+-------
+
+Booster never boosted
+   A booster that was on from the operating point had an uncharged boot capacitor. The stage benches start from the state after an amplify phase.
+
+Ideal input switch
+   A plain pass gate standing in for the input switch added level-dependent charge injection of about 0.04% of gain, and an ideal switch in its place was no part of the design. The stage benches now drive stage A through the real bootstrapped switch.
+
+Numerical scatter of the residue
+   At the default tolerance the residue scattered by about 0.5 mV. The stage, residue and timing benches run at reltol 1e-5 with a 5 ns step limit, which agrees within 10 uV with reltol 1e-6 and 20 ps steps.
+
 Converter
 ---------
 
@@ -65,6 +110,9 @@ Simulation time at phase edges
 
 Test comparator offset moves with level
    Stage B's upper comparator compares the residue with VTEST in test mode at residues near 0.7 V and 0.9 V. Its offset moves by 4.6 mV between those levels with no mismatch, and by 5.6 to 16.5 mV over twelve mismatch draws, which the tester reads as gain. This is open: swap gates in the test path will let the tester cancel the offset at each level.
+
+Tester bench lost its controller in another folder
+   The tester's bench writes its own decks, and the first CI run in a clone under a folder with capital letters gave no null at any corner. ngspice lowers the case of a model's string parameters, so d_cosim looked for the compiled controller under a lower-case path that did not exist, and the controller's outputs stayed low. The bench now copies the compiled controller into its run folder under a lower-case name, and a test checks the deck that it writes.
 
 Stage B's loop gate after a long idle at ff_hot
    At ff_hot the whole converter converts with errors up to 44.9 LSB, while the residue bench at ff_hot, which pulses every phase signal each cycle, is linear to 0.04 mV. In the whole converter stage B's LOOPEN stays high for the 15 us between frames, and in the first amplify phase of a frame stage A's output ramped at about 18 mV/ns while stage B's input followed it only slowly. Stage B's bottom plates were therefore not loading A's output through the loop gate, the detector fired on a light load, and the residue collapsed as the charge shared afterwards. The loop gate is bootstrapped, and its boosted gate droops by leakage at 85 C when it is held on for long, as the input switch's did before its precharge device was changed. This is open. The fix is either a low-leakage precharge device in the loop gate's booster or a LOOPEN_B that opens between frames so that the booster recharges.

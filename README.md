@@ -2,7 +2,7 @@
 
 UNAZCA is a 10-bit, 50 kS/s zero-crossing-based cyclic ADC on SKY130 for the diagnostics monitor of an optical-transceiver controller. It converts the muxed laser bias, received power, temperature and supply readings over a single-ended range of 0.4 to 1.2 V (LSB 0.78 mV) and draws under 40 uW.
 
-Two identical 1.5-bit multiplying stages pass the residue back and forth. In each stage a zero-crossing detector and a charging current source take the place of the op-amp: a cascoded pfet_01v8 source ramps the output at about 3.4 mV/ns, and a detector made of a preamplifier and a regenerative latch steers the current away when the summing node crosses VCM. Everything else is plain: a bootstrapped bottom-plate input switch, two StrongARM comparators per stage on a res_high_po ladder, a bias mirror fed by a 1 uA bench current, a phase generator of kit standard cells and a SystemVerilog controller.
+Two identical 1.5-bit multiplying stages pass the residue back and forth. In each stage a zero-crossing detector and a charging current source take the place of the op-amp: a cascoded pfet_01v8 source ramps the output at about 4 mV/ns (4.0 mV/ns at ss_cold, sized for at least 3.4 mV/ns there), and a detector made of a preamplifier and a regenerative latch steers the current away when the summing node crosses VCM. The mid-rail switches inside a stage are bootstrapped, because low-threshold gates alone lose their drive at ss, 1.62 V and -40 C. Everything else is plain: a bootstrapped bottom-plate input switch, two StrongARM comparators per stage on a res_high_po ladder, a bias mirror fed by a 1 uA bench current, a phase generator of kit standard cells and a SystemVerilog controller.
 
 ![block diagram](doc/block_diagram.png)
 
