@@ -10,22 +10,23 @@ The diagram is drawn by `scripts/block_diagram.py`.
 
 ## Results
 
-Figures come from `signoff sim signoff/unazca.toml BENCH --corner CORNER` runs of the schematic (no layout is drawn yet) made while closing this revision, before the CI run recorded at the end of this section. The model and the logic flow are not built yet.
+Figures come from the CI run of this revision (`make check` in a fresh clone, `signoff run signoff/unazca.toml`), on the schematic, since no layout is drawn yet. The model and the logic flow are not built yet. The run ended in SIGNOFF FAIL on one item, testmode_offset, which was not yet on the pending list; that row was then added to `signoff/pending` with no change to any circuit or bench, and the run was not repeated.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | codes_typical, worst code error after trim | 1 LSB at tt | 0.33 LSB | | | schematic, convert |
-| codes, worst code error after trim | 2 LSB | 0.33 LSB | 0.33 LSB | 44.9 LSB, open | schematic, convert |
-| offset before trim | 80 mV | 31.3 mV | 21.1 mV | 27.0 mV | schematic, convert |
-| stage gain error, no mismatch | 0.2% | 0.049% | | | schematic, stage |
-| residue nonlinearity | 0.5 mV | 0.026 mV | 0.021 mV | 0.042 mV | schematic, residue |
-| detector firing for a 1.2 V residue | 400 ns at ss_cold | | 334 ns | | schematic, timing |
-| overshoot | 50 mV at ss_cold | | 16.0 mV | | schematic, timing |
-| power at 50 kS/s | 40 uW at tt | 29.9 uW | | | schematic, power with the gate-level controller |
-| test comparator's level shift | 0.2 mV | 5.3 mV in one mismatch draw, open | | | schematic, strongarm_levels |
-| testmode gain | 0.1% | about 56%, open | | | schematic, testmode |
+| codes, worst code error after trim | 2 LSB | 0.33 LSB | 0.33 LSB | 59.1 LSB, open | schematic, convert |
+| offset before trim | 80 mV | 33.8 mV | 23.0 mV | 39.2 mV | schematic, convert |
+| stage gain error, 10 mismatch seeds | 0.2% | 0.067% | 0.046% | 0.116% | schematic, stage |
+| residue nonlinearity | 0.5 mV | 0.019 mV | 0.033 mV | 0.044 mV | schematic, residue |
+| detector firing for a 1.2 V residue | 400 ns at ss_cold | | 335 ns | | schematic, timing |
+| overshoot | 50 mV at ss_cold | | 18.0 mV | | schematic, timing |
+| power at 50 kS/s | 40 uW at tt | 28.0 uW | | | schematic, power with the gate-level controller |
+| testmode gain | 0.1% | 57.9%, open | 78.1%, open | 50.8%, open | schematic, testmode |
+| testmode offset | 2 mV | 3.8 mV, open | 23.9 mV, open | 0.38 mV | schematic, testmode |
+| test comparator's level shift, 3 seeds | 0.2 mV | 5.3 mV, open | | | schematic, strongarm_levels |
 
-The stage gain row with ten mismatch seeds at each corner, the testmode rows at every corner and the remaining cells are filled by the CI run. Open rows stand in `signoff/pending` with their reasons.
+The stretch row of stage gain (0.1%) misses at ff_hot with 0.116%. Open rows stand in `signoff/pending` with their reasons. The whole CI run took 43 minutes on 8 cores.
 
 ## Use
 
