@@ -1,327 +1,476 @@
-* zcstage gain, stage a into b into c, three forced decisions each
+* zcstage gain, stages a and b in the core, three decisions each
+
+.include ../spice/unazca_core.spice
 
 * the residue must be resolved to about 10 uV, which the default tolerances miss
 .options reltol=1e-5
+.param step_limit=5n
 
 vvdd vdd 0 {vdd}
 
 * references through 100 ohm, 100 pF at the pin
 vrefp refp_drive 0 1.3
-rrefp refp_drive vrefp 100
-crefp vrefp 0 100p
+rrefp refp_drive refp 100
+crefp refp 0 100p
 vcm cm_drive 0 0.8
-rcm cm_drive vcm 100
-ccm vcm 0 100p
+rcm cm_drive cm 100
+ccm cm 0 100p
 vrefn refn_drive 0 0.3
-rrefn refn_drive vrefn 100
-crefn vrefn 0 100p
+rrefn refn_drive refn 100
+crefn refn 0 100p
 
-* bias current sink with its own impedance
+* bias current drawn from a pfet diode on chip
 ibias ibias 0 1u
-rbias ibias 0 10meg
-cbias ibias 0 1p
-xbias ibias bias_en vbp vbpc vbn vdd 0 biasgen
+ribias ibias 0 10meg
+cibias ibias 0 1p
 
-* stages, each loaded by the next
-xa in_a out_b out_a vcm vrefp vrefn sampe_a samp_a amp_a preset_a ramp_a loopen_a
-+ 0 0 frc_a fhi_a flo_a vbp vbpc vbn vdd 0 zcstage
-xb in_b out_a out_b vcm vrefp vrefn sampe_b samp_b amp_b preset_b ramp_b loopen_b
-+ 0 0 frc_b fhi_b flo_b vbp vbpc vbn vdd 0 zcstage
-xc in_c out_b out_c vcm vrefp vrefn sampe_c samp_c 0 vdd 0 samp_c
-+ 0 0 0 0 0 vbp vbpc vbn vdd 0 zcstage
+* clock with 1 ns edges through 50 ohm
+vclk clk_drive 0 pulse(0 {vdd} 500.000n 1n 1n 499n 1u)
+rclk clk_drive clk 50
 
-* sub-adc comparator inputs on each stage input: strongarm input pair in reset
-.subckt cmpload in vdd
-xm vdd in tail 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ct tail 0 5f
-.ends
-xla1 in_a vdd cmpload
-xla2 in_a vdd cmpload
-xlb1 in_b vdd cmpload
-xlb2 in_b vdd cmpload
-xlc1 in_c vdd cmpload
-xlc2 in_c vdd cmpload
+* idle test pin and test mode off
+vvtest vtest_drive 0 0.8
+rvtest vtest_drive vtest 1k
+vtest test_drive 0 0
+rtest test_drive test 50
 
-* input through 1 kohm and the bootstrapped switch
+* step limit read back by the control block
+vstep step_limit 0 {step_limit}
+
+xcore vin refp cm refn ibias clk vtest bias_en runa runb track frc fhi flo test
++ hia loa hib lob vdd 0 unazca_core
+
+* controller outputs through 50 ohm
+vruna runa_drive 0 pwl(0 {vdd} 1001.000n {vdd} 1002.000n 0 16001.000n 0 16002.000n {vdd} 17001.000n {vdd} 17002.000n 0 18001.000n 0 18002.000n {vdd} 19001.000n {vdd} 19002.000n 0 20001.000n 0 20002.000n {vdd} 21001.000n {vdd} 21002.000n 0 22001.000n 0 22002.000n {vdd} 23001.000n {vdd} 23002.000n 0 24001.000n 0 24002.000n {vdd} 25001.000n {vdd} 25002.000n 0 26001.000n 0 26002.000n {vdd} 27001.000n {vdd} 27002.000n 0)
+rruna runa_drive runa 50
+vrunb runb_drive 0 pwl(0 {vdd} 1501.000n {vdd} 1502.000n 0 16501.000n 0 16502.000n {vdd} 17501.000n {vdd} 17502.000n 0 18501.000n 0 18502.000n {vdd} 19501.000n {vdd} 19502.000n 0 20501.000n 0 20502.000n {vdd} 21501.000n {vdd} 21502.000n 0 22501.000n 0 22502.000n {vdd} 23501.000n {vdd} 23502.000n 0 24501.000n 0 24502.000n {vdd} 25501.000n {vdd} 25502.000n 0 26501.000n 0 26502.000n {vdd} 27501.000n {vdd} 27502.000n 0)
+rrunb runb_drive runb 50
+vtrack track_drive 0 pwl(0 0 1001.000n 0 1002.000n {vdd} 17001.000n {vdd} 17002.000n 0 18001.000n 0 18002.000n {vdd} 19001.000n {vdd} 19002.000n 0 20001.000n 0 20002.000n {vdd} 21001.000n {vdd} 21002.000n 0 22001.000n 0 22002.000n {vdd} 23001.000n {vdd} 23002.000n 0 24001.000n 0 24002.000n {vdd} 25001.000n {vdd} 25002.000n 0 26001.000n 0 26002.000n {vdd} 27001.000n {vdd} 27002.000n 0 28001.000n 0 28002.000n {vdd})
+rtrack track_drive track 50
+vbias_en bias_en_drive 0 pwl(0 {vdd} 1501.000n {vdd} 1502.000n 0 15501.000n 0 15502.000n {vdd})
+rbias_en bias_en_drive bias_en 50
+vfrc frc_drive 0 pwl(0 {vdd})
+rfrc frc_drive frc 50
+vfhi fhi_drive 0 pwl(0 0 18001.000n 0 18002.000n {vdd} 19001.000n {vdd} 19002.000n 0 24001.000n 0 24002.000n {vdd} 25001.000n {vdd} 25002.000n 0)
+rfhi fhi_drive fhi 50
+vflo flo_drive 0 pwl(0 0 20001.000n 0 20002.000n {vdd} 21001.000n {vdd} 21002.000n 0 26001.000n 0 26002.000n {vdd} 27001.000n {vdd} 27002.000n 0)
+rflo flo_drive flo 50
+
+* input through 1 kohm
+vvin vin_drive 0 pwl(0 0.7350 17600.000n 0.7350 17610.000n 1.1650 19600.000n 1.1650 19610.000n 0.4250 21600.000n 0.4250 21610.000n 0.9650 23600.000n 0.9650 23610.000n 0.8750 25600.000n 0.8750 25610.000n 0.5450)
 rvin vin_drive vin 1k
-xboot vin in_a boot vdd 0 bootsw
-vvin vin_drive 0 pwl(0.000n 0.4700 1100.000n 0.4700 1110.000n 0.6800 2100.000n 0.6800 2110.000n 0.7200 3100.000n 0.7200 3110.000n 0.8600 4100.000n 0.8600 4110.000n 1.0900 5100.000n 1.0900 5110.000n 0.9000)
-
-* phase signals with the phasegen timing
-vsampe_a sampe_a_drive 0 pwl(0 0 12.000n 0 13.000n {vdd} 1001.000n {vdd} 1002.000n 0 1512.000n 0 1513.000n {vdd} 2001.000n {vdd} 2002.000n 0 2512.000n 0 2513.000n {vdd} 3001.000n {vdd} 3002.000n 0 3512.000n 0 3513.000n {vdd} 4001.000n {vdd} 4002.000n 0 4512.000n 0 4513.000n {vdd} 5001.000n {vdd} 5002.000n 0 5512.000n 0 5513.000n {vdd} 6001.000n {vdd} 6002.000n 0 6512.000n 0 6513.000n {vdd})
-rdrive_sampe_a sampe_a_drive sampe_a 100
-vsamp_a samp_a_drive 0 pwl(0 0 12.000n 0 13.000n {vdd} 1004.000n {vdd} 1005.000n 0 1512.000n 0 1513.000n {vdd} 2004.000n {vdd} 2005.000n 0 2512.000n 0 2513.000n {vdd} 3004.000n {vdd} 3005.000n 0 3512.000n 0 3513.000n {vdd} 4004.000n {vdd} 4005.000n 0 4512.000n 0 4513.000n {vdd} 5004.000n {vdd} 5005.000n 0 5512.000n 0 5513.000n {vdd} 6004.000n {vdd} 6005.000n 0 6512.000n 0 6513.000n {vdd})
-rdrive_samp_a samp_a_drive samp_a 100
-vamp_a amp_a_drive 0 pwl(0 0 1008.000n 0 1009.000n {vdd} 1508.000n {vdd} 1509.000n 0 2008.000n 0 2009.000n {vdd} 2508.000n {vdd} 2509.000n 0 3008.000n 0 3009.000n {vdd} 3508.000n {vdd} 3509.000n 0 4008.000n 0 4009.000n {vdd} 4508.000n {vdd} 4509.000n 0 5008.000n 0 5009.000n {vdd} 5508.000n {vdd} 5509.000n 0 6008.000n 0 6009.000n {vdd} 6508.000n {vdd} 6509.000n 0)
-rdrive_amp_a amp_a_drive amp_a 100
-vpreset_a preset_a_drive 0 pwl(0 {vdd} 1024.000n {vdd} 1025.000n 0 1508.000n 0 1509.000n {vdd} 2024.000n {vdd} 2025.000n 0 2508.000n 0 2509.000n {vdd} 3024.000n {vdd} 3025.000n 0 3508.000n 0 3509.000n {vdd} 4024.000n {vdd} 4025.000n 0 4508.000n 0 4509.000n {vdd} 5024.000n {vdd} 5025.000n 0 5508.000n 0 5509.000n {vdd} 6024.000n {vdd} 6025.000n 0 6508.000n 0 6509.000n {vdd})
-rdrive_preset_a preset_a_drive preset_a 100
-vramp_a ramp_a_drive 0 pwl(0 0 1026.000n 0 1027.000n {vdd} 1501.000n {vdd} 1502.000n 0 2026.000n 0 2027.000n {vdd} 2501.000n {vdd} 2502.000n 0 3026.000n 0 3027.000n {vdd} 3501.000n {vdd} 3502.000n 0 4026.000n 0 4027.000n {vdd} 4501.000n {vdd} 4502.000n 0 5026.000n 0 5027.000n {vdd} 5501.000n {vdd} 5502.000n 0 6026.000n 0 6027.000n {vdd} 6501.000n {vdd} 6502.000n 0)
-rdrive_ramp_a ramp_a_drive ramp_a 100
-vloopen_a loopen_a_drive 0 pwl(0 0)
-rdrive_loopen_a loopen_a_drive loopen_a 100
-vsampe_b sampe_b_drive 0 pwl(0 0 12.000n 0 13.000n {vdd} 1501.000n {vdd} 1502.000n 0 2012.000n 0 2013.000n {vdd} 2501.000n {vdd} 2502.000n 0 3012.000n 0 3013.000n {vdd} 3501.000n {vdd} 3502.000n 0 4012.000n 0 4013.000n {vdd} 4501.000n {vdd} 4502.000n 0 5012.000n 0 5013.000n {vdd} 5501.000n {vdd} 5502.000n 0 6012.000n 0 6013.000n {vdd} 6501.000n {vdd} 6502.000n 0 7012.000n 0 7013.000n {vdd})
-rdrive_sampe_b sampe_b_drive sampe_b 100
-vsamp_b samp_b_drive 0 pwl(0 0 12.000n 0 13.000n {vdd} 1504.000n {vdd} 1505.000n 0 2012.000n 0 2013.000n {vdd} 2504.000n {vdd} 2505.000n 0 3012.000n 0 3013.000n {vdd} 3504.000n {vdd} 3505.000n 0 4012.000n 0 4013.000n {vdd} 4504.000n {vdd} 4505.000n 0 5012.000n 0 5013.000n {vdd} 5504.000n {vdd} 5505.000n 0 6012.000n 0 6013.000n {vdd} 6504.000n {vdd} 6505.000n 0 7012.000n 0 7013.000n {vdd})
-rdrive_samp_b samp_b_drive samp_b 100
-vamp_b amp_b_drive 0 pwl(0 0 1508.000n 0 1509.000n {vdd} 2008.000n {vdd} 2009.000n 0 2508.000n 0 2509.000n {vdd} 3008.000n {vdd} 3009.000n 0 3508.000n 0 3509.000n {vdd} 4008.000n {vdd} 4009.000n 0 4508.000n 0 4509.000n {vdd} 5008.000n {vdd} 5009.000n 0 5508.000n 0 5509.000n {vdd} 6008.000n {vdd} 6009.000n 0 6508.000n 0 6509.000n {vdd} 7008.000n {vdd} 7009.000n 0)
-rdrive_amp_b amp_b_drive amp_b 100
-vpreset_b preset_b_drive 0 pwl(0 {vdd} 1524.000n {vdd} 1525.000n 0 2008.000n 0 2009.000n {vdd} 2524.000n {vdd} 2525.000n 0 3008.000n 0 3009.000n {vdd} 3524.000n {vdd} 3525.000n 0 4008.000n 0 4009.000n {vdd} 4524.000n {vdd} 4525.000n 0 5008.000n 0 5009.000n {vdd} 5524.000n {vdd} 5525.000n 0 6008.000n 0 6009.000n {vdd} 6524.000n {vdd} 6525.000n 0 7008.000n 0 7009.000n {vdd})
-rdrive_preset_b preset_b_drive preset_b 100
-vramp_b ramp_b_drive 0 pwl(0 0 1526.000n 0 1527.000n {vdd} 2001.000n {vdd} 2002.000n 0 2526.000n 0 2527.000n {vdd} 3001.000n {vdd} 3002.000n 0 3526.000n 0 3527.000n {vdd} 4001.000n {vdd} 4002.000n 0 4526.000n 0 4527.000n {vdd} 5001.000n {vdd} 5002.000n 0 5526.000n 0 5527.000n {vdd} 6001.000n {vdd} 6002.000n 0 6526.000n 0 6527.000n {vdd} 7001.000n {vdd} 7002.000n 0)
-rdrive_ramp_b ramp_b_drive ramp_b 100
-vloopen_b loopen_b_drive 0 pwl(0 0 12.000n 0 13.000n {vdd} 1504.000n {vdd} 1505.000n 0 2012.000n 0 2013.000n {vdd} 2504.000n {vdd} 2505.000n 0 3012.000n 0 3013.000n {vdd} 3504.000n {vdd} 3505.000n 0 4012.000n 0 4013.000n {vdd} 4504.000n {vdd} 4505.000n 0 5012.000n 0 5013.000n {vdd} 5504.000n {vdd} 5505.000n 0 6012.000n 0 6013.000n {vdd} 6504.000n {vdd} 6505.000n 0 7012.000n 0 7013.000n {vdd})
-rdrive_loopen_b loopen_b_drive loopen_b 100
-vsampe_c sampe_c_drive 0 pwl(0 0 12.000n 0 13.000n {vdd})
-rdrive_sampe_c sampe_c_drive sampe_c 100
-vsamp_c samp_c_drive 0 pwl(0 0 12.000n 0 13.000n {vdd})
-rdrive_samp_c samp_c_drive samp_c 100
-vboot boot_drive 0 pwl(0 0 12.000n 0 13.000n {vdd} 1004.000n {vdd} 1005.000n 0 1512.000n 0 1513.000n {vdd} 2004.000n {vdd} 2005.000n 0 2512.000n 0 2513.000n {vdd} 3004.000n {vdd} 3005.000n 0 3512.000n 0 3513.000n {vdd} 4004.000n {vdd} 4005.000n 0 4512.000n 0 4513.000n {vdd} 5004.000n {vdd} 5005.000n 0 5512.000n 0 5513.000n {vdd} 6004.000n {vdd} 6005.000n 0 6512.000n 0 6513.000n {vdd})
-rdrive_boot boot_drive boot 100
-vbias_en bias_en_drive 0 pwl(0 0 10.000n 0 11.000n {vdd})
-rdrive_bias_en bias_en_drive bias_en 100
-
-* forced decisions
-vfhi_a fhi_a_drive 0 pwl(0 0 5000.000n 0 5001.000n {vdd})
-rdrive_fhi_a fhi_a_drive fhi_a 100
-vflo_a flo_a_drive 0 pwl(0 0 1000.000n 0 1001.000n {vdd} 3000.000n {vdd} 3001.000n 0)
-rdrive_flo_a flo_a_drive flo_a 100
-vfrc_a frc_a 0 {vdd}
-vfhi_b fhi_b_drive 0 pwl(0 0 2500.000n 0 2501.000n {vdd} 3500.000n {vdd} 3501.000n 0 4500.000n 0 4501.000n {vdd} 5500.000n {vdd} 5501.000n 0)
-rdrive_fhi_b fhi_b_drive fhi_b 100
-vflo_b flo_b_drive 0 pwl(0 0 1500.000n 0 1501.000n {vdd} 2500.000n {vdd} 2501.000n 0 6500.000n 0 6501.000n {vdd})
-rdrive_flo_b flo_b_drive flo_b 100
-vfrc_b frc_b 0 {vdd}
 
 .control
 set num_threads=1
-save v(out_a) v(out_b) v(in_b) v(vcm) v(xa.x) v(xb.x)
-tran 5n 7000.000n
+save v(vdd) v(cm) v(hib) v(lob) v(xcore.ina) v(xcore.outa) v(xcore.inb) v(xcore.outb) v(xcore.xa.x) v(xcore.xb.x) v(xcore.ramp_a) v(xcore.ramp_b)
+let limit = @vstep[dc]
+tran 1n 27500.000n 0 $&limit
 let failed = 0
-let vxa = v(vcm) - v(xa.x)
-let vxb = v(vcm) - v(xb.x)
+let half = v(vdd)[0] / 2
+let vxa = v(cm) - v(xcore.xa.x)
+let vxb = v(cm) - v(xcore.xb.x)
+let ia0 = 1e30
+meas tran ia0 find v(xcore.ina) at=16499.000n
+if ia0 gt 1e29
+  let failed = failed + 1
+end
 let oa0 = 1e30
-meas tran oa0 find v(out_a) at=1499.000n
-if oa0 > 1e29
+meas tran oa0 find v(xcore.outa) at=16999.000n
+if oa0 gt 1e29
   let failed = failed + 1
 end
 let ib0 = 1e30
-meas tran ib0 find v(in_b) at=1499.000n
-if ib0 > 1e29
+meas tran ib0 find v(xcore.inb) at=16999.000n
+if ib0 gt 1e29
   let failed = failed + 1
 end
 let ob0 = 1e30
-meas tran ob0 find v(out_b) at=1999.000n
-if ob0 > 1e29
+meas tran ob0 find v(xcore.outb) at=17499.000n
+if ob0 gt 1e29
+  let failed = failed + 1
+end
+let hb0 = 1e30
+meas tran hb0 find v(hib) at=17499.000n
+if hb0 gt 1e29
+  let failed = failed + 1
+end
+let lb0 = 1e30
+meas tran lb0 find v(lob) at=17499.000n
+if lb0 gt 1e29
+  let failed = failed + 1
+end
+let ra0 = 1e30
+meas tran ra0 when v(xcore.ramp_a)=$&half rise=1 from=16500.000n to=17000.000n
+if ra0 gt 1e29
+  let failed = failed + 1
+end
+let rb0 = 1e30
+meas tran rb0 when v(xcore.ramp_b)=$&half rise=1 from=17000.000n to=17500.000n
+if rb0 gt 1e29
   let failed = failed + 1
 end
 let xa0 = 1e30
-meas tran xa0 find vxa at=1026.000n
-if xa0 > 1e29
+meas tran xa0 find vxa at=$&ra0
+if xa0 gt 1e29
   let failed = failed + 1
 end
 let xb0 = 1e30
-meas tran xb0 find vxb at=1526.000n
-if xb0 > 1e29
+meas tran xb0 find vxb at=$&rb0
+if xb0 gt 1e29
+  let failed = failed + 1
+end
+let ia1 = 1e30
+meas tran ia1 find v(xcore.ina) at=18499.000n
+if ia1 gt 1e29
   let failed = failed + 1
 end
 let oa1 = 1e30
-meas tran oa1 find v(out_a) at=2499.000n
-if oa1 > 1e29
+meas tran oa1 find v(xcore.outa) at=18999.000n
+if oa1 gt 1e29
   let failed = failed + 1
 end
 let ib1 = 1e30
-meas tran ib1 find v(in_b) at=2499.000n
-if ib1 > 1e29
+meas tran ib1 find v(xcore.inb) at=18999.000n
+if ib1 gt 1e29
   let failed = failed + 1
 end
 let ob1 = 1e30
-meas tran ob1 find v(out_b) at=2999.000n
-if ob1 > 1e29
+meas tran ob1 find v(xcore.outb) at=19499.000n
+if ob1 gt 1e29
+  let failed = failed + 1
+end
+let hb1 = 1e30
+meas tran hb1 find v(hib) at=19499.000n
+if hb1 gt 1e29
+  let failed = failed + 1
+end
+let lb1 = 1e30
+meas tran lb1 find v(lob) at=19499.000n
+if lb1 gt 1e29
+  let failed = failed + 1
+end
+let ra1 = 1e30
+meas tran ra1 when v(xcore.ramp_a)=$&half rise=1 from=18500.000n to=19000.000n
+if ra1 gt 1e29
+  let failed = failed + 1
+end
+let rb1 = 1e30
+meas tran rb1 when v(xcore.ramp_b)=$&half rise=1 from=19000.000n to=19500.000n
+if rb1 gt 1e29
   let failed = failed + 1
 end
 let xa1 = 1e30
-meas tran xa1 find vxa at=2026.000n
-if xa1 > 1e29
+meas tran xa1 find vxa at=$&ra1
+if xa1 gt 1e29
   let failed = failed + 1
 end
 let xb1 = 1e30
-meas tran xb1 find vxb at=2526.000n
-if xb1 > 1e29
+meas tran xb1 find vxb at=$&rb1
+if xb1 gt 1e29
+  let failed = failed + 1
+end
+let ia2 = 1e30
+meas tran ia2 find v(xcore.ina) at=20499.000n
+if ia2 gt 1e29
   let failed = failed + 1
 end
 let oa2 = 1e30
-meas tran oa2 find v(out_a) at=3499.000n
-if oa2 > 1e29
+meas tran oa2 find v(xcore.outa) at=20999.000n
+if oa2 gt 1e29
   let failed = failed + 1
 end
 let ib2 = 1e30
-meas tran ib2 find v(in_b) at=3499.000n
-if ib2 > 1e29
+meas tran ib2 find v(xcore.inb) at=20999.000n
+if ib2 gt 1e29
   let failed = failed + 1
 end
 let ob2 = 1e30
-meas tran ob2 find v(out_b) at=3999.000n
-if ob2 > 1e29
+meas tran ob2 find v(xcore.outb) at=21499.000n
+if ob2 gt 1e29
+  let failed = failed + 1
+end
+let hb2 = 1e30
+meas tran hb2 find v(hib) at=21499.000n
+if hb2 gt 1e29
+  let failed = failed + 1
+end
+let lb2 = 1e30
+meas tran lb2 find v(lob) at=21499.000n
+if lb2 gt 1e29
+  let failed = failed + 1
+end
+let ra2 = 1e30
+meas tran ra2 when v(xcore.ramp_a)=$&half rise=1 from=20500.000n to=21000.000n
+if ra2 gt 1e29
+  let failed = failed + 1
+end
+let rb2 = 1e30
+meas tran rb2 when v(xcore.ramp_b)=$&half rise=1 from=21000.000n to=21500.000n
+if rb2 gt 1e29
   let failed = failed + 1
 end
 let xa2 = 1e30
-meas tran xa2 find vxa at=3026.000n
-if xa2 > 1e29
+meas tran xa2 find vxa at=$&ra2
+if xa2 gt 1e29
   let failed = failed + 1
 end
 let xb2 = 1e30
-meas tran xb2 find vxb at=3526.000n
-if xb2 > 1e29
+meas tran xb2 find vxb at=$&rb2
+if xb2 gt 1e29
+  let failed = failed + 1
+end
+let ia3 = 1e30
+meas tran ia3 find v(xcore.ina) at=22499.000n
+if ia3 gt 1e29
   let failed = failed + 1
 end
 let oa3 = 1e30
-meas tran oa3 find v(out_a) at=4499.000n
-if oa3 > 1e29
+meas tran oa3 find v(xcore.outa) at=22999.000n
+if oa3 gt 1e29
   let failed = failed + 1
 end
 let ib3 = 1e30
-meas tran ib3 find v(in_b) at=4499.000n
-if ib3 > 1e29
+meas tran ib3 find v(xcore.inb) at=22999.000n
+if ib3 gt 1e29
   let failed = failed + 1
 end
 let ob3 = 1e30
-meas tran ob3 find v(out_b) at=4999.000n
-if ob3 > 1e29
+meas tran ob3 find v(xcore.outb) at=23499.000n
+if ob3 gt 1e29
+  let failed = failed + 1
+end
+let hb3 = 1e30
+meas tran hb3 find v(hib) at=23499.000n
+if hb3 gt 1e29
+  let failed = failed + 1
+end
+let lb3 = 1e30
+meas tran lb3 find v(lob) at=23499.000n
+if lb3 gt 1e29
+  let failed = failed + 1
+end
+let ra3 = 1e30
+meas tran ra3 when v(xcore.ramp_a)=$&half rise=1 from=22500.000n to=23000.000n
+if ra3 gt 1e29
+  let failed = failed + 1
+end
+let rb3 = 1e30
+meas tran rb3 when v(xcore.ramp_b)=$&half rise=1 from=23000.000n to=23500.000n
+if rb3 gt 1e29
   let failed = failed + 1
 end
 let xa3 = 1e30
-meas tran xa3 find vxa at=4026.000n
-if xa3 > 1e29
+meas tran xa3 find vxa at=$&ra3
+if xa3 gt 1e29
   let failed = failed + 1
 end
 let xb3 = 1e30
-meas tran xb3 find vxb at=4526.000n
-if xb3 > 1e29
+meas tran xb3 find vxb at=$&rb3
+if xb3 gt 1e29
+  let failed = failed + 1
+end
+let ia4 = 1e30
+meas tran ia4 find v(xcore.ina) at=24499.000n
+if ia4 gt 1e29
   let failed = failed + 1
 end
 let oa4 = 1e30
-meas tran oa4 find v(out_a) at=5499.000n
-if oa4 > 1e29
+meas tran oa4 find v(xcore.outa) at=24999.000n
+if oa4 gt 1e29
   let failed = failed + 1
 end
 let ib4 = 1e30
-meas tran ib4 find v(in_b) at=5499.000n
-if ib4 > 1e29
+meas tran ib4 find v(xcore.inb) at=24999.000n
+if ib4 gt 1e29
   let failed = failed + 1
 end
 let ob4 = 1e30
-meas tran ob4 find v(out_b) at=5999.000n
-if ob4 > 1e29
+meas tran ob4 find v(xcore.outb) at=25499.000n
+if ob4 gt 1e29
+  let failed = failed + 1
+end
+let hb4 = 1e30
+meas tran hb4 find v(hib) at=25499.000n
+if hb4 gt 1e29
+  let failed = failed + 1
+end
+let lb4 = 1e30
+meas tran lb4 find v(lob) at=25499.000n
+if lb4 gt 1e29
+  let failed = failed + 1
+end
+let ra4 = 1e30
+meas tran ra4 when v(xcore.ramp_a)=$&half rise=1 from=24500.000n to=25000.000n
+if ra4 gt 1e29
+  let failed = failed + 1
+end
+let rb4 = 1e30
+meas tran rb4 when v(xcore.ramp_b)=$&half rise=1 from=25000.000n to=25500.000n
+if rb4 gt 1e29
   let failed = failed + 1
 end
 let xa4 = 1e30
-meas tran xa4 find vxa at=5026.000n
-if xa4 > 1e29
+meas tran xa4 find vxa at=$&ra4
+if xa4 gt 1e29
   let failed = failed + 1
 end
 let xb4 = 1e30
-meas tran xb4 find vxb at=5526.000n
-if xb4 > 1e29
+meas tran xb4 find vxb at=$&rb4
+if xb4 gt 1e29
+  let failed = failed + 1
+end
+let ia5 = 1e30
+meas tran ia5 find v(xcore.ina) at=26499.000n
+if ia5 gt 1e29
   let failed = failed + 1
 end
 let oa5 = 1e30
-meas tran oa5 find v(out_a) at=6499.000n
-if oa5 > 1e29
+meas tran oa5 find v(xcore.outa) at=26999.000n
+if oa5 gt 1e29
   let failed = failed + 1
 end
 let ib5 = 1e30
-meas tran ib5 find v(in_b) at=6499.000n
-if ib5 > 1e29
+meas tran ib5 find v(xcore.inb) at=26999.000n
+if ib5 gt 1e29
   let failed = failed + 1
 end
 let ob5 = 1e30
-meas tran ob5 find v(out_b) at=6999.000n
-if ob5 > 1e29
+meas tran ob5 find v(xcore.outb) at=27499.000n
+if ob5 gt 1e29
+  let failed = failed + 1
+end
+let hb5 = 1e30
+meas tran hb5 find v(hib) at=27499.000n
+if hb5 gt 1e29
+  let failed = failed + 1
+end
+let lb5 = 1e30
+meas tran lb5 find v(lob) at=27499.000n
+if lb5 gt 1e29
+  let failed = failed + 1
+end
+let ra5 = 1e30
+meas tran ra5 when v(xcore.ramp_a)=$&half rise=1 from=26500.000n to=27000.000n
+if ra5 gt 1e29
+  let failed = failed + 1
+end
+let rb5 = 1e30
+meas tran rb5 when v(xcore.ramp_b)=$&half rise=1 from=27000.000n to=27500.000n
+if rb5 gt 1e29
   let failed = failed + 1
 end
 let xa5 = 1e30
-meas tran xa5 find vxa at=6026.000n
-if xa5 > 1e29
+meas tran xa5 find vxa at=$&ra5
+if xa5 gt 1e29
   let failed = failed + 1
 end
 let xb5 = 1e30
-meas tran xb5 find vxb at=6526.000n
-if xb5 > 1e29
+meas tran xb5 find vxb at=$&rb5
+if xb5 gt 1e29
   let failed = failed + 1
 end
+let db0 = (hb0 gt half) - (lb0 gt half) * (hb0 lt half)
+if db0 ne 0
+  let failed = failed + 1
+  echo stage b took $&db0 at input $&ib0, planned 0
+end
+let db1 = (hb1 gt half) - (lb1 gt half) * (hb1 lt half)
+if db1 ne 1
+  let failed = failed + 1
+  echo stage b took $&db1 at input $&ib1, planned 1
+end
+let db2 = (hb2 gt half) - (lb2 gt half) * (hb2 lt half)
+if db2 ne -1
+  let failed = failed + 1
+  echo stage b took $&db2 at input $&ib2, planned -1
+end
+let db3 = (hb3 gt half) - (lb3 gt half) * (hb3 lt half)
+if db3 ne 1
+  let failed = failed + 1
+  echo stage b took $&db3 at input $&ib3, planned 1
+end
+let db4 = (hb4 gt half) - (lb4 gt half) * (hb4 lt half)
+if db4 ne -1
+  let failed = failed + 1
+  echo stage b took $&db4 at input $&ib4, planned -1
+end
+let db5 = (hb5 gt half) - (lb5 gt half) * (hb5 lt half)
+if db5 ne 0
+  let failed = failed + 1
+  echo stage b took $&db5 at input $&ib5, planned 0
+end
 let worst = 0
-let g0 = (oa1 - oa0) / (0.68 - 0.47)
+let g0 = (oa5 - oa2) / (ia5 - ia2)
 echo gain_am1 = $&g0
 let e0 = abs(g0 / 2 - 1) * 100
-if e0 > worst
+if e0 gt worst
   let worst = e0
 end
-let g1 = (oa3 - oa2) / (0.86 - 0.72)
+let g1 = (oa3 - oa0) / (ia3 - ia0)
 echo gain_ap0 = $&g1
 let e1 = abs(g1 / 2 - 1) * 100
-if e1 > worst
+if e1 gt worst
   let worst = e1
 end
-let g2 = (oa5 - oa4) / (0.9 - 1.09)
+let g2 = (oa4 - oa1) / (ia4 - ia1)
 echo gain_ap1 = $&g2
 let e2 = abs(g2 / 2 - 1) * 100
-if e2 > worst
+if e2 gt worst
   let worst = e2
 end
-let g3 = (ob5 - ob0) / (ib5 - ib0)
+let g3 = (ob4 - ob2) / (ib4 - ib2)
 echo gain_bm1 = $&g3
 let e3 = abs(g3 / 2 - 1) * 100
-if e3 > worst
+if e3 gt worst
   let worst = e3
 end
-let g4 = (ob4 - ob2) / (ib4 - ib2)
+let g4 = (ob5 - ob0) / (ib5 - ib0)
 echo gain_bp0 = $&g4
 let e4 = abs(g4 / 2 - 1) * 100
-if e4 > worst
+if e4 gt worst
   let worst = e4
 end
 let g5 = (ob3 - ob1) / (ib3 - ib1)
 echo gain_bp1 = $&g5
 let e5 = abs(g5 / 2 - 1) * 100
-if e5 > worst
+if e5 gt worst
   let worst = e5
 end
 let vxmin = 1e30
-if xa0 < vxmin
+if xa0 lt vxmin
   let vxmin = xa0
 end
-if xb0 < vxmin
+if xb0 lt vxmin
   let vxmin = xb0
 end
-if xa1 < vxmin
+if xa1 lt vxmin
   let vxmin = xa1
 end
-if xb1 < vxmin
+if xb1 lt vxmin
   let vxmin = xb1
 end
-if xa2 < vxmin
+if xa2 lt vxmin
   let vxmin = xa2
 end
-if xb2 < vxmin
+if xb2 lt vxmin
   let vxmin = xb2
 end
-if xa3 < vxmin
+if xa3 lt vxmin
   let vxmin = xa3
 end
-if xb3 < vxmin
+if xb3 lt vxmin
   let vxmin = xb3
 end
-if xa4 < vxmin
+if xa4 lt vxmin
   let vxmin = xa4
 end
-if xb4 < vxmin
+if xb4 lt vxmin
   let vxmin = xb4
 end
-if xa5 < vxmin
+if xa5 lt vxmin
   let vxmin = xa5
 end
-if xb5 < vxmin
+if xb5 lt vxmin
   let vxmin = xb5
 end
 let vxmin_mv = vxmin * 1000
@@ -331,6 +480,6 @@ if failed = 0
 else
   echo measurements failed: $&failed
 end
-rusage totaltime
+rusage time
 .endc
 .end

@@ -1,26 +1,44 @@
 #!/usr/bin/env python3
 """Types out the stage, residue and timing decks.
 
-The decks drive zcstage cells, each loaded by the next, with the phase timing of
-phasegen as ideal sources (1 ns edges through 100 ohm). Run from the project root:
-python3 benches/stage_benches.py
+Each deck runs the analog core (phase generator, both stages, their comparators on the
+ladder, the input switch) from a clock and slow mode inputs shaped as the controller
+drives them. Run from the project root: python3 benches/stage_benches.py
 """
 
 import pathlib
 import sys
 
-EDGE = 1e-9
-HALF = 500e-9
 PERIOD = 1e-6
+HALF = 500e-9
+EDGE = 1e-9
+FIRST_RISE = 500e-9
 
-# phase offsets after an amplify request rises or falls
-SAMPE_FALL, SAMP_FALL, AMP_RISE = 1e-9, 4e-9, 8e-9
-PRESET_FALL = AMP_RISE + EDGE + 15e-9
-RAMP_RISE = PRESET_FALL + 2e-9
-RAMP_FALL, AMP_FALL, SAMP_RISE = 1e-9, 8e-9, 12e-9
+# the controller's buffered outputs follow the clock edge
+MODE_DELAY = 1e-9
 
-# the bias wakes with the enable one clock cycle before the first ramp, as in a frame
-ENABLE = 10e-9
+# bench cycle 0 is the last cycle of a frame before, cycles 1 to 14 idle, cycle 15 wakes the bias
+IDLE_CYCLES = 14
+WAKE = 1 + IDLE_CYCLES
+FIRST = WAKE + 1
+
+# the input moves while stage A holds, well clear of both clock edges
+VIN_MOVE = 100e-9
+
+STEP_LIMIT = 5e-9
+
+# bench references and ladder taps, stage B's comparators decide on the tap values
+VREFP, VCM, VREFN = 1.3, 0.8, 0.3
+THI, TLO = 0.90, 0.65
+OVERSHOOT = 0.03
+
+
+def rise(cycle):
+    return FIRST_RISE + cycle * PERIOD
+
+
+def fall(cycle):
+    return rise(cycle) + HALF
 
 
 def ns(t):
@@ -28,288 +46,275 @@ def ns(t):
 
 
 class Wave:
-    """Logic waveform as (time, level) steps, written as PWL with 1 ns edges."""
+    """Logic level as steps, written as a PWL with 1 ns edges."""
 
     def __init__(self, start):
         self.steps = [(0.0, start)]
 
     def set(self, t, level):
-        if level != self.level_at(t):
-            self.steps.append((t, level))
-            self.steps.sort()
+        self.steps.append((t, level))
+        self.steps.sort()
 
-    def level_at(self, t):
-        level = self.steps[0][1]
-        for time, value in self.steps:
-            if time <= t:
-                level = value
-        return level
-
-    def pwl(self, high="{vdd}"):
-        def value(level):
-            return high if level else "0"
-
-        points = [f"0 {value(self.steps[0][1])}"]
+    def pwl(self):
+        points = [f"0 {'{vdd}' if self.steps[0][1] else '0'}"]
         previous = self.steps[0][1]
         for time, level in self.steps[1:]:
             if level == previous:
                 continue
-            points.append(f"{ns(time)} {value(previous)}")
-            points.append(f"{ns(time + EDGE)} {value(level)}")
+            points.append(f"{ns(time)} {'{vdd}' if previous else '0'}")
+            points.append(f"{ns(time + EDGE)} {'{vdd}' if level else '0'}")
             previous = level
         return " ".join(points)
 
 
-def combine(a, b, op):
-    times = sorted({t for t, _ in a.steps} | {t for t, _ in b.steps})
-    wave = Wave(op(a.level_at(0), b.level_at(0)))
-    for t in times:
-        wave.set(t, op(a.level_at(t), b.level_at(t)))
-    return wave
+class Controller:
+    """Slow mode inputs from the amplify cycles of each stage, changed as the controller does.
+
+    RUNA and the forced decision change at the falling edge before stage A amplifies, RUNB
+    at the rising edge before stage B amplifies, TRACK at falling edges and BIAS_EN at
+    rising edges.
+    """
+
+    def __init__(self, cycles):
+        self.cycles = cycles
+        self.a, self.b, self.loop = set(), set(), set()
+        self.decisions = {}
+
+    def amplify_a(self, cycle, decision):
+        self.a.add(cycle)
+        self.decisions[cycle] = decision
+
+    def amplify_b(self, cycle, loaded_by_a):
+        self.b.add(cycle)
+        if loaded_by_a:
+            self.loop.add(cycle)
+
+    def waves(self):
+        runa, runb, track, bias = Wave(1), Wave(1), Wave(0), Wave(1)
+        frc, fhi, flo = Wave(1), Wave(0), Wave(0)
+
+        # last cycle of the frame before: both stages amplify, stage A tracks after it
+        track.set(fall(0) + MODE_DELAY, 1)
+        runa.set(fall(0) + MODE_DELAY, 0)
+        bias.set(rise(1) + MODE_DELAY, 0)
+        runb.set(rise(1) + MODE_DELAY, 0)
+        bias.set(rise(WAKE) + MODE_DELAY, 1)
+
+        for cycle in range(WAKE, self.cycles):
+            at = fall(cycle) + MODE_DELAY
+            runa.set(at, int(cycle + 1 in self.a))
+            track.set(at, int(cycle not in self.loop))
+            decision = self.decisions.get(cycle + 1, 0)
+            fhi.set(at, int(decision > 0))
+            flo.set(at, int(decision < 0))
+            runb.set(rise(cycle) + MODE_DELAY, int(cycle in self.b))
+        return {"runa": runa, "runb": runb, "track": track, "bias_en": bias,
+                "frc": frc, "fhi": fhi, "flo": flo}
 
 
-class Phases:
-    """Phase signals of one stage from its amplify windows."""
-
-    def __init__(self, windows):
-        # start as after an amplify phase, so that every booster sees an off phase and
-        # charges its boot capacitor before it first turns on
-        self.sampe, self.samp = Wave(0), Wave(0)
-        self.amp, self.preset, self.ramp = Wave(0), Wave(1), Wave(0)
-        self.samp.set(SAMP_RISE, 1)
-        self.sampe.set(SAMP_RISE, 1)
-        for start, stop in windows:
-            self.sampe.set(start + SAMPE_FALL, 0)
-            self.samp.set(start + SAMP_FALL, 0)
-            self.amp.set(start + AMP_RISE, 1)
-            self.preset.set(start + PRESET_FALL, 0)
-            self.ramp.set(start + RAMP_RISE, 1)
-            self.ramp.set(stop + RAMP_FALL, 0)
-            self.amp.set(stop + AMP_FALL, 0)
-            self.preset.set(stop + AMP_FALL, 1)
-            self.samp.set(stop + SAMP_RISE, 1)
-            self.sampe.set(stop + SAMP_RISE, 1)
-
-
-def source(lines, name, wave, high="{vdd}"):
-    lines.append(f"v{name} {name}_drive 0 pwl({wave.pwl(high)})")
-    lines.append(f"rdrive_{name} {name}_drive {name} 100")
-
-
-def common(lines, third=False):
+def header(lines, title, fine=True):
+    lines += [title, "", ".include ../spice/unazca_core.spice", ""]
+    if fine:
+        lines += ["* the residue must be resolved to about 10 uV, which the default tolerances miss",
+                  ".options reltol=1e-5"]
     lines += [
-        "* the residue must be resolved to about 10 uV, which the default tolerances miss",
-        ".options reltol=1e-5",
+        f".param step_limit={STEP_LIMIT * 1e9:g}n",
         "",
         "vvdd vdd 0 {vdd}",
         "",
         "* references through 100 ohm, 100 pF at the pin",
-        "vrefp refp_drive 0 1.3",
-        "rrefp refp_drive vrefp 100",
-        "crefp vrefp 0 100p",
-        "vcm cm_drive 0 0.8",
-        "rcm cm_drive vcm 100",
-        "ccm vcm 0 100p",
-        "vrefn refn_drive 0 0.3",
-        "rrefn refn_drive vrefn 100",
-        "crefn vrefn 0 100p",
+        f"vrefp refp_drive 0 {VREFP}",
+        "rrefp refp_drive refp 100",
+        "crefp refp 0 100p",
+        f"vcm cm_drive 0 {VCM}",
+        "rcm cm_drive cm 100",
+        "ccm cm 0 100p",
+        f"vrefn refn_drive 0 {VREFN}",
+        "rrefn refn_drive refn 100",
+        "crefn refn 0 100p",
         "",
-        "* bias current sink with its own impedance",
+        "* bias current drawn from a pfet diode on chip",
         "ibias ibias 0 1u",
-        "rbias ibias 0 10meg",
-        "cbias ibias 0 1p",
-        "xbias ibias bias_en vbp vbpc vbn vdd 0 biasgen",
+        "ribias ibias 0 10meg",
+        "cibias ibias 0 1p",
         "",
-        "* stages, each loaded by the next",
-        "xa in_a out_b out_a vcm vrefp vrefn sampe_a samp_a amp_a preset_a ramp_a loopen_a",
-        "+ 0 0 frc_a fhi_a flo_a vbp vbpc vbn vdd 0 zcstage",
-        "xb in_b out_a out_b vcm vrefp vrefn sampe_b samp_b amp_b preset_b ramp_b loopen_b",
-        "+ 0 0 frc_b fhi_b flo_b vbp vbpc vbn vdd 0 zcstage",
+        "* clock with 1 ns edges through 50 ohm",
+        f"vclk clk_drive 0 pulse(0 {{vdd}} {ns(FIRST_RISE)} 1n 1n 499n 1u)",
+        "rclk clk_drive clk 50",
+        "",
+        "* idle test pin and test mode off",
+        "vvtest vtest_drive 0 0.8",
+        "rvtest vtest_drive vtest 1k",
+        "vtest test_drive 0 0",
+        "rtest test_drive test 50",
+        "",
+        "* step limit read back by the control block",
+        "vstep step_limit 0 {step_limit}",
+        "",
+        "xcore vin refp cm refn ibias clk vtest bias_en runa runb track frc fhi flo test",
+        "+ hia loa hib lob vdd 0 unazca_core",
     ]
-    if third:
-        lines += [
-            "xc in_c out_b out_c vcm vrefp vrefn sampe_c samp_c 0 vdd 0 samp_c",
-            "+ 0 0 0 0 0 vbp vbpc vbn vdd 0 zcstage",
-        ]
+
+
+def mode_sources(lines, controller):
+    lines += ["", "* controller outputs through 50 ohm"]
+    for name, wave in controller.waves().items():
+        lines.append(f"v{name} {name}_drive 0 pwl({wave.pwl()})")
+        lines.append(f"r{name} {name}_drive {name} 50")
+
+
+def vin_source(lines, first, moves):
+    """VIN through 1 kohm, moved to each value while stage A holds."""
+    points = [f"0 {first:.4f}"]
+    level = first
+    for t, v in moves:
+        points.append(f"{ns(t)} {level:.4f}")
+        points.append(f"{ns(t + 10e-9)} {v:.4f}")
+        level = v
+    lines += ["", "* input through 1 kohm", f"vvin vin_drive 0 pwl({' '.join(points)})",
+              "rvin vin_drive vin 1k"]
+
+
+def control_start(lines, saves, stop):
     lines += [
-        "",
-        "* sub-adc comparator inputs on each stage input: strongarm input pair in reset",
-        ".subckt cmpload in vdd",
-        "xm vdd in tail 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "ct tail 0 5f",
-        ".ends",
-    ]
-    for stage in "abc" if third else "ab":
-        lines += [f"xl{stage}1 in_{stage} vdd cmpload", f"xl{stage}2 in_{stage} vdd cmpload"]
-    lines += [
-        "",
-        "* input through 1 kohm and the bootstrapped switch",
-        "rvin vin_drive vin 1k",
-        "xboot vin in_a boot vdd 0 bootsw",
-    ]
-
-
-def stimuli(lines, windows_a, windows_b, track, decisions_a, decisions_b, enable_at, third=False):
-    a, b = Phases(windows_a), Phases(windows_b)
-    loopen_a = combine(a.samp, track, lambda s, t: s and not t)
-    boot = combine(a.samp, track, lambda s, t: s and t)
-    enable = Wave(0)
-    enable.set(enable_at, 1)
-    lines.append("")
-    lines.append("* phase signals with the phasegen timing")
-    for stage, phases, loopen in (("a", a, loopen_a), ("b", b, b.samp)):
-        source(lines, f"sampe_{stage}", phases.sampe)
-        source(lines, f"samp_{stage}", phases.samp)
-        source(lines, f"amp_{stage}", phases.amp)
-        source(lines, f"preset_{stage}", phases.preset)
-        source(lines, f"ramp_{stage}", phases.ramp)
-        source(lines, f"loopen_{stage}", loopen)
-    if third:
-        c = Phases([])
-        source(lines, "sampe_c", c.sampe)
-        source(lines, "samp_c", c.samp)
-    source(lines, "boot", boot)
-    source(lines, "bias_en", enable)
-    lines.append("")
-    lines.append("* forced decisions")
-    for stage, decisions in (("a", decisions_a), ("b", decisions_b)):
-        high, low = Wave(0), Wave(0)
-        for t, d in decisions:
-            high.set(t, 1 if d > 0 else 0)
-            low.set(t, 1 if d < 0 else 0)
-        source(lines, f"fhi_{stage}", high)
-        source(lines, f"flo_{stage}", low)
-        lines.append(f"vfrc_{stage} frc_{stage} 0 {{vdd}}")
-
-
-def vin_source(lines, values):
-    points = " ".join(f"{ns(t)} {v:.4f}" for t, v in values)
-    lines.append(f"vvin vin_drive 0 pwl({points})")
-
-
-def stage_deck():
-    start = PERIOD
-    # forced decision and input of stage a, forced decision of stage b: every decision
-    # of each stage sees two inputs at least 0.14 V apart, every residue lies in 0.52 to 1.08 V
-    plan = [
-        (-1, 0.47, -1), (-1, 0.68, +1), (0, 0.72, 0),
-        (0, 0.86, +1), (+1, 1.09, 0), (+1, 0.90, -1),
-    ]
-    windows_a, windows_b, decisions_a, decisions_b = [], [], [], []
-    for k, (da, _, db) in enumerate(plan):
-        t = start + k * PERIOD
-        windows_a.append((t, t + HALF))
-        windows_b.append((t + HALF, t + PERIOD))
-        decisions_a.append((t, da))
-        decisions_b.append((t + HALF, db))
-    vin_points = [(0.0, plan[0][1])]
-    for k, (_, v, _) in enumerate(plan[1:]):
-        t = start + k * PERIOD + 0.1e-6
-        vin_points.append((t, vin_points[-1][1]))
-        vin_points.append((t + 10e-9, v))
-    stop = start + len(plan) * PERIOD
-
-    lines = ["* zcstage gain, stage a into b into c, three forced decisions each", ""]
-    common(lines, third=True)
-    vin_source(lines, vin_points)
-    stimuli(lines, windows_a, windows_b, Wave(1), decisions_a, decisions_b, ENABLE, third=True)
-
-    control = [
         "",
         ".control",
         "set num_threads=1",
-        "save v(out_a) v(out_b) v(in_b) v(vcm) v(xa.x) v(xb.x)",
-        f"tran 5n {ns(stop)}",
+        f"save {' '.join(saves)}",
+        "let limit = @vstep[dc]",
+        f"tran 1n {ns(stop)} 0 $&limit",
         "let failed = 0",
-        "let vxa = v(vcm) - v(xa.x)",
-        "let vxb = v(vcm) - v(xb.x)",
+        "let half = v(vdd)[0] / 2",
     ]
-    for k in range(len(plan)):
-        t = start + k * PERIOD
-        for name, expr, at in (
-            (f"oa{k}", "v(out_a)", t + HALF - 1e-9),
-            (f"ib{k}", "v(in_b)", t + HALF - 1e-9),
-            (f"ob{k}", "v(out_b)", t + PERIOD - 1e-9),
-            (f"xa{k}", "vxa", t + RAMP_RISE),
-            (f"xb{k}", "vxb", t + HALF + RAMP_RISE),
-        ):
-            control.append(f"let {name} = 1e30")
-            control.append(f"meas tran {name} find {expr} at={ns(at)}")
-            control.append(f"if {name} > 1e29")
-            control.append("  let failed = failed + 1")
-            control.append("end")
-    gains = []
-    for d in (-1, 0, 1):
-        i, j = [k for k, p in enumerate(plan) if p[0] == d]
-        gains.append((f"a{d:+d}", f"(oa{j} - oa{i}) / ({plan[j][1]} - {plan[i][1]})"))
-    for d in (-1, 0, 1):
-        i, j = [k for k, p in enumerate(plan) if p[2] == d]
-        gains.append((f"b{d:+d}", f"(ob{j} - ob{i}) / (ib{j} - ib{i})"))
-    control.append("let worst = 0")
-    for i, (label, g) in enumerate(gains):
-        control.append(f"let g{i} = {g}")
-        control.append(f"echo gain_{label.replace('+', 'p').replace('-', 'm')} = $&g{i}")
-        control.append(f"let e{i} = abs(g{i} / 2 - 1) * 100")
-        control.append(f"if e{i} > worst")
-        control.append(f"  let worst = e{i}")
-        control.append("end")
-    control.append("let vxmin = 1e30")
-    for k in range(len(plan)):
-        for stage in "ab":
-            control.append(f"if x{stage}{k} < vxmin")
-            control.append(f"  let vxmin = x{stage}{k}")
-            control.append("end")
-    control += [
-        "let vxmin_mv = vxmin * 1000",
-        "if failed = 0",
-        "  echo gain_error_pct = $&worst",
-        "  echo vx_start_mv = $&vxmin_mv",
+
+
+def measure(lines, name, spec):
+    lines += [
+        f"let {name} = 1e30",
+        f"meas tran {name} {spec}",
+        f"if {name} gt 1e29",
+        "  let failed = failed + 1",
+        "end",
+    ]
+
+
+def control_end(lines, figures):
+    lines.append("if failed = 0")
+    lines += [f"  echo {figure} = $&{value}" for figure, value in figures]
+    lines += [
         "else",
         "  echo measurements failed: $&failed",
         "end",
-        "rusage totaltime",
+        "rusage time",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines + control) + "\n"
+
+
+def stage_plan():
+    """Forced decision of stage A, its input, and the decision that stage B must take.
+
+    Stage B decides freely on its own comparators, so each of its inputs sits at least
+    50 mV inside its decision band, and 150 mV above THI, where the strobe kick on CMPIN
+    raises the threshold.
+    """
+    plan = []
+    for decision_a, residue, decision_b in (
+        (0, 0.70, 0), (+1, 1.06, +1), (-1, 0.58, -1),
+        (0, 1.16, +1), (+1, 0.48, -1), (-1, 0.82, 0),
+    ):
+        vin = (residue - OVERSHOOT + VCM + decision_a * (VREFP - VCM)) / 2
+        plan.append((decision_a, round(vin, 4), decision_b))
+    return plan
+
+
+def stage_deck():
+    plan = stage_plan()
+    cycles = [FIRST + 2 * k for k in range(len(plan))]
+    controller = Controller(cycles[-1] + 2)
+    for cycle, (decision_a, _, _) in zip(cycles, plan):
+        controller.amplify_a(cycle, decision_a)
+        controller.amplify_b(cycle, loaded_by_a=True)
+    stop = rise(cycles[-1] + 1)
+
+    lines = []
+    header(lines, "* zcstage gain, stages a and b in the core, three decisions each")
+    mode_sources(lines, controller)
+    vin_source(lines, plan[0][1], [(rise(c - 1) + VIN_MOVE, p[1]) for c, p in zip(cycles[1:], plan[1:])])
+
+    saves = ["v(vdd)", "v(cm)", "v(hib)", "v(lob)", "v(xcore.ina)", "v(xcore.outa)", "v(xcore.inb)",
+             "v(xcore.outb)", "v(xcore.xa.x)", "v(xcore.xb.x)", "v(xcore.ramp_a)", "v(xcore.ramp_b)"]
+    control_start(lines, saves, stop)
+    lines += ["let vxa = v(cm) - v(xcore.xa.x)", "let vxb = v(cm) - v(xcore.xb.x)"]
+    for k, cycle in enumerate(cycles):
+        measure(lines, f"ia{k}", f"find v(xcore.ina) at={ns(rise(cycle) - 1e-9)}")
+        measure(lines, f"oa{k}", f"find v(xcore.outa) at={ns(fall(cycle) - 1e-9)}")
+        measure(lines, f"ib{k}", f"find v(xcore.inb) at={ns(fall(cycle) - 1e-9)}")
+        measure(lines, f"ob{k}", f"find v(xcore.outb) at={ns(rise(cycle + 1) - 1e-9)}")
+        measure(lines, f"hb{k}", f"find v(hib) at={ns(rise(cycle + 1) - 1e-9)}")
+        measure(lines, f"lb{k}", f"find v(lob) at={ns(rise(cycle + 1) - 1e-9)}")
+        measure(lines, f"ra{k}", f"when v(xcore.ramp_a)=$&half rise=1 from={ns(rise(cycle))} to={ns(fall(cycle))}")
+        measure(lines, f"rb{k}", f"when v(xcore.ramp_b)=$&half rise=1 from={ns(fall(cycle))} to={ns(rise(cycle + 1))}")
+        measure(lines, f"xa{k}", f"find vxa at=$&ra{k}")
+        measure(lines, f"xb{k}", f"find vxb at=$&rb{k}")
+
+    # stage b's own decisions must be those planned, or its pairs mix decisions
+    for k, (_, _, decision_b) in enumerate(plan):
+        lines += [
+            f"let db{k} = (hb{k} gt half) - (lb{k} gt half) * (hb{k} lt half)",
+            f"if db{k} ne {decision_b}",
+            "  let failed = failed + 1",
+            f"  echo stage b took $&db{k} at input $&ib{k}, planned {decision_b}",
+            "end",
+        ]
+
+    gains = []
+    for d in (-1, 0, 1):
+        i, j = [k for k, p in enumerate(plan) if p[0] == d]
+        gains.append((f"a{d:+d}", f"(oa{j} - oa{i}) / (ia{j} - ia{i})"))
+    for d in (-1, 0, 1):
+        i, j = [k for k, p in enumerate(plan) if p[2] == d]
+        gains.append((f"b{d:+d}", f"(ob{j} - ob{i}) / (ib{j} - ib{i})"))
+    lines.append("let worst = 0")
+    for i, (label, gain) in enumerate(gains):
+        name = label.replace("+", "p").replace("-", "m")
+        lines += [
+            f"let g{i} = {gain}",
+            f"echo gain_{name} = $&g{i}",
+            f"let e{i} = abs(g{i} / 2 - 1) * 100",
+            f"if e{i} gt worst",
+            f"  let worst = e{i}",
+            "end",
+        ]
+    lines.append("let vxmin = 1e30")
+    for k in range(len(plan)):
+        for stage in "ab":
+            lines += [f"if x{stage}{k} lt vxmin", f"  let vxmin = x{stage}{k}", "end"]
+    lines.append("let vxmin_mv = vxmin * 1000")
+    control_end(lines, [("gain_error_pct", "worst"), ("vx_start_mv", "vxmin_mv")])
+    return "\n".join(lines) + "\n"
 
 
 def residue_deck():
-    start = PERIOD
     inputs = [0.6 + 0.025 * k for k in range(17)]
-    windows_a = [(start + k * PERIOD, start + k * PERIOD + HALF) for k in range(len(inputs))]
-    vin_points = [(0.0, inputs[0])]
-    for k, v in enumerate(inputs[1:]):
-        t = start + k * PERIOD + 0.1e-6
-        vin_points.append((t, vin_points[-1][1]))
-        vin_points.append((t + 10e-9, v))
-    stop = windows_a[-1][1]
+    cycles = [FIRST + k for k in range(len(inputs))]
+    controller = Controller(cycles[-1] + 1)
+    for cycle in cycles:
+        controller.amplify_a(cycle, 0)
+    stop = fall(cycles[-1])
 
-    lines = ["* zcstage residue linearity, stage a with d = 0 loaded by stage b", ""]
-    common(lines)
-    vin_source(lines, vin_points)
-    stimuli(lines, windows_a, [], Wave(1), [(0.0, 0)], [(0.0, 0)], ENABLE)
-    control = [
-        "",
-        ".control",
-        "set num_threads=1",
-        "save v(out_a)",
-        f"tran 5n {ns(stop)}",
-        "let failed = 0",
-        f"let vin = vector({len(inputs)})",
-        f"let res = vector({len(inputs)})",
-    ]
-    for k, (v, (_, stop_k)) in enumerate(zip(inputs, windows_a)):
-        control += [
-            f"let r{k} = 1e30",
-            f"meas tran r{k} find v(out_a) at={ns(stop_k - 1e-9)}",
-            f"if r{k} > 1e29",
-            "  let failed = failed + 1",
-            "end",
-            f"let vin[{k}] = {v:.4f}",
-            f"let res[{k}] = r{k}",
-        ]
-    control += [
+    lines = []
+    header(lines, "* zcstage residue linearity, stage a at d = 0 loaded by stage b sampling")
+    mode_sources(lines, controller)
+    vin_source(lines, inputs[0], [(rise(c - 1) + VIN_MOVE, v) for c, v in zip(cycles[1:], inputs[1:])])
+
+    control_start(lines, ["v(vdd)", "v(xcore.ina)", "v(xcore.outa)"], stop)
+    lines += [f"let vin = vector({len(inputs)})", f"let res = vector({len(inputs)})"]
+    for k, cycle in enumerate(cycles):
+        measure(lines, f"i{k}", f"find v(xcore.ina) at={ns(rise(cycle) - 1e-9)}")
+        measure(lines, f"r{k}", f"find v(xcore.outa) at={ns(fall(cycle) - 1e-9)}")
+        lines += [f"let vin[{k}] = i{k}", f"let res[{k}] = r{k}"]
+    lines += [
         "let n = length(vin)",
         "let mx = mean(vin)",
         "let my = mean(res)",
@@ -317,77 +322,46 @@ def residue_deck():
         "let fit = my + slope * (vin - mx)",
         "let inl = vecmax(abs(res - fit)) * 1000",
         "let span = (res[n - 1] - res[0]) * 1000",
-        "if failed = 0",
-        "  echo inl_mv = $&inl",
-        "  echo residue_gain = $&slope",
-        "  echo residue_span_mv = $&span",
-        "else",
-        "  echo measurements failed: $&failed",
-        "end",
         "print res - fit",
-        "rusage totaltime",
-        ".endc",
-        ".end",
     ]
-    return "\n".join(lines + control) + "\n"
+    control_end(lines, [("inl_mv", "inl"), ("residue_gain", "slope"), ("residue_span_mv", "span")])
+    return "\n".join(lines) + "\n"
 
 
 def timing_deck():
-    phase = PERIOD
-    lines = ["* zcstage firing time and overshoot, 1.2 V residue", ""]
-    common(lines)
-    vin_source(lines, [(0.0, 1.0)])
-    stimuli(lines, [(phase, phase + HALF)], [], Wave(1), [(0.0, 0)], [(0.0, 0)], ENABLE)
-    stop = phase + HALF
-    control = [
-        "",
-        ".control",
-        "set num_threads=1",
-        "save v(out_a) v(xa.x) v(vcm) v(xa.fire) v(vdd)",
-        f"tran 1n {ns(stop)}",
-        "let failed = 0",
-        "let half = v(vdd)[0] / 2",
-        "let tfire = 1e30",
-        f"meas tran tfire when v(xa.fire)=$&half rise=1 from={ns(phase)}",
-        "let ocross = 1e30",
-        f"meas tran ocross find v(out_a) when v(xa.x)=v(vcm) rise=1 from={ns(phase + RAMP_RISE)}",
-        "let ofinal = 1e30",
-        f"meas tran ofinal find v(out_a) at={ns(stop - 1e-9)}",
-        "if tfire > 1e29",
-        "  let failed = failed + 1",
-        "end",
-        "if ocross > 1e29",
-        "  let failed = failed + 1",
-        "end",
-        "if ofinal > 1e29",
-        "  let failed = failed + 1",
-        "end",
-        f"let fire_ns = (tfire - {phase:.3e}) * 1e9",
+    # d = 0 at 1.0 V gives a 1.2 V residue plus the overshoot
+    cycle = FIRST
+    controller = Controller(cycle + 1)
+    controller.amplify_a(cycle, 0)
+    stop = fall(cycle)
+
+    lines = []
+    header(lines, "* zcstage firing time and overshoot, 1.2 V residue after an idle frame", fine=False)
+    mode_sources(lines, controller)
+    vin_source(lines, 1.0, [])
+
+    saves = ["v(vdd)", "v(clk)", "v(cm)", "v(xcore.outa)", "v(xcore.xa.x)", "v(xcore.xa.fire)",
+             "v(xcore.ramp_a)"]
+    control_start(lines, saves, stop)
+    measure(lines, "tclk", f"when v(clk)=$&half rise=1 from={ns(rise(cycle) - 5e-9)}")
+    measure(lines, "tramp", f"when v(xcore.ramp_a)=$&half rise=1 from={ns(rise(cycle))} to={ns(stop)}")
+    measure(lines, "tfire", f"when v(xcore.xa.fire)=$&half rise=1 from={ns(rise(cycle))} to={ns(stop)}")
+    measure(lines, "ocross", "find v(xcore.outa) when v(xcore.xa.x)=v(cm) rise=1 from=$&tramp")
+    measure(lines, "ofinal", f"find v(xcore.outa) at={ns(stop - 1e-9)}")
+    lines += [
+        "let fire_ns = (tfire - tclk) * 1e9",
         "let overshoot_mv = (ofinal - ocross) * 1000",
         "let residue_v = ofinal",
-        "if failed = 0",
-        "  echo fire_ns = $&fire_ns",
-        "  echo overshoot_mv = $&overshoot_mv",
-        "  echo residue_v = $&residue_v",
-        "else",
-        "  echo measurements failed: $&failed",
-        "end",
-        "rusage totaltime",
-        ".endc",
-        ".end",
     ]
-    return "\n".join(lines + control) + "\n"
-
-
-def write(path, text):
-    path.write_text(text)
+    control_end(lines, [("fire_ns", "fire_ns"), ("overshoot_mv", "overshoot_mv"), ("residue_v", "residue_v")])
+    return "\n".join(lines) + "\n"
 
 
 def main():
     root = pathlib.Path(__file__).resolve().parent
-    write(root / "stage.sp", stage_deck())
-    write(root / "residue.sp", residue_deck())
-    write(root / "timing.sp", timing_deck())
+    (root / "stage.sp").write_text(stage_deck())
+    (root / "residue.sp").write_text(residue_deck())
+    (root / "timing.sp").write_text(timing_deck())
     return 0
 
 
