@@ -2,6 +2,12 @@ unazca convert: five dc inputs after a one-point trim, whole converter from powe
 
 .include ../spice/unazca.spice
 
+* the residue forms on ramps of 500 ns, and a longer step let a detector fire early;
+* xtrtol keeps the default trtol, which d_cosim would otherwise cut to 1
+.param step_max = 2n
+.csparam step_limit = {step_max}
+.options xtrtol=7
+
 * supplies and references ramp up from 0 v
 vdd vdd 0 pwl(0 0 1u {vdd})
 vrefp refp_src 0 pwl(0 0 1u 1.3)
@@ -41,7 +47,8 @@ xdut vin refp cm refn ibias clk rst_n halt force1 force0 vtest
 .control
 set num_threads=1
 save vdd dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy
-tran 10n 136u 0 50n
+echo "step limit $&step_limit"
+tran 10n 136u 0 $&step_limit
 rusage time
 
 let vth = v(vdd)[length(v(vdd)) - 1] / 2

@@ -271,14 +271,16 @@ def zcstage(path):
     sch.pfet("MPCLOAD1", "VDD", "MIR_D", "MIR_D", 0.6, 0.6, "mirror, its offset divided by a gain of 16", lvt=True)
     sch.pfet("MPCLOAD2", "VDD", "MIR_D", "MIR_O", 0.6, 0.6, "mirror, its offset divided by a gain of 16", lvt=True)
     sch.nfet("MPCLAMP", "MIR_O", "MIR_O", "MIR_D", 0.42, 0.5, "limits the idle swing of MIR_O", lvt=True)
-    # output latch: a copy of the mirror load against a 1 uA sink, so it trips close to
-    # balance at every corner; the feedback pfet makes it regenerative
+    # output stage: a copy of the mirror load against a 1 uA sink, so it trips close to
+    # balance at every corner. DET_Q has no feedback and one dc solution, and a static
+    # nand latch holds the fire, because a regenerative pull-up on DET_Q gave the node two
+    # states that a long time step could jump between with nothing driving it
     sch.pfet("MOS1", "VDD", "MIR_O", "DET_Q", 0.6, 0.6, "copy of the mirror load", lvt=True)
     sch.nfet("MOS2", "DET_Q", "VBN", "VSS", 1, 2, "1 uA sink")
-    sch.pfet("MOSFB", "VDD", "FIRE_N", "DET_Q", 0.42, 0.5, "weak regenerative pull-up")
-    sch.nfet("MOSRST", "DET_Q", "PRESET_BUF", "VSS", 0.84, 0.15, "reset, beats both pull-ups")
-    sch.inverter("FIRE1", "DET_Q", "FIRE_N")
-    sch.inverter("FIRE2", "FIRE_N", "FIRE")
+    sch.nfet("MOSRST", "DET_Q", "PRESET_BUF", "VSS", 0.84, 0.15, "reset, beats the copy")
+    sch.inverter("FIRE1", "DET_Q", "DET_N")
+    sch.nand("FIRESET", ["DET_N", "FIRE_N"], "FIRE")
+    sch.nand("FIRERST", ["PRESET_N", "FIRE"], "FIRE_N")
 
     sch.write(path, ports)
 
