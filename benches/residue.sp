@@ -4,7 +4,9 @@
 
 * the residue must be resolved to about 10 uV, which the default tolerances miss
 .options reltol=1e-5
-.param step_limit=5n
+* the residue forms on ramps of 500 ns, where a long step once let a detector fire early
+.param step_max = 5n
+.csparam step_limit = {step_max}
 
 vvdd vdd 0 {vdd}
 
@@ -34,9 +36,6 @@ rvtest vtest_drive vtest 1k
 vtest test_drive 0 0
 rtest test_drive test 50
 
-* step limit read back by the control block
-vstep step_limit 0 {step_limit}
-
 xcore vin refp cm refn ibias clk vtest bias_en runa runb track frc fhi flo test
 + hia loa hib lob vdd 0 unazca_core
 
@@ -63,8 +62,8 @@ rvin vin_drive vin 1k
 .control
 set num_threads=1
 save v(vdd) v(xcore.ina) v(xcore.outa)
-let limit = @vstep[dc]
-tran 1n 33000.000n 0 $&limit
+echo step limit $&step_limit
+tran 1n 33000.000n 0 $&step_limit
 let failed = 0
 let half = v(vdd)[0] / 2
 let vin = vector(17)

@@ -118,7 +118,9 @@ def header(lines, title, fine=True):
         lines += ["* the residue must be resolved to about 10 uV, which the default tolerances miss",
                   ".options reltol=1e-5"]
     lines += [
-        f".param step_limit={STEP_LIMIT * 1e9:g}n",
+        "* the residue forms on ramps of 500 ns, where a long step once let a detector fire early",
+        f".param step_max = {STEP_LIMIT * 1e9:g}n",
+        ".csparam step_limit = {step_max}",
         "",
         "vvdd vdd 0 {vdd}",
         "",
@@ -147,9 +149,6 @@ def header(lines, title, fine=True):
         "rvtest vtest_drive vtest 1k",
         "vtest test_drive 0 0",
         "rtest test_drive test 50",
-        "",
-        "* step limit read back by the control block",
-        "vstep step_limit 0 {step_limit}",
         "",
         "xcore vin refp cm refn ibias clk vtest bias_en runa runb track frc fhi flo test",
         "+ hia loa hib lob vdd 0 unazca_core",
@@ -181,8 +180,8 @@ def control_start(lines, saves, stop):
         ".control",
         "set num_threads=1",
         f"save {' '.join(saves)}",
-        "let limit = @vstep[dc]",
-        f"tran 1n {ns(stop)} 0 $&limit",
+        "echo step limit $&step_limit",
+        f"tran 1n {ns(stop)} 0 $&step_limit",
         "let failed = 0",
         "let half = v(vdd)[0] / 2",
     ]
@@ -336,7 +335,7 @@ def timing_deck():
     stop = fall(cycle)
 
     lines = []
-    header(lines, "* zcstage firing time and overshoot, 1.2 V residue after an idle frame", fine=False)
+    header(lines, "* zcstage firing time and overshoot, 1.2 V residue after an idle frame")
     mode_sources(lines, controller)
     vin_source(lines, 1.0, [])
 
