@@ -112,12 +112,16 @@ class Controller:
                 "frc": frc, "fhi": fhi, "flo": flo}
 
 
-def header(lines, title, fine=True):
-    lines += [title, "", ".include ../spice/unazca_core.spice", ""]
-    if fine:
-        lines += ["* the residue must be resolved to about 10 uV, which the default tolerances miss",
-                  ".options reltol=1e-5"]
+def header(lines, title):
     lines += [
+        title,
+        "",
+        ".include ../spice/unazca_core.spice",
+        "",
+        "* the residue must be resolved to about 10 uV, and at reltol 1e-4 the detector fired",
+        "* before the summing node reached VCM",
+        ".options reltol=1e-5",
+        "",
         "* the residue forms on ramps of 500 ns, where a long step once let a detector fire early",
         f".param step_max = {STEP_LIMIT * 1e9:g}n",
         ".csparam step_limit = {step_max}",
