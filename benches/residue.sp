@@ -7,7 +7,7 @@
 .options reltol=1e-5
 
 * the residue forms on ramps of 500 ns, where a long step once let a detector fire early
-.param step_max = 5n
+.param step_max = 2.5n
 .csparam step_limit = {step_max}
 
 vvdd vdd 0 {vdd}

@@ -25,7 +25,7 @@ FIRST = WAKE + 1
 # the input moves while stage A holds, well clear of both clock edges
 VIN_MOVE = 100e-9
 
-STEP_LIMIT = 5e-9
+STEP_LIMIT = 2.5e-9
 
 # bench references and ladder taps, stage B's comparators decide on the tap values
 VREFP, VCM, VREFN = 1.3, 0.8, 0.3
