@@ -38,5 +38,8 @@ signoff: setup netlists rtl
 
 check: test signoff
 
+crossings: setup netlists rtl
+	python3 scripts/crossings.py
+
 clean:
 	rm -rf build

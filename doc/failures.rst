@@ -114,5 +114,8 @@ Test comparator offset moves with level
 Tester bench lost its controller in another folder
    The tester's bench writes its own decks, and the first CI run in a clone under a folder with capital letters gave no null at any corner. ngspice lowers the case of a model's string parameters, so d_cosim looked for the compiled controller under a lower-case path that did not exist, and the controller's outputs stayed low. The bench now copies the compiled controller into its run folder under a lower-case name, and a test checks the deck that it writes.
 
-Stage B's loop gate after a long idle at ff_hot
-   At ff_hot the whole converter converts with errors up to 44.9 LSB, while the residue bench at ff_hot, which pulses every phase signal each cycle, is linear to 0.04 mV. In the whole converter stage B's LOOPEN stays high for the 15 us between frames, and in the first amplify phase of a frame stage A's output ramped at about 18 mV/ns while stage B's input followed it only slowly. Stage B's bottom plates were therefore not loading A's output through the loop gate, the detector fired on a light load, and the residue collapsed as the charge shared afterwards. The loop gate is bootstrapped, and its boosted gate droops by leakage at 85 C when it is held on for long, as the input switch's did before its precharge device was changed. This is open. The fix is either a low-leakage precharge device in the loop gate's booster or a LOOPEN_B that opens between frames so that the booster recharges.
+Detector fired early after a long time step
+   At ff_hot the whole converter missed by up to 59 LSB, and the cause first given, a weak loop gate after the idle between frames, does not hold: that booster keeps over 1.5 V of drive. Probing VIN = 0.60 V showed stage A's detector output latch going from 0 to 1.5 V within one 0.76 ns step that followed a 7.6 ns step across the ramp, with the summing node still 27 mV short of VCM and the preamplifier not crossed. The latch's low state was held only by a 1 uA sink against a regenerative pull-up, so the node had two solutions and the solver jumped between them. The detector's output node now has no feedback and one solution, and a static NAND latch reset by PRESET holds the fire.
+
+Overshoot set by the time step at trtol 7
+   With trtol kept at 7 under d_cosim and a 2 ns step limit, the ff_hot converter gave a trim code of 268 and with 1 ns 279, so the offset moved by 5.4 mV. The timing bench at ff_hot with reltol 1e-4 showed why: the overshoot read 22.3, 26.4, 30.4 and 30.5 mV at step limits of 2, 1, 0.5 and 0.25 ns with trtol 7, and 30.45 mV within 0.03 mV at every limit from 1 to 20 ns with trtol 1. Trtol 3 was no better than 7. The truncation-error control at trtol 7 lets the detector's delay stretch over long steps. At trtol 1 the ff_hot converter still read frames out of order with a 5 ns step limit (the 0.41 V input gave a code below the trim) and converted within 0.5 LSB with 2.5 ns, so the convert bench keeps trtol at 1 with a 2 ns step limit.
