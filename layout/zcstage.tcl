@@ -1,0 +1,510 @@
+# zcstage layout on sky130A with Magic's device generators.
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/zcstage.tcl
+# Devices are placed in one row and every net is a fixed metal3 track in the channel above
+# it, reached by a vertical metal2 stub from each terminal (metal4 from the capacitors).
+# Sizes and connections are read from the schematic netlist, so the two cannot drift apart.
+
+set netlist build/xschem/zcstage.spice
+set outdir build/layout
+file mkdir $outdir
+snap internal
+
+# netlist
+proc read_devices {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    regsub -all {\n\+} $text { } text
+    set devices [dict create]
+    foreach line [split $text \n] {
+        if {![string match X* $line]} continue
+        set words [regexp -all -inline {\S+} $line]
+        set nodes {}
+        set model ""
+        foreach word [lrange $words 1 end] {
+            if {[string match sky130_fd_pr__* $word]} {set model $word; break}
+            lappend nodes $word
+        }
+        set w 0; set l 0; set nf 1
+        regexp { W=([0-9.]+)} $line -> w
+        regexp { L=([0-9.]+)} $line -> l
+        regexp { nf=([0-9]+)} $line -> nf
+        dict set devices [string range [lindex $words 0] 1 end] \
+            [dict create model $model nodes $nodes w $w l $l nf $nf]
+    }
+    return $devices
+}
+set devices [read_devices $netlist]
+cd $outdir
+
+proc g {v} {return [format %.3f [expr {round($v * 200) / 200.0}]]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [g [expr {min($x1, $x2)}]]um [g [expr {min($y1, $y2)}]]um [g [expr {max($x1, $x2)}]]um [g [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+proc square {layer x y half} {rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]}
+
+proc via1 {x y} {
+    square metal1 $x $y 0.16
+    square metal2 $x $y 0.16
+    square via1 $x $y 0.13
+}
+
+proc mcon {x y} {
+    square metal1 $x $y 0.16
+    square viali $x $y 0.085
+}
+
+# bounding box of one layer inside a region, in um
+proc extent {layer x1 y1 x2 y2} {
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    select clear
+    select area $layer
+    set b [select bbox]
+    select clear
+    return [lmap v $b {expr {$v * 0.005}}]
+}
+
+# device measurement, drawn once in a scratch cell
+set measured [dict create]
+proc params {model w l} {
+    set base [string range $model 14 end]
+    if {$base eq "res_high_po"} {set base res_high_po_0p35}
+    set p [sky130::sky130_fd_pr__${base}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf 1
+    return [list sky130::sky130_fd_pr__${base}_draw $p]
+}
+
+proc draw {model w l x y} {
+    global measured
+    set cell [dict get $measured "$model $w $l" cell]
+    getcell $cell child 0 0 parent [g $x]um [g $y]um
+}
+
+proc measure {model w l} {
+    global measured
+    set key "$model $w $l"
+    if {[dict exists $measured $key]} {return [dict get $measured $key]}
+    set cell [string map {. p} "[string range $model 14 end]_w${w}_l${l}"]
+    load $cell
+    box 0 0 0 0
+    lassign [params $model $w $l] command p
+    $command $p
+    save $cell
+    set fixed [property FIXED_BBOX]
+    set bx [expr {[lindex $fixed 2] * 0.005}]
+    set by [expr {[lindex $fixed 3] * 0.005}]
+    set m [dict create bx $bx by $by]
+    if {[string match *fet* $model]} {
+        lassign [extent metal1 0.001 -0.005 [expr {$bx - 0.2}] 0.005] x1 - x2 -
+        dict set m pad [expr {($x1 + $x2) / 2.0}]
+        lassign [extent metal1 -0.005 [expr {$w / 2.0 + 0.01}] 0.005 [expr {$by - 0.1}]] - y1 - y2
+        dict set m gate [expr {($y1 + $y2) / 2.0}]
+    } elseif {[string match *res* $model]} {
+        lassign [extent metal1 -0.005 0.01 0.005 [expr {$by - 0.1}]] - y1 - y2
+        dict set m term [expr {($y1 + $y2) / 2.0}]
+        dict set m reach [expr {($y2 - $y1) / 2.0 + 0.5}]
+    } else {
+        dict set m capm [extent mimcap -20 -20 20 20]
+        dict set m plate [extent metal3 -20 -20 20 20]
+        set right [lindex [dict get $m capm] 2]
+        dict set m strip [extent metal4 [expr {$right + 0.1}] -20 20 20]
+    }
+    dict set m cell $cell
+    dict set measured $key $m
+    return $m
+}
+
+# row placement: every slot records its pins as {net x y layer}
+proc start_cell {name} {
+    global pins cursor rowtop
+    load $name
+    set pins {}
+    set cursor 0.0
+    set rowtop 0.0
+}
+
+proc pin {net x y {layer metal2}} {
+    global pins
+    lappend pins [list $net $x $y $layer]
+}
+
+proc top {y} {
+    global rowtop
+    if {$y > $rowtop} {set rowtop $y}
+}
+
+proc mos {model w l d gate s b} {
+    global cursor
+    set m [measure $model $w $l]
+    set bx [dict get $m bx]
+    set by [dict get $m by]
+    set half [expr {$bx + 0.76}]
+    set x [expr {$cursor + $half}]
+    set y [expr {$by + 0.6}]
+    load_edit
+    draw $model $w $l $x $y
+    set pad [dict get $m pad]
+    foreach {side net} [list -1 $d 1 $s] {
+        set stub [expr {$x + $side * ($bx + 0.5)}]
+        rect metal1 [expr {$x + $side * $pad}] [expr {$y - 0.13}] $stub [expr {$y + 0.13}]
+        via1 $stub $y
+        pin $net $stub $y
+    }
+    set gy [expr {$y + [dict get $m gate] + 0.09}]
+    via1 $x $gy
+    pin $gate $x $gy
+    set bulk [expr {$x + $bx - 0.25}]
+    mcon $bulk [expr {$y + $by}]
+    via1 $bulk [expr {$y + $by}]
+    pin $b $bulk [expr {$y + $by}]
+    if {[string match *pfet* $model]} {
+        rect nwell $cursor [expr {$y - $by - 0.265}] [expr {$cursor + 2 * $half}] [expr {$y + $by + 0.265}]
+    }
+    top [expr {$y + $by + 0.4}]
+    set cursor [expr {$cursor + 2 * $half}]
+}
+
+# a mim capacitor reached on metal4: top plate and the bottom-plate strip
+proc mim {w l plate bottom} {
+    global cursor
+    set m [measure sky130_fd_pr__cap_mim_m3_1 $w $l]
+    lassign [dict get $m plate] px1 py1 px2 py2
+    set x [expr {$cursor + 0.6 - $px1}]
+    set y [expr {0.6 - $py1}]
+    load_edit
+    draw sky130_fd_pr__cap_mim_m3_1 $w $l $x $y
+    lassign [dict get $m capm] cx1 - cx2 -
+    lassign [dict get $m strip] sx1 - sx2 -
+    pin $plate [expr {$x + ($cx1 + $cx2) / 2.0}] $y metal4
+    pin $bottom [expr {$x + ($sx1 + $sx2) / 2.0}] $y metal4
+    top [expr {$y + $py2 + 0.4}]
+    set cursor [expr {$cursor + 1.2 + $px2 - $px1}]
+}
+
+proc load_edit {} {
+    global editcell
+    load $editcell
+}
+
+# one mos per finger, so that fingers can be interleaved
+proc device {name {finger 0}} {
+    global devices
+    set dev [dict get $devices $name]
+    set model [dict get $dev model]
+    set nodes [dict get $dev nodes]
+    if {[string match *cap_mim* $model]} {
+        mim [dict get $dev w] [dict get $dev l] {*}$nodes
+        return
+    }
+    set w [expr {[dict get $dev w] / [dict get $dev nf]}]
+    mos $model $w [dict get $dev l] {*}$nodes
+}
+
+proc fingers {name} {
+    global devices
+    for {set i 0} {$i < [dict get $devices $name nf]} {incr i} {device $name $i}
+}
+
+# two matched resistors, each four series segments, interleaved ABABABAB
+proc resistor_pair {first second} {
+    global devices cursor
+    set a [dict get $devices $first]
+    set b [dict get $devices $second]
+    set l [expr {[dict get $a l] / 4.0}]
+    set m [measure sky130_fd_pr__res_high_po [dict get $a w] $l]
+    set bx [dict get $m bx]
+    set by [dict get $m by]
+    set term [dict get $m term]
+    set reach [dict get $m reach]
+    set pitch [expr {2 * $bx}]
+    set x0 [expr {$cursor + 0.8 + $bx}]
+    set y [expr {$by + 0.6}]
+    load_edit
+    for {set i 0} {$i < 8} {incr i} {
+        draw sky130_fd_pr__res_high_po [dict get $a w] $l [expr {$x0 + $i * $pitch}] $y
+    }
+    set upper [expr {$y + $term}]
+    set lower [expr {$y - $term}]
+    set x [lmap i {0 1 2 3 4 5 6 7} {expr {$x0 + $i * $pitch}}]
+    # first resistor on metal1 detours, second on metal2 at the pads
+    foreach {i j level} {0 2 lower 4 6 lower 2 4 upper} {
+        set pad [set $level]
+        set away [expr {$level eq "upper" ? $pad + $reach : $pad - $reach}]
+        rect metal1 [expr {[lindex $x $i] - 0.16}] [expr {min($pad, $away) - 0.16}] \
+            [expr {[lindex $x $i] + 0.16}] [expr {max($pad, $away) + 0.16}]
+        rect metal1 [expr {[lindex $x $j] - 0.16}] [expr {min($pad, $away) - 0.16}] \
+            [expr {[lindex $x $j] + 0.16}] [expr {max($pad, $away) + 0.16}]
+        rect metal1 [lindex $x $i] [expr {$away - 0.16}] [lindex $x $j] [expr {$away + 0.16}]
+    }
+    foreach {i j level} {1 3 lower 5 7 lower 3 5 upper} {
+        set pad [set $level]
+        via1 [lindex $x $i] $pad
+        via1 [lindex $x $j] $pad
+        rect metal2 [lindex $x $i] [expr {$pad - 0.16}] [lindex $x $j] [expr {$pad + 0.16}]
+    }
+    lassign [dict get $a nodes] plus minus body
+    foreach i {0 6} net [list $plus $minus] {
+        via1 [lindex $x $i] $upper
+        pin $net [lindex $x $i] $upper
+    }
+    lassign [dict get $b nodes] plus minus body
+    foreach i {1 7} net [list $plus $minus] {
+        via1 [lindex $x $i] $upper
+        pin $net [lindex $x $i] $upper
+    }
+    set bulk [expr {$x0 + $bx}]
+    mcon $bulk [expr {$y + $by}]
+    via1 $bulk [expr {$y + $by}]
+    pin $body $bulk [expr {$y + $by}]
+    top [expr {$y + $by + 0.4}]
+    set cursor [expr {$cursor + 1.6 + 8 * $pitch}]
+}
+
+# channel: one metal3 track for each net, stubs reach it through via2 (metal2) or via3 (metal4)
+proc channel {first} {
+    global pins rowtop
+    set nets $first
+    foreach p $pins {
+        if {[lsearch -exact $nets [lindex $p 0]] < 0} {lappend nets [lindex $p 0]}
+    }
+    set base [expr {$rowtop + 1.0}]
+    set tracks [dict create]
+    set index 0
+    foreach net $nets {
+        set xs {}
+        foreach p $pins {
+            if {[lindex $p 0] eq $net} {lappend xs [lindex $p 1]}
+        }
+        if {![llength $xs]} continue
+        set ty [expr {$base + 0.7 * $index}]
+        dict set tracks $net $ty
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.19}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.19, $x1 + 1.0)}]
+        rect metal3 $x1 [expr {$ty - 0.17}] $x2 [expr {$ty + 0.17}]
+        incr index
+    }
+    foreach p $pins {
+        lassign $p net x y layer
+        set ty [dict get $tracks $net]
+        if {$layer eq "metal2"} {
+            rect metal2 [expr {$x - 0.1}] [expr {min($y, $ty)}] [expr {$x + 0.1}] [expr {max($y, $ty)}]
+            square metal2 $x $ty 0.185
+            square metal3 $x $ty 0.17
+            square via2 $x $ty 0.14
+        } else {
+            rect metal4 [expr {$x - 0.2}] [expr {min($y, $ty)}] [expr {$x + 0.2}] [expr {max($y, $ty)}]
+            square metal4 $x $ty 0.2
+            square metal3 $x $ty 0.19
+            square via3 $x $ty 0.16
+        }
+    }
+    return $tracks
+}
+
+# common-centroid capacitors: ABBA over BAAB inside a ring of dummies, all on one unit
+proc capacitor_array {} {
+    global devices cursor
+    set w [dict get $devices C1A w]
+    set m [measure sky130_fd_pr__cap_mim_m3_1 $w $w]
+    lassign [dict get $m plate] px1 py1 px2 py2
+    lassign [dict get $m capm] cx1 cy1 cx2 cy2
+    lassign [dict get $m strip] sx1 - sx2 -
+    set pitch 12.0
+    set ax [expr {$cursor + 3.0}]
+    set ay 0.6
+    set cx [lmap c {0 1 2 3 4 5} {expr {$ax - $px1 + $c * $pitch}}]
+    set cy [lmap r {0 1 2 3} {expr {$ay - $py1 + $r * $pitch}}]
+    set plate [expr {($cx1 + $cx2) / 2.0}]
+    set tab [expr {$sx1 - 0.9}]
+    set gap01 [expr {[lindex $cy 0] + $py2 + ($pitch - $py2 + $py1) / 2.0}]
+    set gap12 [expr {$gap01 + $pitch}]
+    set gap23 [expr {$gap12 + $pitch}]
+    set left [expr {$ax - 1.0}]
+    set right [expr {[lindex $cx 5] + $px2 + 3.0}]
+    set exit [expr {[lindex $cx 5] + $px2 + 1.2}]
+    load_edit
+    set units {2 {C1A C2A C2B C1B} 1 {C2C C1C C1D C2D}}
+    for {set r 0} {$r < 4} {incr r} {
+        for {set c 0} {$c < 6} {incr c} {
+            set x [lindex $cx $c]
+            set y [lindex $cy $r]
+            draw sky130_fd_pr__cap_mim_m3_1 $w $w $x $y
+            if {[dict exists $units $r] && $c >= 1 && $c <= 4} {
+                set name [lindex [dict get $units $r] [expr {$c - 1}]]
+                set bottom [lindex [dict get $devices $name nodes] 1]
+                # top plate to the X bus between the real rows, bottom plate away from it
+                set toward [expr {$r == 1 ? 1 : -1}]
+                rect metal4 [expr {$x + $plate - 0.8}] $y [expr {$x + $plate + 0.8}] $gap12
+                set bus [expr {$r == 1 ? $gap01 : $gap23}]
+                set lane [expr {$bottom eq "C1B" ? 0.6 : -0.6}]
+                set lane [expr {$bus + $toward * $lane}]
+                rect metal3 [expr {$x + $tab - 0.3}] $y [expr {$x + $tab + 0.3}] $lane
+                rect metal2 [expr {$x + $tab - 0.3}] [expr {$lane - 0.2}] [expr {$x + $tab + 0.3}] [expr {$lane + 0.2}]
+                square via2 [expr {$x + $tab}] $lane 0.14
+                dict set lanes $bottom $r $lane
+            } else {
+                # dummy: top plate joined to its bottom-plate strip
+                rect metal4 [expr {$x + $cx2 - 0.4}] [expr {$y - 0.5}] [expr {$x + $sx2}] [expr {$y + 0.5}]
+            }
+        }
+    }
+
+    # bottom-plate buses, C1B leaves on the left and C2B on the right
+    foreach r {1 2} {
+        set lane [dict get $lanes C1B $r]
+        rect metal2 [expr {$left - 0.2}] [expr {$lane - 0.2}] [expr {[lindex $cx 4] + $tab + 0.3}] [expr {$lane + 0.2}]
+        set lane [dict get $lanes C2B $r]
+        rect metal2 [expr {[lindex $cx 1] + $tab - 0.3}] [expr {$lane - 0.2}] [expr {$right + 0.2}] [expr {$lane + 0.2}]
+    }
+    rect metal2 [expr {$left - 0.2}] [dict get $lanes C1B 1] [expr {$left + 0.2}] [dict get $lanes C1B 2]
+    rect metal2 [expr {$right - 0.2}] [dict get $lanes C2B 1] [expr {$right + 0.2}] [dict get $lanes C2B 2]
+    pin C1B $left [dict get $lanes C1B 2]
+    pin C2B $right [dict get $lanes C2B 2]
+
+    # X bus on metal4 between the real rows, out past the dummy column
+    rect metal4 [expr {[lindex $cx 1] + $plate - 0.8}] [expr {$gap12 - 0.5}] [expr {$exit + 0.2}] [expr {$gap12 + 0.5}]
+    pin X $exit $gap12 metal4
+
+    # dummy ring tied on metal3 to VSS
+    foreach r {0 3} {
+        rect metal3 [lindex $cx 0] [expr {[lindex $cy $r] - 0.5}] [lindex $cx 5] [expr {[lindex $cy $r] + 0.5}]
+    }
+    foreach c {0 5} {
+        rect metal3 [expr {[lindex $cx $c] - 0.5}] [lindex $cy 0] [expr {[lindex $cx $c] + 0.5}] [lindex $cy 3]
+    }
+    set tie [expr {([lindex $cx 0] + [lindex $cx 1]) / 2.0}]
+    square metal2 $tie [lindex $cy 3] 0.2
+    square via2 $tie [lindex $cy 3] 0.14
+    pin VSS $tie [lindex $cy 3]
+
+    top [expr {[lindex $cy 3] + $py2 + 0.4}]
+    set cursor [expr {$right + 1.0}]
+}
+
+# gate booster, drawn once from the SAMPLE copy with its nets renamed
+set booster_devices {CB MCHG MPASS MPOFF MPG MIN MPROT MOFF MBOT MNINV%D1 MPINV%D1 MPINV%D2 MNINV%D2
+    MNNOR%B0 MPNOR%B0 MPNOR%B1 MNNOR%B1}
+proc booster_ports {role} {
+    global devices
+    set enable [lindex [dict get $devices MPG$role nodes] 1]
+    set enable_n [lindex [dict get $devices MOFF$role nodes] 1]
+    set source [lindex [dict get $devices MIN$role nodes] 2]
+    return [list EN $enable EN_N $enable_n SRC $source GATE ${role}_GATE VDD VDD VSS VSS]
+}
+
+proc booster_cell {} {
+    global devices booster_devices editcell pins cursor rowtop
+    set ports [booster_ports SAMPLE]
+    set rename [dict create]
+    dict for {port net} $ports {dict set rename $net $port}
+    set saved $devices
+    foreach name $booster_devices {
+        set full [expr {[string first % $name] >= 0 ? [string map {% SAMPLE} $name] : "${name}SAMPLE"}]
+        set dev [dict get $saved $full]
+        set nodes [lmap n [dict get $dev nodes] {
+            expr {[dict exists $rename $n] ? [dict get $rename $n] : [string map {SAMPLE_ {}} $n]}
+        }]
+        dict set devices $name [dict replace $dev nodes $nodes]
+    }
+    set editcell zcstage_booster
+    start_cell zcstage_booster
+    foreach name $booster_devices {device $name}
+    set nets {}
+    foreach p $pins {
+        if {[lindex $p 0] ni $nets} {lappend nets [lindex $p 0]}
+    }
+    # exit stubs end above the channel, where the level above picks them up
+    set height [expr {$rowtop + 1.5 + 0.7 * [llength $nets]}]
+    set exits [dict create]
+    set x [expr {$cursor + 0.5}]
+    foreach port {EN EN_N SRC GATE VDD VSS} {
+        dict set exits $port $x
+        pin $port $x $height
+        set x [expr {$x + 0.6}]
+    }
+    channel {VSS VDD}
+    save zcstage_booster
+    set devices $saved
+    return [list $exits $height [expr {$x + 0.5}]]
+}
+
+# the stage
+lassign [booster_cell] exits booster_height booster_width
+set editcell zcstage
+start_cell zcstage
+
+capacitor_array
+device CWX
+fingers MTOPN
+fingers MTOPP
+# input pair interdigitated ABBA
+device MPA1 0
+device MPA2 0
+device MPA2 1
+device MPA1 1
+fingers MPATAIL
+resistor_pair RPA1 RPA2
+device MPB1
+device MPB2
+fingers MPBTAIL
+resistor_pair RPB1 RPB2
+foreach name {MPC1 MPC2 MPCTAIL MPCLOAD1 MPCLOAD2 MPCLAMP} {fingers $name}
+
+foreach name {MS1 MS2 MLOOP MFB MDACZ MDACP MDACN MPRESET MCOMP CWOUT CWIN} {fingers $name}
+
+foreach role {SAMPLE LOOP FEEDBACK DACMID} {
+    set x [expr {$cursor + 0.5}]
+    load zcstage
+    box [g $x]um 0um [g $x]um 0um
+    getcell zcstage_booster child 0 0 parent [g $x]um 0um
+    dict for {port net} [booster_ports $role] {
+        pin $net [expr {$x + [dict get $exits $port]}] $booster_height
+    }
+    top $booster_height
+    set cursor [expr {$x + $booster_width}]
+}
+
+foreach name {MRAMP MCASOUT MCASDUMP MCOTN MCOTP MCOUP MCDTN MCDTP MCDUP} {fingers $name}
+
+# remaining logic in netlist order, the detector's output latch last
+set latch {MOS1 MOS2 MOSFB MOSRST MNINVFIRE1 MPINVFIRE1 MNINVFIRE2 MPINVFIRE2}
+set members {}
+foreach role {SAMPLE LOOP FEEDBACK DACMID} {
+    foreach name $booster_devices {
+        lappend members [expr {[string first % $name] >= 0 ? [string map [list % $role] $name] : "$name$role"}]
+    }
+}
+set placed {C1A C1B C1C C1D C2A C2B C2C C2D CWX MTOPN MTOPP MPA1 MPA2 MPATAIL RPA1 RPA2 MPB1 MPB2
+    MPBTAIL RPB1 RPB2 MPC1 MPC2 MPCTAIL MPCLOAD1 MPCLOAD2 MPCLAMP MS1 MS2 MLOOP MFB MDACZ MDACP
+    MDACN MPRESET MCOMP CWOUT CWIN MRAMP MCASOUT MCASDUMP MCOTN MCOTP MCOUP MCDTN MCDTP MCDUP}
+foreach name [dict keys $devices] {
+    if {$name in $placed || $name in $latch || $name in $members} continue
+    fingers $name
+}
+foreach name $latch {
+    if {[dict exists $devices $name]} {fingers $name}
+}
+
+set tracks [channel {VSS X VDD}]
+
+# ports labelled on their tracks
+set index 0
+foreach port {IN LOOP OUT VCM VREFP VREFN SAMPE SAMP AMP PRESET RAMP LOOPEN HI LO FRC FHI FLO
+              VBP VBPC VBN VDD VSS} {
+    set p [lsearch -index 0 -inline $pins $port]
+    set ty [dict get $tracks $port]
+    box [g [expr {[lindex $p 1] - 0.15}]]um [g [expr {$ty - 0.15}]]um [g [expr {[lindex $p 1] + 0.15}]]um [g [expr {$ty + 0.15}]]um
+    label $port n metal3
+    port make [incr index]
+}
+
+select top cell
+gds write zcstage.gds
+puts "zcstage: [dict size $devices] instances, [llength $pins] terminals, [dict size $tracks] tracks"
+quit -noprompt
