@@ -5,7 +5,7 @@ CELLS := zcstage strongarm bootsw refladder biasgen phasegen testgate
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/unazca.toml
 
-.PHONY: convert setup netlists rtl check test signoff crossings clean
+.PHONY: convert setup netlists rtl layout check test signoff crossings clean
 
 convert: setup netlists rtl
 	signoff sim $(CONFIG) convert --corner tt
@@ -23,6 +23,13 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $<
 	@grep -q '^\*\*\.subckt' $@
+
+layout: build/layout/zcstage.gds
+
+build/layout/zcstage.gds: layout/zcstage.tcl build/xschem/zcstage.spice
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
+	@test -s $@
 
 rtl: build/rtl/unazca_ctrl.vvp
 

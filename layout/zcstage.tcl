@@ -8,6 +8,8 @@
 set netlist build/xschem/zcstage.spice
 set outdir build/layout
 file mkdir $outdir
+# cells are made afresh, a stale .mag would be loaded and drawn over
+file delete {*}[glob -nocomplain $outdir/*.mag]
 snap internal
 
 # netlist
@@ -156,6 +158,9 @@ proc mos {model w l d gate s b} {
         via1 $stub $y
         pin $net $stub $y
     }
+    # the unused lower gate contact is widened to the minimum metal1 area
+    set low [expr {$y - [dict get $m gate]}]
+    rect metal1 [expr {$x - 0.145}] [expr {$low - 0.215}] [expr {$x + 0.145}] [expr {$low + 0.115}]
     set gy [expr {$y + [dict get $m gate] + 0.09}]
     via1 $x $gy
     pin $gate $x $gy
@@ -315,16 +320,18 @@ proc capacitor_array {} {
     lassign [dict get $m plate] px1 py1 px2 py2
     lassign [dict get $m capm] cx1 cy1 cx2 cy2
     lassign [dict get $m strip] sx1 - sx2 -
+    # rows further apart than columns: a bottom-plate tab must clear the next row's capm by 1.34 um
     set pitch 12.0
+    set rowpitch 12.6
     set ax [expr {$cursor + 3.0}]
     set ay 0.6
     set cx [lmap c {0 1 2 3 4 5} {expr {$ax - $px1 + $c * $pitch}}]
-    set cy [lmap r {0 1 2 3} {expr {$ay - $py1 + $r * $pitch}}]
+    set cy [lmap r {0 1 2 3} {expr {$ay - $py1 + $r * $rowpitch}}]
     set plate [expr {($cx1 + $cx2) / 2.0}]
     set tab [expr {$sx1 - 0.9}]
-    set gap01 [expr {[lindex $cy 0] + $py2 + ($pitch - $py2 + $py1) / 2.0}]
-    set gap12 [expr {$gap01 + $pitch}]
-    set gap23 [expr {$gap12 + $pitch}]
+    set gap01 [expr {[lindex $cy 0] + $rowpitch / 2.0}]
+    set gap12 [expr {$gap01 + $rowpitch}]
+    set gap23 [expr {$gap12 + $rowpitch}]
     set left [expr {$ax - 1.0}]
     set right [expr {[lindex $cx 5] + $px2 + 3.0}]
     set exit [expr {[lindex $cx 5] + $px2 + 1.2}]
@@ -344,7 +351,7 @@ proc capacitor_array {} {
                 set bus [expr {$r == 1 ? $gap01 : $gap23}]
                 set lane [expr {$bottom eq "C1B" ? 0.6 : -0.6}]
                 set lane [expr {$bus + $toward * $lane}]
-                rect metal3 [expr {$x + $tab - 0.3}] $y [expr {$x + $tab + 0.3}] $lane
+                rect metal3 [expr {$x + $tab - 0.3}] $y [expr {$x + $tab + 0.3}] [expr {$lane - $toward * 0.3}]
                 rect metal2 [expr {$x + $tab - 0.3}] [expr {$lane - 0.2}] [expr {$x + $tab + 0.3}] [expr {$lane + 0.2}]
                 square via2 [expr {$x + $tab}] $lane 0.14
                 dict set lanes $bottom $r $lane
