@@ -463,9 +463,18 @@ fingers MPBTAIL
 resistor_pair RPB1 RPB2
 foreach name {MPC1 MPC2 MPCTAIL MPCLOAD1 MPCLOAD2 MPCLAMP} {fingers $name}
 
-foreach name {MS1 MS2 MLOOP MFB MDACZ MDACP MDACN MPRESET MCOMP CWOUT CWIN} {fingers $name}
+# output latch beside the mirror stage, then the ramp that it stops
+set latch {MOS1 MOS2 MOSFB MOSRST MNINVFIRE1 MPINVFIRE1 MNINVFIRE2 MPINVFIRE2}
+foreach name $latch {
+    if {[dict exists $devices $name]} {fingers $name}
+}
+set ramp {MNNORON0 MPNORON0 MPNORON1 MNNORON1 MNINVON1 MPINVON1 MNINVON2 MPINVON2 MNINVON3 MPINVON3
+    MRAMP MCASOUT MCASDUMP MCOTN MCOTP MCOUP MCDTN MCDTP MCDUP}
+foreach name $ramp {fingers $name}
 
-foreach role {SAMPLE LOOP FEEDBACK DACMID} {
+foreach name {MPRESET MCOMP CWOUT MFB MDACZ MDACP MDACN MS1 MS2 MLOOP CWIN} {fingers $name}
+
+foreach role {FEEDBACK DACMID SAMPLE LOOP} {
     set x [expr {$cursor + 0.5}]
     load zcstage
     box [g $x]um 0um [g $x]um 0um
@@ -477,10 +486,7 @@ foreach role {SAMPLE LOOP FEEDBACK DACMID} {
     set cursor [expr {$x + $booster_width}]
 }
 
-foreach name {MRAMP MCASOUT MCASDUMP MCOTN MCOTP MCOUP MCDTN MCDTP MCDUP} {fingers $name}
-
-# remaining logic in netlist order, the detector's output latch last
-set latch {MOS1 MOS2 MOSFB MOSRST MNINVFIRE1 MPINVFIRE1 MNINVFIRE2 MPINVFIRE2}
+# remaining logic in netlist order
 set members {}
 foreach role {SAMPLE LOOP FEEDBACK DACMID} {
     foreach name $booster_devices {
@@ -489,16 +495,15 @@ foreach role {SAMPLE LOOP FEEDBACK DACMID} {
 }
 set placed {C1A C1B C1C C1D C2A C2B C2C C2D CWX MTOPN MTOPP MPA1 MPA2 MPATAIL RPA1 RPA2 MPB1 MPB2
     MPBTAIL RPB1 RPB2 MPC1 MPC2 MPCTAIL MPCLOAD1 MPCLOAD2 MPCLAMP MS1 MS2 MLOOP MFB MDACZ MDACP
-    MDACN MPRESET MCOMP CWOUT CWIN MRAMP MCASOUT MCASDUMP MCOTN MCOTP MCOUP MCDTN MCDTP MCDUP}
+    MDACN MPRESET MCOMP CWOUT CWIN}
 foreach name [dict keys $devices] {
-    if {$name in $placed || $name in $latch || $name in $members} continue
+    if {$name in $placed || $name in $latch || $name in $ramp || $name in $members} continue
     fingers $name
 }
-foreach name $latch {
-    if {[dict exists $devices $name]} {fingers $name}
-}
 
-set tracks [channel {VSS X VDD}]
+# the summing node between the supplies, then the high-impedance nets nearest the devices
+set tracks [channel {VSS X VDD PRE_N1 PRE_N2 PRE_M1 PRE_M2 MIR_D MIR_O DET_Q FIRE_N FIRE ON ON_N
+    RAMP_S CAS_OUT CAS_DUMP OUT C1B C2B IN}]
 
 # ports labelled on their tracks
 set index 0
