@@ -122,7 +122,8 @@ proc measure {model w l} {
     return $m
 }
 
-# row placement: every slot records its pins as {net x y layer}
+# row placement: every slot records its pins as {net x y layer}; slots hang from y = 0,
+# so that the stubs of short devices are as short as those of the tall ones
 proc start_cell {name} {
     global pins cursor rowtop
     load $name
@@ -148,7 +149,7 @@ proc mos {model w l d gate s b} {
     set by [dict get $m by]
     set half [expr {$bx + 0.76}]
     set x [expr {$cursor + $half}]
-    set y [expr {$by + 0.6}]
+    set y [expr {-$by - 0.4}]
     load_edit
     draw $model $w $l $x $y
     set pad [dict get $m pad]
@@ -181,7 +182,7 @@ proc mim {w l plate bottom} {
     set m [measure sky130_fd_pr__cap_mim_m3_1 $w $l]
     lassign [dict get $m plate] px1 py1 px2 py2
     set x [expr {$cursor + 0.6 - $px1}]
-    set y [expr {0.6 - $py1}]
+    set y [expr {-$py2 - 0.4}]
     load_edit
     draw sky130_fd_pr__cap_mim_m3_1 $w $l $x $y
     lassign [dict get $m capm] cx1 - cx2 -
@@ -229,7 +230,7 @@ proc resistor_pair {first second} {
     set reach [dict get $m reach]
     set pitch [expr {2 * $bx}]
     set x0 [expr {$cursor + 0.8 + $bx}]
-    set y [expr {$by + 0.6}]
+    set y [expr {-$by - 0.4}]
     load_edit
     for {set i 0} {$i < 8} {incr i} {
         draw sky130_fd_pr__res_high_po [dict get $a w] $l [expr {$x0 + $i * $pitch}] $y
@@ -324,7 +325,7 @@ proc capacitor_array {} {
     set pitch 12.0
     set rowpitch 12.6
     set ax [expr {$cursor + 3.0}]
-    set ay 0.6
+    set ay [expr {$py1 - 3 * $rowpitch - $py2 - 0.4}]
     set cx [lmap c {0 1 2 3 4 5} {expr {$ax - $px1 + $c * $pitch}}]
     set cy [lmap r {0 1 2 3} {expr {$ay - $py1 + $r * $rowpitch}}]
     set plate [expr {($cx1 + $cx2) / 2.0}]
@@ -477,12 +478,11 @@ foreach name {MPRESET MCOMP CWOUT MFB MDACZ MDACP MDACN MS1 MS2 MLOOP CWIN} {fin
 foreach role {FEEDBACK DACMID SAMPLE LOOP} {
     set x [expr {$cursor + 0.5}]
     load zcstage
-    box [g $x]um 0um [g $x]um 0um
-    getcell zcstage_booster child 0 0 parent [g $x]um 0um
+    getcell zcstage_booster child 0 0 parent [g $x]um [g [expr {-$booster_height}]]um
     dict for {port net} [booster_ports $role] {
-        pin $net [expr {$x + [dict get $exits $port]}] $booster_height
+        pin $net [expr {$x + [dict get $exits $port]}] 0
     }
-    top $booster_height
+    top 0
     set cursor [expr {$x + $booster_width}]
 }
 
