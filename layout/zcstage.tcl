@@ -465,7 +465,9 @@ resistor_pair RPB1 RPB2
 foreach name {MPC1 MPC2 MPCTAIL MPCLOAD1 MPCLOAD2 MPCLAMP} {fingers $name}
 
 # output latch beside the mirror stage, then the ramp that it stops
-set latch {MOS1 MOS2 MOSFB MOSRST MNINVFIRE1 MPINVFIRE1 MNINVFIRE2 MPINVFIRE2}
+set latch {MOS1 MOS2 MOSFB MOSRST MNINVFIRE1 MPINVFIRE1 MNINVFIRE2 MPINVFIRE2
+    MNNANDFIRESET0 MNNANDFIRESET1 MPNANDFIRESET0 MPNANDFIRESET1
+    MNNANDFIRERST0 MNNANDFIRERST1 MPNANDFIRERST0 MPNANDFIRERST1}
 foreach name $latch {
     if {[dict exists $devices $name]} {fingers $name}
 }
@@ -502,7 +504,7 @@ foreach name [dict keys $devices] {
 }
 
 # the summing node between the supplies, then the high-impedance nets nearest the devices
-set tracks [channel {VSS X VDD PRE_N1 PRE_N2 PRE_M1 PRE_M2 MIR_D MIR_O DET_Q FIRE_N FIRE ON ON_N
+set tracks [channel {VSS X VDD PRE_N1 PRE_N2 PRE_M1 PRE_M2 MIR_D MIR_O DET_Q DET_N FIRE_N FIRE ON ON_N
     RAMP_S CAS_OUT CAS_DUMP OUT C1B C2B IN}]
 
 # ports labelled on their tracks
