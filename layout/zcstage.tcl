@@ -503,9 +503,10 @@ foreach name [dict keys $devices] {
     fingers $name
 }
 
-# the summing node between the supplies, then the high-impedance nets nearest the devices
-set tracks [channel {VSS X VDD PRE_N1 PRE_N2 PRE_M1 PRE_M2 MIR_D MIR_O DET_Q DET_N FIRE_N FIRE ON ON_N
-    RAMP_S CAS_OUT CAS_DUMP OUT C1B C2B IN}]
+# the detector's current-starved nodes nearest the devices, then the summing node between
+# the supplies and the other sensitive nets
+set tracks [channel {MIR_O DET_Q DET_N MIR_D FIRE FIRE_N VSS X VDD PRE_N1 PRE_N2 PRE_M1 PRE_M2
+    ON ON_N RAMP_S CAS_OUT CAS_DUMP OUT C1B C2B IN}]
 
 # ports labelled on their tracks
 set index 0
