@@ -396,8 +396,9 @@ proc capacitor_array {} {
 }
 
 # gate booster, drawn once from the SAMPLE copy with its nets renamed
-set booster_devices {CB MCHG MPASS MPOFF MPG MIN MPROT MOFF MBOT MNINV%D1 MPINV%D1 MPINV%D2 MNINV%D2
-    MNNOR%B0 MPNOR%B0 MPNOR%B1 MNNOR%B1}
+# the gate drive sits at the right, next to the exits, to keep the boosted node small
+set booster_devices {MNINV%D1 MPINV%D1 MPINV%D2 MNINV%D2 MNNOR%B0 MPNOR%B0 MPNOR%B1 MNNOR%B1
+    MBOT CB MCHG MPASS MPOFF MPG MIN MPROT MOFF}
 proc booster_ports {role} {
     global devices
     set enable [lindex [dict get $devices MPG$role nodes] 1]
@@ -475,9 +476,10 @@ set ramp {MNNORON0 MPNORON0 MPNORON1 MNNORON1 MNINVON1 MPINVON1 MNINVON2 MPINVON
     MRAMP MCASOUT MCASDUMP MCOTN MCOTP MCOUP MCDTN MCDTP MCDUP}
 foreach name $ramp {fingers $name}
 
-foreach name {MPRESET MCOMP CWOUT MFB MDACZ MDACP MDACN MS1 MS2 MLOOP CWIN} {fingers $name}
+foreach name {MPRESET MCOMP CWOUT MDACP MDACN CWIN} {fingers $name}
 
-foreach role {FEEDBACK DACMID SAMPLE LOOP} {
+# each booster with its switch on the right, where the boosted gate leaves the subcell
+foreach {role switches} {FEEDBACK MFB DACMID MDACZ SAMPLE {MS1 MS2} LOOP MLOOP} {
     set x [expr {$cursor + 0.5}]
     load zcstage
     getcell zcstage_booster child 0 0 parent [g $x]um [g [expr {-$booster_height}]]um
@@ -486,6 +488,7 @@ foreach role {FEEDBACK DACMID SAMPLE LOOP} {
     }
     top 0
     set cursor [expr {$x + $booster_width}]
+    foreach name $switches {fingers $name}
 }
 
 # remaining logic in netlist order
