@@ -437,7 +437,8 @@ proc booster_cell {} {
         pin $port $x $height
         set x [expr {$x + 0.6}]
     }
-    channel {VSS VDD}
+    # boosted nodes on the lowest tracks, their wiring divides the boost
+    channel {GATE TOP BOT PG VSS VDD}
     save zcstage_booster
     set devices $saved
     return [list $exits $height [expr {$x + 0.5}]]
@@ -509,7 +510,7 @@ foreach name [dict keys $devices] {
 # the detector's current-starved nodes nearest the devices, then the summing node between
 # the supplies and the other sensitive nets
 set tracks [channel {MIR_O DET_Q DET_N MIR_D FIRE FIRE_N VSS X VDD PRE_N1 PRE_N2 PRE_M1 PRE_M2
-    ON ON_N RAMP_S CAS_OUT CAS_DUMP OUT C1B C2B IN}]
+    ON ON_N RAMP_S CAS_OUT CAS_DUMP OUT C1B C2B IN SAMPLE_GATE LOOP_GATE FEEDBACK_GATE DACMID_GATE}]
 
 # ports labelled on their tracks
 set index 0
