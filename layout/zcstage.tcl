@@ -1,8 +1,5 @@
-# zcstage layout on sky130A with Magic's device generators.
-# Run from the project root:
+# Run from the project root with Magic on the kit's sky130A technology:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/zcstage.tcl
-# Devices are placed in one row and every net is a fixed metal3 track in the channel above
-# it, reached by a vertical metal2 stub from each terminal (metal4 from the capacitors).
 # Sizes and connections are read from the schematic netlist, so the two cannot drift apart.
 
 set netlist build/xschem/zcstage.spice
