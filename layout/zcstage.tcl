@@ -270,27 +270,43 @@ proc resistor_pair {first second} {
 }
 
 # channel: one metal3 track for each net, stubs reach it through via2 (metal2) or via3 (metal4)
+# channel: one metal3 track for each net, stubs reach it through via2 (metal2) or via3 (metal4);
+# the first tracks are given in order, and nets listed together share a track end to end
 proc channel {first} {
     global pins rowtop
-    set nets $first
+    set groups $first
+    set named [concat {*}$first]
     foreach p $pins {
-        if {[lsearch -exact $nets [lindex $p 0]] < 0} {lappend nets [lindex $p 0]}
+        set net [lindex $p 0]
+        if {$net ni $named} {
+            lappend named $net
+            lappend groups [list $net]
+        }
     }
     set base [expr {$rowtop + 1.0}]
     set tracks [dict create]
     set index 0
-    foreach net $nets {
-        set xs {}
-        foreach p $pins {
-            if {[lindex $p 0] eq $net} {lappend xs [lindex $p 1]}
-        }
-        if {![llength $xs]} continue
+    foreach group $groups {
         set ty [expr {$base + 0.7 * $index}]
-        dict set tracks $net $ty
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.19}]
-        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.19, $x1 + 1.0)}]
-        rect metal3 $x1 [expr {$ty - 0.17}] $x2 [expr {$ty + 0.17}]
-        incr index
+        set spans {}
+        foreach net $group {
+            set xs {}
+            foreach p $pins {
+                if {[lindex $p 0] eq $net} {lappend xs [lindex $p 1]}
+            }
+            if {![llength $xs]} continue
+            dict set tracks $net $ty
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.19}]
+            set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.19, $x1 + 1.0)}]
+            foreach span $spans {
+                if {$x1 < [lindex $span 1] + 0.5 && [lindex $span 0] < $x2 + 0.5} {
+                    error "nets sharing a track overlap: $group"
+                }
+            }
+            lappend spans [list $x1 $x2]
+            rect metal3 $x1 [expr {$ty - 0.17}] $x2 [expr {$ty + 0.17}]
+        }
+        if {[llength $spans]} {incr index}
     }
     foreach p $pins {
         lassign $p net x y layer
@@ -504,10 +520,12 @@ foreach name [dict keys $devices] {
     fingers $name
 }
 
-# the detector's current-starved nodes nearest the devices, then the summing node between
-# the supplies and the other sensitive nets
-set tracks [channel {MIR_O DET_Q DET_N MIR_D FIRE FIRE_N VSS X VDD PRE_N1 PRE_N2 PRE_M1 PRE_M2
-    ON ON_N RAMP_S CAS_OUT CAS_DUMP OUT C1B C2B IN SAMPLE_GATE LOOP_GATE FEEDBACK_GATE DACMID_GATE}]
+# the detector's high-impedance nodes nearest the devices, each pair split by a quiet net,
+# because wiring on them sets the detector delay; the gain stages and the mirror and latch lie
+# side by side, so they share tracks; then the summing node between the supplies
+set tracks [channel {{PRE_N1 MIR_O} VBN {PRE_N2 MIR_D} {PRE_M1 DET_Q} VREFN {PRE_M2 DET_N}
+    FIRE FIRE_N VSS X VDD ON ON_N RAMP_S CAS_OUT CAS_DUMP OUT C1B C2B IN SAMPLE_GATE LOOP_GATE
+    FEEDBACK_GATE DACMID_GATE}]
 
 # ports labelled on their tracks
 set index 0
