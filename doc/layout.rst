@@ -8,7 +8,7 @@ The multiplying stage zcstage is drawn by ``layout/zcstage.tcl`` in Magic on the
 Floorplan
 ---------
 
-The devices stand in one row and hang from a common top line, so a tall device or macro does not lengthen the wiring of the short ones. Above the row lies a wiring channel in which each net has its own metal3 track. Each terminal reaches its track by a vertical metal2 stub, and the capacitors by metal4. A transistor with several fingers is drawn as one device per finger, each in its own guard ring, which ties its well or substrate. The row runs from left to right as follows:
+The devices stand in one row and hang from a common top line, so a tall device or macro does not lengthen the wiring of the short ones. Above the row lies a wiring channel in which each net has its own metal3 track, except where the script lists two nets of separate parts of the row on one track. Each terminal reaches its track by a vertical metal2 stub, and the capacitors by metal4. A transistor with several fingers is drawn as one device per finger, each in its own guard ring, which ties its well or substrate. The row runs from left to right as follows:
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,7 @@ Boosters and detector
 
 The four gate boosters are one subcell, ``zcstage_booster``, drawn once from the SAMPLE copy and placed four times. Its boosted gate and boot-capacitor nodes take the lowest tracks of its own channel and leave at the side where its switch stands, because wiring on those nodes divides the boost.
 
-The detector's input pair is interdigitated ABBA, one finger of each device per slot. Each load resistor is four series segments of res_high_po, and the segments of the two matched resistors alternate. The current-starved nodes of the mirror stage and the output latch (MIR_O, DET_Q) take the lowest tracks of the channel.
+The detector's input pair is interdigitated ABBA, one finger of each device per slot. Each load resistor is four series segments of res_high_po, and the segments of the two matched resistors alternate. The high-impedance nodes of the gain stages, the mirror stage and the output latch take the lowest tracks of the channel, because their wiring sets the detector delay. The two nodes of a differential pair are split by a quiet bias or reference track, and a gain-stage node shares its track with a latch node that lies further along the row.
 
 Checks
 ------
