@@ -4,10 +4,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := zcstage strongarm bootsw refladder biasgen phasegen testgate
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/unazca.toml
+CONFIGS := signoff/unazca.toml signoff/zcstage.toml
 
 .PHONY: convert setup netlists rtl layout check test signoff crossings clean
 
-convert: setup netlists rtl
+convert: setup netlists rtl layout
 	signoff sim $(CONFIG) convert --corner tt
 
 setup: build/.setup
@@ -40,8 +41,8 @@ build/rtl/unazca_ctrl.vvp: rtl/unazca_ctrl.sv
 test: setup rtl
 	python3 -m pytest -q tests
 
-signoff: setup netlists rtl
-	signoff run $(CONFIG)
+signoff: setup netlists rtl layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 

@@ -463,7 +463,6 @@ set editcell zcstage
 start_cell zcstage
 
 capacitor_array
-device CWX
 fingers MTOPN
 fingers MTOPP
 # input pair interdigitated ABBA
@@ -480,17 +479,14 @@ resistor_pair RPB1 RPB2
 foreach name {MPC1 MPC2 MPCTAIL MPCLOAD1 MPCLOAD2 MPCLAMP} {fingers $name}
 
 # output latch beside the mirror stage, then the ramp that it stops
-set latch {MOS1 MOS2 MOSFB MOSRST MNINVFIRE1 MPINVFIRE1 MNINVFIRE2 MPINVFIRE2
-    MNNANDFIRESET0 MNNANDFIRESET1 MPNANDFIRESET0 MPNANDFIRESET1
+set latch {MOS1 MOS2 MOSRST MNINVFIRE1 MPINVFIRE1 MNNANDFIRESET0 MNNANDFIRESET1 MPNANDFIRESET0 MPNANDFIRESET1
     MNNANDFIRERST0 MNNANDFIRERST1 MPNANDFIRERST0 MPNANDFIRERST1}
-foreach name $latch {
-    if {[dict exists $devices $name]} {fingers $name}
-}
+foreach name $latch {fingers $name}
 set ramp {MNNORON0 MPNORON0 MPNORON1 MNNORON1 MNINVON1 MPINVON1 MNINVON2 MPINVON2 MNINVON3 MPINVON3
     MRAMP MCASOUT MCASDUMP MCOTN MCOTP MCOUP MCDTN MCDTP MCDUP}
 foreach name $ramp {fingers $name}
 
-foreach name {MPRESET MCOMP CWOUT MDACP MDACN CWIN} {fingers $name}
+foreach name {MPRESET MCOMP MDACP MDACN} {fingers $name}
 
 # each booster with its switch on the right, where the boosted gate leaves the subcell
 foreach {role switches} {FEEDBACK MFB DACMID MDACZ SAMPLE {MS1 MS2} LOOP MLOOP} {
@@ -512,9 +508,9 @@ foreach role {SAMPLE LOOP FEEDBACK DACMID} {
         lappend members [expr {[string first % $name] >= 0 ? [string map [list % $role] $name] : "$name$role"}]
     }
 }
-set placed {C1A C1B C1C C1D C2A C2B C2C C2D CWX MTOPN MTOPP MPA1 MPA2 MPATAIL RPA1 RPA2 MPB1 MPB2
+set placed {C1A C1B C1C C1D C2A C2B C2C C2D MTOPN MTOPP MPA1 MPA2 MPATAIL RPA1 RPA2 MPB1 MPB2
     MPBTAIL RPB1 RPB2 MPC1 MPC2 MPCTAIL MPCLOAD1 MPCLOAD2 MPCLAMP MS1 MS2 MLOOP MFB MDACZ MDACP
-    MDACN MPRESET MCOMP CWOUT CWIN}
+    MDACN MPRESET MCOMP}
 foreach name [dict keys $devices] {
     if {$name in $placed || $name in $latch || $name in $ramp || $name in $members} continue
     fingers $name

@@ -174,9 +174,6 @@ def zcstage(path):
         sch.mim(f"C1{i}", "X", "C1B", UNIT_SIDE, "C1 unit, 125 fF at tt")
     for i in "ABCD":
         sch.mim(f"C2{i}", "X", "C2B", UNIT_SIDE, "C2 unit, 125 fF at tt")
-    sch.mim("CWOUT", "OUT", "VSS", 2.1, "wire load, OUT runs to the other stage")
-    sch.mim("CWIN", "IN", "VSS", 2.1, "wire load, IN to both bottom switches")
-    sch.mim("CWX", "X", "VSS", 1.5, "wire load, X to detector and switch")
 
     # phase buffers
     sch.group("phase buffers and complements")
