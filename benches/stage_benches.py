@@ -348,15 +348,25 @@ def timing_deck():
     control_start(lines, saves, stop)
     measure(lines, "tclk", f"when v(clk)=$&half rise=1 from={ns(rise(cycle) - 5e-9)}")
     measure(lines, "tramp", f"when v(xcore.ramp_a)=$&half rise=1 from={ns(rise(cycle))} to={ns(stop)}")
-    measure(lines, "tfire", f"when v(xcore.xa.fire)=$&half rise=1 from={ns(rise(cycle))} to={ns(stop)}")
-    measure(lines, "ocross", "find v(xcore.outa) when v(xcore.xa.x)=v(cm) rise=1 from=$&tramp")
     measure(lines, "ofinal", f"find v(xcore.outa) at={ns(stop - 1e-9)}")
+
+    # a detector that does not fire within the phase is given the phase end, which fails the row
     lines += [
+        "let tfire = 1e30",
+        f"meas tran tfire when v(xcore.xa.fire)=$&half rise=1 from={ns(rise(cycle))} to={ns(stop)}",
+        "if tfire gt 1e29",
+        "  echo detector did not fire within the phase",
+        f"  let tfire = {stop:.6e}",
+        "end",
         "let fire_ns = (tfire - tclk) * 1e9",
-        "let overshoot_mv = (ofinal - ocross) * 1000",
-        "let residue_v = ofinal",
+        "if failed = 0",
+        "  echo fire_ns = $&fire_ns",
+        "  echo residue_v = $&ofinal",
+        "end",
     ]
-    control_end(lines, [("fire_ns", "fire_ns"), ("overshoot_mv", "overshoot_mv"), ("residue_v", "residue_v")])
+    measure(lines, "ocross", "find v(xcore.outa) when v(xcore.xa.x)=v(cm) rise=1 from=$&tramp")
+    lines.append("let overshoot_mv = (ofinal - ocross) * 1000")
+    control_end(lines, [("overshoot_mv", "overshoot_mv")])
     return "\n".join(lines) + "\n"
 
 

@@ -78,28 +78,30 @@ meas tran tramp when v(xcore.ramp_a)=$&half rise=1 from=16500.000n to=17000.000n
 if tramp gt 1e29
   let failed = failed + 1
 end
+let ofinal = 1e30
+meas tran ofinal find v(xcore.outa) at=16999.000n
+if ofinal gt 1e29
+  let failed = failed + 1
+end
 let tfire = 1e30
 meas tran tfire when v(xcore.xa.fire)=$&half rise=1 from=16500.000n to=17000.000n
 if tfire gt 1e29
-  let failed = failed + 1
+  echo detector did not fire within the phase
+  let tfire = 1.700000e-05
+end
+let fire_ns = (tfire - tclk) * 1e9
+if failed = 0
+  echo fire_ns = $&fire_ns
+  echo residue_v = $&ofinal
 end
 let ocross = 1e30
 meas tran ocross find v(xcore.outa) when v(xcore.xa.x)=v(cm) rise=1 from=$&tramp
 if ocross gt 1e29
   let failed = failed + 1
 end
-let ofinal = 1e30
-meas tran ofinal find v(xcore.outa) at=16999.000n
-if ofinal gt 1e29
-  let failed = failed + 1
-end
-let fire_ns = (tfire - tclk) * 1e9
 let overshoot_mv = (ofinal - ocross) * 1000
-let residue_v = ofinal
 if failed = 0
-  echo fire_ns = $&fire_ns
   echo overshoot_mv = $&overshoot_mv
-  echo residue_v = $&residue_v
 else
   echo measurements failed: $&failed
 end

@@ -231,5 +231,5 @@ def test_timing_known_answer(tmp_path):
 @needs_ngspice
 def test_timing_without_fire_fails(tmp_path):
     figures, log = run(benches.timing_deck(), timing_core(None), tmp_path)
-    assert "fire_ns" not in figures
-    assert "measurements failed" in log
+    assert figures["fire_ns"] == pytest.approx(499.5, abs=0.05), log
+    assert "did not fire" in log
