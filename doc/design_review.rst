@@ -82,3 +82,18 @@ The plan was reviewed before design work began by readers who had no part in it 
      - medium
      - The tester repeats the conversion about 100 times at each of the last levels and takes the 50% point, which ``unazca.tester.null_from_decisions`` computes. The transient benches are noiseless, so the bench runs the plain bisection.
      - ``tests/test_tester.py`` with seeded noise of 240 uV rms
+
+Review of the first circuit
+---------------------------
+
+The first whole converter was read once more, from the specification, the plan and the project's netlists and benches, with short single-block runs at tt. D1, D2 and D6 were shown by simulation and D3 to D5 by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
