@@ -69,3 +69,28 @@ def test_cosim_model_is_copied_under_a_lower_case_name(tmp_path):
     assert "$ROOT" not in text
     assert 'sim_args=["./unazca_ctrl.vvp"]' in text
     assert (tmp_path / "unazca_ctrl.vvp").is_file()
+
+
+def test_deck_runs_every_search_for_its_steps(tmp_path):
+    text = testmode_bench.deck("header.spice", "cells.spice", 1.8, tmp_path)
+    assert text.count("alter vvin") == len(testmode_bench.SEARCHES)
+    assert text.count("if v(tdec)") == len(testmode_bench.SEARCHES) * testmode_bench.STEPS
+    assert "0 2.0n" in text and ".option xtrtol=7" in text
+
+
+def test_deck_of_some_searches_is_shorter(tmp_path):
+    text = testmode_bench.deck("header.spice", "cells.spice", 1.8, tmp_path, 1.0, [2, 3])
+    assert text.count("alter vvin") == 2
+    assert "alter vvin dc = 0.75" in text and "alter vvin dc = 0.85" in text
+    assert "0 1.0n" in text
+
+
+@pytest.mark.parametrize("searches", ["7", "x", "-1"])
+def test_unknown_search_fails(searches):
+    with pytest.raises(ValueError):
+        testmode_bench.main(["--searches", searches])
+
+
+def test_step_limit_must_be_positive():
+    with pytest.raises(ValueError):
+        testmode_bench.main(["--max-step-ns", "0"])

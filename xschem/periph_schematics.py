@@ -194,6 +194,10 @@ def testgate():
               "long, an idle pin at a rail must not leak onto the tap")
     sheet.fet("MN2", "nfet_01v8_lvt", 0.42, 0.35, "TAP", "TESTB", "CMPIN", "VSS", "drives one gate only")
     sheet.fet("MP2", "pfet_01v8_lvt", 0.42, 0.35, "TAP", "TESTI", "CMPIN", "VDD", "drives one gate only")
+
+    # The strobe kicks CMPIN as hard as INB, which sits on stage B's capacitors. With this hold
+    # capacitor both inputs dip alike, so the null moves by 0.03 mV between residues of 0.72 and 0.92 V.
+    sheet.cap("CH", 7.75, 7.75, "CMPIN", "VSS", "one stage unit, 125 fF, sized from the strongarm_levels bench")
     return sheet
 
 

@@ -59,3 +59,7 @@ C {devices/lab_pin.sym} 400 280 0 0 {name=l30 lab=TESTI}
 C {devices/lab_pin.sym} 440 250 0 0 {name=l31 lab=CMPIN}
 C {devices/lab_pin.sym} 440 280 0 0 {name=l32 lab=VDD}
 T {0.42/0.35: drives one gate only} 360 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 280 0 0 {name=CH model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 250 0 0 {name=l33 lab=CMPIN}
+C {devices/lab_pin.sym} 840 310 0 0 {name=l34 lab=VSS}
+T {7.75x7.75: one stage unit, 125 fF, sized from the strongarm_levels bench} 780 350 0 0 0.2 0.2 {}

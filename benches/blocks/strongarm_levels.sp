@@ -1,39 +1,212 @@
-StrongARM offset at two input levels, the same instances
+Test comparator's null on its real input path at residues of 0.72 V and 0.92 V, swept both ways
+
+.param max_step_ns = 2
+.csparam step_limit_ns = {max_step_ns}
 
 vdd vdd 0 {vdd}
-vclk clk_src 0 pulse(0 {vdd} 20n 0.5n 0.5n 19n 40n)
-rclk clk_src clk 50
+vss vss 0 0
 
-* both inputs sit near 0.7 v for 24 us and near 0.9 v for the next 24 us; inp sweeps 60 mV at 0.1 mV per strobe
-vinn inn_src 0 pwl(0 0.7 24u 0.7 24.001u 0.9)
-vinp inp_src 0 pwl(0 0.67 24u 0.73 24.001u 0.87 48u 0.93)
-rinn inn_src inn 1k
-rinp inp_src inp 1k
+* references and ladder
+vrefp refps 0 1.3
+rrefp refps vrefp 100
+crefp vrefp 0 100p
+vrefn refns 0 0.3
+rrefn refns vrefn 100
+crefn vrefn 0 100p
+vcm cms 0 0.8
+rcm cms vcm 100
+ccm vcm 0 100p
+xladder vrefp vrefn thi tlo vss refladder
 
-x0 inp inn clk out0 outb0 vdd 0 strongarm
-x1 inp inn clk out1 outb1 vdd 0 strongarm
-x2 inp inn clk out2 outb2 vdd 0 strongarm
-x3 inp inn clk out3 outb3 vdd 0 strongarm
-x4 inp inn clk out4 outb4 vdd 0 strongarm
-x5 inp inn clk out5 outb5 vdd 0 strongarm
-x6 inp inn clk out6 outb6 vdd 0 strongarm
-x7 inp inn clk out7 outb7 vdd 0 strongarm
+* The stages boost their switch gates by vdd above the signal. The bench holds both switch gates at
+* vdd above VCM, which gives them the same resistance within about 10% over the two residues.
+vboost boost 0 {vdd + 0.8}
+
+* test pin and test gate
+vmode tms 0 {vdd}
+rmode tms test 50
+vvtest vts 0 dc 0.72
+rvtest vts vtest 1k
+xtest vtest thi cmpin test vdd vss testgate
+
+* Stage A's output holds the residue while stage B samples it, so the source sits behind
+* 100 kOhm: the kick lands on the capacitors alone and is restored between strobes.
+vres ress 0 dc 0.72
+rres ress outa 100k
+
+* stage A feedback path at the end of its amplify phase, C2 on OUTA and C1 on VCM through the dac switch
+xc2a1 xa outa sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=1 m=1
+xc2a2 xa outa sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=1 m=1
+xc2a3 xa outa sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=1 m=1
+xc2a4 xa outa sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=1 m=1
+xc1a1 xa daca sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=1 m=1
+xc1a2 xa daca sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=1 m=1
+xc1a3 xa daca sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=1 m=1
+xc1a4 xa daca sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=1 m=1
+xcwxa xa vss sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1 m=1
+xcwouta outa vss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
+* The detector gates on XA and XB and the junctions on OUTA are MIM of about the same size, set so that
+* INB dips by the 15 and 24 mV that the strobe gives it in the converter.
+xgatexa xa vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1 m=1
+xjunctouta outa vss sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6 MF=1 m=1
+xdacz daca boost vcm vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* loop gate on, and stage B's bottom plates with their top plates already open
+xloop outa boost inb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xc1b1 xb inb sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=1 m=1
+xc1b2 xb inb sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=1 m=1
+xc1b3 xb inb sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=1 m=1
+xc1b4 xb inb sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=1 m=1
+xc2b1 xb inb sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=1 m=1
+xc2b2 xb inb sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=1 m=1
+xc2b3 xb inb sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=1 m=1
+xc2b4 xb inb sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=1 m=1
+xcwxb xb vss sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1 m=1
+xgatexb xb vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1 m=1
+xcwinb inb vss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
+
+* estimated wire loads as in the core
+cw_outa outa vss 20f
+cw_inb inb vss 15f
+cw_cmpin cmpin vss 5f
+
+* stage B's strobe, 1 us period, edges and drive of a kit buffer
+vstrobe strobes 0 pulse(0 {vdd} 100n 0.3n 0.3n 500n 1u)
+rstrobe strobes strobe 200
+
+* stage B's comparators as in the core
+xcmp_hb inb cmpin strobe hib hib_n vdd vss strongarm
+xcmp_lb tlo inb strobe lob lob_n vdd vss strongarm
 
 .control
 set num_threads=1
-save out0 out1 out2 out3 out4 out5 out6 out7
-tran 1n 48u
-let level_shift_mv = 0
-let instance = 0
-while instance < 8
-  meas tran low when v(out$&instance)=0.9 rise=1 from=40n to=24u
-  meas tran high when v(out$&instance)=0.9 rise=1 from=24.05u to=48u
-  let shift = abs((high - 24e-6 - low) / 24e-6 * 60)
-  if shift > level_shift_mv
-    let level_shift_mv = shift
+save v(vdd) v(hib) v(inb) v(cmpin)
+
+* one strobe per microsecond, read 400 ns after its rising edge
+let period = 1e-6
+let strobe = 100e-9
+let tread = strobe + 400e-9
+let tmax = step_limit_ns * 1e-9
+let tstop = 440e-6
+stop when time = $&tread
+tran 1n $&tstop 0 $&tmax
+
+let failed = 0
+let worst_hysteresis_mv = 0
+let null_error_072_mv = 0
+let null_error_092_mv = 0
+let index = 0
+while index < 2
+  let level = 0.72 + 0.2 * index
+  alter vres dc = $&level
+  alter vvtest dc = $&level
+
+  * settle the new residue
+  let tread = tread + 2 * period
+  stop when time = $&tread
+  resume
+
+  * kick on each input at one strobe, from just before it to its lowest point
+  let ta = tread - 400.5e-9
+  let tb = tread - 300e-9
+  meas tran inb_before find v(inb) at=$&ta
+  meas tran inb_low min v(inb) from=$&ta to=$&tb
+  meas tran cmpin_before find v(cmpin) at=$&ta
+  meas tran cmpin_low min v(cmpin) from=$&ta to=$&tb
+  let kick_inb_mv = (inb_before - inb_low) * 1e3
+  let kick_cmpin_mv = (cmpin_before - cmpin_low) * 1e3
+  echo "level $&level kick_inb_mv $&kick_inb_mv kick_cmpin_mv $&kick_cmpin_mv"
+
+  * bisection over 200 mV either side, 13 steps
+  let lo = level - 0.2
+  let hi = level + 0.2
+  let moved_lo = 0
+  let moved_hi = 0
+  let step = 0
+  while step < 13
+    let vtest = (lo + hi) / 2
+    alter vvtest dc = $&vtest
+    let tread = tread + period
+    stop when time = $&tread
+    resume
+    let half = v(vdd)[length(v(vdd)) - 1] / 2
+    if v(hib)[length(v(hib)) - 1] > half
+      let lo = vtest
+      let moved_lo = 1
+    else
+      let hi = vtest
+      let moved_hi = 1
+    end
+    let step = step + 1
   end
-  let instance = instance + 1
+  if moved_lo = 0 or moved_hi = 0
+    echo "level $&level: the null is outside the bracket"
+    let failed = 1
+  end
+  let coarse = (lo + hi) / 2
+
+  * sweep up then down across the null in 10 uV steps; a flip is taken halfway between strobes
+  let null_up = 0
+  let null_down = 0
+  let found_up = 0
+  let found_down = 0
+  let start = coarse - 0.5e-3
+  let count = 0
+  while count < 201
+    let vtest = start + count * 10e-6
+    if count > 100
+      let vtest = start + (200 - count) * 10e-6
+    end
+    alter vvtest dc = $&vtest
+    let tread = tread + period
+    stop when time = $&tread
+    resume
+    let half = v(vdd)[length(v(vdd)) - 1] / 2
+    let high = v(hib)[length(v(hib)) - 1] gt half
+    if count > 0 and count < 101 and found_up = 0 and high = 0
+      let null_up = vtest - 5e-6
+      let found_up = 1
+    end
+    if count > 101 and found_down = 0 and high = 1
+      let null_down = vtest + 5e-6
+      let found_down = 1
+    end
+    if count = 0 and high = 0
+      echo "level $&level: the up sweep starts above the null"
+      let failed = 1
+    end
+    if count = 100 and high = 1
+      echo "level $&level: the up sweep ends below the null"
+      let failed = 1
+    end
+    let count = count + 1
+  end
+  if found_up = 0 or found_down = 0
+    echo "level $&level: a sweep did not flip"
+    let failed = 1
+  end
+  let error_mv = ((null_up + null_down) / 2 - level) * 1e3
+  let hysteresis_mv = (null_up - null_down) * 1e3
+  if abs(hysteresis_mv) > worst_hysteresis_mv
+    let worst_hysteresis_mv = abs(hysteresis_mv)
+  end
+  if index = 0
+    let null_error_072_mv = error_mv
+  else
+    let null_error_092_mv = error_mv
+  end
+  echo "level $&level null_up $&null_up null_down $&null_down null_error_mv $&error_mv hysteresis_mv $&hysteresis_mv"
+  let index = index + 1
 end
-echo "level_shift_mv = $&level_shift_mv"
+
+let level_shift_mv = abs(null_error_092_mv - null_error_072_mv)
+echo "max_step_ns = $&step_limit_ns"
+echo "null_error_072_mv = $&null_error_072_mv"
+echo "null_error_092_mv = $&null_error_092_mv"
+echo "hysteresis_mv = $&worst_hysteresis_mv"
+if failed = 0
+  echo "level_shift_mv = $&level_shift_mv"
+end
+rusage time
 .endc
 .end

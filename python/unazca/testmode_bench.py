@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import shutil
@@ -12,16 +13,19 @@ VCM = 0.8
 STEP = 0.5
 OVERSHOOT = 0.02
 HALF_WIDTH = 0.2
-STEPS = 15
-FIRST_STOP_US = 9.5
+STEPS = 13
+MAX_STEP_NS = 2.0
 FRAME_US = 2.0
+
+# Each stop falls a quarter cycle after the rising edge that latches TDEC, so the force pins and
+# VIN change 250 ns ahead of the falling edge that registers FORCE and every frame can be read.
+# Stage A's residue is complete 2 ns before the end of its amplify phase, 752 ns before the stop.
+FIRST_STOP_US = 9.25
+RESIDUE_BEFORE_STOP_US = 0.752
 
 # forced decision and force pins, two inputs each, then the comparator's own search
 SEARCHES = [(-1, "0 vdd", 0.50), (-1, "0 vdd", 0.60), (0, "vdd 0", 0.75), (0, "vdd 0", 0.85),
             (1, "vdd vdd", 1.00), (1, "vdd vdd", 1.10), (0, "vdd 0", 0.80)]
-
-# searches per ngspice process; the processes run side by side, one thread each
-GROUPS = [[0, 1], [2, 3], [4, 5], [6]]
 
 RESULT = re.compile(r"^search (\d+) vin (\S+) d (\S+) lo (\S+) hi (\S+) moved_lo (\S+) moved_hi (\S+) residue (\S+)\s*$")
 
@@ -50,7 +54,8 @@ def inline(path, folder):
     return "\n".join(text)
 
 
-def deck(header, netlist, vdd, searches, folder):
+def deck(header, netlist, vdd, folder, max_step_ns=MAX_STEP_NS, searches=None):
+    searches = range(len(SEARCHES)) if searches is None else searches
     lines = ["unazca testmode: tester null search on vtest", f".include {header}", f".include {netlist}",
              inline(ROOT / "spice" / "unazca.spice", folder),
              f"vdd vdd 0 pwl(0 0 1u {vdd})",
@@ -67,10 +72,13 @@ def deck(header, netlist, vdd, searches, folder):
              "vvin vin_src 0 dc 0.5", "rvin vin_src vin 1k",
              "xdut vin refp cm refn ibias clk rst_n halt force1 force0 vtest",
              "+ dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy tdec vdd 0 unazca",
+             # XSPICE gates would cut trtol to 1; the step limit keeps the detector latches and the
+             # residue converged instead
+             ".option xtrtol=7",
              ".control", "set num_threads=1", "save vdd tdec xdut.xcore.outa"]
     stop = FIRST_STOP_US
-    frames = len(searches) * (STEPS + 1) + 1
-    lines += [f"stop when time = {stop}u", f"tran 10n {FIRST_STOP_US + FRAME_US * frames}u 0 50n"]
+    frames = len(searches) * STEPS + 1
+    lines += [f"stop when time = {stop}u", f"tran 10n {FIRST_STOP_US + FRAME_US * frames}u 0 {max_step_ns}n"]
     for index in searches:
         decision, force, vin = SEARCHES[index]
         high, low = (vdd if word == "vdd" else 0 for word in force.split())
@@ -79,8 +87,6 @@ def deck(header, netlist, vdd, searches, folder):
                   f"let lo = {center - HALF_WIDTH}", f"let hi = {center + HALF_WIDTH}",
                   "let moved_lo = 0", "let moved_hi = 0", "let vtest = (lo + hi) / 2",
                   "alter vvtest dc = $&vtest"]
-        stop += FRAME_US
-        lines += [f"stop when time = {stop}u", "resume"]
         for step in range(STEPS):
             stop += FRAME_US
             lines += [f"stop when time = {stop}u", "resume",
@@ -89,7 +95,7 @@ def deck(header, netlist, vdd, searches, folder):
                       "  let lo = vtest", "  let moved_lo = 1",
                       "else", "  let hi = vtest", "  let moved_hi = 1", "end",
                       "let vtest = (lo + hi) / 2", "alter vvtest dc = $&vtest"]
-        probe = stop - FRAME_US / 2 - 0.002
+        probe = stop - RESIDUE_BEFORE_STOP_US
         lines += [f"meas tran residue_{index} find v(xdut.xcore.outa) at={probe}u",
                   f"let residue = residue_{index}",
                   f'echo "search {index} vin {vin} d {decision} lo $&lo hi $&hi moved_lo $&moved_lo moved_hi $&moved_hi residue $&residue"']
@@ -131,31 +137,41 @@ def figures(results):
             "procedure_gain": procedure.gain, "direct_gain": measured.gain}
 
 
-def main():
+def main(arguments=None):
+    options = argparse.ArgumentParser(prog="unazca.testmode_bench")
+    # the step limit can be halved from the environment, to show that the nulls have converged
+    options.add_argument("--max-step-ns", type=float, default=float(os.environ.get("TESTMODE_MAX_STEP_NS", MAX_STEP_NS)))
+    # a convergence check may rerun some searches alone; it prints their nulls and no figures
+    options.add_argument("--searches", default=os.environ.get("TESTMODE_SEARCHES"))
+    options = options.parse_args(arguments)
+    if not options.max_step_ns > 0:
+        raise ValueError(f"step limit {options.max_step_ns} ns is not positive")
+    searches = None
+    if options.searches:
+        searches = [int(word) for word in options.searches.split(",")]
+        if not searches or any(index not in range(len(SEARCHES)) for index in searches):
+            raise ValueError(f"searches {options.searches} are not among 0 to {len(SEARCHES) - 1}")
+
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist, vdd = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
-    runs = []
-    for number, searches in enumerate(GROUPS):
-        name = f"testmode{number}"
-        (folder / f"{name}.sp").write_text(deck(header, netlist, vdd, searches, folder))
-        log = open(folder / f"{name}.log", "w")
-        runs.append((name, log, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                                 stderr=subprocess.STDOUT)))
-    output, seconds = [], 0.0
-    for name, log, process in runs:
-        code = process.wait()
-        log.close()
-        text = (folder / f"{name}.log").read_text()
-        if code != 0:
-            raise RuntimeError(f"ngspice exited with {code}, see {name}.log")
-        output.append(text)
-        seconds += sum(float(line.split("=")[1]) for line in text.splitlines() if "Total analysis time" in line)
-    text = "\n".join(output)
+    (folder / "testmode.sp").write_text(deck(header, netlist, vdd, folder, options.max_step_ns, searches))
+    with open(folder / "testmode.log", "w") as log:
+        code = subprocess.run(["ngspice", "-b", "testmode.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    text = (folder / "testmode.log").read_text()
+    if code != 0:
+        raise RuntimeError(f"ngspice exited with {code}, see testmode.log")
+    seconds = sum(float(line.split("=")[1]) for line in text.splitlines() if "Total analysis time" in line)
     for line in text.splitlines():
         if line.startswith("search "):
             print(line)
-    for name, value in figures(parse(text)).items():
-        print(f"{name} = {value:.6g}")
+    if searches is None:
+        for name, value in figures(parse(text)).items():
+            print(f"{name} = {value:.6g}")
+    else:
+        found = [line for line in text.splitlines() if RESULT.match(line.strip())]
+        if len(found) != len(searches):
+            raise ValueError(f"{len(found)} of {len(searches)} searches gave a result")
+    print(f"max_step_ns = {options.max_step_ns:g}")
     print(f"cpu_s = {seconds:.1f}")
 
 
