@@ -94,3 +94,14 @@ def test_unknown_search_fails(searches):
 def test_step_limit_must_be_positive():
     with pytest.raises(ValueError):
         testmode_bench.main(["--max-step-ns", "0"])
+
+
+def test_run_without_missed_stops_passes():
+    testmode_bench.check_stops(log() + "\nmissed stops 0\n")
+
+
+@pytest.mark.parametrize("tail", ["\nmissed stops 2\n", "\n", "\nmissed stops x\n",
+                                  "\nmissed stops 0\nmissed stops 0\n"])
+def test_missed_or_unreported_stops_fail(tail):
+    with pytest.raises(ValueError):
+        testmode_bench.check_stops(log() + tail)

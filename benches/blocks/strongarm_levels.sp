@@ -62,6 +62,9 @@ xc2b2 xb inb sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=1 m=1
 xc2b3 xb inb sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=1 m=1
 xc2b4 xb inb sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=1 m=1
 xcwxb xb vss sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1 m=1
+* top-plate switches, off; their junctions are the only dc path of the top plates
+xtopa xa vss vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xtopb xb vss vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xgatexb xb vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1 m=1
 xcwinb inb vss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
 
@@ -80,14 +83,14 @@ xcmp_lb tlo inb strobe lob lob_n vdd vss strongarm
 
 .control
 set num_threads=1
-save v(vdd) v(hib) v(inb) v(cmpin)
+save v(vdd) v(hib) v(inb) v(cmpin) v(thi)
 
 * one strobe per microsecond, read 400 ns after its rising edge
 let period = 1e-6
 let strobe = 100e-9
 let tread = strobe + 400e-9
 let tmax = step_limit_ns * 1e-9
-let tstop = 440e-6
+let tstop = 460e-6
 stop when time = $&tread
 tran 1n $&tstop 0 $&tmax
 
@@ -105,6 +108,9 @@ while index < 2
   let tread = tread + 2 * period
   stop when time = $&tread
   resume
+  if abs(time[length(time) - 1] - tread) > 1e-9
+    let failed = 1
+  end
 
   * kick on each input at one strobe, from just before it to its lowest point
   let ta = tread - 400.5e-9
@@ -129,6 +135,9 @@ while index < 2
     let tread = tread + period
     stop when time = $&tread
     resume
+    if abs(time[length(time) - 1] - tread) > 1e-9
+      let failed = 1
+    end
     let half = v(vdd)[length(v(vdd)) - 1] / 2
     if v(hib)[length(v(hib)) - 1] > half
       let lo = vtest
@@ -161,6 +170,9 @@ while index < 2
     let tread = tread + period
     stop when time = $&tread
     resume
+    if abs(time[length(time) - 1] - tread) > 1e-9
+      let failed = 1
+    end
     let half = v(vdd)[length(v(vdd)) - 1] / 2
     let high = v(hib)[length(v(hib)) - 1] gt half
     if count > 0 and count < 101 and found_up = 0 and high = 0
@@ -200,12 +212,50 @@ while index < 2
 end
 
 let level_shift_mv = abs(null_error_092_mv - null_error_072_mv)
+
+* normal conversion: CMPIN takes THI, and the residue is bisected for stage B's upper threshold
+alter vmode dc = 0
+let tread = tread + period
+stop when time = $&tread
+resume
+let lo = 0.8
+let hi = 1.0
+let moved_lo = 0
+let moved_hi = 0
+let step = 0
+while step < 13
+  let vnow = (lo + hi) / 2
+  alter vres dc = $&vnow
+  let tread = tread + period
+  stop when time = $&tread
+  resume
+  if abs(time[length(time) - 1] - tread) > 1e-9
+    let failed = 1
+  end
+  let half = v(vdd)[length(v(vdd)) - 1] / 2
+  if v(hib)[length(v(hib)) - 1] > half
+    let hi = vnow
+    let moved_hi = 1
+  else
+    let lo = vnow
+    let moved_lo = 1
+  end
+  let step = step + 1
+end
+if moved_lo = 0 or moved_hi = 0
+  echo "the upper threshold is outside 0.8 to 1.0 V"
+  let failed = 1
+end
+let threshold_error_mv = ((lo + hi) / 2 - v(thi)[length(v(thi)) - 1]) * 1e3
+echo "threshold_error_mv = $&threshold_error_mv"
 echo "max_step_ns = $&step_limit_ns"
 echo "null_error_072_mv = $&null_error_072_mv"
 echo "null_error_092_mv = $&null_error_092_mv"
 echo "hysteresis_mv = $&worst_hysteresis_mv"
 if failed = 0
   echo "level_shift_mv = $&level_shift_mv"
+else
+  echo "a search failed or a stop was missed, so no level shift is given"
 end
 rusage time
 .endc

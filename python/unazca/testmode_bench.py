@@ -78,7 +78,8 @@ def deck(header, netlist, vdd, folder, max_step_ns=MAX_STEP_NS, searches=None):
              ".control", "set num_threads=1", "save vdd tdec xdut.xcore.outa"]
     stop = FIRST_STOP_US
     frames = len(searches) * STEPS + 1
-    lines += [f"stop when time = {stop}u", f"tran 10n {FIRST_STOP_US + FRAME_US * frames}u 0 {max_step_ns}n"]
+    lines += [f"stop when time = {stop}u", f"tran 10n {FIRST_STOP_US + FRAME_US * frames}u 0 {max_step_ns}n",
+              "let missed = 0"]
     for index in searches:
         decision, force, vin = SEARCHES[index]
         high, low = (vdd if word == "vdd" else 0 for word in force.split())
@@ -90,6 +91,7 @@ def deck(header, netlist, vdd, folder, max_step_ns=MAX_STEP_NS, searches=None):
         for step in range(STEPS):
             stop += FRAME_US
             lines += [f"stop when time = {stop}u", "resume",
+                      f"if abs(time[length(time) - 1] - {stop}e-6) > 1e-9", "  let missed = missed + 1", "end",
                       "let vth = v(vdd)[length(v(vdd)) - 1] / 2",
                       "if v(tdec)[length(v(tdec)) - 1] > vth",
                       "  let lo = vtest", "  let moved_lo = 1",
@@ -99,8 +101,17 @@ def deck(header, netlist, vdd, folder, max_step_ns=MAX_STEP_NS, searches=None):
         lines += [f"meas tran residue_{index} find v(xdut.xcore.outa) at={probe}u",
                   f"let residue = residue_{index}",
                   f'echo "search {index} vin {vin} d {decision} lo $&lo hi $&hi moved_lo $&moved_lo moved_hi $&moved_hi residue $&residue"']
-    lines += ["rusage time", ".endc", ".end"]
+    lines += ['echo "missed stops $&missed"', "rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def check_stops(text):
+    """A stop that ngspice skipped leaves the search reading a later frame, so any such run fails."""
+    counts = re.findall(r"^missed stops (\S+)\s*$", text, re.MULTILINE)
+    if len(counts) != 1:
+        raise ValueError("the run did not report its missed stops")
+    if float(counts[0]) != 0:
+        raise ValueError(f"{counts[0]} stops were missed")
 
 
 def parse(text):
@@ -164,6 +175,7 @@ def main(arguments=None):
     for line in text.splitlines():
         if line.startswith("search "):
             print(line)
+    check_stops(text)
     if searches is None:
         for name, value in figures(parse(text)).items():
             print(f"{name} = {value:.6g}")
