@@ -70,12 +70,12 @@ The plan was reviewed before design work began by readers who had no part in it 
    * - S1
      - A StrongARM's offset changes with its input level, and the tester's gain is a difference of two nulls taken 0.2 V apart in residue, so 0.2 mV of change is 0.1% of gain. A run of the project's strongarm at tt with both inputs at 0.7 V and then at 0.9 V gave a change of 4.6 mV with no mismatch (the offset is -12.6 mV at 0.7 V and -8.0 mV at 0.9 V) and 5.6 to 16.5 mV over twelve mismatch draws. The fit cannot separate this from gain, because every decision uses the same two levels.
      - high
-     - Not fixed yet. The fix is a pair of swap gates in the test path, so that the tester takes each null with the comparator's inputs both ways, gain from the mean of the two and the comparator's offset from their difference, and a testmode run with fixed mismatch seeds.
+     - Not fixed. On the rebuilt level bench, with the CMPIN capacitor of D1, the null moves 0.65 to 1.57 mV over three mismatch draws (0.72 mV with none), so swap gates are needed: the tester takes each null with the comparator's inputs both ways, gain from the mean of the two and the comparator's offset from their difference. They need a way to choose the input order and twice the searches, and are not built. Swapping cancels the comparator's own offset and its level dependence, but not a difference in kick between INB and CMPIN.
      - testmode bench at every corner, where ``testmode_gain`` stays open in ``signoff/pending``
    * - S2
      - A search over 50 mV either side of the design residue rejects a good die with 45 mV of overshoot and a comparator offset of +30 mV.
      - medium
-     - The search covers 200 mV either side of the design residue in 15 steps, which keeps a resolution of 12 uV.
+     - The search covers 200 mV either side of the design residue in 13 steps, which keeps a resolution of 49 uV.
      - testmode bench; the bracket case in ``tests/test_testmode_bench.py`` with 45 mV of overshoot and 45 mV of comparator offset
    * - S3
      - With the detector's noise at the residue near 240 uV rms, a single bisection ends near a random decision, so one null carries an error of that order and the gain misses 0.1% on many good dies.
@@ -97,3 +97,33 @@ The first whole converter was read once more, from the specification, the plan a
      - severity
      - fix or reason for none
      - covered by
+   * - D1
+     - In test mode the StrongARM's strobe kick lands on CMPIN, which held about 15 fF behind the test gate, while INB sits on stage B's capacitors. In the converter at tt CMPIN dipped 108 and 152 mV at residues of 0.72 and 0.92 V against 15 and 24 mV on INB, and the procedure's gain was 51 to 78% off.
+     - high
+     - A 125 fF MIM hold capacitor on CMPIN in the testgate cell, sized on the level bench. The test gate still settles to 0.1 mV in 44 ns at ss_cold. The remaining error depends on the forced decision, because the impedance behind INB at the strobe depends on which DAC switch holds C1, so the gain is still 0.72% off at tt and 1.77% at ss_cold.
+     - testmode bench at every corner (``testmode_gain`` open); ``strongarm_levels``
+   * - D2
+     - The level bench drove eight comparators from two shared 1 kOhm sources and swept only upward, so it measured its own -12.6 mV and missed the kick of D1.
+     - high
+     - The bench is rebuilt on the real test path: the test gate and its capacitor, stage B's loads and switches, both of stage B's comparators, and a bisection then a sweep up and down at 0.72 and 0.92 V. Hysteresis is at most 0.05 mV. Its figure moves by millivolts with how the switches behind INB are modelled, so it ranks fixes and the converter bench judges them.
+     - ``strongarm_levels`` (``comparator_level_shift``, 3 seeds, open)
+   * - D3
+     - The stated cause of the ff_hot code errors, a loop-gate booster drained during the idle between frames, does not hold: the recharge pfet has no drain-source voltage there and the booster keeps over 1.5 V of drive.
+     - high
+     - The cause was the time step (D6). The failure note is rewritten.
+     - convert bench at ff_hot
+   * - D4
+     - In normal conversion stage B's upper comparator takes THI onto the same 15 fF node, so the kick moves its threshold on every conversion and eats the margin of R5.
+     - medium
+     - The CMPIN capacitor of D1. On the level bench the threshold error went from -38.4 mV to +0.69 mV (tt, no mismatch).
+     - ``strongarm_levels`` (``threshold_error_mv``); convert bench at every corner
+   * - D5
+     - The stage, residue and timing benches drove each phase from PWL sources with one timing for every corner and loaded each stage input with an nfet that was never strobed, so they saw neither the strobe kick nor the idle between frames.
+     - medium
+     - The benches run the analog core: phasegen from a clock with 1 ns edges through 50 Ohm, mode inputs that change at the controller's edges, both comparator pairs on the ladder taps strobed by phasegen, stage A through the bootstrapped switch, and 14 idle cycles with the bias off before the wake cycle. Stage B decides on its own comparators. At ff_hot the stage gain now reads 0.216% on the schematic, where the PWL bench read 0.116%.
+     - stage, residue and timing benches at every corner, with halved-step runs
+   * - D6
+     - The converter's codes depended on the time step. At ff_hot with a 50 ns step limit, stage A's detector latch flipped within one 0.76 ns step after a 7.6 ns step, 27 mV short of the crossing, and the frame read 605 instead of about 695.
+     - high
+     - The detector's output node has no feedback and one solution, and a NAND latch holds the fire. The overshoot also depended on the step at trtol 7 (22.3 to 30.5 mV between 2 and 0.25 ns), and is settled at trtol 1, so the convert bench runs at trtol 1 with a 2 ns limit. The stage benches run at reltol 1e-5 with a 2.5 ns limit.
+     - convert bench at ff_hot with the step limit 2 ns and 1 ns; the stage benches at 2.5 and 1.25 ns

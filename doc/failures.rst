@@ -39,6 +39,9 @@ Loop gate and boot switch overlap
 Test gate
 ---------
 
+Strobe kick on CMPIN
+   CMPIN held about 15 fF behind the test gate, so the strobe dipped it 108 and 152 mV at residues of 0.72 and 0.92 V against 15 and 24 mV on INB, and the tester's nulls lay 26 and 134 mV above the residue. A 125 fF MIM hold capacitor on CMPIN brings the null errors to +1.5 and +2.2 mV on the level bench (tt, no mismatch). The remaining error depends on the forced decision, because the impedance behind INB at the strobe depends on which DAC switch holds C1.
+
 Tap pulled by an idle test pin
    With L = 0.35 um, the low-threshold pfet (0.14 V threshold at ff_hot) leaked from a VTEST pin held at VDD and lifted THI by 1.7 mV. L = 1 um brings the error under 20 uV.
 
@@ -87,6 +90,36 @@ Ramp mirror short of current
 Negative overshoot at ss_cold
    The next stage's top-plate gate of 10 kOhm let its summing node rise 25 mV during the ramp, and its relaxation pulled the residue down, so the overshoot came out negative. A wider top-plate gate removes it.
 
+Layout
+------
+
+Devices drawn at the origin
+   Magic's sky130 device generators ignore the box position, so every device landed at the origin and LVS found merged transistors. Each size is now drawn in its own cell and placed as an instance.
+
+Stale cells drawn over
+   A second run of the layout script loaded the first run's cells and painted over them. The script deletes them first.
+
+Resistor jumpers shorted segments
+   The metal1 jumpers between resistor segments crossed the terminal pads of their neighbours. They now detour past the pads.
+
+Spare gate contact under the metal1 area rule
+   The generator's unused lower gate contact is below the minimum metal1 area. It is widened, because turning it off re-centred the device and broke the wiring.
+
+Bottom-plate tab too close to the next row
+   A bottom-plate tab came within 1.34 um of the next row's MIM. The row pitch is now 12.6 um.
+
+Stage B out of headroom after extraction
+   The first extracted stage missed its gain by 67.6%. The detector's output latch sat about 800 um from the mirror stage, with 119 fF on MIR_O and 72 fF on DET_Q, so the detector slowed and the residues rose by about 230 mV. The latch now sits beside the mirror and the detector's nets take the lowest tracks.
+
+Boost divided by wiring
+   At ss_cold the extracted stage read one residue about 70 mV low, because 62 to 64 fF of wiring on the boosted gates divided the 125 fF boot capacitor's boost. Each booster now sits beside its switch, and the boosted nodes carry 14 to 18 fF.
+
+Detector delay and ramp load after extraction
+   On the extracted stage the 1.2 V residue fires at 434.5 ns at ss_cold, against 334.9 ns on the schematic, with 46.1 mV of overshoot against 17.9 mV (the timing bench with PWL phases). Removing the wiring capacitance of the bottom plates, OUT and IN from the extraction brought the firing to 360.9 ns, and removing that of the detector's inner nodes brought the overshoot to 18.4 mV, each group of those nodes (gain stages, mirror, output stage) giving 7 to 11 mV. The stage is drawn in one row of 952 um, so the bottom plates carry 131 to 162 fF and each detector node 7 to 14 fF. This is open. A faster ramp alone would push the overshoot past 50 mV, so the fix is a more compact detector and shorter bottom-plate wiring, or more detector current.
+
+Stage B's gain at ff_hot after the idle frame
+   With the stages run from the phase generator after an idle frame, stage B's gain at d = 0 reads 2.0043 at ff_hot, because its two d = 0 points differ in overshoot by about 0.55 mV and one of them is the first amplify phase after the idle frame. The stage gain then misses 0.2% at ff_hot on the schematic (0.216 and 0.218% with two seeds). This is open.
+
 Benches
 -------
 
@@ -95,6 +128,12 @@ Booster never boosted
 
 Ideal input switch
    A plain pass gate standing in for the input switch added level-dependent charge injection of about 0.04% of gain, and an ideal switch in its place was no part of the design. The stage benches now drive stage A through the real bootstrapped switch.
+
+Missing ramp matched to the next phase
+   The stage benches' tests, run on a stand-in core, showed that a ramp that never started was measured on the next phase's ramp. Every measurement now stops at the end of its own phase.
+
+Detector fired early at a 5 ns step
+   With the phase generator driving the stages and a 5 ns step limit, some amplify phases ended about 30 mV low, which read as 11.7 and 14.4% of gain error at tt. At reltol 1e-4 the detector fired about 6 ns before the summing node reached VCM. The stage, residue and timing benches run at reltol 1e-5 with a 2.5 ns step limit and agree with 1.25 ns.
 
 Numerical scatter of the residue
    At the default tolerance the residue scattered by about 0.5 mV. The stage, residue and timing benches run at reltol 1e-5 with a 5 ns step limit, which agrees within 10 uV with reltol 1e-6 and 20 ps steps.
@@ -109,7 +148,13 @@ Simulation time at phase edges
    A first whole-converter run at tt took 29 CPU minutes for seven frames against a plan of about 10. Each phase edge cost about 700 time points in the first 40 ns, because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges, while a ramp cost only a few points. The KLU solver and a 50 ns step limit bring the run to 24 minutes. The rest of the gap is still open and is described in the README.
 
 Test comparator offset moves with level
-   Stage B's upper comparator compares the residue with VTEST in test mode at residues near 0.7 V and 0.9 V. Its offset moves by 4.6 mV between those levels with no mismatch, and by 5.6 to 16.5 mV over twelve mismatch draws, which the tester reads as gain. This is open: swap gates in the test path will let the tester cancel the offset at each level.
+   The first level bench reported the comparator's offset moving 4.6 mV between 0.7 V and 0.9 V. That bench drove eight comparators from two shared 1 kOhm sources and swept only upward, so most of the figure was its own. On the rebuilt bench, on the real test path with the CMPIN capacitor, the null moves 0.65 to 1.57 mV over three mismatch draws, which the tester still reads as gain. This is open: swap gates in the test path would let the tester cancel it.
+
+Floating top plates in the level bench
+   The level bench left stage B's top plates floating, which made the operating point singular, and one draw skipped a stop and read the wrong strobes. The bench now carries the top-plate switch junctions and checks every stop, and so does the testmode bench.
+
+Tester bench raced the force input
+   FORCE and VIN changed exactly at the clock edge that registers FORCE, and a discarded frame per search hid it. The stops now fall 250 ns after the edge that latches TDEC, which also removes the discarded frame.
 
 Tester bench lost its controller in another folder
    The tester's bench writes its own decks, and the first CI run in a clone under a folder with capital letters gave no null at any corner. ngspice lowers the case of a model's string parameters, so d_cosim looked for the compiled controller under a lower-case path that did not exist, and the controller's outputs stayed low. The bench now copies the compiled controller into its run folder under a lower-case name, and a test checks the deck that it writes.

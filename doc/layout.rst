@@ -8,7 +8,7 @@ The multiplying stage zcstage is drawn by ``layout/zcstage.tcl`` in Magic on the
 Floorplan
 ---------
 
-The devices stand in one row and hang from a common top line, so a tall device or macro does not lengthen the wiring of the short ones. Above the row lies a wiring channel in which each net has its own metal3 track, except where the script lists two nets of separate parts of the row on one track. Each terminal reaches its track by a vertical metal2 stub, and the capacitors by metal4. A transistor with several fingers is drawn as one device per finger, each in its own guard ring, which ties its well or substrate. The row runs from left to right as follows:
+The devices stand in one row and hang from a common top line, so a tall device or macro does not lengthen the wiring of the short ones. Above the row lies a wiring channel in which each net has its own metal3 track, except where the script lists two nets of separate parts of the row on one track. Each terminal reaches its track by a vertical metal2 stub, and the capacitors by metal4. A transistor with several fingers is drawn as one device per finger, each in its own guard ring, which ties its well or substrate. The row is 952 um long, which puts 131 to 162 fF of wiring on the bottom plates and 7 to 14 fF on each inner node of the detector (see the design failures). It runs from left to right as follows:
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The devices stand in one row and hang from a common top line, so a tall device o
    * - capacitors
      - C1 and C2 in a common-centroid array with its dummy ring
    * - summing node
-     - CWX, the top-plate switch MTOPN and MTOPP
+     - the top-plate switch MTOPN and MTOPP
    * - detector
      - input pair, the two resistor-loaded gain stages, the mirror stage and the output latch
    * - ramp
