@@ -12,18 +12,22 @@ INPUTS = [0.4, 0.4, 0.41, 0.60, 0.80, 1.00, 1.19]
 IDEAL = [0, 205, 225, 614, 1024, 1434, 1823]
 
 
-def test_summary_lines_give_each_figure():
-    text = ("timing ss_low_cold: fire_ns=299.45, overshoot_mv=20.956\n"
-            "timing tt: fire_ns=250, overshoot_mv=-3.5\n"
-            "row fire_time, met on the schematic: 299 ns\n")
-    found = crossings.read_summary(text, ["timing"], ["tt", "ss_low_cold"])
-    assert found[("timing", "ss_low_cold")] == {"fire_ns": 299.45, "overshoot_mv": 20.956}
-    assert found[("timing", "tt")]["overshoot_mv"] == -3.5
+def test_printed_figures_are_read_and_meas_lines_left_out():
+    text = ("fire_ns = 299.45\n"
+            "overshoot_mv = -3.5\n"
+            "tfire               =  1.2994e-06\n"
+            "row fire_time, met: 299 ns\n")
+    assert crossings.read_figures(text) == {"fire_ns": 299.45, "overshoot_mv": -3.5}
 
 
 def test_garbled_figure_fails():
     with pytest.raises(ValueError):
-        crossings.read_summary("timing tt: fire_ns=250, overshoot_mv", ["timing"], ["tt"])
+        crossings.read_figures("fire_ns = 2o0\n")
+
+
+def test_figure_printed_twice_fails():
+    with pytest.raises(ValueError):
+        crossings.read_figures("fire_ns = 250\nfire_ns = 260\n")
 
 
 def write_run(folder, corner, codes):
