@@ -2,7 +2,7 @@
 
 UNAZCA is a 10-bit, 50 kS/s zero-crossing-based cyclic ADC on SKY130 for the diagnostics monitor of an optical-transceiver controller. It converts the muxed laser bias, received power, temperature and supply readings over a single-ended range of 0.4 to 1.2 V (LSB 0.78 mV) and draws under 40 uW.
 
-Two identical 1.5-bit multiplying stages pass the residue back and forth. In each stage a zero-crossing detector and a charging current source take the place of the op-amp: a cascoded pfet_01v8 source ramps the output at about 4 mV/ns (4.0 mV/ns at ss_cold, sized for at least 3.4 mV/ns there), and a detector made of a preamplifier and a regenerative latch steers the current away when the summing node crosses VCM. The mid-rail switches inside a stage are bootstrapped, because low-threshold gates alone lose their drive at ss, 1.62 V and -40 C. Everything else is plain: a bootstrapped bottom-plate input switch, two StrongARM comparators per stage on a res_high_po ladder, a bias mirror fed by a 1 uA bench current, a phase generator of kit standard cells and a SystemVerilog controller.
+Two identical 1.5-bit multiplying stages pass the residue back and forth. In each stage a zero-crossing detector and a charging current source take the place of the op-amp: a cascoded pfet_01v8 source ramps the output at about 4 mV/ns (4.0 mV/ns at ss_cold, sized for at least 3.4 mV/ns there), and a detector made of a preamplifier and a regenerative latch steers the current away when the summing node crosses VCM. The mid-rail switches inside a stage are bootstrapped, because low-threshold gates alone lose their drive at ss, 1.62 V and -40 C. Everything else is plain: a bootstrapped bottom-plate input switch, two StrongARM comparators per stage on a res_high_po ladder, a bias mirror fed by a 1 uA bench current, a phase generator of kit standard cells and a SystemVerilog controller. The multiplying stage is drawn in Magic, and every bench simulates its extracted netlist.
 
 ![block diagram](doc/block_diagram.png)
 
@@ -10,23 +10,23 @@ The diagram is drawn by `scripts/block_diagram.py`.
 
 ## Results
 
-Figures come from the CI run of this revision (`make check` in a fresh clone, `signoff run signoff/unazca.toml`), on the schematic, since no layout is drawn yet. The model and the logic flow are not built yet. The run ended in SIGNOFF FAIL on one item, testmode_offset, which was not yet on the pending list; that row was then added to `signoff/pending` with no change to any circuit or bench, and the run was not repeated.
+The stage is drawn, and the converter's rows are judged with its extracted netlist. On the drawn stage the detector is slower than on the schematic, so the converter's gain is about 0.9% low, the codes miss, and the firing time misses at ss_cold (see the design failures). The figures below come from single-bench `signoff sim` runs of this revision at each corner, one ngspice process each, and say which netlist of the stage they used. The model and the logic flow are not built yet. Open rows stand in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| codes_typical, worst code error after trim | 1 LSB at tt | 0.33 LSB | | | schematic, convert |
-| codes, worst code error after trim | 2 LSB | 0.33 LSB | 0.33 LSB | 59.1 LSB, open | schematic, convert |
-| offset before trim | 80 mV | 33.8 mV | 23.0 mV | 39.2 mV | schematic, convert |
-| stage gain error, 10 mismatch seeds | 0.2% | 0.067% | 0.046% | 0.116% | schematic, stage |
-| residue nonlinearity | 0.5 mV | 0.019 mV | 0.033 mV | 0.044 mV | schematic, residue |
-| detector firing for a 1.2 V residue | 400 ns at ss_cold | | 335 ns | | schematic, timing |
-| overshoot | 50 mV at ss_cold | | 18.0 mV | | schematic, timing |
-| power at 50 kS/s | 40 uW at tt | 28.0 uW | | | schematic, power with the gate-level controller |
-| testmode gain | 0.1% | 57.9%, open | 78.1%, open | 50.8%, open | schematic, testmode |
-| testmode offset | 2 mV | 3.8 mV, open | 23.9 mV, open | 0.38 mV | schematic, testmode |
-| test comparator's level shift, 3 seeds | 0.2 mV | 5.3 mV, open | | | schematic, strongarm_levels |
+| codes_typical, worst code error after trim | 1 LSB at tt | 9.3 LSB, open | | | extracted stage, convert |
+| codes, worst code error after trim | 2 LSB | 9.3 LSB, open | 6.8 LSB, open | 10.0 LSB, open | extracted stage, convert |
+| offset before trim | 80 mV | 61.6 mV | 53.8 mV | 64.6 mV | extracted stage, convert |
+| stage gain error | 0.2% | | | 0.5 to 1.0% in two seeds, open | extracted stage, stage |
+| residue nonlinearity | 0.5 mV | | 0.241 mV | | extracted stage, residue |
+| detector firing for a 1.2 V residue | 400 ns at ss_cold | | 453.3 ns, open | | extracted stage, timing |
+| overshoot | 50 mV at ss_cold | | 45.6 mV | | extracted stage, timing |
+| testmode gain | 0.1% | 0.72%, open | 1.77%, open | not run | schematic stage, testmode, trtol 7 |
+| testmode offset | 2 mV | 0.99 mV | 0.03 mV | not run | schematic stage, testmode, trtol 7 |
+| test comparator's level shift, 3 seeds | 0.2 mV | 1.57 mV, open | | | strongarm_levels |
+| zcstage alone: DRC, LVS | zero errors, match | clean, 236 devices match | | | layout, `signoff run signoff/zcstage.toml` |
 
-The stretch row of stage gain (0.1%) misses at ff_hot with 0.116%. Open rows stand in `signoff/pending` with their reasons. The whole CI run took 43 minutes on 8 cores.
+On the schematic stage the same benches gave: codes within 0.5 LSB at ff_hot with the step limit at 2 ns and at 1 ns (offset 39.16 mV in both), and within 0.33 LSB at tt, 0.33 LSB at -40 C and 0.50 LSB at 85 C in the crossings; stage gain errors of 0.135% at tt (one seed), 0.051 and 0.067% at ss_cold and 0.216 and 0.218% at ff_hot (two seeds each); residue nonlinearity of 0.016 to 0.017 mV at the three corners; and a firing time of 355.1 ns with 17.8 mV of overshoot at ss_cold. Power was not run in this revision; it was 28.0 uW at tt on the schematic stage in the previous revision's CI run. Mismatch runs of the stage used only one or two of the ten seeds while designing.
 
 ## Use
 
@@ -35,11 +35,11 @@ Two commands do all the set-up on a fresh machine, from the project's root:
 | command | what it does |
 |---|---|
 | `make` | netlists the schematics, compiles the controller, and converts the five DC inputs at typical on the whole converter, printing each frame's code, the code errors after trim and the offset |
-| `make check` | what CI runs: the Python tests, then `signoff run signoff/unazca.toml` over every bench and corner |
+| `make check` | what CI runs: the Python tests, then `signoff run` on `signoff/unazca.toml` (every row of the specification at every corner) and on `signoff/zcstage.toml` (the drawn stage alone: DRC, LVS and stage gain) |
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of the project. It judges every row of the specification table. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each row, part and planted fault that is not met or not built yet.
 
-The other tools are those of the machine: ngspice 45 with XSPICE d_cosim, xschem, Icarus Verilog, Yosys, and Python 3 with NumPy and pytest (`make` installs the Python package `unazca` and its test dependencies with pip).
+The other tools are those of the machine: ngspice 45 with XSPICE d_cosim, xschem, Magic, Icarus Verilog, Yosys, KLayout's Python module for the layout picture, and Python 3 with NumPy and pytest (`make` installs the Python package `unazca` and its test dependencies with pip).
 
 ## Conversion
 
@@ -78,33 +78,45 @@ so the code step is 1.0 V/2048 = 0.488 mV. Every residue carries the same positi
 | unazca | spice/unazca.spice | the chip pins above, with the controller through d_cosim |
 | unazca_ctrl | rtl/unazca_ctrl.sv | CLK RST_N HALT FORCE HIA LOA HIB LOB, BIAS_EN RUNA RUNB TRACK FRC FHI FLO TEST DOUT DRDY TDEC |
 
-The schematics are typed out by `xschem/stage_cells.py` (zcstage, biasgen) and `xschem/periph_schematics.py` (the other leaf cells), so the `.sch` files are generated and the scripts are their source. The gate-level controller `spice/unazca_ctrl_gates.spice` is generated by `scripts/synth_ctrl.py` from the RTL with Yosys and the kit's sky130_fd_sc_hd cells. It is simulated at transistor level in the power bench, and every other bench runs the RTL through d_cosim, whose outputs reach the switches through transistor buffers. Wire loads in the core are estimates, written as plain capacitors.
+The schematics are typed out by `xschem/stage_cells.py` (zcstage, biasgen) and `xschem/periph_schematics.py` (the other leaf cells), so the `.sch` files are generated and the scripts are their source. The gate-level controller `spice/unazca_ctrl_gates.spice` is generated by `scripts/synth_ctrl.py` from the RTL with Yosys and the kit's sky130_fd_sc_hd cells. It is simulated at transistor level in the power bench, and every other bench runs the RTL through d_cosim, whose outputs reach the switches through transistor buffers. Wire loads between the blocks in the core are estimates, written as plain capacitors. The stage carries no estimated load of its own, since its wiring comes from the extraction.
+
+## Layout
+
+![zcstage layout](doc/zcstage_layout.png)
+
+`layout/zcstage.tcl` draws zcstage in Magic from the kit's device generators, reading the sizes and connections from the schematic netlist, and `make layout` writes `build/layout/zcstage.gds`. C1 and C2 are eight 125 fF units, ABBA over BAAB, inside a ring of 16 dummies, the four boosters are one subcell placed four times, and the detector's input pair is interdigitated with matched load resistors. This first cut stands in one row of 952 um, which puts too much wiring on the bottom plates and the detector's inner nodes (see `doc/layout.rst` and the design failures). The picture is drawn by `scripts/layout_picture.py`.
 
 ## Benches
 
 | bench | file | what it runs | figures |
 |---|---|---|---|
 | convert | benches/convert.sp | whole converter from power-up with the supplies ramped from 0 V, a discarded first frame, the trim frame at 0.4 V, then 0.41, 0.60, 0.80, 1.00 and 1.19 V | code_error_lsb, offset_mv |
-| stage | benches/stage.sp | stages A and B, each loaded by the next, two inputs at each of three forced decisions | gain_error_pct, vx_start_mv |
-| residue | benches/residue.sp | one stage over 0.8 V of output | inl_mv |
-| timing | benches/timing.sp | a 1.2 V residue | fire_ns, overshoot_mv |
+| stage | benches/stage.sp | the analog core after an idle frame, stage A at two inputs for each forced decision and stage B deciding on its own comparators | gain_error_pct, vx_start_mv |
+| residue | benches/residue.sp | the analog core, one stage over 0.8 V of output | inl_mv |
+| timing | benches/timing.sp | the analog core, a 1.2 V residue | fire_ns, overshoot_mv |
 | power | benches/power.sp | whole converter with the gate-level controller, two frames after the first | total_uw |
-| testmode | python/unazca/testmode_bench.py | the tester's bisection on VTEST at six inputs and three forced decisions, the direct residues in the same runs, and the comparator's own search | gain_error_pct, offset_error_mv |
+| testmode | python/unazca/testmode_bench.py | the tester's bisection on VTEST at six inputs and three forced decisions, the direct residues and the comparator's own search, in one ngspice process | gain_error_pct, offset_error_mv |
+| strongarm_levels | benches/blocks/strongarm_levels.sp | stage B's upper comparator on its real input path, nulls at residues of 0.72 and 0.92 V swept both ways | level_shift_mv, threshold_error_mv |
 
-Benches feed VIN through 1 kOhm, each reference through 100 Ohm with 100 pF at the pin, CLK with 1 ns edges through 50 Ohm, and IBIAS as 1 uA with 10 MOhm and 1 pF. Every ngspice run uses one thread and saves only the nodes that it measures. Short benches of the leaf cells are in benches/blocks/.
+The stage, residue and timing decks are typed out by `benches/stage_benches.py`. They run the analog core from a 1 MHz clock through the phase generator, with the controller's mode inputs as sources that change at the controller's clock edges, and load each stage input with its real comparator pair. Benches feed VIN through 1 kOhm, each reference through 100 Ohm with 100 pF at the pin, CLK with 1 ns edges through 50 Ohm, and IBIAS as 1 uA with 10 MOhm and 1 pF. Every ngspice run uses one thread and saves only the nodes that it measures. Short benches of the leaf cells are in benches/blocks/.
 
-CPU time of one run on this machine, one thread each, from `rusage` in the run logs:
+The converter benches run at reltol 1e-4 and trtol 1 with a 2 ns step limit, because the overshoot depended on the time step at trtol 7. The convert bench at ff_hot gave the same codes with the step limit at 2 ns and at 1 ns (schematic stage, `signoff sim` runs, worst error 0.5 LSB and offset 39.16 mV in both). The testmode bench still runs at trtol 7 to keep its CPU time in bounds, and its nulls moved by about 5 mV with the step limit halved, so its figures are not converged. The stage, residue and timing benches run at reltol 1e-5 with a 2.5 ns step limit and agreed with 1.25 ns on the schematic stage.
 
-| bench | simulated time | CPU minutes, tt |
-|---|---|---|
-| convert | 136 us | 24.9 (ss_cold 27.4, ff_hot 24.1) |
-| testmode | 4 processes of 42 to 74 us | about 24 for each of the three longer processes |
-| power | 65 us, gate-level controller | about 15 at reltol 1e-3 |
-| stage, per sample | 7 us | about 6 |
-| residue, timing | 18 us, 1 us | about 5, 2 |
+`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges that the sign-off corners leave out (ss at 1.62 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors), and the whole converter at tt from -40 to 85 C with a trim taken at 27 C. It writes `doc/crossings.rst`, a generated file, from `signoff/crossings.toml`.
 
-The whole-converter benches are slower than the plan's 1.5 CPU minutes per frame. Each phase edge costs about 700 time points in its first 40 ns, because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges, and the residue must be settled to reltol 1e-4. A ramp costs only a few points. The idle cycles cost about 190 points per microsecond, most of them at the clock edges.
+CPU time of one run on this machine, one thread each, from the analysis time in the run logs of this revision's `signoff sim` runs, with 8 to 11 runs sharing the 8 cores:
+
+| bench | simulated time | CPU minutes per run | budget |
+|---|---|---|---|
+| convert, extracted stage | 136 us | 51 (tt), 58 (ss_cold), 51 (ff_hot) | 15 |
+| convert, schematic stage, ff_hot | 136 us | 46 at a 2 ns step limit, 55 at 1 ns | 15 |
+| testmode, schematic stage | 91 two-cycle frames | 48.5 (tt), 54.3 (ss_cold) | 40 |
+| stage, per sample | 27.5 us | 7.4 to 9.0 on the schematic stage, 9.5 to 9.9 extracted | 3 |
+| residue | 33 us | 8.1 to 9.5 on the schematic stage, 14.4 extracted (ss_cold) | 5 |
+| timing | 17 us | 2.4 to 3.3 on the schematic stage | 2 |
+
+Every bench misses its CPU budget. The converter benches pay for trtol 1 and the 2 ns step limit over the idle cycles, since ngspice cannot change its step limit during a run, and each phase edge still costs about 700 time points because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges. The stage benches now simulate an idle frame before the first amplify phase.
 
 ## Repository
 
-xschem/ holds the leaf cells and the scripts that type them out, spice/ the levels above, rtl/ the controller, benches/ the decks, python/unazca/ the trim arithmetic, the tester procedure and the report scripts of the command benches, scripts/ the controller's synthesis and the block diagram, signoff/ the configuration and the pending list, doc/ the design review and the design failures, and tests/ the pytest suite with cases/ and fixtures/.
+xschem/ holds the leaf cells and the scripts that type them out, spice/ the levels above, rtl/ the controller, benches/ the decks, python/unazca/ the trim arithmetic, the tester procedure and the report scripts of the command benches, layout/ the Magic script of the drawn stage, scripts/ the controller's synthesis, the crossings and the pictures, signoff/ the configurations and the pending list, doc/ the design review, the design failures, the layout and the crossings, and tests/ the pytest suite with cases/, fixtures/ and the planted faults in faults/.
