@@ -195,8 +195,8 @@ def testgate():
     sheet.fet("MN2", "nfet_01v8_lvt", 0.42, 0.35, "TAP", "TESTB", "CMPIN", "VSS", "drives one gate only")
     sheet.fet("MP2", "pfet_01v8_lvt", 0.42, 0.35, "TAP", "TESTI", "CMPIN", "VDD", "drives one gate only")
 
-    # The strobe kicks CMPIN as hard as INB, which sits on stage B's capacitors. With this hold
-    # capacitor both inputs dip alike, so the null moves by 0.03 mV between residues of 0.72 and 0.92 V.
+    # with 15 fF alone the strobe dipped CMPIN ten times as far as INB, which sits on stage B's
+    # capacitors, and the tester's null moved by over 100 mV between residues
     sheet.cap("CH", 7.75, 7.75, "CMPIN", "VSS", "one stage unit, 125 fF, sized from the strongarm_levels bench")
     return sheet
 
