@@ -4,7 +4,6 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := zcstage strongarm bootsw refladder biasgen phasegen testgate
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/unazca.toml
-CONFIGS := signoff/unazca.toml signoff/zcstage.toml
 
 .PHONY: convert setup netlists rtl layout check test signoff crossings clean
 
@@ -41,8 +40,12 @@ build/rtl/unazca_ctrl.vvp: rtl/unazca_ctrl.sv
 test: setup rtl
 	python3 -m pytest -q tests
 
+# the drawn stage's short configuration runs beside the converter's, whose long runs leave cores idle
 signoff: setup netlists rtl layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	( signoff run signoff/zcstage.toml -j 3 > build/zcstage.signoff.log 2>&1; echo $$? > build/zcstage.signoff.status ) & \
+	signoff run $(CONFIG); converter=$$?; wait; \
+	cat build/zcstage.signoff.log; stage=$$(cat build/zcstage.signoff.status); \
+	test $$converter -eq 0 -a "$$stage" = 0
 
 check: test signoff
 

@@ -35,7 +35,7 @@ Two commands do all the set-up on a fresh machine, from the project's root:
 | command | what it does |
 |---|---|
 | `make` | netlists the schematics, compiles the controller, and converts the five DC inputs at typical on the whole converter, printing each frame's code, the code errors after trim and the offset |
-| `make check` | what CI runs: the Python tests, then `signoff run` on `signoff/unazca.toml` (every row of the specification at every corner) and on `signoff/zcstage.toml` (the drawn stage alone: DRC, LVS and stage gain) |
+| `make check` | what CI runs: the Python tests, then `signoff run` on `signoff/unazca.toml` (every row of the specification at every corner) and, beside it, on `signoff/zcstage.toml` (the drawn stage alone: DRC, LVS and stage gain), whose output is printed after the converter's |
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of the project. It judges every row of the specification table. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each row, part and planted fault that is not met or not built yet.
 
