@@ -17,7 +17,7 @@ The stage is drawn, and the converter's rows are judged with its extracted netli
 | codes_typical, worst code error after trim | 1 LSB at tt | 9.3 LSB, open | | | extracted stage, convert |
 | codes, worst code error after trim | 2 LSB | 9.3 LSB, open | 6.8 LSB, open | 10.0 LSB, open | extracted stage, convert |
 | offset before trim | 80 mV | 61.6 mV | 53.8 mV | 64.6 mV | extracted stage, convert |
-| stage gain error | 0.2% | | | 0.5 to 1.0% in two seeds, open | extracted stage, stage |
+| stage gain error, worse stage | 0.2% | 0.67 to 0.83% in 10 seeds, open | 0.60 to 0.69% in 5 seeds, open | 0.5 to 1.0% in two seeds, open | extracted stage, stage (tt and ss_cold from the CI run of commit 91f7558, ff_hot from signoff sim) |
 | residue nonlinearity | 0.5 mV | | 0.241 mV | | extracted stage, residue |
 | detector firing for a 1.2 V residue | 400 ns at ss_cold | | 453.3 ns, open | | extracted stage, timing |
 | overshoot | 50 mV at ss_cold | | 45.6 mV | | extracted stage, timing |
