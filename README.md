@@ -12,6 +12,8 @@ The diagram is drawn by `scripts/block_diagram.py`.
 
 The stage is drawn, and the converter's rows are judged with its extracted netlist. On the drawn stage the detector is slower than on the schematic, so the converter's gain is about 0.9% low, the codes miss, and the firing time misses at ss_cold (see the design failures). The figures below come from single-bench `signoff sim` runs of this revision at each corner, one ngspice process each, and say which netlist of the stage they used. The model and the logic flow are not built yet. Open rows stand in `signoff/pending` with their reasons.
 
+A CI run of commit 91f7558 (`.ci/run` in a fresh clone with an empty HOME) was stopped after 62 minutes, before `signoff run` printed its last line, because it would not have ended within the working session; the tests had passed and the convert runs and 25 of the 30 stage samples had finished. The longest benches now start first and the drawn stage's configuration runs beside the converter's. No CI run of the final commit was seen, so no verdict line is quoted here.
+
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | codes_typical, worst code error after trim | 1 LSB at tt | 9.3 LSB, open | | | extracted stage, convert |
