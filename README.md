@@ -12,14 +12,14 @@ The diagram is drawn by `scripts/block_diagram.py`.
 
 The stage is drawn, and the converter's rows are judged with its extracted netlist. On the drawn stage the detector is slower than on the schematic, so the converter's gain is about 0.9% low, the codes miss, and the firing time misses at ss_cold (see the design failures). The figures below come from single-bench `signoff sim` runs of this revision at each corner, one ngspice process each, and say which netlist of the stage they used. The model and the logic flow are not built yet. Open rows stand in `signoff/pending` with their reasons.
 
-A CI run of commit 91f7558 (`.ci/run` in a fresh clone with an empty HOME) was stopped after 62 minutes, before `signoff run` printed its last line, because it would not have ended within the working session; the tests had passed and the convert runs and 25 of the 30 stage samples had finished. The longest benches now start first and the drawn stage's configuration runs beside the converter's. No CI run of the final commit was seen, so no verdict line is quoted here.
+A CI run of commit 91f7558 (`.ci/run` in a fresh clone with an empty HOME) was stopped after 62 minutes, before `signoff run` printed its last line, because it would not have ended within the working session; the tests had passed, and the convert run at ff_hot and 20 of the 30 stage samples had finished. The longest benches now start first and the drawn stage's configuration runs beside the converter's. No CI run of the final commit was seen, so no verdict line is quoted here.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | codes_typical, worst code error after trim | 1 LSB at tt | 9.3 LSB, open | | | extracted stage, convert |
 | codes, worst code error after trim | 2 LSB | 9.3 LSB, open | 6.8 LSB, open | 10.0 LSB, open | extracted stage, convert |
 | offset before trim | 80 mV | 61.6 mV | 53.8 mV | 64.6 mV | extracted stage, convert |
-| stage gain error, worse stage | 0.2% | 0.67 to 0.83% in 10 seeds, open | 0.60 to 0.69% in 5 seeds, open | 0.5 to 1.0% in two seeds, open | extracted stage, stage (tt and ss_cold from the CI run of commit 91f7558, ff_hot from signoff sim) |
+| stage gain error, worse stage | 0.2% | 0.67 to 0.83% in 10 seeds, open | 0.56 to 0.73% in 10 seeds, open | 0.5 to 1.0% in two seeds, open | extracted stage, stage (tt and ss_cold from the CI run of commit 91f7558, ff_hot from signoff sim) |
 | residue nonlinearity | 0.5 mV | | 0.241 mV | | extracted stage, residue |
 | detector firing for a 1.2 V residue | 400 ns at ss_cold | | 453.3 ns, open | | extracted stage, timing |
 | overshoot | 50 mV at ss_cold | | 45.6 mV | | extracted stage, timing |
