@@ -20,15 +20,16 @@ A CI run of commit 91f7558 (`.ci/run` in a fresh clone with an empty HOME) was s
 | codes, worst code error after trim | 2 LSB | 9.3 LSB, open | 6.8 LSB, open | 10.0 LSB, open | extracted stage, convert |
 | offset before trim | 80 mV | 61.6 mV | 53.8 mV | 64.6 mV | extracted stage, convert |
 | stage gain error, worse stage | 0.2% | 0.67 to 0.83% in 10 seeds, open | 0.56 to 0.73% in 10 seeds, open | 0.5 to 1.0% in two seeds, open | extracted stage, stage (tt and ss_cold from the CI run of commit 91f7558, ff_hot from signoff sim) |
-| residue nonlinearity | 0.5 mV | | 0.241 mV | | extracted stage, residue |
+| residue nonlinearity | 0.5 mV | 0.374 mV | 0.241 mV | 0.618 mV, open | extracted stage, residue |
 | detector firing for a 1.2 V residue | 400 ns at ss_cold | | 453.3 ns, open | | extracted stage, timing |
 | overshoot | 50 mV at ss_cold | | 45.6 mV | | extracted stage, timing |
 | testmode gain | 0.1% | 0.72%, open | 1.77%, open | not run | schematic stage, testmode, trtol 7 |
 | testmode offset | 2 mV | 0.99 mV | 0.03 mV | not run | schematic stage, testmode, trtol 7 |
 | test comparator's level shift, 3 seeds | 0.2 mV | 1.57 mV, open | | | strongarm_levels |
+| power at 50 kS/s | 40 uW at tt | 29.9 uW | | | extracted stage, power with the gate-level controller |
 | zcstage alone: DRC, LVS | zero errors, match | clean, 236 devices match | | | layout, `signoff run signoff/zcstage.toml` |
 
-On the schematic stage the same benches gave: codes within 0.5 LSB at ff_hot with the step limit at 2 ns and at 1 ns (offset 39.16 mV in both), and within 0.33 LSB at tt, 0.33 LSB at -40 C and 0.50 LSB at 85 C in the crossings; stage gain errors of 0.135% at tt (one seed), 0.051 and 0.067% at ss_cold and 0.216 and 0.218% at ff_hot (two seeds each); residue nonlinearity of 0.016 to 0.017 mV at the three corners; and a firing time of 355.1 ns with 17.8 mV of overshoot at ss_cold. Power was not run in this revision; it was 28.0 uW at tt on the schematic stage in the previous revision's CI run. Mismatch runs of the stage used only one or two of the ten seeds while designing.
+On the schematic stage the same benches gave: codes within 0.5 LSB at ff_hot with the step limit at 2 ns and at 1 ns (offset 39.16 mV in both), and within 0.33 LSB at tt, 0.33 LSB at -40 C and 0.50 LSB at 85 C in the crossings; stage gain errors of 0.135% at tt (one seed), 0.051 and 0.067% at ss_cold and 0.216 and 0.218% at ff_hot (two seeds each); residue nonlinearity of 0.016 to 0.017 mV at the three corners; and a firing time of 355.1 ns with 17.8 mV of overshoot at ss_cold. Mismatch runs of the stage used only one or two of the ten seeds while designing.
 
 ## Use
 
