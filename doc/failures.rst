@@ -118,7 +118,7 @@ Detector delay and ramp load after extraction
    On the extracted stage the 1.2 V residue fires at 434.5 ns at ss_cold, against 334.9 ns on the schematic, with 46.1 mV of overshoot against 17.9 mV (the timing bench with PWL phases). Removing the wiring capacitance of the bottom plates, OUT and IN from the extraction brought the firing to 360.9 ns, and removing that of the detector's inner nodes brought the overshoot to 18.4 mV, each group of those nodes (gain stages, mirror, output stage) giving 7 to 11 mV. The stage is drawn in one row of 952 um, so the bottom plates carry 131 to 162 fF and each detector node 7 to 14 fF. This is open. A faster ramp alone would push the overshoot past 50 mV, so the fix is a more compact detector and shorter bottom-plate wiring, or more detector current.
 
 Gain of the drawn stage
-   The whole converter with the drawn stage converts with a gain about 0.9% low at every corner (worst code errors of 9.3, 6.8 and 10.0 LSB at tt, ss_cold and ff_hot), and the stage bench at ff_hot reads gains of 1.981 to 1.989. The top plate's extracted coupling to anything that moves during amplification other than the bottom plates is under 1 fF, which is too little to explain it. It does not come from removing the estimated wire loads either: the earlier extraction, which still had them, read gains of 1.986 to 1.994 at tt in the same bench, while the PWL-driven bench had read 0.044% on it. In both extracted runs stage B's upper comparator also decided +1 at an input of 0.85 V, 50 mV below its tap. The likely cause, not yet shown by a run, is the overshoot of the drawn stage, which is 2.5 times that of the schematic: the ramp's slope changes with the output level, so an overshoot of that size changes with the residue and reads as gain. This is open.
+   The whole converter with the drawn stage converts with a gain about 0.9% low at every corner (worst code errors of 9.3, 6.8 and 10.0 LSB at tt, ss_cold and ff_hot), and the stage bench at ff_hot reads gains of 1.981 to 1.989. The top plate's extracted coupling to anything that moves during amplification other than the bottom plates is under 1 fF, which is too little to explain it. It does not come from removing the estimated wire loads either: the earlier extraction, which still had them, read gains of 1.986 to 1.994 at tt in the same bench, while the PWL-driven bench had read 0.044% on it. In both extracted runs stage B's upper comparator also decided +1 at an input of 0.85 V, 50 mV below its tap. The residue's nonlinearity grows the same way, to 0.374, 0.241 and 0.618 mV at tt, ss_cold and ff_hot against 0.016 to 0.017 mV on the schematic stage. The likely cause, not yet shown by a run, is the overshoot of the drawn stage, which is 2.5 times that of the schematic: the ramp's slope changes with the output level, so an overshoot of that size changes with the residue and reads as gain. This is open.
 
 Stage B's gain at ff_hot after the idle frame
    With the stages run from the phase generator after an idle frame, stage B's gain at d = 0 reads 2.0043 at ff_hot, because its two d = 0 points differ in overshoot by about 0.55 mV and one of them is the first amplify phase after the idle frame. The stage gain then misses 0.2% at ff_hot on the schematic (0.216 and 0.218% with two seeds). This is open.
