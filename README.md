@@ -23,8 +23,8 @@ A CI run of commit 91f7558 (`.ci/run` in a fresh clone with an empty HOME) was s
 | residue nonlinearity | 0.5 mV | 0.374 mV | 0.241 mV | 0.618 mV, open | extracted stage, residue |
 | detector firing for a 1.2 V residue | 400 ns at ss_cold | | 453.3 ns, open | | extracted stage, timing |
 | overshoot | 50 mV at ss_cold | | 45.6 mV | | extracted stage, timing |
-| testmode gain | 0.1% | 0.72%, open | 1.77%, open | no figure, a search left its bracket, open | tt and ss_cold schematic stage, ff_hot extracted stage; testmode, trtol 7 |
-| testmode offset | 2 mV | 0.99 mV | 0.03 mV | no figure, open | tt and ss_cold schematic stage, ff_hot extracted stage; testmode, trtol 7 |
+| testmode gain | 0.1% | no figure on the extracted stage, a search left its bracket (0.72% on the schematic stage), open | 1.77% on the schematic stage, open | no figure on the extracted stage, open | testmode, trtol 7 |
+| testmode offset | 2 mV | no figure on the extracted stage (0.99 mV on the schematic stage), open | 0.03 mV on the schematic stage | no figure on the extracted stage, open | testmode, trtol 7 |
 | test comparator's level shift, 3 seeds | 0.2 mV | 1.57 mV, open | | | strongarm_levels |
 | power at 50 kS/s | 40 uW at tt | 29.9 uW | | | extracted stage, power with the gate-level controller |
 | zcstage alone: DRC, LVS | zero errors, match | clean, 236 devices match | | | layout, `signoff run signoff/zcstage.toml` |
