@@ -2,8 +2,7 @@
 
 .include ../spice/unazca_core.spice
 
-* the residue must be resolved to about 10 uV, and at reltol 1e-4 the detector fired
-* before the summing node reached VCM
+* a short run, so the finer tolerance costs little
 .options reltol=1e-5
 
 * the residue forms on ramps of 500 ns, where a long step once let a detector fire early
