@@ -2,6 +2,10 @@
 
 .include ../spice/unazca_core.spice
 
+* the residue must be resolved to about 10 uV, and at reltol 1e-4 the detector fired
+* before the summing node reached VCM
+.options reltol=1e-5
+
 * the residue forms on ramps of 500 ns, where a long step once let a detector fire early
 .param step_max = 2.5n
 .csparam step_limit = {step_max}

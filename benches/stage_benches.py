@@ -112,11 +112,16 @@ class Controller:
                 "frc": frc, "fhi": fhi, "flo": flo}
 
 
-def header(lines, title, reltol=None):
-    lines += [title, "", ".include ../spice/unazca_core.spice", ""]
-    if reltol:
-        lines += ["* a short run, so the finer tolerance costs little", f".options reltol={reltol}", ""]
+def header(lines, title):
     lines += [
+        title,
+        "",
+        ".include ../spice/unazca_core.spice",
+        "",
+        "* the residue must be resolved to about 10 uV, and at reltol 1e-4 the detector fired",
+        "* before the summing node reached VCM",
+        ".options reltol=1e-5",
+        "",
         "* the residue forms on ramps of 500 ns, where a long step once let a detector fire early",
         f".param step_max = {STEP_LIMIT * 1e9:g}n",
         ".csparam step_limit = {step_max}",
@@ -334,7 +339,7 @@ def timing_deck():
     stop = fall(cycle)
 
     lines = []
-    header(lines, "* zcstage firing time and overshoot, 1.2 V residue after an idle frame", reltol="1e-5")
+    header(lines, "* zcstage firing time and overshoot, 1.2 V residue after an idle frame")
     mode_sources(lines, controller)
     vin_source(lines, 1.0, [])
 

@@ -2,7 +2,8 @@
 
 .include ../spice/unazca_core.spice
 
-* a short run, so the finer tolerance costs little
+* the residue must be resolved to about 10 uV, and at reltol 1e-4 the detector fired
+* before the summing node reached VCM
 .options reltol=1e-5
 
 * the residue forms on ramps of 500 ns, where a long step once let a detector fire early
