@@ -262,18 +262,18 @@ def zcstage(path):
     sch.nfet("MPBTAIL", "PRE_TAIL2", "VBN", "VSS", 2, 2, "2 uA, 2:1 of the VBN diode", nf=2)
     sch.resistor("RPB1", "VDD", "PRE_M1", 0.35, 150, "140 kohm, gain 4")
     sch.resistor("RPB2", "VDD", "PRE_M2", 0.35, 150, "140 kohm, gain 4")
-    sch.nfet("MPC1", "MIR_D", "PRE_M2", "PRE_TAIL3", 1, 0.3, "mirror stage, diode side", lvt=True)
-    sch.nfet("MPC2", "MIR_O", "PRE_M1", "PRE_TAIL3", 1, 0.3, "mirror stage, output side", lvt=True)
-    sch.nfet("MPCTAIL", "PRE_TAIL3", "VBN", "VSS", 2, 2, "2 uA, 1 uA per side at balance", nf=2)
-    sch.pfet("MPCLOAD1", "VDD", "MIR_D", "MIR_D", 0.6, 0.6, "mirror, its offset divided by a gain of 16", lvt=True)
-    sch.pfet("MPCLOAD2", "VDD", "MIR_D", "MIR_O", 0.6, 0.6, "mirror, its offset divided by a gain of 16", lvt=True)
+    sch.nfet("MPC1", "MIR_D", "PRE_M2", "PRE_TAIL3", 2, 0.3, "mirror stage, diode side", lvt=True)
+    sch.nfet("MPC2", "MIR_O", "PRE_M1", "PRE_TAIL3", 2, 0.3, "mirror stage, output side", lvt=True)
+    sch.nfet("MPCTAIL", "PRE_TAIL3", "VBN", "VSS", 4, 2, "4 uA, 2 uA per side slews mir_o in the extracted wiring", nf=4)
+    sch.pfet("MPCLOAD1", "VDD", "MIR_D", "MIR_D", 1.2, 0.6, "mirror, its offset divided by a gain of 16", lvt=True)
+    sch.pfet("MPCLOAD2", "VDD", "MIR_D", "MIR_O", 1.2, 0.6, "mirror, its offset divided by a gain of 16", lvt=True)
     sch.nfet("MPCLAMP", "MIR_O", "MIR_O", "MIR_D", 0.42, 0.5, "limits the idle swing of MIR_O", lvt=True)
     # output stage: a copy of the mirror load against a 1 uA sink, so it trips close to
     # balance at every corner. DET_Q has no feedback and one dc solution, and a static
     # nand latch holds the fire, because a regenerative pull-up on DET_Q gave the node two
     # states that a long time step could jump between with nothing driving it
-    sch.pfet("MOS1", "VDD", "MIR_O", "DET_Q", 0.6, 0.6, "copy of the mirror load", lvt=True)
-    sch.nfet("MOS2", "DET_Q", "VBN", "VSS", 1, 2, "1 uA sink")
+    sch.pfet("MOS1", "VDD", "MIR_O", "DET_Q", 1.2, 0.6, "copy of the mirror load", lvt=True)
+    sch.nfet("MOS2", "DET_Q", "VBN", "VSS", 2, 2, "2 uA sink", nf=2)
     sch.nfet("MOSRST", "DET_Q", "PRESET_BUF", "VSS", 0.84, 0.15, "reset, beats the copy")
     sch.inverter("FIRE1", "DET_Q", "DET_N")
     sch.nand("FIRESET", ["DET_N", "FIRE_N"], "FIRE")
