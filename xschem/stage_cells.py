@@ -177,7 +177,11 @@ def zcstage(path):
 
     # phase buffers
     sch.group("phase buffers and complements")
-    for signal in ("SAMPE", "SAMP", "LOOPEN", "AMP", "PRESET"):
+    # the top plate must open before the bottom plates, or their charge lands on X with the
+    # input's level; minimum inverters on the drawn wiring read as 0.7% of gain
+    sch.inverter("SAMPE1", "SAMPE", "SAMPE_N", note="top-plate timing, drives MTOPP", wn=1.26, wp=2.52)
+    sch.inverter("SAMPE2", "SAMPE_N", "SAMPE_BUF", note="top-plate timing, drives MTOPN", wn=1.26, wp=2.52)
+    for signal in ("SAMP", "LOOPEN", "AMP", "PRESET"):
         sch.inverter(f"{signal}1", signal, f"{signal}_N")
         sch.inverter(f"{signal}2", f"{signal}_N", f"{signal}_BUF")
     # C2 joins OUT after C1 has its dac level, so that X never dips below ground
