@@ -17,7 +17,7 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=IBIAS}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IBIAS}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {4/1: unit of the 8:1 ramp mirror} -40 50 0 0 0.15 0.15 {}
+T {4/1: unit of the 9:1 ramp mirror} -40 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MNINVEN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 -30 0 1 {name=l5 lab=EN_N}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l6 lab=EN}

@@ -240,7 +240,7 @@ def zcstage(path):
 
     # ramp
     sch.group("ramp source with switched cascodes")
-    sch.pfet("MRAMP", "VDD", "VBP", "RAMP_S", 32, 1, "8:1 mirror of the bias diode, 6 uA", nf=4)
+    sch.pfet("MRAMP", "VDD", "VBP", "RAMP_S", 36, 1, "9:1 mirror of the bias diode, 6.75 uA, for the drawn ramp load", nf=4)
     sch.pfet("MCASOUT", "RAMP_S", "CAS_OUT", "OUT", 4, 0.3, "small gate, small kick on VBPC", nf=2)
     sch.pfet("MCASDUMP", "RAMP_S", "CAS_DUMP", "VSS", 4, 0.3, "same as MCASOUT", nf=2)
     sch.nor("ON", ["RAMP_N", "FIRE"], "ON")
@@ -293,7 +293,7 @@ def biasgen(path):
         ("opin", "VBN"), ("iopin", "VDD"), ("iopin", "VSS"),
     ]
     sch.group("bias diode and enable")
-    sch.pfet("MDIODE", "VDD", "IBIAS", "IBIAS", 4, 1, "unit of the 8:1 ramp mirror")
+    sch.pfet("MDIODE", "VDD", "IBIAS", "IBIAS", 4, 1, "unit of the 9:1 ramp mirror")
     sch.inverter("EN1", "EN", "EN_N")
     sch.inverter("EN2", "EN_N", "EN_BUF")
     sch.nfet("MVBPN", "VBP", "EN_BUF", "IBIAS", 0.84, 0.15, "passes VBP, no dc current", lvt=True)
