@@ -205,6 +205,7 @@ proc device {name {finger 0}} {
         mim [dict get $dev w] [dict get $dev l] {*}$nodes
         return
     }
+    lappend ::here $name
     set w [expr {[dict get $dev w] / [dict get $dev nf]}]
     mos $model $w [dict get $dev l] {*}$nodes
 }
@@ -219,6 +220,7 @@ proc resistor_pair {first second} {
     global devices cursor
     set a [dict get $devices $first]
     set b [dict get $devices $second]
+    lappend ::here $first $second
     set l [expr {[dict get $a l] / 4.0}]
     set m [measure sky130_fd_pr__res_high_po [dict get $a w] $l]
     set bx [dict get $m bx]
@@ -269,48 +271,56 @@ proc resistor_pair {first second} {
     set cursor [expr {$cursor + 1.6 + 8 * $pitch}]
 }
 
-# channel: one metal3 track for each net, stubs reach it through via2 (metal2) or via3 (metal4)
 # channel: one metal3 track for each net, stubs reach it through via2 (metal2) or via3 (metal4);
-# the first tracks are given in order, and nets listed together share a track end to end
+# the first tracks are given in order, nets listed together share a track, and "-" leaves a track
+# empty; the other nets are packed above them, each on the lowest track where it fits. Pins at
+# "up" belong to the row above the channel and rise to its top on metal4
 proc channel {first} {
-    global pins rowtop
-    set groups $first
-    set named [concat {*}$first]
+    global pins rowtop ctop
+    set spans [dict create]
     foreach p $pins {
-        set net [lindex $p 0]
-        if {$net ni $named} {
-            lappend named $net
-            lappend groups [list $net]
+        lassign $p net x
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] x1 x2
+            dict set spans $net [list [expr {min($x1, $x - 0.19)}] [expr {max($x2, $x + 0.19)}]]
+        } else {
+            dict set spans $net [list [expr {$x - 0.19}] [expr {$x + 0.81}]]
         }
     }
-    set base [expr {$rowtop + 1.0}]
+    set occupied [dict create]
     set tracks [dict create]
     set index 0
-    foreach group $groups {
-        set ty [expr {$base + 0.7 * $index}]
-        set spans {}
+    foreach group $first {
         foreach net $group {
-            set xs {}
-            foreach p $pins {
-                if {[lindex $p 0] eq $net} {lappend xs [lindex $p 1]}
-            }
-            if {![llength $xs]} continue
-            dict set tracks $net $ty
-            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.19}]
-            set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.19, $x1 + 1.0)}]
-            foreach span $spans {
-                if {$x1 < [lindex $span 1] + 0.5 && [lindex $span 0] < $x2 + 0.5} {
-                    error "nets sharing a track overlap: $group"
-                }
-            }
-            lappend spans [list $x1 $x2]
-            rect metal3 $x1 [expr {$ty - 0.17}] $x2 [expr {$ty + 0.17}]
+            if {$net eq "-" || ![dict exists $spans $net]} continue
+            if {![fits $occupied $index [dict get $spans $net]]} {error "nets sharing a track overlap: $group"}
+            dict lappend occupied $index [dict get $spans $net]
+            dict set tracks $net $index
         }
-        if {[llength $spans]} {incr index}
+        incr index
+    }
+    foreach {net span} [lsort -stride 2 -index {1 0} -real $spans] {
+        if {[dict exists $tracks $net]} continue
+        for {set t $index} {![fits $occupied $t $span]} {incr t} {}
+        dict lappend occupied $t $span
+        dict set tracks $net $t
+    }
+    set base [expr {$rowtop + 1.0}]
+    set count [expr {max($index, [tcl::mathfunc::max -1 {*}[dict values $tracks]] + 1)}]
+    set ctop [expr {$base + 0.7 * $count + 0.3}]
+    dict for {net t} $tracks {
+        set ty [expr {$base + 0.7 * $t}]
+        dict set tracks $net $ty
+        lassign [dict get $spans $net] x1 x2
+        rect metal3 $x1 [expr {$ty - 0.17}] $x2 [expr {$ty + 0.17}]
     }
     foreach p $pins {
         lassign $p net x y layer
         set ty [dict get $tracks $net]
+        if {$y eq "up"} {
+            set y $ctop
+            set layer metal4
+        }
         if {$layer eq "metal2"} {
             rect metal2 [expr {$x - 0.1}] [expr {min($y, $ty)}] [expr {$x + 0.1}] [expr {max($y, $ty)}]
             square metal2 $x $ty 0.185
@@ -326,9 +336,28 @@ proc channel {first} {
     return $tracks
 }
 
-# common-centroid capacitors: ABBA over BAAB inside a ring of dummies, all on one unit
-proc capacitor_array {} {
-    global devices cursor
+proc fits {occupied t span} {
+    lassign $span x1 x2
+    if {![dict exists $occupied $t]} {return 1}
+    foreach other [dict get $occupied $t] {
+        if {$x1 < [lindex $other 1] + 0.5 && [lindex $other 0] < $x2 + 0.5} {return 0}
+    }
+    return 1
+}
+
+# metal2 down to metal4 at the channel top, where a pin of the row above lands
+proc landing {x y} {
+    square metal2 $x $y 0.185
+    square via2 $x $y 0.14
+    square metal3 $x $y 0.25
+    square via3 $x $y 0.16
+    square metal4 $x $y 0.2
+}
+
+# common-centroid capacitors: ABBA over BAAB inside a ring of dummies, all on one unit; the array
+# stands on the channel at x, and its pins drop to the channel top
+proc capacitor_array {x0 {bottom ""}} {
+    global devices
     set w [dict get $devices C1A w]
     set m [measure sky130_fd_pr__cap_mim_m3_1 $w $w]
     lassign [dict get $m plate] px1 py1 px2 py2
@@ -337,8 +366,8 @@ proc capacitor_array {} {
     # rows further apart than columns: a bottom-plate tab must clear the next row's capm by 1.34 um
     set pitch 12.0
     set rowpitch 12.6
-    set ax [expr {$cursor + 3.0}]
-    set ay [expr {$py1 - 3 * $rowpitch - $py2 - 0.4}]
+    set ax [expr {$x0 + 3.0}]
+    set ay [expr {$bottom eq "" ? 0 : $bottom + 3.0}]
     set cx [lmap c {0 1 2 3 4 5} {expr {$ax - $px1 + $c * $pitch}}]
     set cy [lmap r {0 1 2 3} {expr {$ay - $py1 + $r * $rowpitch}}]
     set plate [expr {($cx1 + $cx2) / 2.0}]
@@ -349,6 +378,16 @@ proc capacitor_array {} {
     set left [expr {$ax - 1.0}]
     set right [expr {[lindex $cx 5] + $px2 + 3.0}]
     set exit [expr {[lindex $cx 5] + $px2 + 1.2}]
+
+    # C1B drops at the left, C2B at both sides, X past the dummy column on the right
+    set tie [expr {([lindex $cx 0] + [lindex $cx 1]) / 2.0}]
+    set drops [list C1B $left C2B [expr {$left + 1.0}] C2B/east $right VSS $tie]
+    if {$bottom eq ""} {
+        foreach {net x} $drops {pin $net $x up}
+        pin X $exit up
+        return [list $left [expr {$right + 0.5}]]
+    }
+
     load_edit
     set units {2 {C1A C2A C2B C1B} 1 {C2C C1C C1D C2D}}
     for {set r 0} {$r < 4} {incr r} {
@@ -358,17 +397,17 @@ proc capacitor_array {} {
             draw sky130_fd_pr__cap_mim_m3_1 $w $w $x $y
             if {[dict exists $units $r] && $c >= 1 && $c <= 4} {
                 set name [lindex [dict get $units $r] [expr {$c - 1}]]
-                set bottom [lindex [dict get $devices $name nodes] 1]
+                set net [lindex [dict get $devices $name nodes] 1]
                 # top plate to the X bus between the real rows, bottom plate away from it
                 set toward [expr {$r == 1 ? 1 : -1}]
                 rect metal4 [expr {$x + $plate - 0.8}] $y [expr {$x + $plate + 0.8}] $gap12
                 set bus [expr {$r == 1 ? $gap01 : $gap23}]
-                set lane [expr {$bottom eq "C1B" ? 0.6 : -0.6}]
+                set lane [expr {$net eq "C1B" ? 0.6 : -0.6}]
                 set lane [expr {$bus + $toward * $lane}]
                 rect metal3 [expr {$x + $tab - 0.3}] $y [expr {$x + $tab + 0.3}] [expr {$lane - $toward * 0.3}]
                 rect metal2 [expr {$x + $tab - 0.3}] [expr {$lane - 0.2}] [expr {$x + $tab + 0.3}] [expr {$lane + 0.2}]
                 square via2 [expr {$x + $tab}] $lane 0.14
-                dict set lanes $bottom $r $lane
+                dict set lanes $net $r $lane
             } else {
                 # dummy: top plate joined to its bottom-plate strip
                 rect metal4 [expr {$x + $cx2 - 0.4}] [expr {$y - 0.5}] [expr {$x + $sx2}] [expr {$y + 0.5}]
@@ -376,36 +415,105 @@ proc capacitor_array {} {
         }
     }
 
-    # bottom-plate buses, C1B leaves on the left and C2B on the right
+    # bottom-plate buses: C1B joined at the left, C2B at the right; the lower C2B lane also
+    # reaches the left, below the end of the C1B join
+    set c1 [dict get $lanes C1B]
+    set c2 [dict get $lanes C2B]
     foreach r {1 2} {
-        set lane [dict get $lanes C1B $r]
-        rect metal2 [expr {$left - 0.2}] [expr {$lane - 0.2}] [expr {[lindex $cx 4] + $tab + 0.3}] [expr {$lane + 0.2}]
-        set lane [dict get $lanes C2B $r]
-        rect metal2 [expr {[lindex $cx 1] + $tab - 0.3}] [expr {$lane - 0.2}] [expr {$right + 0.2}] [expr {$lane + 0.2}]
+        rect metal2 [expr {$left - 0.2}] [expr {[dict get $c1 $r] - 0.2}] [expr {[lindex $cx 4] + $tab + 0.3}] [expr {[dict get $c1 $r] + 0.2}]
+        set from [expr {$r == 1 ? $left + 0.8 : [lindex $cx 1] + $tab - 0.3}]
+        rect metal2 $from [expr {[dict get $c2 $r] - 0.2}] [expr {$right + 0.2}] [expr {[dict get $c2 $r] + 0.2}]
     }
-    rect metal2 [expr {$left - 0.2}] [dict get $lanes C1B 1] [expr {$left + 0.2}] [dict get $lanes C1B 2]
-    rect metal2 [expr {$right - 0.2}] [dict get $lanes C2B 1] [expr {$right + 0.2}] [dict get $lanes C2B 2]
-    pin C1B $left [dict get $lanes C1B 2]
-    pin C2B $right [dict get $lanes C2B 2]
+    rect metal2 [expr {$left - 0.2}] [dict get $c1 1] [expr {$left + 0.2}] [dict get $c1 2]
+    rect metal2 [expr {$right - 0.2}] [dict get $c2 1] [expr {$right + 0.2}] [dict get $c2 2]
+    dict set lanes VSS 1 [lindex $cy 0]
+    square metal2 $tie [lindex $cy 0] 0.2
+    square via2 $tie [lindex $cy 0] 0.14
+    foreach {net x} $drops {
+        set lane [dict get $lanes [lindex [split $net /] 0] 1]
+        rect metal2 [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] $lane
+        landing $x $bottom
+    }
 
-    # X bus on metal4 between the real rows, out past the dummy column
+    # X bus on metal4 between the real rows, out past the dummy column and down
     rect metal4 [expr {[lindex $cx 1] + $plate - 0.8}] [expr {$gap12 - 0.5}] [expr {$exit + 0.2}] [expr {$gap12 + 0.5}]
-    pin X $exit $gap12 metal4
+    rect metal4 [expr {$exit - 0.2}] $bottom [expr {$exit + 0.2}] $gap12
 
-    # dummy ring tied on metal3 to VSS
+    # dummy ring on metal3, tied to VSS at its lower left
     foreach r {0 3} {
         rect metal3 [lindex $cx 0] [expr {[lindex $cy $r] - 0.5}] [lindex $cx 5] [expr {[lindex $cy $r] + 0.5}]
     }
     foreach c {0 5} {
         rect metal3 [expr {[lindex $cx $c] - 0.5}] [lindex $cy 0] [expr {[lindex $cx $c] + 0.5}] [lindex $cy 3]
     }
-    set tie [expr {([lindex $cx 0] + [lindex $cx 1]) / 2.0}]
-    square metal2 $tie [lindex $cy 3] 0.2
-    square via2 $tie [lindex $cy 3] 0.14
-    pin VSS $tie [lindex $cy 3]
+    return [expr {[lindex $cy 3] + $py2}]
+}
 
-    top [expr {[lindex $cy 3] + $py2 + 0.4}]
-    set cursor [expr {$right + 1.0}]
+# nets that leave the cell being drawn: ports, and nets of devices drawn elsewhere
+proc leaves {net} {
+    global users here ports
+    if {$net in $ports} {return 1}
+    foreach name [dict get $users $net] {
+        if {$name ni $here} {return 1}
+    }
+    return 0
+}
+
+# a block: one row under its own channel, and optionally a row standing on the channel;
+# nets that leave it rise on metal4 to its top edge, at its east end or at its west end
+proc block {name body first {west {}}} {
+    global editcell pins cursor rowtop here upper ctop east
+    set editcell $name
+    start_cell $name
+    set here {}
+    set upper {}
+    set east 0.0
+    uplevel #0 $body
+    set east [expr {max($east, $cursor) + 0.5}]
+    set edge -0.5
+    set exits [dict create]
+    foreach p $pins {
+        set net [lindex [split [lindex $p 0] /] 0]
+        if {[dict exists $exits $net] || ![leaves $net]} continue
+        if {$west eq "*" || $net in $west} {
+            set edge [expr {$edge - 0.9}]
+            set x $edge
+        } else {
+            set x $east
+            set east [expr {$east + 0.9}]
+        }
+        dict set exits $net $x
+    }
+    dict for {net x} $exits {pin $net $x up}
+    channel $first
+    set height $ctop
+    foreach command $upper {set height [expr {max($height, [uplevel #0 $command])}]}
+    set height [expr {$height + 1.0}]
+    dict for {net x} $exits {rect metal4 [expr {$x - 0.2}] $ctop [expr {$x + 0.2}] $height}
+    save $name
+    select top cell
+    set bottom [expr {[lindex [box values] 1] * 0.005}]
+    select clear
+    return [list $exits $height [expr {$edge - 0.5}] $east $bottom $here]
+}
+
+# a block turned upside down on the channel at x, its exits land on the channel top
+proc stand {name info x} {
+    global upper east here
+    lassign $info exits height west right bottom members
+    set x [expr {$x - $west}]
+    dict for {net ex} $exits {pin $net [expr {$x + $ex}] up}
+    lappend upper [list stand_draw $name $x [expr {$height - $bottom}] $height]
+    lappend here {*}$members
+    set east [expr {max($east, $x + $right)}]
+    return [expr {$x + $right}]
+}
+
+proc stand_draw {name x depth height} {
+    global ctop
+    load_edit
+    getcell $name v child 0 0 parent [g $x]um [g [expr {$ctop + $height}]]um
+    return [expr {$ctop + $depth}]
 }
 
 # gate booster, drawn once from the SAMPLE copy with its nets renamed
@@ -420,14 +528,20 @@ proc booster_ports {role} {
     return [list EN $enable EN_N $enable_n SRC $source GATE ${role}_GATE VDD VDD VSS VSS]
 }
 
+proc booster_members {role} {
+    global booster_devices
+    lmap name $booster_devices {
+        expr {[string first % $name] >= 0 ? [string map [list % $role] $name] : "$name$role"}
+    }
+}
+
 proc booster_cell {} {
     global devices booster_devices editcell pins cursor rowtop
     set ports [booster_ports SAMPLE]
     set rename [dict create]
     dict for {port net} $ports {dict set rename $net $port}
     set saved $devices
-    foreach name $booster_devices {
-        set full [expr {[string first % $name] >= 0 ? [string map {% SAMPLE} $name] : "${name}SAMPLE"}]
+    foreach name $booster_devices full [booster_members SAMPLE] {
         set dev [dict get $saved $full]
         set nodes [lmap n [dict get $dev nodes] {
             expr {[dict exists $rename $n] ? [dict get $rename $n] : [string map {SAMPLE_ {}} $n]}
@@ -457,76 +571,105 @@ proc booster_cell {} {
     return [list $exits $height [expr {$x + 0.5}]]
 }
 
-# the stage
-lassign [booster_cell] exits booster_height booster_width
+# a booster and the switches that it drives; mirrored, it stands right of its switches,
+# so that the boosted gate leaves it on the side where they are
+proc booster {role switches {mirrored 0}} {
+    global cursor editcell here booster
+    lassign $booster exits height width
+    if {$mirrored} {foreach name $switches {fingers $name}}
+    set x [expr {$cursor + 0.5}]
+    load $editcell
+    if {$mirrored} {
+        getcell zcstage_booster h child 0 0 parent [g [expr {$x + $width}]]um [g [expr {-$height}]]um
+    } else {
+        getcell zcstage_booster child 0 0 parent [g $x]um [g [expr {-$height}]]um
+    }
+    dict for {port net} [booster_ports $role] {
+        set ex [dict get $exits $port]
+        pin $net [expr {$mirrored ? $x + $width - $ex : $x + $ex}] 0
+    }
+    lappend here {*}[booster_members $role]
+    top 0
+    set cursor [expr {$x + $width}]
+    if {!$mirrored} {foreach name $switches {fingers $name}}
+}
+
+set ports {IN LOOP OUT VCM VREFP VREFN SAMPE SAMP AMP PRESET RAMP LOOPEN HI LO FRC FHI FLO
+    VBP VBPC VBN VDD VSS}
+set users [dict create]
+dict for {name dev} $devices {
+    foreach net [lsort -unique [dict get $dev nodes]] {dict lappend users $net $name}
+}
+set booster [booster_cell]
+
+# detector: top-plate switch, input pair, two resistor-loaded gain stages, mirror stage and
+# output latch in one short row; its high-impedance nodes take the lowest tracks with an empty
+# track on each side, because their wiring sets the detector delay
+set latch {MOS1 MOS2 MOSRST MNINVFIRE1 MPINVFIRE1 MNNANDFIRESET0 MNNANDFIRESET1 MPNANDFIRESET0
+    MPNANDFIRESET1 MNNANDFIRERST0 MNNANDFIRERST1 MPNANDFIRERST0 MPNANDFIRERST1}
+set detector [block zcstage_detector {
+    fingers MTOPN
+    fingers MTOPP
+    fingers MPATAIL
+    # input pair interdigitated ABBA
+    device MPA1 0
+    device MPA2 0
+    device MPA2 1
+    device MPA1 1
+    resistor_pair RPA1 RPA2
+    device MPB1
+    device MPB2
+    fingers MPBTAIL
+    resistor_pair RPB1 RPB2
+    foreach name {MPC2 MPC1 MPCTAIL MPCLOAD1 MPCLOAD2 MPCLAMP} {fingers $name}
+    foreach name $latch {fingers $name}
+} {{PRE_N1 MIR_O} - {PRE_M1 DET_Q} - {PRE_N2 MIR_D} - {PRE_M2 DET_N} - FIRE - VSS X VDD} {X}]
+
+# stage: switches and boosters in a row under the channel; standing on the channel, the capacitor
+# array over the bottom-plate switches, then the detector and the logic
+set ramp {MCASOUT MCOTN MCOTP MCOUP MNNORON0 MPNORON0 MPNORON1 MNNORON1 MNINVON1 MPINVON1 MRAMP
+    MCASDUMP MCDTN MCDTP MCDUP MNINVON2 MPINVON2 MNINVON3 MPINVON3}
+set drawn [concat [lindex $detector 5] $ramp {C1A C1B C1C C1D C2A C2B C2C C2D MS1 MS2 MLOOP MFB MDACZ
+    MDACP MDACN MPRESET MCOMP}]
+foreach role {SAMPLE LOOP FEEDBACK DACMID} {lappend drawn {*}[booster_members $role]}
+set logic [block zcstage_logic {
+    foreach name [dict keys $devices] {
+        if {$name ni $drawn} {fingers $name}
+    }
+} {} *]
+
 set editcell zcstage
 start_cell zcstage
-
-capacitor_array
-fingers MTOPN
-fingers MTOPP
-# input pair interdigitated ABBA
-device MPA1 0
-device MPA2 0
-device MPA2 1
-device MPA1 1
-fingers MPATAIL
-resistor_pair RPA1 RPA2
-device MPB1
-device MPB2
-fingers MPBTAIL
-resistor_pair RPB1 RPB2
-foreach name {MPC1 MPC2 MPCTAIL MPCLOAD1 MPCLOAD2 MPCLAMP} {fingers $name}
-
-# output latch beside the mirror stage, then the ramp that it stops
-set latch {MOS1 MOS2 MOSRST MNINVFIRE1 MPINVFIRE1 MNNANDFIRESET0 MNNANDFIRESET1 MPNANDFIRESET0 MPNANDFIRESET1
-    MNNANDFIRERST0 MNNANDFIRERST1 MPNANDFIRERST0 MPNANDFIRERST1}
-foreach name $latch {fingers $name}
-set ramp {MNNORON0 MPNORON0 MPNORON1 MNNORON1 MNINVON1 MPINVON1 MNINVON2 MPINVON2 MNINVON3 MPINVON3
-    MRAMP MCASOUT MCASDUMP MCOTN MCOTP MCOUP MCDTN MCDTP MCDUP}
+set here {}
+set upper {}
+set east 0.0
+booster LOOP MLOOP
+booster SAMPLE {MS2 MS1}
+set array_x [expr {$cursor - 7.0}]
+foreach name {MDACN MDACP} {fingers $name}
+booster DACMID MDACZ 1
+booster FEEDBACK MFB 1
+foreach name {MPRESET MCOMP} {fingers $name}
 foreach name $ramp {fingers $name}
+lassign [capacitor_array $array_x] - array_east
+lappend upper "capacitor_array $array_x \$ctop"
+# the output switch reaches C2B at the east side of the array
+set pins [lmap p $pins {
+    if {[lindex $p 0] eq "C2B" && [lindex $p 1] > $array_east - 10} {lset p 0 C2B/east}
+    set p
+}]
+set detector_east [stand zcstage_detector $detector [expr {$array_east + 1.0}]]
+stand zcstage_logic $logic [expr {$detector_east + 1.0}]
 
-foreach name {MPRESET MCOMP MDACP MDACN} {fingers $name}
-
-# each booster with its switch on the right, where the boosted gate leaves the subcell
-foreach {role switches} {FEEDBACK MFB DACMID MDACZ SAMPLE {MS1 MS2} LOOP MLOOP} {
-    set x [expr {$cursor + 0.5}]
-    load zcstage
-    getcell zcstage_booster child 0 0 parent [g $x]um [g [expr {-$booster_height}]]um
-    dict for {port net} [booster_ports $role] {
-        pin $net [expr {$x + [dict get $exits $port]}] 0
-    }
-    top 0
-    set cursor [expr {$x + $booster_width}]
-    foreach name $switches {fingers $name}
-}
-
-# remaining logic in netlist order
-set members {}
-foreach role {SAMPLE LOOP FEEDBACK DACMID} {
-    foreach name $booster_devices {
-        lappend members [expr {[string first % $name] >= 0 ? [string map [list % $role] $name] : "$name$role"}]
-    }
-}
-set placed {C1A C1B C1C C1D C2A C2B C2C C2D MTOPN MTOPP MPA1 MPA2 MPATAIL RPA1 RPA2 MPB1 MPB2
-    MPBTAIL RPB1 RPB2 MPC1 MPC2 MPCTAIL MPCLOAD1 MPCLOAD2 MPCLAMP MS1 MS2 MLOOP MFB MDACZ MDACP
-    MDACN MPRESET MCOMP}
-foreach name [dict keys $devices] {
-    if {$name in $placed || $name in $latch || $name in $ramp || $name in $members} continue
-    fingers $name
-}
-
-# the detector's high-impedance nodes nearest the devices, each pair split by a quiet net,
-# because wiring on them sets the detector delay; the gain stages and the mirror and latch lie
-# side by side, so they share tracks; then the summing node between the supplies
-set tracks [channel {{PRE_N1 MIR_O} VBN {PRE_N2 MIR_D} {PRE_M1 DET_Q} VREFN {PRE_M2 DET_N}
-    FIRE FIRE_N VSS X VDD ON ON_N RAMP_S CAS_OUT CAS_DUMP OUT C1B C2B IN SAMPLE_GATE LOOP_GATE
-    FEEDBACK_GATE DACMID_GATE}]
+# bottom plates, boosted gates, input, output and X on the lowest tracks, each with an empty track
+# beside it; X between the empty tracks and the supplies
+set tracks [channel {{LOOP_GATE SAMPLE_GATE DACMID_GATE FEEDBACK_GATE RAMP_S} - {C1B C2B/east CAS_OUT} -
+    {C2B OUT CAS_DUMP} - {IN X ON} - ON_N - FIRE - VSS VDD}]
+foreach command $upper {uplevel #0 $command}
 
 # ports labelled on their tracks
 set index 0
-foreach port {IN LOOP OUT VCM VREFP VREFN SAMPE SAMP AMP PRESET RAMP LOOPEN HI LO FRC FHI FLO
-              VBP VBPC VBN VDD VSS} {
+foreach port $ports {
     set p [lsearch -index 0 -inline $pins $port]
     set ty [dict get $tracks $port]
     box [g [expr {[lindex $p 1] - 0.15}]]um [g [expr {$ty - 0.15}]]um [g [expr {[lindex $p 1] + 0.15}]]um [g [expr {$ty + 0.15}]]um
