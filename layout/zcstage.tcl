@@ -459,17 +459,15 @@ proc leaves {net} {
     return 0
 }
 
-# a block: one row under its own channel, and optionally a row standing on the channel;
-# nets that leave it rise on metal4 to its top edge, at its east end or at its west end
+# a block: one row under its own channel; nets that leave it rise on metal4 to its top edge,
+# at its east end or, if listed in west ("*" for all), at its west end
 proc block {name body first {west {}}} {
-    global editcell pins cursor rowtop here upper ctop east
+    global editcell pins cursor here ctop
     set editcell $name
     start_cell $name
     set here {}
-    set upper {}
-    set east 0.0
     uplevel #0 $body
-    set east [expr {max($east, $cursor) + 0.5}]
+    set east [expr {$cursor + 0.5}]
     set edge -0.5
     set exits [dict create]
     foreach p $pins {
@@ -486,9 +484,7 @@ proc block {name body first {west {}}} {
     }
     dict for {net x} $exits {pin $net $x up}
     channel $first
-    set height $ctop
-    foreach command $upper {set height [expr {max($height, [uplevel #0 $command])}]}
-    set height [expr {$height + 1.0}]
+    set height [expr {$ctop + 1.0}]
     dict for {net x} $exits {rect metal4 [expr {$x - 0.2}] $ctop [expr {$x + 0.2}] $height}
     save $name
     select top cell
@@ -604,7 +600,8 @@ set booster [booster_cell]
 
 # detector: top-plate switch, input pair, two resistor-loaded gain stages, mirror stage and
 # output latch in one short row; its high-impedance nodes take the lowest tracks with an empty
-# track on each side, because their wiring sets the detector delay
+# track on each side, because their wiring sets the detector delay, and the two sides of a gain
+# stage lie two tracks apart, because coupling between them counts twice
 set latch {MOS1 MOS2 MOSRST MNINVFIRE1 MPINVFIRE1 MNNANDFIRESET0 MNNANDFIRESET1 MPNANDFIRESET0
     MPNANDFIRESET1 MNNANDFIRERST0 MNNANDFIRERST1 MPNANDFIRERST0 MPNANDFIRERST1}
 set detector [block zcstage_detector {
@@ -645,6 +642,7 @@ set upper {}
 set east 0.0
 booster LOOP MLOOP
 booster SAMPLE {MS2 MS1}
+# the array's west edge over MS2, so that the bottom plates drop onto their sampling switches
 set array_x [expr {$cursor - 7.0}]
 foreach name {MDACN MDACP} {fingers $name}
 booster DACMID MDACZ 1
@@ -655,14 +653,14 @@ lassign [capacitor_array $array_x] - array_east
 lappend upper "capacitor_array $array_x \$ctop"
 # the output switch reaches C2B at the east side of the array
 set pins [lmap p $pins {
-    if {[lindex $p 0] eq "C2B" && [lindex $p 1] > $array_east - 10} {lset p 0 C2B/east}
+    if {[lindex $p 0] eq "C2B" && [lindex $p 1] > ($array_x + $array_east) / 2} {lset p 0 C2B/east}
     set p
 }]
 set detector_east [stand zcstage_detector $detector [expr {$array_east + 1.0}]]
 stand zcstage_logic $logic [expr {$detector_east + 1.0}]
 
-# bottom plates, boosted gates, input, output and X on the lowest tracks, each with an empty track
-# beside it; X between the empty tracks and the supplies
+# bottom plates, boosted gates, input, output, X and the ramp's stop path on the lowest tracks,
+# each with an empty track beside it, because their wiring loads the ramp or delays its stop
 set tracks [channel {{LOOP_GATE SAMPLE_GATE DACMID_GATE FEEDBACK_GATE RAMP_S} - {C1B C2B/east CAS_OUT} -
     {C2B OUT CAS_DUMP} - {IN X ON} - ON_N - FIRE - VSS VDD}]
 foreach command $upper {uplevel #0 $command}
