@@ -379,9 +379,10 @@ proc capacitor_array {x0 {bottom ""}} {
     set right [expr {[lindex $cx 5] + $px2 + 3.0}]
     set exit [expr {[lindex $cx 5] + $px2 + 1.2}]
 
-    # C1B drops at the left, C2B at both sides, X past the dummy column on the right
+    # bottom plates drop at the left, X past the dummy column on the right; a C2B drop at the right
+    # would run beside X and add to C2 alone
     set tie [expr {([lindex $cx 0] + [lindex $cx 1]) / 2.0}]
-    set drops [list C1B $left C2B [expr {$left + 1.0}] C2B/east $right VSS $tie]
+    set drops [list C1B $left C2B [expr {$left + 1.0}] VSS $tie]
     if {$bottom eq ""} {
         foreach {net x} $drops {pin $net $x up}
         pin X $exit up
@@ -430,7 +431,7 @@ proc capacitor_array {x0 {bottom ""}} {
     square metal2 $tie [lindex $cy 0] 0.2
     square via2 $tie [lindex $cy 0] 0.14
     foreach {net x} $drops {
-        set lane [dict get $lanes [lindex [split $net /] 0] 1]
+        set lane [dict get $lanes $net 1]
         rect metal2 [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] $lane
         landing $x $bottom
     }
@@ -471,7 +472,7 @@ proc block {name body first {west {}}} {
     set edge -0.5
     set exits [dict create]
     foreach p $pins {
-        set net [lindex [split [lindex $p 0] /] 0]
+        set net [lindex $p 0]
         if {[dict exists $exits $net] || ![leaves $net]} continue
         if {$west eq "*" || $net in $west} {
             set edge [expr {$edge - 0.9}]
@@ -651,17 +652,12 @@ foreach name {MPRESET MCOMP} {fingers $name}
 foreach name $ramp {fingers $name}
 lassign [capacitor_array $array_x] - array_east
 lappend upper "capacitor_array $array_x \$ctop"
-# the output switch reaches C2B at the east side of the array
-set pins [lmap p $pins {
-    if {[lindex $p 0] eq "C2B" && [lindex $p 1] > ($array_x + $array_east) / 2} {lset p 0 C2B/east}
-    set p
-}]
 set detector_east [stand zcstage_detector $detector [expr {$array_east + 1.0}]]
 stand zcstage_logic $logic [expr {$detector_east + 1.0}]
 
 # bottom plates, boosted gates, input, output, X and the ramp's stop path on the lowest tracks,
 # each with an empty track beside it, because their wiring loads the ramp or delays its stop
-set tracks [channel {{LOOP_GATE SAMPLE_GATE DACMID_GATE FEEDBACK_GATE RAMP_S} - {C1B C2B/east CAS_OUT} -
+set tracks [channel {{LOOP_GATE SAMPLE_GATE DACMID_GATE FEEDBACK_GATE RAMP_S} - {C1B CAS_OUT} -
     {C2B OUT CAS_DUMP} - {IN X ON} - ON_N - FIRE - VSS VDD}]
 foreach command $upper {uplevel #0 $command}
 
