@@ -603,7 +603,7 @@ set booster [booster_cell]
 # output latch in one short row; its high-impedance nodes take the lowest tracks with an empty
 # track on each side, because their wiring sets the detector delay, and the two sides of a gain
 # stage lie two tracks apart, because coupling between them counts twice
-set latch {MOS1 MOS2 MOSRST MNINVFIRE1 MPINVFIRE1 MNNANDFIRESET0 MNNANDFIRESET1 MPNANDFIRESET0
+set latch {MOS1 MOS2 MOSRST MNINVFIRE1 MPINVFIRE1 MNNANDFIRESET0 MPNANDFIRESET0 MNNANDFIRESET1
     MPNANDFIRESET1 MNNANDFIRERST0 MNNANDFIRERST1 MPNANDFIRERST0 MPNANDFIRERST1}
 set detector [block zcstage_detector {
     fingers MTOPN
@@ -619,7 +619,9 @@ set detector [block zcstage_detector {
     device MPB2
     fingers MPBTAIL
     resistor_pair RPB1 RPB2
-    foreach name {MPC2 MPC1 MPCTAIL MPCLOAD1 MPCLOAD2 MPCLAMP} {fingers $name}
+    # mirror stage with its loads and clamp beside it, the tail ahead of it, because the
+    # mirror nodes and the latch input move slowest
+    foreach name {MPCTAIL MPCLOAD1 MPC1 MPC2 MPCLOAD2 MPCLAMP} {fingers $name}
     foreach name $latch {fingers $name}
 } {{PRE_N1 MIR_O} - {PRE_M1 DET_Q} - {PRE_N2 MIR_D} - {PRE_M2 DET_N} - FIRE - VSS X VDD} {X}]
 
