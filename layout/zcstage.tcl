@@ -355,7 +355,8 @@ proc landing {x y} {
 }
 
 # common-centroid capacitors: ABBA over BAAB inside a ring of dummies, all on one unit; the array
-# stands on the channel at x, and its pins drop to the channel top
+# stands on the channel at x0, so it is called once for its pins before the channel is drawn, and
+# once with the channel top as bottom to draw it and drop its pins there
 proc capacitor_array {x0 {bottom ""}} {
     global devices
     set w [dict get $devices C1A w]
@@ -447,7 +448,6 @@ proc capacitor_array {x0 {bottom ""}} {
     foreach c {0 5} {
         rect metal3 [expr {[lindex $cx $c] - 0.5}] [lindex $cy 0] [expr {[lindex $cx $c] + 0.5}] [lindex $cy 3]
     }
-    return [expr {[lindex $cy 3] + $py2}]
 }
 
 # nets that leave the cell being drawn: ports, and nets of devices drawn elsewhere
@@ -488,29 +488,25 @@ proc block {name body first {west {}}} {
     set height [expr {$ctop + 1.0}]
     dict for {net x} $exits {rect metal4 [expr {$x - 0.2}] $ctop [expr {$x + 0.2}] $height}
     save $name
-    select top cell
-    set bottom [expr {[lindex [box values] 1] * 0.005}]
-    select clear
-    return [list $exits $height [expr {$edge - 0.5}] $east $bottom $here]
+    return [list $exits $height [expr {$edge - 0.5}] $east $here]
 }
 
 # a block turned upside down on the channel at x, its exits land on the channel top
 proc stand {name info x} {
     global upper east here
-    lassign $info exits height west right bottom members
+    lassign $info exits height west right members
     set x [expr {$x - $west}]
     dict for {net ex} $exits {pin $net [expr {$x + $ex}] up}
-    lappend upper [list stand_draw $name $x [expr {$height - $bottom}] $height]
+    lappend upper [list stand_draw $name $x $height]
     lappend here {*}$members
     set east [expr {max($east, $x + $right)}]
     return [expr {$x + $right}]
 }
 
-proc stand_draw {name x depth height} {
+proc stand_draw {name x height} {
     global ctop
     load_edit
     getcell $name v child 0 0 parent [g $x]um [g [expr {$ctop + $height}]]um
-    return [expr {$ctop + $depth}]
 }
 
 # gate booster, drawn once from the SAMPLE copy with its nets renamed
@@ -629,7 +625,7 @@ set detector [block zcstage_detector {
 # array over the bottom-plate switches, then the detector and the logic
 set ramp {MCASOUT MCOTN MCOTP MCOUP MNNORON0 MPNORON0 MPNORON1 MNNORON1 MNINVON1 MPINVON1 MRAMP
     MCASDUMP MCDTN MCDTP MCDUP MNINVON2 MPINVON2 MNINVON3 MPINVON3}
-set drawn [concat [lindex $detector 5] $ramp {C1A C1B C1C C1D C2A C2B C2C C2D MS1 MS2 MLOOP MFB MDACZ
+set drawn [concat [lindex $detector 4] $ramp {C1A C1B C1C C1D C2A C2B C2C C2D MS1 MS2 MLOOP MFB MDACZ
     MDACP MDACN MPRESET MCOMP}]
 foreach role {SAMPLE LOOP FEEDBACK DACMID} {lappend drawn {*}[booster_members $role]}
 set logic [block zcstage_logic {
