@@ -114,9 +114,9 @@ The figures below come from ``signoff sim signoff/unazca.toml BENCH --corner COR
      - 0.5
      - 0.618
      - 0.104
-     - RESIDUEHALF
+     - 0.096
 
-With the wiring of C1B, C2B, OUT and IN left out of the extracted netlist, the same timing run fires at 375.6 ns, so these four nets cost 44 ns, about 0.22 ns for each femtofarad. With the wiring of MIR_O, MIR_D, DET_Q and DET_N left out of the layout of commit 6a15927, which had 46.2 mV of overshoot, the overshoot fell to 28.2 mV, and with that of the four PRE nodes left out, to 37.3 mV. The mirror stage and the latch input therefore weigh about twice as much for each femtofarad as the gain stages.
+With the wiring of C1B, C2B, OUT and IN left out of the extracted netlist, the same timing run fires at 375.6 ns, so these four nets cost 44 ns, about 0.22 ns for each femtofarad. With the wiring of the detector's eight inner nodes left out, the overshoot falls to 20.5 mV, against 17.8 mV on the schematic. On the layout of commit 6a15927, which had 46.2 mV, leaving out the mirror and latch nodes alone gave 28.2 mV and leaving out the four gain-stage nodes alone gave 37.3 mV, so the mirror stage and the latch input weigh about twice as much for each femtofarad as the gain stages. These runs are ngspice on copies of the signoff run folders with the named nets' wiring capacitors removed, at the 2.5 ns step limit only.
 
 Checks
 ------
