@@ -109,6 +109,18 @@ The figures below come from ``signoff sim signoff/unazca.toml BENCH --corner COR
      - 0.67 to 0.83 (10 seeds)
      - 0.501
      - 0.496
+   * - residue, tt, no mismatch
+     - inl_mv
+     - 0.5
+     - 0.374
+     - 0.170
+     - 0.148
+   * - residue, ss_cold, no mismatch
+     - inl_mv
+     - 0.5
+     - 0.241
+     - 0.080
+     - 0.072
    * - residue, ff_hot, no mismatch
      - inl_mv
      - 0.5
