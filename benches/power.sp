@@ -30,9 +30,9 @@ rvtest vtest_src vtest 1k
 vvin vin_src 0 0.7
 rvin vin_src vin 1k
 
-xcore vin refp cm refn ibias clk vtest bias_en runa runb track frc fhi flo test hia loa hib lob vdd 0
+xcore vin refp cm refn ibias clk vtest bias_en runa runb track frc fhi flo test swap hia loa hib lob vdd 0
 + unazca_core
-xctrl clk rst_n 0 0 0 hia loa hib lob bias_en runa runb track frc fhi flo test
+xctrl clk rst_n 0 0 0 hia loa hib lob bias_en runa runb track frc fhi flo test swap
 + dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy tdec vdd 0 unazca_ctrl_gates
 
 .control

@@ -32,13 +32,15 @@ cibias ibias 0 1p
 vclk clk_drive 0 pulse(0 {vdd} 500.000n 1n 1n 499n 1u)
 rclk clk_drive clk 50
 
-* idle test pin and test mode off
+* idle test pin, test mode and swap off
 vvtest vtest_drive 0 0.8
 rvtest vtest_drive vtest 1k
 vtest test_drive 0 0
 rtest test_drive test 50
+vswap swap_drive 0 0
+rswap swap_drive swap 50
 
-xcore vin refp cm refn ibias clk vtest bias_en runa runb track frc fhi flo test
+xcore vin refp cm refn ibias clk vtest bias_en runa runb track frc fhi flo test swap
 + hia loa hib lob vdd 0 unazca_core
 
 * controller outputs through 50 ohm

@@ -17,13 +17,13 @@ module unazca_ctrl (
     output logic        FHI,
     output logic        FLO,
     output logic        TEST,
+    output logic        SWAP,
     output logic [10:0] DOUT,
     output logic        DRDY,
     output logic        TDEC
 );
 
     localparam logic [4:0] LAST_CYCLE = 5'd19;
-    localparam logic [4:0] LAST_TEST_CYCLE = 5'd1;
 
     logic [4:0] cycle;
     logic [4:0] next_cycle;
@@ -38,8 +38,9 @@ module unazca_ctrl (
     logic [10:0] code;
 
     // frame counter
-    // a change of HALT starts a fresh frame, so no frame mixes the two modes
-    assign restart = !running || HALT != TEST || cycle >= (HALT ? LAST_TEST_CYCLE : LAST_CYCLE);
+    // a change of HALT starts a fresh frame, so no frame mixes the two modes, and a test frame is
+    // one cycle long
+    assign restart = !running || HALT || HALT != TEST || cycle >= LAST_CYCLE;
     assign next_cycle = restart ? 5'd0 : cycle + 5'd1;
 
     // redundancy correction
@@ -57,6 +58,7 @@ module unazca_ctrl (
             primed <= 1'b0;
             cycle <= 5'd0;
             TEST <= 1'b0;
+            SWAP <= 1'b0;
             BIAS_EN <= 1'b0;
             RUNB <= 1'b0;
             plus_b <= 4'd0;
@@ -70,7 +72,11 @@ module unazca_ctrl (
             cycle <= next_cycle;
             TEST <= HALT;
             BIAS_EN <= HALT || next_cycle <= 5'd5;
-            RUNB <= HALT ? next_cycle == 5'd1 : next_cycle >= 5'd1 && next_cycle <= 5'd5;
+            RUNB <= HALT || (next_cycle >= 5'd1 && next_cycle <= 5'd5);
+
+            // the comparator's input order is chosen by FORCE = 11 at the edge that enters test mode
+            // and holds until HALT falls
+            SWAP <= HALT && (TEST ? SWAP : FORCE == 2'b11);
 
             if (!TEST && cycle >= 5'd1 && cycle <= 5'd4) begin
                 plus_b <= {plus_b[2:0], HIB};
@@ -84,8 +90,9 @@ module unazca_ctrl (
                 DRDY <= 1'b1;
             end
 
-            if (TEST && cycle == 5'd1)
-                TDEC <= HIB;
+            // with the inputs swapped HIB is inverted, so TDEC keeps its sense in both orders
+            if (TEST)
+                TDEC <= HIB ^ SWAP;
         end
     end
 
@@ -101,7 +108,7 @@ module unazca_ctrl (
             plus_a <= 5'd0;
             minus_a <= 5'd0;
         end else if (running) begin
-            RUNA <= TEST ? cycle == 5'd0 : cycle <= 5'd4;
+            RUNA <= TEST || cycle <= 5'd4;
             TRACK <= TEST || cycle == 5'd0 || cycle >= 5'd5;
             FRC <= TEST && FORCE != 2'b00;
             FHI <= TEST && FORCE == 2'b11;

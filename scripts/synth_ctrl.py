@@ -14,7 +14,7 @@ CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 TOP = "unazca_ctrl"
 INPUTS = ["CLK", "RST_N", "HALT", "FORCE1", "FORCE0", "HIA", "LOA", "HIB", "LOB"]
-MODES = ["BIAS_EN", "RUNA", "RUNB", "TRACK", "FRC", "FHI", "FLO", "TEST"]
+MODES = ["BIAS_EN", "RUNA", "RUNB", "TRACK", "FRC", "FHI", "FLO", "TEST", "SWAP"]
 PINS = [f"DOUT{bit}" for bit in range(10, -1, -1)] + ["DRDY", "TDEC"]
 POWER = {"VGND": "VSS", "VNB": "VSS", "VPB": "VDD", "VPWR": "VDD"}
 

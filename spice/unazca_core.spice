@@ -1,6 +1,6 @@
 * unazca analog core
 
-.subckt unazca_core VIN VREFP VCM VREFN IBIAS CLK VTEST BIAS_EN RUNA RUNB TRACK FRC FHI FLO TEST HIA LOA HIB LOB VDD VSS
+.subckt unazca_core VIN VREFP VCM VREFN IBIAS CLK VTEST BIAS_EN RUNA RUNB TRACK FRC FHI FLO TEST SWAP HIA LOA HIB LOB VDD VSS
 
 * bias, references, phases
 xbias IBIAS BIAS_EN VBP VBPC VBN VDD VSS biasgen
@@ -20,9 +20,9 @@ xb INB OUTA OUTB VCM VREFP VREFN SAMPE_B SAMP_B AMP_B PRESET_B RAMP_B LOOPEN_B H
 * sub-adc comparators
 xcmp_ha INA THI STROBE_A HIA HIA_N VDD VSS strongarm
 xcmp_la TLO INA STROBE_A LOA LOA_N VDD VSS strongarm
-xcmp_hb INB CMPIN STROBE_B HIB HIB_N VDD VSS strongarm
-xcmp_lb TLO INB STROBE_B LOB LOB_N VDD VSS strongarm
-xtest VTEST THI CMPIN TEST VDD VSS testgate
+xcmp_hb INP_B INN_B STROBEH_B HIB HIB_N VDD VSS strongarm
+xcmp_lb TLO INB STROBEL_B LOB LOB_N VDD VSS strongarm
+xtest VTEST THI INB TEST SWAP STROBE_B CMPIN INP_B INN_B STROBEH_B STROBEL_B VDD VSS testgate
 
 * estimated wire loads
 cw_ina INA VSS 15f
@@ -32,6 +32,8 @@ cw_outb OUTB VSS 20f
 cw_thi THI VSS 10f
 cw_tlo TLO VSS 15f
 cw_cmpin CMPIN VSS 5f
+cw_inp_b INP_B VSS 3f
+cw_inn_b INN_B VSS 3f
 cw_vcm VCM VSS 20f
 cw_vrefp VREFP VSS 20f
 cw_vrefn VREFN VSS 20f

@@ -2,7 +2,7 @@
 * the compiled model is made by iverilog -g2012 -o build/rtl/unazca_ctrl.vvp rtl/unazca_ctrl.sv
 
 .subckt unazca_ctrl_cosim CLK RST_N HALT FORCE1 FORCE0 HIA LOA HIB LOB
-+ BIAS_EN RUNA RUNB TRACK FRC FHI FLO TEST
++ BIAS_EN RUNA RUNB TRACK FRC FHI FLO TEST SWAP
 + DOUT10 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DRDY TDEC VDD VSS
 
 * switch driver for one mode signal
@@ -24,14 +24,14 @@ AIN [%vd(CLK VSS) %vd(RST_N VSS) %vd(HALT VSS) %vd(FORCE1 VSS) %vd(FORCE0 VSS)
 * rtl
 * with these delays the buffered outputs follow the clock edge by 0.7 ns at tt, the gate-level netlist by 0.45 to 0.6 ns
 ARTL [d_clk d_rst_n d_halt d_force1 d_force0 d_hia d_loa d_hib d_lob]
-+ [d_bias_en d_runa d_runb d_track d_frc d_fhi d_flo d_test
++ [d_bias_en d_runa d_runb d_track d_frc d_fhi d_flo d_test d_swap
 + d_dout10 d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_drdy d_tdec] ctrl_rtl
 .model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/unazca_ctrl.vvp"] delay=100p
 
 * mode signals, buffered by transistors before any switch
-AMODE [d_bias_en d_runa d_runb d_track d_frc d_fhi d_flo d_test]
+AMODE [d_bias_en d_runa d_runb d_track d_frc d_fhi d_flo d_test d_swap]
 + [%vd(a_bias_en VSS) %vd(a_runa VSS) %vd(a_runb VSS) %vd(a_track VSS)
-+ %vd(a_frc VSS) %vd(a_fhi VSS) %vd(a_flo VSS) %vd(a_test VSS)] ctrl_out
++ %vd(a_frc VSS) %vd(a_fhi VSS) %vd(a_flo VSS) %vd(a_test VSS) %vd(a_swap VSS)] ctrl_out
 XBIAS_EN a_bias_en BIAS_EN VDD VSS unazca_ctrl_drive
 XRUNA a_runa RUNA VDD VSS unazca_ctrl_drive
 XRUNB a_runb RUNB VDD VSS unazca_ctrl_drive
@@ -40,6 +40,7 @@ XFRC a_frc FRC VDD VSS unazca_ctrl_drive
 XFHI a_fhi FHI VDD VSS unazca_ctrl_drive
 XFLO a_flo FLO VDD VSS unazca_ctrl_drive
 XTEST a_test TEST VDD VSS unazca_ctrl_drive
+XSWAP a_swap SWAP VDD VSS unazca_ctrl_drive
 
 * pins read by the bench
 APIN [d_dout10 d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_drdy d_tdec]

@@ -15,7 +15,7 @@ spec.loader.exec_module(benches)
 
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
-CORE_PORTS = ("VIN VREFP VCM VREFN IBIAS CLK VTEST BIAS_EN RUNA RUNB TRACK FRC FHI FLO TEST "
+CORE_PORTS = ("VIN VREFP VCM VREFN IBIAS CLK VTEST BIAS_EN RUNA RUNB TRACK FRC FHI FLO TEST SWAP "
               "HIA LOA HIB LOB VDD VSS")
 
 

@@ -148,3 +148,54 @@ def test_null_outside_levels_is_a_failed_search():
 def test_bad_decisions_fail(levels, decisions):
     with pytest.raises(ValueError):
         tester.null_from_decisions(levels, decisions)
+
+
+def comparator(value):
+    # offset that moves by 1.5 mV between residues of 0.72 and 0.92 V
+    return COMPARATOR + 0.0075 * (value - 0.82)
+
+
+def swapped_nulls():
+    direct = [(decision, vin, residue(decision, vin) + comparator(residue(decision, vin))) for decision, vin in INPUTS]
+    swapped = [(decision, vin, residue(decision, vin) - comparator(residue(decision, vin))) for decision, vin in INPUTS]
+    return direct, swapped
+
+
+def test_swapped_fit_recovers_stage_and_comparator():
+    found = tester.fit_swapped(*swapped_nulls())
+    assert found.stage.gain == pytest.approx(GAIN, abs=1e-9)
+    assert found.stage.step == pytest.approx(STEP, abs=1e-9)
+    assert found.stage.offset == pytest.approx(OFFSET, abs=1e-9)
+    assert found.comparator_offset == pytest.approx(COMPARATOR, abs=0.2e-3)
+    assert found.comparator_spread == pytest.approx(0.0075 * 0.2, rel=0.05)
+    assert tester.gain_error_pct(found.stage, tester.fit(residues())) == pytest.approx(0, abs=1e-6)
+
+    # the comparator's level dependence alone puts the one-way fit 0.75% off
+    assert tester.gain_error_pct(tester.fit(swapped_nulls()[0]), GAIN) == pytest.approx(0.75, rel=0.01)
+
+
+def test_swapped_fit_with_the_orders_exchanged_flips_the_comparator():
+    direct, swapped = swapped_nulls()
+    found = tester.fit_swapped(swapped, direct)
+    assert found.comparator_offset == pytest.approx(-COMPARATOR, abs=0.2e-3)
+    assert found.stage.gain == pytest.approx(GAIN, abs=1e-9)
+
+
+def test_swapped_fit_ignores_order_of_points():
+    direct, swapped = swapped_nulls()
+    assert tester.fit_swapped(direct[::-1], swapped).stage.gain == pytest.approx(GAIN, abs=1e-9)
+
+
+@pytest.mark.parametrize("change", [
+    lambda direct, swapped: (direct, drop(swapped, 3)),
+    lambda direct, swapped: (direct, replace(swapped, 3, (0, 0.86, swapped[3][2]))),
+    lambda direct, swapped: (replace(direct, 2, (0, 0.75, None)), swapped),
+    lambda direct, swapped: (direct, replace(swapped, 2, (0, 0.75, math.inf))),
+    lambda direct, swapped: (direct, replace(swapped, 2, (0, 0.75))),
+    lambda direct, swapped: (direct + [direct[0]], swapped + [swapped[0]]),
+    lambda direct, swapped: (direct, None),
+    lambda direct, swapped: (direct, swapped[:1]),
+])
+def test_bad_swapped_nulls_fail(change):
+    with pytest.raises(ValueError):
+        tester.fit_swapped(*change(*swapped_nulls()))

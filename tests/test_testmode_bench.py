@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from unazca import testmode_bench
@@ -12,11 +14,14 @@ def residue(vin, decision, gain=GAIN):
     return 0.8 + gain * (vin - 0.8) - decision * STEP + OVERSHOOT
 
 
-def log(comparator=COMPARATOR, procedure_gain=GAIN, moved=(1, 1)):
+def log(comparator=COMPARATOR, procedure_gain=GAIN, moved=(1, 1), level_slope=0.0):
     lines = []
-    for index, (decision, _, vin) in enumerate(testmode_bench.SEARCHES):
-        null = residue(vin, decision, procedure_gain) + comparator
-        lines.append(f"search {index} vin {vin} d {decision} lo {null - 6e-6:.9f} hi {null + 6e-6:.9f} "
+    for index, (order, decision, _, vin) in enumerate(testmode_bench.SEARCHES):
+        value = residue(vin, decision, procedure_gain)
+        offset = comparator + level_slope * (value - 0.82)
+        null = value + (offset if order == 0 else -offset)
+        lines.append(f"search {index} order {testmode_bench.ORDERS[order]} vin {vin} d {decision} "
+                     f"lo {null - 6e-6:.9f} hi {null + 6e-6:.9f} "
                      f"moved_lo {moved[0]} moved_hi {moved[1]} residue {residue(vin, decision):.9f}")
     return "\n".join(lines)
 
@@ -26,11 +31,19 @@ def test_matching_procedure_gives_no_error():
     assert result["gain_error_pct"] == pytest.approx(0, abs=1e-4)
     assert result["offset_error_mv"] == pytest.approx(0, abs=1e-3)
     assert result["comparator_offset_mv"] == pytest.approx(-7, abs=1e-3)
+    assert result["comparator_error_mv"] == pytest.approx(0, abs=1e-3)
 
 
 def test_gain_error_has_its_size():
     result = testmode_bench.figures(testmode_bench.parse(log(procedure_gain=GAIN * 1.002)))
     assert result["gain_error_pct"] == pytest.approx(0.2, rel=0.02)
+
+
+def test_swap_cancels_a_level_dependent_comparator():
+    result = testmode_bench.figures(testmode_bench.parse(log(level_slope=0.01)))
+    assert result["gain_error_pct"] == pytest.approx(0, abs=1e-4)
+    assert result["one_way_gain_error_pct"] == pytest.approx(1.0, rel=0.02)
+    assert result["comparator_spread_mv"] == pytest.approx(2.0, rel=0.02)
 
 
 @pytest.mark.parametrize("comparator", [0.045, -0.045])
@@ -40,11 +53,31 @@ def test_comparator_offset_of_either_sign_is_carried(comparator):
     assert result["offset_error_mv"] == pytest.approx(0, abs=1e-3)
 
 
-def test_bracket_holds_a_large_overshoot_and_comparator_offset():
-    for decision, _, vin in testmode_bench.SEARCHES:
-        centre = testmode_bench.design_residue(vin, decision)
-        null = 0.8 + 2 * (vin - 0.8) - decision * 0.5 + 0.045 + 0.045
-        assert abs(null - centre) < testmode_bench.HALF_WIDTH
+def test_orders_read_the_wrong_way_round_flip_the_comparator():
+    text = log().replace("order direct", "order other").replace("order swapped", "order direct")
+    text = text.replace("order other", "order swapped")
+    with pytest.raises(ValueError, match="reports order"):
+        testmode_bench.figures(testmode_bench.parse(text))
+
+
+def test_first_searches_hold_a_large_overshoot_and_comparator_offset():
+    comparator = 0.045
+    direct = [0.8 + 2 * (vin - 0.8) - decision * 0.5 + 0.045 + comparator for _, decision, _, vin in
+              testmode_bench.SEARCHES[:6]]
+    half_width, _, centre = testmode_bench.PLAN[0]
+    assert centre is None
+    _, decision, _, vin = testmode_bench.SEARCHES[0]
+    assert abs(direct[0] - testmode_bench.design_residue(vin, decision)) < half_width
+
+    # the first swapped null lies twice the comparator's offset below the first direct one
+    half_width, _, centre = testmode_bench.PLAN[6]
+    assert centre == "null_0" and 2 * comparator < half_width
+
+
+def test_every_search_ends_at_the_same_resolution():
+    for half_width, steps, _ in testmode_bench.PLAN:
+        assert 2 * half_width / 2 ** steps == pytest.approx(testmode_bench.RESOLUTION, rel=1e-9)
+    assert testmode_bench.RESOLUTION == pytest.approx(195.3e-6, rel=1e-3)
 
 
 def test_search_that_never_moved_fails():
@@ -53,9 +86,14 @@ def test_search_that_never_moved_fails():
 
 
 def test_missing_search_fails():
-    text = "\n".join(line for line in log().splitlines() if not line.startswith("search 3 "))
+    text = "\n".join(line for line in log().splitlines() if not line.startswith("search 9 "))
     with pytest.raises(ValueError, match="no result"):
         testmode_bench.parse(text)
+
+
+def test_search_reported_twice_fails():
+    with pytest.raises(ValueError, match="twice"):
+        testmode_bench.parse(log() + "\n" + log().splitlines()[3])
 
 
 def test_garbled_line_fails():
@@ -73,22 +111,20 @@ def test_cosim_model_is_copied_under_a_lower_case_name(tmp_path):
 
 def test_deck_runs_every_search_for_its_steps(tmp_path):
     text = testmode_bench.deck("header.spice", "cells.spice", 1.8, tmp_path)
-    assert text.count("alter vvin") == len(testmode_bench.SEARCHES)
-    assert text.count("if v(tdec)") == len(testmode_bench.SEARCHES) * testmode_bench.STEPS
-    assert "0 2.0n" in text and ".option xtrtol=7" in text
+    assert len(re.findall(r"(?m)^alter vvin", text)) == len(testmode_bench.SEARCHES)
+    steps = sum(steps for _, steps, _ in testmode_bench.PLAN)
+    fallbacks = sum(1 for _, _, centre in testmode_bench.PLAN if centre is not None)
+    assert text.count("if v(tdec)") == steps + fallbacks * testmode_bench.STEPS
+    assert "0 2.0n" in text and "xtrtol" not in text
+    assert text.count("let null_") == 2 * len(testmode_bench.SEARCHES)
+
+    # one change of order, with HALT low for one cycle and FORCE at 11 as it rises
+    assert text.count("alter vhalt dc = 0") == 1
+    assert re.search(r"alter vhalt dc = 0\nalter vforce1 dc = 1.8\nalter vforce0 dc = 1.8\n", text)
 
 
-def test_deck_of_some_searches_is_shorter(tmp_path):
-    text = testmode_bench.deck("header.spice", "cells.spice", 1.8, tmp_path, 1.0, [2, 3])
-    assert text.count("alter vvin") == 2
-    assert "alter vvin dc = 0.75" in text and "alter vvin dc = 0.85" in text
-    assert "0 1.0n" in text
-
-
-@pytest.mark.parametrize("searches", ["7", "x", "-1"])
-def test_unknown_search_fails(searches):
-    with pytest.raises(ValueError):
-        testmode_bench.main(["--searches", searches])
+def test_deck_takes_its_step_limit(tmp_path):
+    assert "0 1.0n" in testmode_bench.deck("header.spice", "cells.spice", 1.8, tmp_path, 1.0)
 
 
 def test_step_limit_must_be_positive():

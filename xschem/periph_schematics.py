@@ -180,12 +180,15 @@ def bootsw():
 
 
 def testgate():
-    sheet = Sheet("testgate", [("VTEST", "in"), ("TAP", "in"), ("CMPIN", "out"), ("TEST", "in"),
-                               ("VDD", "io"), ("VSS", "io")])
+    sheet = Sheet("testgate", [("VTEST", "in"), ("TAP", "in"), ("INB", "in"), ("TEST", "in"), ("SWAP", "in"),
+                               ("STROBE", "in"), ("CMPIN", "out"), ("INP", "out"), ("INN", "out"),
+                               ("STROBEH", "out"), ("STROBEL", "out"), ("VDD", "io"), ("VSS", "io")])
 
-    # local control buffer
+    # local control buffers
     inverter(sheet, "MI1", "TEST", "TESTB", "control buffer")
     inverter(sheet, "MI2", "TESTB", "TESTI", "control buffer")
+    inverter(sheet, "MI3", "SWAP", "SWAPB", "control buffer")
+    inverter(sheet, "MI4", "SWAPB", "SWAPI", "control buffer")
 
     # gates, low threshold for mid-rail levels at ss cold
     sheet.fet("MN1", "nfet_01v8_lvt", 0.42, 1, "VTEST", "TESTI", "CMPIN", "VSS",
@@ -195,9 +198,27 @@ def testgate():
     sheet.fet("MN2", "nfet_01v8_lvt", 0.42, 0.35, "TAP", "TESTB", "CMPIN", "VSS", "drives one gate only")
     sheet.fet("MP2", "pfet_01v8_lvt", 0.42, 0.35, "TAP", "TESTI", "CMPIN", "VDD", "drives one gate only")
 
-    # with 15 fF alone the strobe dipped CMPIN ten times as far as INB, which sits on stage B's
-    # capacitors, and the tester's null moved by over 100 mV between residues
-    sheet.cap("CH", 7.75, 7.75, "CMPIN", "VSS", "one stage unit, 125 fF, sized from the strongarm_levels bench")
+    # With 15 fF alone the strobe dipped CMPIN ten times as far as INB, which sits on stage B's
+    # capacitors, and the tester's null moved by over 100 mV between residues. With the lower comparator
+    # idle in test mode INB takes one kick, and this size gives CMPIN the same dip at 0.72 and 0.92 V.
+    sheet.cap("CH", 11, 11, "CMPIN", "VSS", "about 250 fF, sized from the strongarm_levels bench")
+
+    # Swap gates: the comparator takes INB and CMPIN either way round, so that the tester can cancel
+    # its offset. All four are the same size, so that each input sees the same path in both orders.
+    swap = {"D": ("SWAPB", "SWAPI", {"INB": "INP", "CMPIN": "INN"}),
+            "S": ("SWAPI", "SWAPB", {"INB": "INN", "CMPIN": "INP"})}
+    why = "lvt for 0.3 to 1.3 V at ss cold, wide so that the comparator's gate follows its node through the strobe kick"
+    for order, (on_n, on_p, pairs) in swap.items():
+        for node, pin in pairs.items():
+            sheet.fet(f"MN{order}{pin[-1]}", "nfet_01v8_lvt", 2, 0.15, node, on_n, pin, "VSS", why)
+            sheet.fet(f"MP{order}{pin[-1]}", "pfet_01v8_lvt", 4, 0.35, node, on_p, pin, "VDD",
+                      "the kit's shortest lvt pfet, " + why)
+
+    # In test mode the lower comparator is not strobed. Its kick on INB changes with the residue
+    # and has no match on CMPIN, so the swap could not cancel it. The upper comparator's strobe passes
+    # an identical gate, so both keep the same timing in conversion.
+    sheet.cell("xstrobeh", "and2_1", A="STROBE", B="VDD", X="STROBEH")
+    sheet.cell("xstrobel", "and2_1", A="STROBE", B="TESTB", X="STROBEL")
     return sheet
 
 

@@ -7,10 +7,17 @@ S {}
 E {}
 C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=VTEST}
 C {devices/ipin.sym} -300 40 0 0 {name=p2 lab=TAP}
-C {devices/opin.sym} -300 80 0 0 {name=p3 lab=CMPIN}
+C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=INB}
 C {devices/ipin.sym} -300 120 0 0 {name=p4 lab=TEST}
-C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=VDD}
-C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=VSS}
+C {devices/ipin.sym} -300 160 0 0 {name=p5 lab=SWAP}
+C {devices/ipin.sym} -300 200 0 0 {name=p6 lab=STROBE}
+C {devices/opin.sym} -300 240 0 0 {name=p7 lab=CMPIN}
+C {devices/opin.sym} -300 280 0 0 {name=p8 lab=INP}
+C {devices/opin.sym} -300 320 0 0 {name=p9 lab=INN}
+C {devices/opin.sym} -300 360 0 0 {name=p10 lab=STROBEH}
+C {devices/opin.sym} -300 400 0 0 {name=p11 lab=STROBEL}
+C {devices/iopin.sym} -300 440 0 0 {name=p12 lab=VDD}
+C {devices/iopin.sym} -300 480 0 0 {name=p13 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MI1n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=TESTB}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=TEST}
@@ -35,31 +42,111 @@ C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=TESTB}
 C {devices/lab_pin.sym} 1280 -30 0 0 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l16 lab=VDD}
 T {0.84/0.15: control buffer} 1200 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 0 0 0 {name=MN1 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1700 -30 0 0 {name=l17 lab=VTEST}
-C {devices/lab_pin.sym} 1660 0 0 0 {name=l18 lab=TESTI}
-C {devices/lab_pin.sym} 1700 30 0 0 {name=l19 lab=CMPIN}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=MI3n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -30 0 0 {name=l17 lab=SWAPB}
+C {devices/lab_pin.sym} 1660 0 0 0 {name=l18 lab=SWAP}
+C {devices/lab_pin.sym} 1700 30 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 1700 0 0 0 {name=l20 lab=VSS}
-T {0.42/1: long, an idle pin at a rail must not leak onto the tap} 1620 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 0 0 0 {name=MP1 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2120 30 0 0 {name=l21 lab=VTEST}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l22 lab=TESTB}
-C {devices/lab_pin.sym} 2120 -30 0 0 {name=l23 lab=CMPIN}
+T {0.42/0.15: control buffer} 1620 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MI3p L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 30 0 0 {name=l21 lab=SWAPB}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l22 lab=SWAP}
+C {devices/lab_pin.sym} 2120 -30 0 0 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 2120 0 0 0 {name=l24 lab=VDD}
-T {0.42/1: long, an idle pin at a rail must not leak onto the tap} 2040 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 280 0 0 {name=MN2 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 250 0 0 {name=l25 lab=TAP}
-C {devices/lab_pin.sym} -20 280 0 0 {name=l26 lab=TESTB}
-C {devices/lab_pin.sym} 20 310 0 0 {name=l27 lab=CMPIN}
+T {0.84/0.15: control buffer} 2040 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 280 0 0 {name=MI4n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 250 0 0 {name=l25 lab=SWAPI}
+C {devices/lab_pin.sym} -20 280 0 0 {name=l26 lab=SWAPB}
+C {devices/lab_pin.sym} 20 310 0 0 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l28 lab=VSS}
-T {0.42/0.35: drives one gate only} -60 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 280 0 0 {name=MP2 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 440 310 0 0 {name=l29 lab=TAP}
-C {devices/lab_pin.sym} 400 280 0 0 {name=l30 lab=TESTI}
-C {devices/lab_pin.sym} 440 250 0 0 {name=l31 lab=CMPIN}
+T {0.42/0.15: control buffer} -60 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 280 0 0 {name=MI4p L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 310 0 0 {name=l29 lab=SWAPI}
+C {devices/lab_pin.sym} 400 280 0 0 {name=l30 lab=SWAPB}
+C {devices/lab_pin.sym} 440 250 0 0 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 440 280 0 0 {name=l32 lab=VDD}
-T {0.42/0.35: drives one gate only} 360 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 280 0 0 {name=CH model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 840 250 0 0 {name=l33 lab=CMPIN}
-C {devices/lab_pin.sym} 840 310 0 0 {name=l34 lab=VSS}
-T {7.75x7.75: one stage unit, 125 fF, sized from the strongarm_levels bench} 780 350 0 0 0.2 0.2 {}
+T {0.84/0.15: control buffer} 360 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 280 0 0 {name=MN1 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 860 250 0 0 {name=l33 lab=VTEST}
+C {devices/lab_pin.sym} 820 280 0 0 {name=l34 lab=TESTI}
+C {devices/lab_pin.sym} 860 310 0 0 {name=l35 lab=CMPIN}
+C {devices/lab_pin.sym} 860 280 0 0 {name=l36 lab=VSS}
+T {0.42/1: long, an idle pin at a rail must not leak onto the tap} 780 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 280 0 0 {name=MP1 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1280 310 0 0 {name=l37 lab=VTEST}
+C {devices/lab_pin.sym} 1240 280 0 0 {name=l38 lab=TESTB}
+C {devices/lab_pin.sym} 1280 250 0 0 {name=l39 lab=CMPIN}
+C {devices/lab_pin.sym} 1280 280 0 0 {name=l40 lab=VDD}
+T {0.42/1: long, an idle pin at a rail must not leak onto the tap} 1200 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 280 0 0 {name=MN2 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1700 250 0 0 {name=l41 lab=TAP}
+C {devices/lab_pin.sym} 1660 280 0 0 {name=l42 lab=TESTB}
+C {devices/lab_pin.sym} 1700 310 0 0 {name=l43 lab=CMPIN}
+C {devices/lab_pin.sym} 1700 280 0 0 {name=l44 lab=VSS}
+T {0.42/0.35: drives one gate only} 1620 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 280 0 0 {name=MP2 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 310 0 0 {name=l45 lab=TAP}
+C {devices/lab_pin.sym} 2080 280 0 0 {name=l46 lab=TESTI}
+C {devices/lab_pin.sym} 2120 250 0 0 {name=l47 lab=CMPIN}
+C {devices/lab_pin.sym} 2120 280 0 0 {name=l48 lab=VDD}
+T {0.42/0.35: drives one gate only} 2040 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 560 0 0 {name=CH model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 530 0 0 {name=l49 lab=CMPIN}
+C {devices/lab_pin.sym} 0 590 0 0 {name=l50 lab=VSS}
+T {11x11: about 250 fF, sized from the strongarm_levels bench} -60 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 560 0 0 {name=MNDP L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 440 530 0 0 {name=l51 lab=INB}
+C {devices/lab_pin.sym} 400 560 0 0 {name=l52 lab=SWAPB}
+C {devices/lab_pin.sym} 440 590 0 0 {name=l53 lab=INP}
+C {devices/lab_pin.sym} 440 560 0 0 {name=l54 lab=VSS}
+T {2/0.15: lvt for 0.3 to 1.3 V at ss cold, wide so that the comparator's gate follows its node through the strobe kick} 360 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 560 0 0 {name=MPDP L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 860 590 0 0 {name=l55 lab=INB}
+C {devices/lab_pin.sym} 820 560 0 0 {name=l56 lab=SWAPI}
+C {devices/lab_pin.sym} 860 530 0 0 {name=l57 lab=INP}
+C {devices/lab_pin.sym} 860 560 0 0 {name=l58 lab=VDD}
+T {4/0.35: the kit's shortest lvt pfet, lvt for 0.3 to 1.3 V at ss cold, wide so that the comparator's gate follows its node through the strobe kick} 780 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 560 0 0 {name=MNDN L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1280 530 0 0 {name=l59 lab=CMPIN}
+C {devices/lab_pin.sym} 1240 560 0 0 {name=l60 lab=SWAPB}
+C {devices/lab_pin.sym} 1280 590 0 0 {name=l61 lab=INN}
+C {devices/lab_pin.sym} 1280 560 0 0 {name=l62 lab=VSS}
+T {2/0.15: lvt for 0.3 to 1.3 V at ss cold, wide so that the comparator's gate follows its node through the strobe kick} 1200 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 560 0 0 {name=MPDN L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1700 590 0 0 {name=l63 lab=CMPIN}
+C {devices/lab_pin.sym} 1660 560 0 0 {name=l64 lab=SWAPI}
+C {devices/lab_pin.sym} 1700 530 0 0 {name=l65 lab=INN}
+C {devices/lab_pin.sym} 1700 560 0 0 {name=l66 lab=VDD}
+T {4/0.35: the kit's shortest lvt pfet, lvt for 0.3 to 1.3 V at ss cold, wide so that the comparator's gate follows its node through the strobe kick} 1620 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 560 0 0 {name=MNSN L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 530 0 0 {name=l67 lab=INB}
+C {devices/lab_pin.sym} 2080 560 0 0 {name=l68 lab=SWAPI}
+C {devices/lab_pin.sym} 2120 590 0 0 {name=l69 lab=INN}
+C {devices/lab_pin.sym} 2120 560 0 0 {name=l70 lab=VSS}
+T {2/0.15: lvt for 0.3 to 1.3 V at ss cold, wide so that the comparator's gate follows its node through the strobe kick} 2040 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 840 0 0 {name=MPSN L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 870 0 0 {name=l71 lab=INB}
+C {devices/lab_pin.sym} -20 840 0 0 {name=l72 lab=SWAPB}
+C {devices/lab_pin.sym} 20 810 0 0 {name=l73 lab=INN}
+C {devices/lab_pin.sym} 20 840 0 0 {name=l74 lab=VDD}
+T {4/0.35: the kit's shortest lvt pfet, lvt for 0.3 to 1.3 V at ss cold, wide so that the comparator's gate follows its node through the strobe kick} -60 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 840 0 0 {name=MNSP L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 440 810 0 0 {name=l75 lab=CMPIN}
+C {devices/lab_pin.sym} 400 840 0 0 {name=l76 lab=SWAPI}
+C {devices/lab_pin.sym} 440 870 0 0 {name=l77 lab=INP}
+C {devices/lab_pin.sym} 440 840 0 0 {name=l78 lab=VSS}
+T {2/0.15: lvt for 0.3 to 1.3 V at ss cold, wide so that the comparator's gate follows its node through the strobe kick} 360 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 840 0 0 {name=MPSP L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 860 870 0 0 {name=l79 lab=CMPIN}
+C {devices/lab_pin.sym} 820 840 0 0 {name=l80 lab=SWAPB}
+C {devices/lab_pin.sym} 860 810 0 0 {name=l81 lab=INP}
+C {devices/lab_pin.sym} 860 840 0 0 {name=l82 lab=VDD}
+T {4/0.35: the kit's shortest lvt pfet, lvt for 0.3 to 1.3 V at ss cold, wide so that the comparator's gate follows its node through the strobe kick} 780 910 0 0 0.2 0.2 {}
+C {sky130_stdcells/and2_1.sym} 1260 840 0 0 {name=xstrobeh VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1200 820 0 0 {name=l83 lab=STROBE}
+C {devices/lab_pin.sym} 1200 860 0 0 {name=l84 lab=VDD}
+C {devices/lab_pin.sym} 1320 840 0 0 {name=l85 lab=STROBEH}
+C {sky130_stdcells/and2_1.sym} 1680 840 0 0 {name=xstrobel VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1620 820 0 0 {name=l86 lab=STROBE}
+C {devices/lab_pin.sym} 1620 860 0 0 {name=l87 lab=TESTB}
+C {devices/lab_pin.sym} 1740 840 0 0 {name=l88 lab=STROBEL}

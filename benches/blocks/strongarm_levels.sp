@@ -1,4 +1,4 @@
-Test comparator's null on its real input path at residues of 0.72 V and 0.92 V, swept both ways
+Test comparator's null on its real input path at residues of 0.72 V and 0.92 V, swept both ways, inputs in both orders
 
 .param max_step_ns = 2
 .csparam step_limit_ns = {max_step_ns}
@@ -22,12 +22,14 @@ xladder vrefp vrefn thi tlo vss refladder
 * vdd above VCM, which gives them the same resistance within about 10% over the two residues.
 vboost boost 0 {vdd + 0.8}
 
-* test pin and test gate
+* test pin, test gate and swap gates
 vmode tms 0 {vdd}
 rmode tms test 50
+vswap sws 0 dc 0
+rswap sws swap 50
 vvtest vts 0 dc 0.72
 rvtest vts vtest 1k
-xtest vtest thi cmpin test vdd vss testgate
+xtest vtest thi inb test swap strobe cmpin inp inn strobeh strobel vdd vss testgate
 
 * Stage A's output holds the residue while stage B samples it, so the source sits behind
 * 100 kOhm: the kick lands on the capacitors alone and is restored between strobes.
@@ -72,14 +74,16 @@ xcwinb inb vss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
 cw_outa outa vss 20f
 cw_inb inb vss 15f
 cw_cmpin cmpin vss 5f
+cw_inp inp vss 3f
+cw_inn inn vss 3f
 
 * stage B's strobe, 1 us period, edges and drive of a kit buffer
 vstrobe strobes 0 pulse(0 {vdd} 100n 0.3n 0.3n 500n 1u)
 rstrobe strobes strobe 200
 
-* stage B's comparators as in the core
-xcmp_hb inb cmpin strobe hib hib_n vdd vss strongarm
-xcmp_lb tlo inb strobe lob lob_n vdd vss strongarm
+* stage B's comparators as in the core, strobed through the test gate cell
+xcmp_hb inp inn strobeh hib hib_n vdd vss strongarm
+xcmp_lb tlo inb strobel lob lob_n vdd vss strongarm
 
 .control
 set num_threads=1
@@ -90,128 +94,163 @@ let period = 1e-6
 let strobe = 100e-9
 let tread = strobe + 400e-9
 let tmax = step_limit_ns * 1e-9
-let tstop = 460e-6
+let tstop = 340e-6
 stop when time = $&tread
 tran 1n $&tstop 0 $&tmax
 
 let failed = 0
 let worst_hysteresis_mv = 0
+let direct_error_072_mv = 0
+let direct_error_092_mv = 0
 let null_error_072_mv = 0
 let null_error_092_mv = 0
+let comparator_072_mv = 0
+let comparator_092_mv = 0
 let index = 0
 while index < 2
   let level = 0.72 + 0.2 * index
   alter vres dc = $&level
-  alter vvtest dc = $&level
+  let order = 0
+  let error_direct_mv = 0
+  while order < 2
+    alter vswap dc = 0
+    if order = 1
+      let swap_on = v(vdd)[length(v(vdd)) - 1]
+      alter vswap dc = $&swap_on
+    end
+    alter vvtest dc = $&level
 
-  * settle the new residue
-  let tread = tread + 2 * period
-  stop when time = $&tread
-  resume
-  if abs(time[length(time) - 1] - tread) > 1e-9
-    let failed = 1
-  end
-
-  * kick on each input at one strobe, from just before it to its lowest point
-  let ta = tread - 400.5e-9
-  let tb = tread - 300e-9
-  meas tran inb_before find v(inb) at=$&ta
-  meas tran inb_low min v(inb) from=$&ta to=$&tb
-  meas tran cmpin_before find v(cmpin) at=$&ta
-  meas tran cmpin_low min v(cmpin) from=$&ta to=$&tb
-  let kick_inb_mv = (inb_before - inb_low) * 1e3
-  let kick_cmpin_mv = (cmpin_before - cmpin_low) * 1e3
-  echo "level $&level kick_inb_mv $&kick_inb_mv kick_cmpin_mv $&kick_cmpin_mv"
-
-  * bisection over 200 mV either side, 13 steps
-  let lo = level - 0.2
-  let hi = level + 0.2
-  let moved_lo = 0
-  let moved_hi = 0
-  let step = 0
-  while step < 13
-    let vtest = (lo + hi) / 2
-    alter vvtest dc = $&vtest
-    let tread = tread + period
+    * settle the new residue or input order
+    let tread = tread + 2 * period
     stop when time = $&tread
     resume
     if abs(time[length(time) - 1] - tread) > 1e-9
       let failed = 1
     end
-    let half = v(vdd)[length(v(vdd)) - 1] / 2
-    if v(hib)[length(v(hib)) - 1] > half
-      let lo = vtest
-      let moved_lo = 1
+
+    * kick on each input at one strobe, from just before it to its lowest point
+    let ta = tread - 400.5e-9
+    let tb = tread - 300e-9
+    meas tran inb_before find v(inb) at=$&ta
+    meas tran inb_low min v(inb) from=$&ta to=$&tb
+    meas tran cmpin_before find v(cmpin) at=$&ta
+    meas tran cmpin_low min v(cmpin) from=$&ta to=$&tb
+    let kick_inb_mv = (inb_before - inb_low) * 1e3
+    let kick_cmpin_mv = (cmpin_before - cmpin_low) * 1e3
+    echo "level $&level order $&order kick_inb_mv $&kick_inb_mv kick_cmpin_mv $&kick_cmpin_mv"
+
+    * bisection over 200 mV either side, 13 steps; above means the residue lies above VTEST in either order
+    let lo = level - 0.2
+    let hi = level + 0.2
+    let moved_lo = 0
+    let moved_hi = 0
+    let step = 0
+    while step < 13
+      let vtest = (lo + hi) / 2
+      alter vvtest dc = $&vtest
+      let tread = tread + period
+      stop when time = $&tread
+      resume
+      if abs(time[length(time) - 1] - tread) > 1e-9
+        let failed = 1
+      end
+      let half = v(vdd)[length(v(vdd)) - 1] / 2
+      let above = v(hib)[length(v(hib)) - 1] gt half
+      if order = 1
+        let above = 1 - above
+      end
+      if above = 1
+        let lo = vtest
+        let moved_lo = 1
+      else
+        let hi = vtest
+        let moved_hi = 1
+      end
+      let step = step + 1
+    end
+    if moved_lo = 0 or moved_hi = 0
+      echo "level $&level order $&order: the null is outside the bracket"
+      let failed = 1
+    end
+    let coarse = (lo + hi) / 2
+
+    * The bisection leaves the null within 25 uV, so sweep 150 uV either side in 10 uV steps, up
+    * then down; a flip is taken halfway between strobes
+    let null_up = 0
+    let null_down = 0
+    let found_up = 0
+    let found_down = 0
+    let start = coarse - 150e-6
+    let count = 0
+    while count < 61
+      let vtest = start + count * 10e-6
+      if count > 30
+        let vtest = start + (60 - count) * 10e-6
+      end
+      alter vvtest dc = $&vtest
+      let tread = tread + period
+      stop when time = $&tread
+      resume
+      if abs(time[length(time) - 1] - tread) > 1e-9
+        let failed = 1
+      end
+      let half = v(vdd)[length(v(vdd)) - 1] / 2
+      let above = v(hib)[length(v(hib)) - 1] gt half
+      if order = 1
+        let above = 1 - above
+      end
+      if count > 0 and count < 31 and found_up = 0 and above = 0
+        let null_up = vtest - 5e-6
+        let found_up = 1
+      end
+      if count > 31 and found_down = 0 and above = 1
+        let null_down = vtest + 5e-6
+        let found_down = 1
+      end
+      if count = 0 and above = 0
+        echo "level $&level order $&order: the up sweep starts above the null"
+        let failed = 1
+      end
+      if count = 30 and above = 1
+        echo "level $&level order $&order: the up sweep ends below the null"
+        let failed = 1
+      end
+      let count = count + 1
+    end
+    if found_up = 0 or found_down = 0
+      echo "level $&level order $&order: a sweep did not flip"
+      let failed = 1
+    end
+    let error_mv = ((null_up + null_down) / 2 - level) * 1e3
+    let hysteresis_mv = (null_up - null_down) * 1e3
+    if abs(hysteresis_mv) > worst_hysteresis_mv
+      let worst_hysteresis_mv = abs(hysteresis_mv)
+    end
+    echo "level $&level order $&order null_up $&null_up null_down $&null_down null_error_mv $&error_mv hysteresis_mv $&hysteresis_mv"
+    if order = 0
+      let error_direct_mv = error_mv
     else
-      let hi = vtest
-      let moved_hi = 1
+      let mean_mv = (error_direct_mv + error_mv) / 2
+      let comparator_mv = (error_direct_mv - error_mv) / 2
+      echo "level $&level swapped_mean_error_mv $&mean_mv comparator_offset_mv $&comparator_mv"
+      if index = 0
+        let null_error_072_mv = mean_mv
+        let direct_error_072_mv = error_direct_mv
+        let comparator_072_mv = comparator_mv
+      else
+        let null_error_092_mv = mean_mv
+        let direct_error_092_mv = error_direct_mv
+        let comparator_092_mv = comparator_mv
+      end
     end
-    let step = step + 1
+    let order = order + 1
   end
-  if moved_lo = 0 or moved_hi = 0
-    echo "level $&level: the null is outside the bracket"
-    let failed = 1
-  end
-  let coarse = (lo + hi) / 2
-
-  * sweep up then down across the null in 10 uV steps; a flip is taken halfway between strobes
-  let null_up = 0
-  let null_down = 0
-  let found_up = 0
-  let found_down = 0
-  let start = coarse - 0.5e-3
-  let count = 0
-  while count < 201
-    let vtest = start + count * 10e-6
-    if count > 100
-      let vtest = start + (200 - count) * 10e-6
-    end
-    alter vvtest dc = $&vtest
-    let tread = tread + period
-    stop when time = $&tread
-    resume
-    if abs(time[length(time) - 1] - tread) > 1e-9
-      let failed = 1
-    end
-    let half = v(vdd)[length(v(vdd)) - 1] / 2
-    let high = v(hib)[length(v(hib)) - 1] gt half
-    if count > 0 and count < 101 and found_up = 0 and high = 0
-      let null_up = vtest - 5e-6
-      let found_up = 1
-    end
-    if count > 101 and found_down = 0 and high = 1
-      let null_down = vtest + 5e-6
-      let found_down = 1
-    end
-    if count = 0 and high = 0
-      echo "level $&level: the up sweep starts above the null"
-      let failed = 1
-    end
-    if count = 100 and high = 1
-      echo "level $&level: the up sweep ends below the null"
-      let failed = 1
-    end
-    let count = count + 1
-  end
-  if found_up = 0 or found_down = 0
-    echo "level $&level: a sweep did not flip"
-    let failed = 1
-  end
-  let error_mv = ((null_up + null_down) / 2 - level) * 1e3
-  let hysteresis_mv = (null_up - null_down) * 1e3
-  if abs(hysteresis_mv) > worst_hysteresis_mv
-    let worst_hysteresis_mv = abs(hysteresis_mv)
-  end
-  if index = 0
-    let null_error_072_mv = error_mv
-  else
-    let null_error_092_mv = error_mv
-  end
-  echo "level $&level null_up $&null_up null_down $&null_down null_error_mv $&error_mv hysteresis_mv $&hysteresis_mv"
   let index = index + 1
 end
 
 let level_shift_mv = abs(null_error_092_mv - null_error_072_mv)
+let direct_shift_mv = abs(direct_error_092_mv - direct_error_072_mv)
+alter vswap dc = 0
 
 * normal conversion: CMPIN takes THI, and the residue is bisected for stage B's upper threshold
 alter vmode dc = 0
@@ -251,6 +290,9 @@ echo "threshold_error_mv = $&threshold_error_mv"
 echo "max_step_ns = $&step_limit_ns"
 echo "null_error_072_mv = $&null_error_072_mv"
 echo "null_error_092_mv = $&null_error_092_mv"
+echo "direct_shift_mv = $&direct_shift_mv"
+echo "comparator_072_mv = $&comparator_072_mv"
+echo "comparator_092_mv = $&comparator_092_mv"
 echo "hysteresis_mv = $&worst_hysteresis_mv"
 if failed = 0
   echo "level_shift_mv = $&level_shift_mv"

@@ -19,6 +19,13 @@ class StageFit:
     residual_rms: float
 
 
+@dataclass(frozen=True)
+class SwappedFit:
+    stage: StageFit
+    comparator_offset: float
+    comparator_spread: float
+
+
 def _number(value, name):
     if value is None:
         raise ValueError(f"{name} is missing (failed search)")
@@ -62,6 +69,37 @@ def fit(points):
     residual = target - matrix @ solution
     gain, step, offset = (float(value) for value in solution)
     return StageFit(gain, step, offset, float(np.sqrt(np.mean(residual ** 2))))
+
+
+def _by_input(points, order):
+    if points is None:
+        raise ValueError(f"no {order} nulls")
+    found = {}
+    for point in points:
+        if not isinstance(point, (tuple, list)) or len(point) != 3:
+            raise ValueError(f"{point!r} is not a (decision, vin, null) triple")
+        decision, vin, null = point
+        if isinstance(decision, bool) or decision not in DECISIONS:
+            raise ValueError(f"decision {decision!r} is not one of {DECISIONS}")
+        key = (decision, _number(vin, "vin"))
+        if key in found:
+            raise ValueError(f"{order} nulls hold d = {decision}, vin {vin} V twice")
+        found[key] = _number(null, f"{order} null at vin {vin} V, d = {decision}")
+    return found
+
+
+def fit_swapped(direct, swapped):
+    """Stage and comparator from nulls taken with the comparator's inputs one way and then the other.
+
+    With the inputs swapped the comparator's offset changes sign, so the mean of the two nulls is the
+    residue and half their difference (direct less swapped) is the comparator's offset.
+    """
+    direct, swapped = _by_input(direct, "direct"), _by_input(swapped, "swapped")
+    if direct.keys() != swapped.keys():
+        raise ValueError("the direct and swapped nulls were not taken at the same inputs")
+    means = [(decision, vin, (direct[decision, vin] + swapped[decision, vin]) / 2) for decision, vin in direct]
+    halves = np.array([(direct[key] - swapped[key]) / 2 for key in direct])
+    return SwappedFit(fit(means), float(halves.mean()), float(halves.max() - halves.min()))
 
 
 def direct_offset(residues):

@@ -13,21 +13,43 @@ VCM = 0.8
 STEP = 0.5
 OVERSHOOT = 0.02
 HALF_WIDTH = 0.2
-STEPS = 13
+STEPS = 11
 MAX_STEP_NS = 2.0
-FRAME_US = 2.0
+PERIOD_US = 1.0
 
-# Each stop falls a quarter cycle after the rising edge that latches TDEC, so the force pins and
-# VIN change 250 ns ahead of the falling edge that registers FORCE and every frame can be read.
-# Stage A's residue is complete 2 ns before the end of its amplify phase, 752 ns before the stop.
-FIRST_STOP_US = 9.25
-RESIDUE_BEFORE_STOP_US = 0.752
+# A test frame is one cycle. Each stop falls 50 ns after the rising edge that latches TDEC, early in
+# stage A's amplify phase and before its ramp crosses, so a new VTEST settles on CMPIN before the strobe
+# and its step on the comparator reaches OUTA while the ramp can still absorb it. The decision read at
+# a stop was formed in the amplify phase that ended 552 ns earlier, so that is where the residue is probed.
+FIRST_STOP_US = 9.05
+RESIDUE_BEFORE_STOP_US = 0.552
 
-# forced decision and force pins, two inputs each, then the comparator's own search
-SEARCHES = [(-1, "0 vdd", 0.50), (-1, "0 vdd", 0.60), (0, "vdd 0", 0.75), (0, "vdd 0", 0.85),
-            (1, "vdd vdd", 1.00), (1, "vdd vdd", 1.10), (0, "vdd 0", 0.80)]
+# forced decision and force pins, two inputs each
+INPUTS = [(-1, "0 vdd", 0.50), (-1, "0 vdd", 0.60), (0, "vdd 0", 0.75), (0, "vdd 0", 0.85),
+          (1, "vdd vdd", 1.00), (1, "vdd vdd", 1.10)]
+ORDERS = ("direct", "swapped")
+SEARCHES = [(order, *entry) for order in range(len(ORDERS)) for entry in INPUTS]
 
-RESULT = re.compile(r"^search (\d+) vin (\S+) d (\S+) lo (\S+) hi (\S+) moved_lo (\S+) moved_hi (\S+) residue (\S+)\s*$")
+# Every decision costs a whole conversion, so only the first search spans the full bracket, since the
+# overshoot and the comparator's offset are common to every search. The others are centred on what the
+# nulls found so far predict, and fall back to the full bracket if the null is not inside. The first
+# swapped null lies twice the comparator's offset from the first direct one. Each entry is the half
+# width in volts, the steps, and the centre as an expression of earlier nulls; every search ends within
+# 195 uV, so a null is known to 98 uV.
+GAIN_PAIR = "((null_1 - null_0) / 0.1)"
+PLAN = [
+    (HALF_WIDTH, STEPS, None),
+    (6.25e-3, 6, "null_0 + 0.2"),
+    (12.5e-3, 7, f"null_1 + {GAIN_PAIR} * 0.15 - {STEP}"),
+    (3.125e-3, 5, f"null_2 + {GAIN_PAIR} * 0.1"),
+    (12.5e-3, 7, f"null_3 + {GAIN_PAIR} * 0.15 - (null_1 + {GAIN_PAIR} * 0.15 - null_2)"),
+    (3.125e-3, 5, f"null_4 + {GAIN_PAIR} * 0.1"),
+    (HALF_WIDTH / 2, STEPS - 1, "null_0"),
+] + [(6.25e-3, 6, f"null_{index} + (null_6 - null_0)") for index in range(1, 6)]
+RESOLUTION = 2 * HALF_WIDTH / 2 ** STEPS
+
+RESULT = re.compile(r"^search (\d+) order (\S+) vin (\S+) d (\S+) lo (\S+) hi (\S+) moved_lo (\S+) moved_hi (\S+) "
+                    r"residue (\S+)\s*$")
 
 
 def design_residue(vin, decision):
@@ -54,9 +76,47 @@ def inline(path, folder):
     return "\n".join(text)
 
 
+def advance(cycles="1"):
+    return [f"let tnext = tnext + {cycles} * {PERIOD_US}e-6", "stop when time = $&tnext", "resume",
+            "if abs(time[length(time) - 1] - tnext) > 1e-9", "  let missed = missed + 1", "end"]
+
+
+def set_input(search, vdd):
+    _, _, force, vin = SEARCHES[search]
+    high, low = (vdd if word == "vdd" else 0 for word in force.split())
+    return [f"alter vvin dc = {vin}", f"alter vforce1 dc = {high}", f"alter vforce0 dc = {low}"]
+
+
+def bisection(steps, before_last):
+    """Reads TDEC at each stop and halves the bracket.
+
+    The first read waits `wait` cycles. The lines in before_last run at the stop that sets the last
+    VTEST, where the next search's input and decision can already be set, because FORCE is registered
+    and VIN sampled only after the strobe that takes this search's last decision.
+    """
+    lines = []
+    for step in range(steps):
+        lines += advance("wait" if step == 0 else "1")
+        lines += ["let vth = v(vdd)[length(v(vdd)) - 1] / 2",
+                  "if v(tdec)[length(v(tdec)) - 1] > vth",
+                  "  let lo = vtest", "  let moved_lo = 1",
+                  "else", "  let hi = vtest", "  let moved_hi = 1", "end"]
+        if step < steps - 1:
+            lines += ["let vtest = (lo + hi) / 2", "alter vvtest dc = $&vtest"]
+            if step == steps - 2:
+                lines += before_last
+    return lines
+
+
+def bracket(centre, half_width):
+    return [f"let lo = {centre} - {half_width}", f"let hi = {centre} + {half_width}",
+            "let moved_lo = 0", "let moved_hi = 0", "let vtest = (lo + hi) / 2", "alter vvtest dc = $&vtest"]
+
+
 def deck(header, netlist, vdd, folder, max_step_ns=MAX_STEP_NS, searches=None):
-    searches = range(len(SEARCHES)) if searches is None else searches
-    lines = ["unazca testmode: tester null search on vtest", f".include {header}", f".include {netlist}",
+    searches = list(range(len(SEARCHES))) if searches is None else searches
+    lines = ["unazca testmode: tester null search on vtest, comparator inputs in both orders",
+             f".include {header}", f".include {netlist}",
              inline(ROOT / "spice" / "unazca.spice", folder),
              f"vdd vdd 0 pwl(0 0 1u {vdd})",
              "vrefp refp_src 0 pwl(0 0 1u 1.3)", "vcm cm_src 0 pwl(0 0 1u 0.8)", "vrefn refn_src 0 pwl(0 0 1u 0.3)",
@@ -65,42 +125,59 @@ def deck(header, netlist, vdd, folder, max_step_ns=MAX_STEP_NS, searches=None):
              "ibias ibias 0 1u", "ribias ibias 0 10meg", "cibias ibias 0 1p",
              f"vclk clk_src 0 pulse(0 {vdd} 2u 1n 1n 499n 1u)", "rclk clk_src clk 50",
              f"vrst rst_src 0 pwl(0 0 4.25u 0 4.251u {vdd})", "rrst rst_src rst_n 50",
-             f"vhalt halt_src 0 {vdd}", "rhalt halt_src halt 50",
+             f"vhalt halt_src 0 dc {vdd}", "rhalt halt_src halt 50",
              "vforce1 force1_src 0 dc 0", "rforce1 force1_src force1 50",
              "vforce0 force0_src 0 dc 0", "rforce0 force0_src force0 50",
              "vvtest vtest_src 0 dc 0.8", "rvtest vtest_src vtest 1k",
              "vvin vin_src 0 dc 0.5", "rvin vin_src vin 1k",
              "xdut vin refp cm refn ibias clk rst_n halt force1 force0 vtest",
              "+ dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy tdec vdd 0 unazca",
-             # XSPICE gates would cut trtol to 1; the step limit keeps the detector latches and the
-             # residue converged instead
-             ".option xtrtol=7",
-             ".control", "set num_threads=1", "save vdd tdec xdut.xcore.outa"]
-    stop = FIRST_STOP_US
-    frames = len(searches) * STEPS + 1
-    lines += [f"stop when time = {stop}u", f"tran 10n {FIRST_STOP_US + FRAME_US * frames}u 0 {max_step_ns}n",
-              "let missed = 0"]
-    for index in searches:
-        decision, force, vin = SEARCHES[index]
-        high, low = (vdd if word == "vdd" else 0 for word in force.split())
-        center = design_residue(vin, decision)
-        lines += [f"alter vvin dc = {vin}", f"alter vforce1 dc = {high}", f"alter vforce0 dc = {low}",
-                  f"let lo = {center - HALF_WIDTH}", f"let hi = {center + HALF_WIDTH}",
-                  "let moved_lo = 0", "let moved_hi = 0", "let vtest = (lo + hi) / 2",
-                  "alter vvtest dc = $&vtest"]
-        for step in range(STEPS):
-            stop += FRAME_US
-            lines += [f"stop when time = {stop}u", "resume",
-                      f"if abs(time[length(time) - 1] - {stop}e-6) > 1e-9", "  let missed = missed + 1", "end",
-                      "let vth = v(vdd)[length(v(vdd)) - 1] / 2",
-                      "if v(tdec)[length(v(tdec)) - 1] > vth",
-                      "  let lo = vtest", "  let moved_lo = 1",
-                      "else", "  let hi = vtest", "  let moved_hi = 1", "end",
-                      "let vtest = (lo + hi) / 2", "alter vvtest dc = $&vtest"]
-        probe = stop - RESIDUE_BEFORE_STOP_US
-        lines += [f"meas tran residue_{index} find v(xdut.xcore.outa) at={probe}u",
+             ".control", "set num_threads=1", "save vdd tdec xdut.xcore.outa",
+             f"let tnext = {FIRST_STOP_US}e-6", "stop when time = $&tnext",
+             f"tran 10n {FIRST_STOP_US + PERIOD_US * 400}u 0 {max_step_ns}n",
+             "let missed = 0", "let wait = 2"]
+    lines += [f"let null_{index} = {design_residue(vin, decision)}"
+              for index, (_, decision, _, vin) in enumerate(SEARCHES)]
+    lines += set_input(searches[0], vdd)
+    for position, index in enumerate(searches):
+        order, decision, _, vin = SEARCHES[index]
+        half_width, steps, centre = PLAN[index]
+        following = searches[position + 1] if position + 1 < len(searches) else None
+        design = design_residue(vin, decision)
+
+        changes_order = following is not None and SEARCHES[following][0] != order
+        before_last = set_input(following, vdd) if following is not None and not changes_order else []
+
+        lines += [f"* search {index}"]
+        lines += bracket(design if centre is None else f"({centre})", half_width)
+        lines += bisection(steps, before_last)
+
+        # a search that left its bracket is taken again over the full bracket, with its own input back
+        if centre is not None:
+            retry = set_input(index, vdd) + bracket(design, HALF_WIDTH) + ["let wait = 2"]
+            retry += bisection(STEPS, [])
+            lines += ["if moved_lo = 0 or moved_hi = 0", f'  echo "search {index} left its bracket, searching again"']
+            lines += ["  " + line for line in retry]
+            lines += ["  let repeated = 1", "else", "  let repeated = 0", "end"]
+        else:
+            lines += ["let repeated = 0"]
+        lines += ["if moved_lo = 1 and moved_hi = 1", f"  let null_{index} = (lo + hi) / 2", "end",
+                  f"let probe = tnext - {RESIDUE_BEFORE_STOP_US}e-6",
+                  f"meas tran residue_{index} find v(xdut.xcore.outa) at=$&probe",
                   f"let residue = residue_{index}",
-                  f'echo "search {index} vin {vin} d {decision} lo $&lo hi $&hi moved_lo $&moved_lo moved_hi $&moved_hi residue $&residue"']
+                  f'echo "search {index} order {ORDERS[order]} vin {vin} d {decision} lo $&lo hi $&hi '
+                  'moved_lo $&moved_lo moved_hi $&moved_hi residue $&residue"']
+        if following is None:
+            continue
+        # The order is chosen by FORCE = 11 at the edge that enters test mode, so HALT falls for one
+        # cycle and rises again with FORCE at 11, which holds until the next search sets its own FORCE.
+        if changes_order:
+            lines += ["alter vhalt dc = 0", f"alter vforce1 dc = {vdd}", f"alter vforce0 dc = {vdd}"] + advance("1")
+            lines += [f"alter vhalt dc = {vdd}"] + advance("1") + set_input(following, vdd) + ["let wait = 2"]
+        else:
+            # after a repeated search the next input was never set, so it waits for a fresh sample
+            lines += ["let wait = 1", "if repeated = 1"] + ["  " + line for line in set_input(following, vdd)]
+            lines += ["  let wait = 2", "end"]
     lines += ['echo "missed stops $&missed"', "rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -119,7 +196,12 @@ def parse(text):
     for line in text.splitlines():
         match = RESULT.match(line.strip())
         if match:
-            results[int(match[1])] = tuple(float(word) for word in match.groups()[1:])
+            index = int(match[1])
+            if index in results:
+                raise ValueError(f"search {index} reported twice")
+            if match[2] not in ORDERS:
+                raise ValueError(f"search {index} reports the order {match[2]}")
+            results[index] = (ORDERS.index(match[2]), *(float(word) for word in match.groups()[2:]))
     missing = [index for index in range(len(SEARCHES)) if index not in results]
     if missing:
         raise ValueError(f"searches {missing} gave no result")
@@ -127,44 +209,50 @@ def parse(text):
 
 
 def figures(results):
-    nulls, residues = [], []
-    for index, (decision, _, vin) in enumerate(SEARCHES):
-        got_vin, got_decision, low, high, moved_low, moved_high, residue = results[index]
-        if abs(got_vin - vin) > 1e-9 or got_decision != decision:
-            raise ValueError(f"search {index} reports vin {got_vin} d {got_decision}")
-        null = (low + high) / 2 if moved_low and moved_high else None
-        nulls.append((decision, vin, null))
-        residues.append((decision, vin, residue))
-    *search_nulls, (_, _, reference_null) = nulls
-    *direct, (_, _, reference_residue) = residues
-    if reference_null is None:
-        raise ValueError("the comparator's own search did not find its null")
-    offset = tester.comparator_offset(reference_null, reference_residue)
-    procedure = tester.fit(search_nulls)
-    measured = tester.fit(direct)
-    return {"gain_error_pct": tester.gain_error_pct(procedure, measured),
-            "offset_error_mv": tester.offset_error_mv(procedure, measured, offset),
-            "comparator_offset_mv": offset * 1e3,
-            "procedure_gain": procedure.gain, "direct_gain": measured.gain}
+    nulls = {order: [] for order in range(len(ORDERS))}
+    residues, insitu = [], []
+    for index, (order, decision, _, vin) in enumerate(SEARCHES):
+        got_order, got_vin, got_decision, low, high, moved_low, moved_high, residue = results[index]
+        if got_order != order or abs(got_vin - vin) > 1e-9 or got_decision != decision:
+            raise ValueError(f"search {index} reports order {got_order} vin {got_vin} d {got_decision}")
+        if not (moved_low and moved_high):
+            raise ValueError(f"search {index} ended outside its bracket")
+        null = (low + high) / 2
+        nulls[order].append((decision, vin, null))
+        if order == 0:
+            residues.append((decision, vin, residue))
+            insitu.append(null - residue)
+    procedure = tester.fit_swapped(nulls[0], nulls[1])
+    measured = tester.fit(residues)
+    comparator = tester._number(sum(insitu) / len(insitu), "comparator offset")
+
+    # The swap takes the comparator's offset out of the procedure's offset, so the procedure's stage
+    # offset is held against the direct offset alone. Its comparator offset is shown against the
+    # direct nulls less the probed residues.
+    return {"gain_error_pct": tester.gain_error_pct(procedure.stage, measured),
+            "offset_error_mv": tester.offset_error_mv(procedure.stage, measured, 0.0),
+            "comparator_offset_mv": procedure.comparator_offset * 1e3,
+            "comparator_error_mv": abs(procedure.comparator_offset - comparator) * 1e3,
+            "comparator_spread_mv": procedure.comparator_spread * 1e3,
+            "one_way_gain_error_pct": tester.gain_error_pct(tester.fit(nulls[0]), measured),
+            "procedure_gain": procedure.stage.gain, "direct_gain": measured.gain}
 
 
 def main(arguments=None):
     options = argparse.ArgumentParser(prog="unazca.testmode_bench")
     # the step limit can be halved from the environment, to show that the nulls have converged
     options.add_argument("--max-step-ns", type=float, default=float(os.environ.get("TESTMODE_MAX_STEP_NS", MAX_STEP_NS)))
-    # a convergence check may rerun some searches alone; it prints their nulls and no figures
-    options.add_argument("--searches", default=os.environ.get("TESTMODE_SEARCHES"))
+    # a convergence check may rerun the first searches alone; it prints their nulls and no figures
+    options.add_argument("--searches", type=int, default=int(os.environ.get("TESTMODE_SEARCHES", len(SEARCHES))))
     options = options.parse_args(arguments)
     if not options.max_step_ns > 0:
         raise ValueError(f"step limit {options.max_step_ns} ns is not positive")
-    searches = None
-    if options.searches:
-        searches = [int(word) for word in options.searches.split(",")]
-        if not searches or any(index not in range(len(SEARCHES)) for index in searches):
-            raise ValueError(f"searches {options.searches} are not among 0 to {len(SEARCHES) - 1}")
+    if not 1 <= options.searches <= len(SEARCHES):
+        raise ValueError(f"{options.searches} searches is not between 1 and {len(SEARCHES)}")
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist, vdd = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
+    searches = list(range(options.searches))
     (folder / "testmode.sp").write_text(deck(header, netlist, vdd, folder, options.max_step_ns, searches))
     with open(folder / "testmode.log", "w") as log:
         code = subprocess.run(["ngspice", "-b", "testmode.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
@@ -176,7 +264,7 @@ def main(arguments=None):
         if line.startswith("search "):
             print(line)
     check_stops(text)
-    if searches is None:
+    if len(searches) == len(SEARCHES):
         for name, value in figures(parse(text)).items():
             print(f"{name} = {value:.6g}")
     else:
