@@ -70,13 +70,13 @@ The plan was reviewed before design work began by readers who had no part in it 
    * - S1
      - A StrongARM's offset changes with its input level, and the tester's gain is a difference of two nulls taken 0.2 V apart in residue, so 0.2 mV of change is 0.1% of gain. A run of the project's strongarm at tt with both inputs at 0.7 V and then at 0.9 V gave a change of 4.6 mV with no mismatch (the offset is -12.6 mV at 0.7 V and -8.0 mV at 0.9 V) and 5.6 to 16.5 mV over twelve mismatch draws. The fit cannot separate this from gain, because every decision uses the same two levels.
      - high
-     - Not fixed. On the rebuilt level bench, with the CMPIN capacitor of D1, the null moves 0.65 to 1.57 mV over three mismatch draws (0.72 mV with none), so swap gates are needed: the tester takes each null with the comparator's inputs both ways, gain from the mean of the two and the comparator's offset from their difference. They need a way to choose the input order and twice the searches, and are not built. Swapping cancels the comparator's own offset and its level dependence, but not a difference in kick between INB and CMPIN.
-     - testmode bench at every corner, where ``testmode_gain`` stays open in ``signoff/pending``
+     - The test gate cell carries four low-threshold gates that connect INB and CMPIN to the comparator either way round, chosen by FORCE = 11 at the entry into test mode. The tester takes each null in both orders, gain and offset from the mean of the two and the comparator's offset from half their difference (``unazca.tester.fit_swapped``). Swapping cancels the comparator's own offset and its level dependence but not a difference between the kicks on INB and CMPIN, so stage B's lower comparator is not strobed in test mode and the CMPIN capacitor is resized (D1). On the level bench the swapped mean then moves 0.76, 0.52 and 0.12 mV over three mismatch draws, where one order alone moved 0.65, 1.57 and 0.84 mV before. What is left does not change sign with the order, so it is the part of the kicks that differs between INB and CMPIN. In the testmode bench at tt on the drawn stage, with no mismatch, the comparator's offset from the two orders is 0.01 mV and the procedure's gain is 0.17% off (0.16% in one order), because the test path's offset moves by +0.08, +0.45 and +0.44 mV between the two levels for d = -1, 0 and +1.
+     - ``strongarm_levels`` (``comparator_level_shift``, 3 seeds, open); testmode bench at every corner, where ``testmode_gain`` stays open in ``signoff/pending``
    * - S2
      - A search over 50 mV either side of the design residue rejects a good die with 45 mV of overshoot and a comparator offset of +30 mV.
      - medium
-     - The search covers 200 mV either side of the design residue in 13 steps, which keeps a resolution of 49 uV.
-     - testmode bench; the bracket case in ``tests/test_testmode_bench.py`` with 45 mV of overshoot and 45 mV of comparator offset
+     - The first search covers 200 mV either side of the design residue. The first swapped search covers 100 mV either side of the first direct null, which holds twice a comparator offset of 45 mV. Every later search is centred on the null that the earlier ones predict and falls back to the full bracket when its null is not inside. Every search ends within 195 uV.
+     - testmode bench; the bracket cases in ``tests/test_testmode_bench.py`` with 45 mV of overshoot and 45 mV of comparator offset
    * - S3
      - With the detector's noise at the residue near 240 uV rms, a single bisection ends near a random decision, so one null carries an error of that order and the gain misses 0.1% on many good dies.
      - medium
@@ -100,12 +100,12 @@ The first whole converter was read once more, from the specification, the plan a
    * - D1
      - In test mode the StrongARM's strobe kick lands on CMPIN, which held about 15 fF behind the test gate, while INB sits on stage B's capacitors. In the converter at tt CMPIN dipped 108 and 152 mV at residues of 0.72 and 0.92 V against 15 and 24 mV on INB, and the procedure's gain was 51 to 78% off.
      - high
-     - A 125 fF MIM hold capacitor on CMPIN in the testgate cell, sized on the level bench. The test gate still settles to 0.1 mV in 44 ns at ss_cold. The remaining error depends on the forced decision, because the impedance behind INB at the strobe depends on which DAC switch holds C1, so the gain is still 0.72% off at tt and 1.77% at ss_cold.
+     - A MIM hold capacitor on CMPIN in the testgate cell, now about 250 fF. With stage B's lower comparator strobed, INB took two kicks and CMPIN one, whose ratio changed with the residue, so the lower comparator is not strobed in test mode. The capacitor was then sized on the level bench for the least change of the swapped null between the two levels: 0.15 mV at tt with no mismatch, where INB dipped 5.6 and 8.4 mV and CMPIN 6.7 and 11.1 mV at 0.72 and 0.92 V. A run with the strobe gated in the cell gave 0.154 mV. The swap gates of S1 take out the comparator's own offset.
      - testmode bench at every corner (``testmode_gain`` open); ``strongarm_levels``
    * - D2
      - The level bench drove eight comparators from two shared 1 kOhm sources and swept only upward, so it measured its own -12.6 mV and missed the kick of D1.
      - high
-     - The bench is rebuilt on the real test path: the test gate and its capacitor, stage B's loads and switches, both of stage B's comparators, and a bisection then a sweep up and down at 0.72 and 0.92 V. Hysteresis is at most 0.05 mV. Its figure moves by millivolts with how the switches behind INB are modelled, so it ranks fixes and the converter bench judges them.
+     - The bench is rebuilt on the real test path: the test gate cell with its swap gates and capacitor, stage B's loads and switches, both of stage B's comparators strobed through the cell, and a bisection then a sweep up and down at 0.72 and 0.92 V in both input orders. Hysteresis is at most 0.07 mV. Its figure moves by millivolts with how the switches behind INB are modelled, so it ranks fixes and the converter bench judges them.
      - ``strongarm_levels`` (``comparator_level_shift``, 3 seeds, open)
    * - D3
      - The stated cause of the ff_hot code errors, a loop-gate booster drained during the idle between frames, does not hold: the recharge pfet has no drain-source voltage there and the booster keeps over 1.5 V of drive.
@@ -115,7 +115,7 @@ The first whole converter was read once more, from the specification, the plan a
    * - D4
      - In normal conversion stage B's upper comparator takes THI onto the same 15 fF node, so the kick moves its threshold on every conversion and eats the margin of R5.
      - medium
-     - The CMPIN capacitor of D1. On the level bench the threshold error went from -38.4 mV to +0.69 mV (tt, no mismatch).
+     - The CMPIN capacitor of D1. On the level bench the threshold error went from -38.4 mV to +0.69 mV with 125 fF. With the swap gates and about 250 fF it is +7.1 mV (tt, no mismatch), because in conversion INB takes the kicks of both comparators and CMPIN now dips less. That is 7% of the +100 mV margin of R5.
      - ``strongarm_levels`` (``threshold_error_mv``); convert bench at every corner
    * - D5
      - The stage, residue and timing benches drove each phase from PWL sources with one timing for every corner and loaded each stage input with an nfet that was never strobed, so they saw neither the strobe kick nor the idle between frames.

@@ -31,7 +31,23 @@ def test_matching_procedure_gives_no_error():
     assert result["gain_error_pct"] == pytest.approx(0, abs=1e-4)
     assert result["offset_error_mv"] == pytest.approx(0, abs=1e-3)
     assert result["comparator_offset_mv"] == pytest.approx(-7, abs=1e-3)
-    assert result["comparator_error_mv"] == pytest.approx(0, abs=1e-3)
+    assert result["path_offset_mv"] == pytest.approx(0, abs=1e-3)
+
+
+def test_path_offset_that_the_swap_keeps_is_carried():
+    # a kick difference between INB and CMPIN moves both orders' nulls the same way
+    text = log(comparator=0.0)
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        low, high = float(words[9]), float(words[11])
+        words[9], words[11] = f"{low + 0.006:.9f}", f"{high + 0.006:.9f}"
+        lines.append(" ".join(words))
+    result = testmode_bench.figures(testmode_bench.parse("\n".join(lines)))
+    assert result["path_offset_mv"] == pytest.approx(6, abs=1e-3)
+    assert result["comparator_offset_mv"] == pytest.approx(0, abs=1e-3)
+    assert result["offset_error_mv"] == pytest.approx(0, abs=1e-3)
+    assert result["gain_error_pct"] == pytest.approx(0, abs=1e-4)
 
 
 def test_gain_error_has_its_size():

@@ -200,7 +200,7 @@ def testgate():
 
     # With 15 fF alone the strobe dipped CMPIN ten times as far as INB, which sits on stage B's
     # capacitors, and the tester's null moved by over 100 mV between residues. With the lower comparator
-    # idle in test mode INB takes one kick, and this size gives CMPIN the same dip at 0.72 and 0.92 V.
+    # idle in test mode INB takes one kick, and this size moved the swapped null least between 0.72 and 0.92 V.
     sheet.cap("CH", 11, 11, "CMPIN", "VSS", "about 250 fF, sized from the strongarm_levels bench")
 
     # Swap gates: the comparator takes INB and CMPIN either way round, so that the tester can cancel

@@ -14,13 +14,13 @@ vtest vts 0 pwl(0 0 6u 0 6.001u {vdd} 12u {vdd} 12.001u 0.7 15u 0.7 15.001u 0.9 
 rtest vts vtest 1k
 vmode tms 0 pwl(0 0 12u 0 12.001u {vdd} 18u {vdd} 18.001u 0)
 rmode tms test 50
-xdut vtest thi cmpin test vdd vss testgate
+xdut vtest thi in test vss clk cmpin inp inn strobeh strobel vdd vss testgate
 
-* stage B's upper comparator
+* stage B's upper comparator, inputs in the direct order
 vclk clks 0 pulse(0 {vdd} 500n 1n 1n 499n 1000n)
 rclk clks clk 50
 vin in 0 0.85
-xcmp in cmpin clk o ob vdd vss strongarm
+xcmp inp inn strobeh o ob vdd vss strongarm
 
 .control
 set num_threads=1

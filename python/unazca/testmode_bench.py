@@ -210,7 +210,7 @@ def parse(text):
 
 def figures(results):
     nulls = {order: [] for order in range(len(ORDERS))}
-    residues, insitu = [], []
+    residues, path = [], []
     for index, (order, decision, _, vin) in enumerate(SEARCHES):
         got_order, got_vin, got_decision, low, high, moved_low, moved_high, residue = results[index]
         if got_order != order or abs(got_vin - vin) > 1e-9 or got_decision != decision:
@@ -221,18 +221,19 @@ def figures(results):
         nulls[order].append((decision, vin, null))
         if order == 0:
             residues.append((decision, vin, residue))
-            insitu.append(null - residue)
+        if decision == 0:
+            path.append(null - residue)
     procedure = tester.fit_swapped(nulls[0], nulls[1])
     measured = tester.fit(residues)
-    comparator = tester._number(sum(insitu) / len(insitu), "comparator offset")
 
-    # The swap takes the comparator's offset out of the procedure's offset, so the procedure's stage
-    # offset is held against the direct offset alone. Its comparator offset is shown against the
-    # direct nulls less the probed residues.
+    # The swap takes the comparator's own offset out of the procedure's offset, but not the part of
+    # the kicks that differs between INB and CMPIN. That part is the test path's offset, read at the
+    # d = 0 inputs in both orders as the null less the probed residue.
+    path_offset = tester._number(sum(path) / len(path), "test path offset")
     return {"gain_error_pct": tester.gain_error_pct(procedure.stage, measured),
-            "offset_error_mv": tester.offset_error_mv(procedure.stage, measured, 0.0),
+            "offset_error_mv": tester.offset_error_mv(procedure.stage, measured, path_offset),
+            "path_offset_mv": path_offset * 1e3,
             "comparator_offset_mv": procedure.comparator_offset * 1e3,
-            "comparator_error_mv": abs(procedure.comparator_offset - comparator) * 1e3,
             "comparator_spread_mv": procedure.comparator_spread * 1e3,
             "one_way_gain_error_pct": tester.gain_error_pct(tester.fit(nulls[0]), measured),
             "procedure_gain": procedure.stage.gain, "direct_gain": measured.gain}

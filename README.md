@@ -65,7 +65,7 @@ The comparator's inputs can be swapped. FORCE = 11 at the rising edge that enter
 | 3 | fit residue = VCM + G (VIN - VCM) - d D + O to the mean of the two nulls at each input, which gives gain G, step D and offset O without the comparator's offset |
 | 4 | take half the difference of the two nulls (direct less swapped) as the comparator's offset |
 
-`unazca.tester.fit_swapped` does steps 3 and 4. A bisection needs one conversion for each halving. The first search spans 200 mV either side of the design residue, and later searches are centred on what the nulls found so far predict. Because a residue carries detector noise, a tester repeats the conversion at each of the last levels and takes the 50% point (`unazca.tester.null_from_decisions`).
+`unazca.tester.fit_swapped` does steps 3 and 4. The swap cancels the comparator's own offset but not the part of the strobe kick that differs between INB and CMPIN, which stays in every null as the test path's offset. The testmode bench holds the procedure's gain against a fit of the residues probed at OUTA in the same run, and the procedure's offset against the direct offset plus the test path's offset, read at the d = 0 inputs as the null less the probed residue. A bisection needs one conversion for each halving. The first search spans 200 mV either side of the design residue, and later searches are centred on what the nulls found so far predict. Because a residue carries detector noise, a tester repeats the conversion at each of the last levels and takes the 50% point (`unazca.tester.null_from_decisions`).
 
 ## Pins
 
@@ -118,7 +118,7 @@ The schematics are typed out by `xschem/stage_cells.py` (zcstage, biasgen) and `
 
 The stage, residue and timing decks are typed out by `benches/stage_benches.py`. They run the analog core from a 1 MHz clock through the phase generator, with the controller's mode inputs as sources that change at the controller's clock edges, and load each stage input with its real comparator pair. Benches feed VIN through 1 kOhm, each reference through 100 Ohm with 100 pF at the pin, CLK with 1 ns edges through 50 Ohm, and IBIAS as 1 uA with 10 MOhm and 1 pF. Every ngspice run uses one thread and saves only the nodes that it measures. Short benches of the leaf cells are in benches/blocks/.
 
-The converter benches run at reltol 1e-4 and trtol 1 with a 2 ns step limit, because the overshoot depended on the time step at trtol 7. The convert bench at ff_hot gave the same codes with the step limit at 2 ns and at 1 ns (schematic stage, `signoff sim` runs, worst error 0.5 LSB and offset 39.16 mV in both). The testmode bench still runs at trtol 7 to keep its CPU time in bounds, and its nulls moved by about 5 mV with the step limit halved, so its figures are not converged. The stage, residue and timing benches run at reltol 1e-5 with a 2.5 ns step limit and agreed with 1.25 ns on the schematic stage. No figure of the extracted stage was run again with the step limit halved, so the extracted figures in the results table are not shown converged.
+The converter benches run at reltol 1e-4 and trtol 1 with a 2 ns step limit, because the overshoot depended on the time step at trtol 7. The convert bench at ff_hot gave the same codes with the step limit at 2 ns and at 1 ns (schematic stage, `signoff sim` runs, worst error 0.5 LSB and offset 39.16 mV in both). The testmode bench now runs at trtol 1 with a 2 ns step limit. At tt on the drawn stage its six direct-order nulls came out the same with the step limit at 1 ns (a run of those six searches alone), and the probed residues moved by at most 36 uV. The stage, residue and timing benches run at reltol 1e-5 with a 2.5 ns step limit and agreed with 1.25 ns on the schematic stage. No figure of the extracted stage was run again with the step limit halved, so the extracted figures in the results table are not shown converged.
 
 `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges that the sign-off corners leave out (ss at 1.62 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors), and the whole converter at tt from -40 to 85 C with a trim taken at 27 C. It writes `doc/crossings.rst`, a generated file, from `signoff/crossings.toml`.
 
@@ -128,12 +128,12 @@ CPU time of one run on this machine, one thread each, from the analysis time in 
 |---|---|---|---|
 | convert, extracted stage | 136 us | 51 (tt), 58 (ss_cold), 51 (ff_hot) | 15 |
 | convert, schematic stage, ff_hot | 136 us | 46 at a 2 ns step limit, 55 at 1 ns | 15 |
-| testmode, schematic stage | 91 two-cycle frames | 48.5 (tt), 54.3 (ss_cold) | 40 |
+| testmode, extracted stage | 94 one-cycle frames | 81 (tt), 48 for the six direct-order searches at a 1 ns step limit | 40 |
 | stage, per sample | 27.5 us | 7.4 to 9.0 on the schematic stage, 9.5 to 9.9 extracted | 3 |
 | residue | 33 us | 8.1 to 9.5 on the schematic stage, 14.4 extracted (ss_cold) | 5 |
 | timing | 17 us | 2.4 to 3.3 on the schematic stage | 2 |
 
-Every bench misses its CPU budget. The converter benches pay for trtol 1 and the 2 ns step limit over the idle cycles, since ngspice cannot change its step limit during a run, and each phase edge still costs about 700 time points because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges. The stage benches now simulate an idle frame before the first amplify phase.
+Every bench misses its CPU budget. A test-mode conversion costs about 55 CPU seconds on the drawn stage at trtol 1, so the 85 conversions of the twelve searches take 81 minutes. The converter benches pay for trtol 1 and the 2 ns step limit over the idle cycles, since ngspice cannot change its step limit during a run, and each phase edge still costs about 700 time points because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges. The stage benches now simulate an idle frame before the first amplify phase.
 
 ## Repository
 
