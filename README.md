@@ -52,6 +52,21 @@ The 1 MHz clock is split into two phases of 500 ns. While CLK is high stage A am
 
 so the code step is 1.0 V/2048 = 0.488 mV. Every residue carries the same positive overshoot, which refers to the input as about one overshoot of offset. The host converts the 0.4 V input of the monitor multiplexer, stores that DOUT as T, and reads the 10-bit code as (DOUT - T) x 5/8. Gain is never trimmed. The overshoot drifts with temperature, so the host re-reads T in every multiplexer scan.
 
+## Test mode
+
+Production test measures stage A's gain and offset through stage B's upper comparator. While HALT is high every frame is one clock cycle: stage A samples VIN while CLK is low and amplifies with d1 forced by FORCE while CLK is high, and stage B samples that residue and strobes its upper comparator at the falling edge. The test gate then ties the comparator's second input to VTEST through a hold capacitor of about 250 fF (CMPIN) in place of the THI tap, and stage B's lower comparator is not strobed. TDEC shows the decision at the next rising edge, high when the residue lies above VTEST.
+
+The comparator's inputs can be swapped. FORCE = 11 at the rising edge that enters test mode connects VTEST to the comparator's positive input and the residue to its negative one, and any other FORCE code keeps the direct order. The order holds until HALT falls, so to change it the tester drops HALT for one cycle and raises it again with FORCE at 11, then sets FORCE to the decision that it wants. TDEC keeps its sense in both orders because the controller inverts HIB while the inputs are swapped.
+
+| step | tester action |
+|---|---|
+| 1 | enter test mode in the direct order and, for each forced decision, find the null of VTEST at two inputs (0.50 and 0.60 V for d = -1, 0.75 and 0.85 V for 0, 1.00 and 1.10 V for +1), which put the residue near 0.72 and 0.92 V |
+| 2 | re-enter test mode in the swapped order and find the same six nulls |
+| 3 | fit residue = VCM + G (VIN - VCM) - d D + O to the mean of the two nulls at each input, which gives gain G, step D and offset O without the comparator's offset |
+| 4 | take half the difference of the two nulls (direct less swapped) as the comparator's offset |
+
+`unazca.tester.fit_swapped` does steps 3 and 4. The swap cancels the comparator's own offset but not the part of the strobe kick that differs between INB and CMPIN, which stays in every null as the test path's offset. The testmode bench holds the procedure's gain against a fit of the residues probed at OUTA in the same run, and the procedure's offset against the direct offset plus the test path's offset, read at the d = 0 inputs as the null less the probed residue. A bisection needs one conversion for each halving. The first search spans 200 mV either side of the design residue, and later searches are centred on what the nulls found so far predict. Because a residue carries detector noise, a tester repeats the conversion at each of the last levels and takes the 50% point (`unazca.tester.null_from_decisions`).
+
 ## Pins
 
 | pin | use |
@@ -62,8 +77,8 @@ so the code step is 1.0 V/2048 = 0.488 mV. Every residue carries the same positi
 | IBIAS | 1 uA drawn by the bench from an on-chip pfet diode |
 | CLK, RST_N | 1 MHz clock, reset active low |
 | DOUT[10:0], DRDY | code in steps of 0.488 mV, one-cycle strobe when it changes, no strobe for the first frame after reset |
-| HALT | test mode: the frame shrinks to cycles 0 and 1, stage A's residue goes to stage B only, and the test gate is on |
-| FORCE[1:0] | 00 free, 01 forces d1 = -1, 10 forces 0, 11 forces +1 |
+| HALT | test mode: each frame is one cycle, stage A's residue goes to stage B only, and the test gate is on |
+| FORCE[1:0] | 00 free, 01 forces d1 = -1, 10 forces 0, 11 forces +1; 11 at the edge that enters test mode also swaps the test comparator's inputs |
 | VTEST, TDEC | analog test pin and the decision of stage B's upper comparator, which it reaches in test mode |
 
 ## Blocks
@@ -76,10 +91,10 @@ so the code step is 1.0 V/2048 = 0.488 mV. Every residue carries the same positi
 | refladder | xschem/refladder.sch | VREFP VREFN THI TLO VSS |
 | biasgen | xschem/biasgen.sch | IBIAS EN VBP VBPC VBN VDD VSS |
 | phasegen | xschem/phasegen.sch | CLK RUNA RUNB TRACK, SAMPE SAMP AMP PRESET RAMP STROBE LOOPEN for A and for B, BOOT VDD VSS |
-| testgate | xschem/testgate.sch | VTEST TAP CMPIN TEST VDD VSS |
+| testgate | xschem/testgate.sch | VTEST TAP INB TEST SWAP STROBE CMPIN INP INN STROBEH STROBEL VDD VSS |
 | unazca_core | spice/unazca_core.spice | analog top with estimated wire loads |
 | unazca | spice/unazca.spice | the chip pins above, with the controller through d_cosim |
-| unazca_ctrl | rtl/unazca_ctrl.sv | CLK RST_N HALT FORCE HIA LOA HIB LOB, BIAS_EN RUNA RUNB TRACK FRC FHI FLO TEST DOUT DRDY TDEC |
+| unazca_ctrl | rtl/unazca_ctrl.sv | CLK RST_N HALT FORCE HIA LOA HIB LOB, BIAS_EN RUNA RUNB TRACK FRC FHI FLO TEST SWAP DOUT DRDY TDEC |
 
 The schematics are typed out by `xschem/stage_cells.py` (zcstage, biasgen) and `xschem/periph_schematics.py` (the other leaf cells), so the `.sch` files are generated and the scripts are their source. The gate-level controller `spice/unazca_ctrl_gates.spice` is generated by `scripts/synth_ctrl.py` from the RTL with Yosys and the kit's sky130_fd_sc_hd cells. It is simulated at transistor level in the power bench, and every other bench runs the RTL through d_cosim, whose outputs reach the switches through transistor buffers. Wire loads between the blocks in the core are estimates, written as plain capacitors. The stage carries no estimated load of its own, since its wiring comes from the extraction.
 
@@ -98,12 +113,12 @@ The schematics are typed out by `xschem/stage_cells.py` (zcstage, biasgen) and `
 | residue | benches/residue.sp | the analog core, one stage over 0.8 V of output | inl_mv |
 | timing | benches/timing.sp | the analog core, a 1.2 V residue | fire_ns, overshoot_mv |
 | power | benches/power.sp | whole converter with the gate-level controller, two frames after the first | total_uw |
-| testmode | python/unazca/testmode_bench.py | the tester's bisection on VTEST at six inputs and three forced decisions, the direct residues and the comparator's own search, in one ngspice process | gain_error_pct, offset_error_mv |
-| strongarm_levels | benches/blocks/strongarm_levels.sp | stage B's upper comparator on its real input path, nulls at residues of 0.72 and 0.92 V swept both ways | level_shift_mv, threshold_error_mv |
+| testmode | python/unazca/testmode_bench.py | the tester's bisection on VTEST at six inputs and three forced decisions in both input orders, and the residues probed at OUTA, in one ngspice process | gain_error_pct, offset_error_mv |
+| strongarm_levels | benches/blocks/strongarm_levels.sp | stage B's upper comparator on its real input path through the test gate cell, nulls at residues of 0.72 and 0.92 V swept both ways in both input orders | level_shift_mv, threshold_error_mv |
 
 The stage, residue and timing decks are typed out by `benches/stage_benches.py`. They run the analog core from a 1 MHz clock through the phase generator, with the controller's mode inputs as sources that change at the controller's clock edges, and load each stage input with its real comparator pair. Benches feed VIN through 1 kOhm, each reference through 100 Ohm with 100 pF at the pin, CLK with 1 ns edges through 50 Ohm, and IBIAS as 1 uA with 10 MOhm and 1 pF. Every ngspice run uses one thread and saves only the nodes that it measures. Short benches of the leaf cells are in benches/blocks/.
 
-The converter benches run at reltol 1e-4 and trtol 1 with a 2 ns step limit, because the overshoot depended on the time step at trtol 7. The convert bench at ff_hot gave the same codes with the step limit at 2 ns and at 1 ns (schematic stage, `signoff sim` runs, worst error 0.5 LSB and offset 39.16 mV in both). The testmode bench still runs at trtol 7 to keep its CPU time in bounds, and its nulls moved by about 5 mV with the step limit halved, so its figures are not converged. The stage, residue and timing benches run at reltol 1e-5 with a 2.5 ns step limit and agreed with 1.25 ns on the schematic stage. No figure of the extracted stage was run again with the step limit halved, so the extracted figures in the results table are not shown converged.
+The converter benches run at reltol 1e-4 and trtol 1 with a 2 ns step limit, because the overshoot depended on the time step at trtol 7. The convert bench at ff_hot gave the same codes with the step limit at 2 ns and at 1 ns (schematic stage, `signoff sim` runs, worst error 0.5 LSB and offset 39.16 mV in both). The testmode bench now runs at trtol 1 with a 2 ns step limit. At tt on the drawn stage its six direct-order nulls came out the same with the step limit at 1 ns (a run of those six searches alone), and the probed residues moved by at most 36 uV. The stage, residue and timing benches run at reltol 1e-5 with a 2.5 ns step limit and agreed with 1.25 ns on the schematic stage. No figure of the extracted stage was run again with the step limit halved, so the extracted figures in the results table are not shown converged.
 
 `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges that the sign-off corners leave out (ss at 1.62 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors), and the whole converter at tt from -40 to 85 C with a trim taken at 27 C. It writes `doc/crossings.rst`, a generated file, from `signoff/crossings.toml`.
 
@@ -113,12 +128,12 @@ CPU time of one run on this machine, one thread each, from the analysis time in 
 |---|---|---|---|
 | convert, extracted stage | 136 us | 51 (tt), 58 (ss_cold), 51 (ff_hot) | 15 |
 | convert, schematic stage, ff_hot | 136 us | 46 at a 2 ns step limit, 55 at 1 ns | 15 |
-| testmode, schematic stage | 91 two-cycle frames | 48.5 (tt), 54.3 (ss_cold) | 40 |
+| testmode, extracted stage | 94 one-cycle frames | 81 (tt), 48 for the six direct-order searches at a 1 ns step limit | 40 |
 | stage, per sample | 27.5 us | 7.4 to 9.0 on the schematic stage, 9.5 to 9.9 extracted | 3 |
 | residue | 33 us | 8.1 to 9.5 on the schematic stage, 14.4 extracted (ss_cold) | 5 |
 | timing | 17 us | 2.4 to 3.3 on the schematic stage | 2 |
 
-Every bench misses its CPU budget. The converter benches pay for trtol 1 and the 2 ns step limit over the idle cycles, since ngspice cannot change its step limit during a run, and each phase edge still costs about 700 time points because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges. The stage benches now simulate an idle frame before the first amplify phase.
+Every bench misses its CPU budget. A test-mode conversion costs about 55 CPU seconds on the drawn stage at trtol 1, so the 85 conversions of the twelve searches take 81 minutes. The converter benches pay for trtol 1 and the 2 ns step limit over the idle cycles, since ngspice cannot change its step limit during a run, and each phase edge still costs about 700 time points because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges. The stage benches now simulate an idle frame before the first amplify phase.
 
 ## Repository
 
