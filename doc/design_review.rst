@@ -51,7 +51,7 @@ The plan was reviewed before design work began by readers who had no part in it 
      - At a fixed bias current the overshoot grows with temperature, so a trim read once shifts every later reading by 4 to 5 LSB at 85 C.
      - medium
      - The host re-reads the 0.4 V input in every multiplexer scan. The datasheet states this with the drift per degree.
-     - ``make crossings`` (not built yet)
+     - ``make crossings`` and ``doc/crossings.rst`` (schematic stage)
    * - R9
      - The first frame after power-up starts with the bootstrapped switch on and its capacitor uncharged, so VIN never reaches stage A and the trim reads wrong.
      - medium

@@ -115,13 +115,25 @@ Boost divided by wiring
    At ss_cold the extracted stage read one residue about 70 mV low, because 62 to 64 fF of wiring on the boosted gates divided the 125 fF boot capacitor's boost. Each booster now sits beside its switch, and the boosted nodes carry 14 to 18 fF.
 
 Detector delay and ramp load after extraction
-   On the extracted stage the 1.2 V residue fires at 434.5 ns at ss_cold, against 334.9 ns on the schematic, with 46.1 mV of overshoot against 17.9 mV (the timing bench with PWL phases). Removing the wiring capacitance of the bottom plates, OUT and IN from the extraction brought the firing to 360.9 ns, and removing that of the detector's inner nodes brought the overshoot to 18.4 mV, each group of those nodes (gain stages, mirror, output stage) giving 7 to 11 mV. The stage is drawn in one row of 952 um, so the bottom plates carry 131 to 162 fF and each detector node 7 to 14 fF. This is open. A faster ramp alone would push the overshoot past 50 mV, so the fix is a more compact detector and shorter bottom-plate wiring, or more detector current.
+   On the extracted stage the 1.2 V residue fires at 434.5 ns at ss_cold, against 334.9 ns on the schematic, with 46.1 mV of overshoot against 17.9 mV (the timing bench with PWL phases). Removing the wiring capacitance of the bottom plates, OUT and IN from the extraction brought the firing to 360.9 ns, and removing that of the detector's inner nodes brought the overshoot to 18.4 mV, each group of those nodes (gain stages, mirror, output stage) giving 7 to 11 mV. The stage is drawn in one row of 952 um, so the bottom plates carry 131 to 162 fF and each detector node 7 to 14 fF. A faster ramp alone would have pushed the overshoot past 50 mV. The stage is now drawn in two rows around one channel with the detector as a compact block (see the floorplan failures below), which halves the wiring of the bottom plates and OUT and gave 419.6 ns and 43.9 mV. The detector's mirror and output stages now run at twice their current (2 uA per side and a 2 uA sink), which took the one-row stage's overshoot from 45.6 to 39.7 mV, and the ramp mirror is 9:1 instead of 8:1 for the drawn ramp load. Together they give 382.5 ns and 42.9 mV at ss_cold (timing bench, ``signoff sim``, extracted stage). The detector draws 3 uA more per stage while a frame runs, and the converter 37.1 uW at tt.
 
 Gain of the drawn stage
-   The whole converter with the drawn stage converts with a gain about 0.9% low at every corner (worst code errors of 9.3, 6.8 and 10.0 LSB at tt, ss_cold and ff_hot), and the stage bench at ff_hot reads gains of 1.981 to 1.989. The top plate's extracted coupling to anything that moves during amplification other than the bottom plates is under 1 fF, which is too little to explain it. It does not come from removing the estimated wire loads either: the earlier extraction, which still had them, read gains of 1.986 to 1.994 at tt in the same bench, while the PWL-driven bench had read 0.044% on it. In both extracted runs stage B's upper comparator also decided +1 at an input of 0.85 V, 50 mV below its tap. The residue's nonlinearity grows the same way, to 0.374, 0.241 and 0.618 mV at tt, ss_cold and ff_hot against 0.016 to 0.017 mV on the schematic stage. The likely cause, not yet shown by a run, is the overshoot of the drawn stage, which is 2.5 times that of the schematic: the ramp's slope changes with the output level, so an overshoot of that size changes with the residue and reads as gain. This is open.
+   The whole converter with the drawn stage converted with a gain about 0.9% low at every corner (worst code errors of 9.3, 6.8 and 10.0 LSB at tt, ss_cold and ff_hot), the stage bench read gains of 1.985 to 1.993 at tt, and the residue's nonlinearity reached 0.618 mV at ff_hot. The overshoot was blamed first, but the ramp's slope on the drawn stage stays within 0.8% from 0.4 to 1.2 V at tt, and removing the wiring of the bottom plates, X, the detector, the boosters or the ramp changed the stage bench's figure by less than 0.1%. With every wiring capacitor removed it read 0.138% (0.125% on the schematic stage), and with only the 91 capacitors on SAMPE, SAMPE_N and SAMPE_BUF removed 0.038%, against 0.743% with them (stage bench at tt, no mismatch, reltol 1e-5, ngspice on copies of a ``signoff sim`` folder). Minimum inverters drove about 110 fF of wiring on each of SAMPE_N and SAMPE_BUF, so the top-plate switch opened late against the bottom-plate switches, and part of their charge, which follows the input, reached X. The two SAMPE inverters are now three times minimum, and the drawn stage reads 0.0325% at tt (stage bench, ``signoff sim``, no mismatch).
 
 Stage B's gain at ff_hot after the idle frame
    With the stages run from the phase generator after an idle frame, stage B's gain at d = 0 reads 2.0043 at ff_hot, because its two d = 0 points differ in overshoot by about 0.55 mV and one of them is the first amplify phase after the idle frame. The stage gain then misses 0.2% at ff_hot on the schematic (0.216 and 0.218% with two seeds). This is open.
+
+One-row floorplan
+   The first drawn stage stood in one row of 938 um with one channel, so the bottom plates, OUT, IN and the detector's nodes ran along the row. The stage now stands in two rows on either side of one channel, with the capacitor array over its switches and the detector and the logic as blocks of their own.
+
+Stop path lengthened in the first two-row cut
+   The first two-row cut raised the overshoot at ss_cold to 50.07 mV, because the lighter ramp load steepened the ramp while CAS_OUT and CAS_DUMP grew from 14 to 25 fF with the cascode switches placed away from the cascodes. The ramp is now drawn as MCASOUT with its switches, then the NOR, then MRAMP, and the stop-path nets take spaced low tracks.
+
+Floating dummy ring
+   A rewrite of the array left out the dummy ring's VSS tie. LVS still matched, because it drops the shorted dummies, but the floating frame coupled 2.7 and 4.1 fF onto C1B and C2B. It showed as an unnamed metal3 net in the extracted netlist. The tie is back and drops to the channel.
+
+C2B drop beside X
+   A second C2B drop at the array's east side ran 1.8 um from X's drop and gave C2 27.2 fF of edge coupling to X against 25.1 fF for C1, about 0.17% of gain. Both bottom plates now drop at the west edge.
 
 Benches
 -------
@@ -141,6 +153,9 @@ Detector fired early at a 5 ns step
 Numerical scatter of the residue
    At the default tolerance the residue scattered by about 0.5 mV. The stage, residue and timing benches run at reltol 1e-5 with a 5 ns step limit, which agrees within 10 uV with reltol 1e-6 and 20 ps steps.
 
+Loose tolerance in the stage benches
+   To save time the stage bench was run at reltol 1e-4. The drawn stage at tt read 0.756% against 0.743% at reltol 1e-5, but the schematic stage read 2.08% against 0.125%, with stage B's gain at d = -1 at 2.042, and 15.2% with a 5 ns step limit at reltol 1e-5. The stage benches keep reltol 1e-5 and the 2.5 ns step limit.
+
 Converter
 ---------
 
@@ -151,7 +166,7 @@ Simulation time at phase edges
    A first whole-converter run at tt took 29 CPU minutes for seven frames against a plan of about 10. Each phase edge cost about 700 time points in the first 40 ns, because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges, while a ramp cost only a few points. The KLU solver and a 50 ns step limit bring the run to 24 minutes. The rest of the gap is still open and is described in the README.
 
 Test comparator offset moves with level
-   The first level bench reported the comparator's offset moving 4.6 mV between 0.7 V and 0.9 V. That bench drove eight comparators from two shared 1 kOhm sources and swept only upward, so most of the figure was its own. On the rebuilt bench, on the real test path with the CMPIN capacitor, the null moves 0.65 to 1.57 mV over three mismatch draws, which the tester still reads as gain. This is open: swap gates in the test path would let the tester cancel it.
+   The first level bench reported the comparator's offset moving 4.6 mV between 0.7 V and 0.9 V. That bench drove eight comparators from two shared 1 kOhm sources and swept only upward, so most of the figure was its own. On the rebuilt bench, on the real test path with the CMPIN capacitor, the null moves 0.65 to 1.57 mV over three mismatch draws, which the tester still reads as gain. Swap gates now let the tester take each null with the comparator's inputs both ways (see below).
 
 Floating top plates in the level bench
    The level bench left stage B's top plates floating, which made the operating point singular, and one draw skipped a stop and read the wrong strobes. The bench now carries the top-plate switch junctions and checks every stop, and so does the testmode bench.
@@ -167,3 +182,16 @@ Detector fired early after a long time step
 
 Overshoot set by the time step at trtol 7
    With trtol kept at 7 under d_cosim and a 2 ns step limit, the ff_hot converter gave a trim code of 268 and with 1 ns 279, so the offset moved by 5.4 mV. The timing bench at ff_hot with reltol 1e-4 showed why: the overshoot read 22.3, 26.4, 30.4 and 30.5 mV at step limits of 2, 1, 0.5 and 0.25 ns with trtol 7, and 30.45 mV within 0.03 mV at every limit from 1 to 20 ns with trtol 1. Trtol 3 was no better than 7. The truncation-error control at trtol 7 lets the detector's delay stretch over long steps. At trtol 1 the ff_hot converter still read frames out of order with a 5 ns step limit (the 0.41 V input gave a code below the trim) and converted within 0.5 LSB with 2.5 ns, so the convert bench keeps trtol at 1 with a 2 ns step limit.
+
+Swap gates made the level shift worse at first
+   With the swap gates in and 125 fF on CMPIN the level bench's shift grew to 1.23 and 1.18 mV, against 0.89 and 0.59 mV in one order. INB took the kicks of both of stage B's comparators and CMPIN that of one, and the lower comparator's kick changes with the residue, which the swap cannot cancel. In test mode the lower comparator is no longer strobed, and CMPIN's capacitor is about 250 fF (0.154 mV without mismatch). The swapped null still moves 0.76, 0.52 and 0.12 mV over three mismatch draws. This is open.
+
+Hold capacitor and stage B's threshold
+   With about 250 fF on CMPIN, stage B's upper comparator decides 7.1 mV above its tap at tt without mismatch in conversion, against 0.69 mV with 125 fF, because INB still takes both kicks and CMPIN now dips less. That is about 7% of the 100 mV of redundancy margin.
+
+Low-threshold pfet below its shortest length
+   A pfet_01v8_lvt of L = 0.15 um has no model in the kit, and ngspice stopped with no valid model name. The swap gates' pfets are 0.35 um long.
+
+Tester's gain after the swap
+   On the drawn stage at tt the swapped procedure reads 0.170% of gain error (0.162% in one order), with the search converged at trtol 1 and the same six direct nulls at 2 ns and 1 ns. Without mismatch the comparator's own offset is zero, so the remainder is the test path's offset, the part of the strobe kick that differs between INB and CMPIN. It moves by +0.08, +0.45 and +0.44 mV between the two residue levels for d = -1, 0 and +1, because the DAC switch behind INB differs. This is open.
+

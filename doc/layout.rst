@@ -130,6 +130,8 @@ The figures below come from ``signoff sim signoff/unazca.toml BENCH --corner COR
 
 With the wiring of C1B, C2B, OUT and IN left out of the extracted netlist, the same timing run fires at 375.6 ns, so these four nets cost 44 ns, about 0.22 ns for each femtofarad. With the wiring of the detector's eight inner nodes left out, the overshoot falls to 20.5 mV, against 17.8 mV on the schematic. On the layout of commit 6a15927, which had 46.2 mV, leaving out the mirror and latch nodes alone gave 28.2 mV and leaving out the four gain-stage nodes alone gave 37.3 mV, so the mirror stage and the latch input weigh about twice as much for each femtofarad as the gain stages. These runs are ngspice on copies of the signoff run folders with the named nets' wiring capacitors removed, at the 2.5 ns step limit only.
 
+After these runs the schematic changed in three places that the script follows: the two SAMPE inverters are three times minimum, because on the drawn wiring the top-plate switch opened late and its bottom plates' charge read as 0.5 to 0.7% of gain; the detector's mirror and output stages carry twice the current; and the ramp mirror is 9:1. On commit 91c6db1 (before the swap gates of the test path) the same ``signoff sim`` runs give 382.53 ns and 42.855 mV (timing, ss_cold) and 0.0325% (stage, tt, no mismatch). The sign-off run's figures are in the README.
+
 Checks
 ------
 
