@@ -10,26 +10,25 @@ The diagram is drawn by `scripts/block_diagram.py`.
 
 ## Results
 
-The stage is drawn, and the converter's rows are judged with its extracted netlist. On the drawn stage the detector is slower than on the schematic, so the converter's gain is about 0.9% low, the codes miss, and the firing time misses at ss_cold (see the design failures). The figures below come from single-bench `signoff sim` runs of this revision at each corner, one ngspice process each, and say which netlist of the stage they used. The model and the logic flow are not built yet. Open rows stand in `signoff/pending` with their reasons.
-
-A CI run of commit 91f7558 (`.ci/run` in a fresh clone with an empty HOME) was stopped after 62 minutes, before `signoff run` printed its last line, because it would not have ended within the working session; the tests had passed, and the convert run at ff_hot and 20 of the 30 stage samples had finished. The longest benches now start first and the drawn stage's configuration runs beside the converter's. No CI run of the final commit was seen, so no verdict line is quoted here.
+The stage is drawn, and the converter's rows are judged with its extracted netlist. The figures below come from the CI run of commit 9238d09 (`.ci/run` in a fresh clone with an empty HOME, started in the working session) where that run had reached them, and otherwise from single-bench `signoff sim` runs, one ngspice process each, as the source column says. That CI run had not printed its verdict when the session ended, so no verdict line is quoted here. The model and the logic flow are not built yet. Open rows stand in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| codes_typical, worst code error after trim | 1 LSB at tt | 9.3 LSB, open | | | extracted stage, convert |
-| codes, worst code error after trim | 2 LSB | 9.3 LSB, open | 6.8 LSB, open | 10.0 LSB, open | extracted stage, convert |
-| offset before trim | 80 mV | 61.6 mV | 53.8 mV | 64.6 mV | extracted stage, convert |
-| stage gain error, worse stage | 0.2% | 0.67 to 0.83% in 10 seeds, open | 0.56 to 0.73% in 10 seeds, open | 0.5 to 1.0% in two seeds, open | extracted stage, stage (tt and ss_cold from the CI run of commit 91f7558, ff_hot from signoff sim) |
-| residue nonlinearity | 0.5 mV | 0.374 mV | 0.241 mV | 0.618 mV, open | extracted stage, residue |
-| detector firing for a 1.2 V residue | 400 ns at ss_cold | | 453.3 ns, open | | extracted stage, timing |
-| overshoot | 50 mV at ss_cold | | 45.6 mV | | extracted stage, timing |
-| testmode gain | 0.1% | no figure on the extracted stage, a search left its bracket (0.72% on the schematic stage), open | 1.77% on the schematic stage, open | no figure on the extracted stage, open | testmode, trtol 7 |
-| testmode offset | 2 mV | no figure on the extracted stage (0.99 mV on the schematic stage), open | 0.03 mV on the schematic stage | no figure on the extracted stage, open | testmode, trtol 7 |
-| test comparator's level shift, 3 seeds | 0.2 mV | 1.57 mV, open | | | strongarm_levels |
-| power at 50 kS/s | 40 uW at tt | 29.9 uW | | | extracted stage, power with the gate-level controller |
-| zcstage alone: DRC, LVS | zero errors, match | clean, 236 devices match | | | layout, `signoff run signoff/zcstage.toml` |
+| codes_typical, worst code error after trim | 1 LSB at tt | 0.675 LSB | | | extracted stage, convert, CI run of 9238d09 |
+| codes, worst code error after trim | 2 LSB | 0.675 LSB | not reached | 1.300 LSB | extracted stage, convert, CI run of 9238d09 |
+| offset before trim | 80 mV | 63.1 mV | not reached | 70.9 mV | extracted stage, convert, CI run of 9238d09 |
+| stage gain error, worse stage | 0.2% | 0.090 to 0.152% in 10 seeds | 0.052 to 0.178% in 10 seeds | not reached | extracted stage, stage, CI run of 9238d09 |
+| stage gain error, drawn stage alone, no mismatch | 0.2% | 0.115% | 0.103% | 0.100% | extracted stage, `signoff/zcstage.toml` in the CI run of 9238d09 |
+| residue nonlinearity | 0.5 mV | 0.170 mV | 0.080 mV | 0.104 mV | extracted stage of two rows before the SAMPE, detector and ramp changes, residue, `signoff sim` |
+| detector firing for a 1.2 V residue | 400 ns at ss_cold | | 382.53 ns | | extracted stage, timing, `signoff sim` of commit 91c6db1 |
+| overshoot | 50 mV at ss_cold | | 42.855 mV | | extracted stage, timing, `signoff sim` of commit 91c6db1 |
+| testmode gain | 0.1% | 0.170%, open | not seen | not seen | extracted stage, testmode at trtol 1, `signoff sim` on the test-path branch |
+| testmode offset | 2 mV | 0.058 mV | not seen | not seen | extracted stage, testmode at trtol 1, `signoff sim` on the test-path branch, offset read afterwards from its log |
+| test comparator's level shift, 3 seeds | 0.2 mV | 0.762, 0.518 and 0.116 mV, open | | | strongarm_levels, `signoff sim` on the test-path branch |
+| power at 50 kS/s | 40 uW at tt | 37.1 uW | | | extracted stage, power with the gate-level controller, `signoff sim` before the swap gates |
+| zcstage alone: DRC, LVS | zero errors, match | clean, match | | | layout, `signoff/zcstage.toml` in the CI run of 9238d09 |
 
-On the schematic stage the same benches gave: codes within 0.5 LSB at ff_hot with the step limit at 2 ns and at 1 ns (offset 39.16 mV in both), and within 0.33 LSB at tt, 0.33 LSB at -40 C and 0.50 LSB at 85 C in the crossings; stage gain errors of 0.135% at tt (one seed), 0.051 and 0.067% at ss_cold and 0.216 and 0.218% at ff_hot (two seeds each); residue nonlinearity of 0.016 to 0.017 mV at the three corners; and a firing time of 355.1 ns with 17.8 mV of overshoot at ss_cold. Mismatch runs of the stage used only one or two of the ten seeds while designing.
+The drawn stage first read its gain 0.5 to 0.8% low. The cause was the top-plate switch opening late on the drawn wiring of its two minimum SAMPE inverters, which are now three times minimum (see the design failures). On the schematic stage the earlier benches gave codes within 0.5 LSB at ff_hot with the step limit at 2 ns and at 1 ns, a firing time of 355.1 ns with 17.8 mV of overshoot at ss_cold, and a stage gain error of 0.125% at tt without mismatch.
 
 ## Use
 
@@ -122,18 +121,17 @@ The converter benches run at reltol 1e-4 and trtol 1 with a 2 ns step limit, bec
 
 `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges that the sign-off corners leave out (ss at 1.62 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors), and the whole converter at tt from -40 to 85 C with a trim taken at 27 C. It writes `doc/crossings.rst`, a generated file, from `signoff/crossings.toml`.
 
-CPU time of one run on this machine, one thread each, from the analysis time in the run logs of this revision's `signoff sim` runs, with 8 to 11 runs sharing the 8 cores:
+CPU time of one run, one thread each, from the analysis time in the run logs of the CI run of commit 9238d09, with 11 to 14 runs sharing the 8 cores, and of `signoff sim` runs where that run had not reached a bench:
 
 | bench | simulated time | CPU minutes per run | budget |
 |---|---|---|---|
-| convert, extracted stage | 136 us | 51 (tt), 58 (ss_cold), 51 (ff_hot) | 15 |
-| convert, schematic stage, ff_hot | 136 us | 46 at a 2 ns step limit, 55 at 1 ns | 15 |
-| testmode, extracted stage | 94 one-cycle frames | 81 (tt), 48 for the six direct-order searches at a 1 ns step limit | 40 |
-| stage, per sample | 27.5 us | 7.4 to 9.0 on the schematic stage, 9.5 to 9.9 extracted | 3 |
-| residue | 33 us | 8.1 to 9.5 on the schematic stage, 14.4 extracted (ss_cold) | 5 |
-| timing | 17 us | 2.4 to 3.3 on the schematic stage | 2 |
+| convert | 136 us | 63.7 (tt), 61.1 (ff_hot) | 15 |
+| stage, per sample | 27.5 us | 14.7 to 17.7 | 3 |
+| testmode | 94 one-cycle frames | 81 (tt, trtol 1, `signoff sim` on the test-path branch); at trtol 7 it simulated 23 of about 103 us in 18 minutes under the CI run's load | 40 |
+| residue | 33 us | 11.7 to 14.7 (`signoff sim`, two-row stage) | 5 |
+| timing | 17 us | 4.0 (`signoff sim`, two-row stage) | 2 |
 
-Every bench misses its CPU budget. A test-mode conversion costs about 55 CPU seconds on the drawn stage at trtol 1, so the 85 conversions of the twelve searches take 81 minutes. The converter benches pay for trtol 1 and the 2 ns step limit over the idle cycles, since ngspice cannot change its step limit during a run, and each phase edge still costs about 700 time points because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges. The stage benches now simulate an idle frame before the first amplify phase.
+Every bench misses its CPU budget, and the sign-off run does not end within CI's 120 minutes on 8 cores: its simulations add up to about 1800 us of circuit time at 35 to 45 CPU seconds per microsecond under load. Each phase edge costs about 700 time points, because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges, and ngspice cannot lift its step limit over the idle cycles. The signoff command dispatches runs in the order of the specification's rows, so the testmode runs start last. A reltol of 1e-4 cuts the stage bench's time by about 40%, but the schematic stage then reads 2.08% of gain error against 0.125%, so it is not used. A 5 ns step limit saved no time and gave 15.2% on the schematic stage.
 
 ## Repository
 
