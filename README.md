@@ -15,13 +15,13 @@ The stage is drawn, and the converter's rows are judged with its extracted netli
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | codes_typical, worst code error after trim | 1 LSB at tt | 0.675 LSB | | | extracted stage, convert, CI run of 9238d09 |
-| codes, worst code error after trim | 2 LSB | 0.675 LSB | not reached | 1.300 LSB | extracted stage, convert, CI run of 9238d09 |
-| offset before trim | 80 mV | 63.1 mV | not reached | 70.9 mV | extracted stage, convert, CI run of 9238d09 |
-| stage gain error, worse stage | 0.2% | 0.090 to 0.152% in 10 seeds | 0.052 to 0.178% in 10 seeds | not reached | extracted stage, stage, CI run of 9238d09 |
+| codes, worst code error after trim | 2 LSB | 0.675 LSB | 0.750 LSB | 1.300 LSB | extracted stage, convert, CI run of 9238d09 |
+| offset before trim | 80 mV | 63.1 mV | 49.4 mV | 70.9 mV | extracted stage, convert, CI run of 9238d09 |
+| stage gain error, worse stage | 0.2% | 0.090 to 0.152% in 10 seeds | 0.052 to 0.178% in 10 seeds | 0.074 to 0.140% in 10 seeds | extracted stage, stage, CI run of 9238d09 |
 | stage gain error, drawn stage alone, no mismatch | 0.2% | 0.115% | 0.103% | 0.100% | extracted stage, `signoff/zcstage.toml` in the CI run of 9238d09 |
-| residue nonlinearity | 0.5 mV | 0.170 mV | 0.080 mV | 0.104 mV | extracted stage of two rows before the SAMPE, detector and ramp changes, residue, `signoff sim` |
-| detector firing for a 1.2 V residue | 400 ns at ss_cold | | 382.53 ns | | extracted stage, timing, `signoff sim` of commit 91c6db1 |
-| overshoot | 50 mV at ss_cold | | 42.855 mV | | extracted stage, timing, `signoff sim` of commit 91c6db1 |
+| residue nonlinearity | 0.5 mV | 0.129 mV | 0.080 mV | 0.104 mV | extracted stage, residue; tt from the CI run of 9238d09, ss_cold and ff_hot from `signoff sim` on the two-row stage before the SAMPE, detector and ramp changes |
+| detector firing for a 1.2 V residue | 400 ns at ss_cold | | 386.36 ns | | extracted stage, timing, CI run of 9238d09 |
+| overshoot | 50 mV at ss_cold | | 42.389 mV | | extracted stage, timing, CI run of 9238d09 |
 | testmode gain | 0.1% | 0.170%, open | not seen | not seen | extracted stage, testmode at trtol 1, `signoff sim` on the test-path branch |
 | testmode offset | 2 mV | 0.058 mV | not seen | not seen | extracted stage, testmode at trtol 1, `signoff sim` on the test-path branch, offset read afterwards from its log |
 | test comparator's level shift, 3 seeds | 0.2 mV | 0.762, 0.518 and 0.116 mV, open | | | strongarm_levels, `signoff sim` on the test-path branch |
@@ -125,7 +125,7 @@ CPU time of one run, one thread each, from the analysis time in the run logs of 
 
 | bench | simulated time | CPU minutes per run | budget |
 |---|---|---|---|
-| convert | 136 us | 63.7 (tt), 61.1 (ff_hot) | 15 |
+| convert | 136 us | 63.7 (tt), 67.7 (ss_cold), 61.1 (ff_hot) | 15 |
 | stage, per sample | 27.5 us | 14.7 to 17.7 | 3 |
 | testmode | 94 one-cycle frames | 81 (tt, trtol 1, `signoff sim` on the test-path branch); at trtol 7 it simulated 23 of about 103 us in 18 minutes under the CI run's load | 40 |
 | residue | 33 us | 11.7 to 14.7 (`signoff sim`, two-row stage) | 5 |
