@@ -19,13 +19,13 @@ The stage is drawn, and the converter's rows are judged with its extracted netli
 | offset before trim | 80 mV | 63.1 mV | 49.4 mV | 70.9 mV | extracted stage, convert, CI run of 9238d09 |
 | stage gain error, worse stage | 0.2% | 0.090 to 0.152% in 10 seeds | 0.052 to 0.178% in 10 seeds | 0.074 to 0.140% in 10 seeds | extracted stage, stage, CI run of 9238d09 |
 | stage gain error, drawn stage alone, no mismatch | 0.2% | 0.115% | 0.103% | 0.100% | extracted stage, `signoff/zcstage.toml` in the CI run of 9238d09 |
-| residue nonlinearity | 0.5 mV | 0.129 mV | 0.080 mV | 0.104 mV | extracted stage, residue; tt from the CI run of 9238d09, ss_cold and ff_hot from `signoff sim` on the two-row stage before the SAMPE, detector and ramp changes |
+| residue nonlinearity | 0.5 mV | 0.129 mV | 0.075 mV | 0.144 mV | extracted stage, residue, CI run of 9238d09 |
 | detector firing for a 1.2 V residue | 400 ns at ss_cold | | 386.36 ns | | extracted stage, timing, CI run of 9238d09 |
 | overshoot | 50 mV at ss_cold | | 42.389 mV | | extracted stage, timing, CI run of 9238d09 |
 | testmode gain | 0.1% | 0.170%, open | not seen | not seen | extracted stage, testmode at trtol 1, `signoff sim` on the test-path branch |
 | testmode offset | 2 mV | 0.058 mV | not seen | not seen | extracted stage, testmode at trtol 1, `signoff sim` on the test-path branch, offset read afterwards from its log |
-| test comparator's level shift, 3 seeds | 0.2 mV | 0.762, 0.518 and 0.116 mV, open | | | strongarm_levels, `signoff sim` on the test-path branch |
-| power at 50 kS/s | 40 uW at tt | 37.1 uW | | | extracted stage, power with the gate-level controller, `signoff sim` before the swap gates |
+| test comparator's level shift, 3 seeds | 0.2 mV | 0.762, 0.518 and 0.116 mV, open | | | strongarm_levels, CI run of 9238d09 |
+| power at 50 kS/s | 40 uW at tt | 33.6 uW | | | extracted stage, power with the gate-level controller, CI run of 9238d09 |
 | zcstage alone: DRC, LVS | zero errors, match | clean, match | | | layout, `signoff/zcstage.toml` in the CI run of 9238d09 |
 
 The drawn stage first read its gain 0.5 to 0.8% low. The cause was the top-plate switch opening late on the drawn wiring of its two minimum SAMPE inverters, which are now three times minimum (see the design failures). On the schematic stage the earlier benches gave codes within 0.5 LSB at ff_hot with the step limit at 2 ns and at 1 ns, a firing time of 355.1 ns with 17.8 mV of overshoot at ss_cold, and a stage gain error of 0.125% at tt without mismatch.
@@ -128,8 +128,8 @@ CPU time of one run, one thread each, from the analysis time in the run logs of 
 | convert | 136 us | 63.7 (tt), 67.7 (ss_cold), 61.1 (ff_hot) | 15 |
 | stage, per sample | 27.5 us | 14.7 to 17.7 | 3 |
 | testmode | 94 one-cycle frames | 81 (tt, trtol 1, `signoff sim` on the test-path branch); at trtol 7 it simulated 23 of about 103 us in 18 minutes under the CI run's load | 40 |
-| residue | 33 us | 11.7 to 14.7 (`signoff sim`, two-row stage) | 5 |
-| timing | 17 us | 4.0 (`signoff sim`, two-row stage) | 2 |
+| residue | 33 us | 14.8 (tt), 16.7 (ss_cold), 14.9 (ff_hot) | 5 |
+| timing | 17 us | 4.7 (ss_cold) | 2 |
 
 Every bench misses its CPU budget, and the sign-off run does not end within CI's 120 minutes on 8 cores: its simulations add up to about 1800 us of circuit time at 35 to 45 CPU seconds per microsecond under load. Each phase edge costs about 700 time points, because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges, and ngspice cannot lift its step limit over the idle cycles. The signoff command dispatches runs in the order of the specification's rows, so the testmode runs start last. A reltol of 1e-4 cuts the stage bench's time by about 40%, but the schematic stage then reads 2.08% of gain error against 0.125%, so it is not used. A 5 ns step limit saved no time and gave 15.2% on the schematic stage.
 
