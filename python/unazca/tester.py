@@ -34,6 +34,15 @@ def _number(value, name):
     return float(value)
 
 
+def _triple(point, name):
+    if not isinstance(point, (tuple, list)) or len(point) != 3:
+        raise ValueError(f"{point!r} is not a (decision, vin, {name}) triple")
+    decision = point[0]
+    if isinstance(decision, bool) or decision not in DECISIONS:
+        raise ValueError(f"decision {decision!r} is not one of {DECISIONS}")
+    return point
+
+
 def fit(points):
     """Fit value = VCM + G (vin - VCM) - d D + O to (d, vin, value) triples.
 
@@ -43,11 +52,7 @@ def fit(points):
         raise ValueError("no points")
     rows, values, inputs = [], [], {decision: [] for decision in DECISIONS}
     for point in points:
-        if not isinstance(point, (tuple, list)) or len(point) != 3:
-            raise ValueError(f"{point!r} is not a (decision, vin, value) triple")
-        decision, vin, value = point
-        if isinstance(decision, bool) or decision not in DECISIONS:
-            raise ValueError(f"decision {decision!r} is not one of {DECISIONS}")
+        decision, vin, value = _triple(point, "value")
         vin = _number(vin, "vin")
         if not INPUT_LOW <= vin <= INPUT_HIGH:
             raise ValueError(f"vin {vin} V is outside {INPUT_LOW}..{INPUT_HIGH} V")
@@ -76,11 +81,7 @@ def _by_input(points, order):
         raise ValueError(f"no {order} nulls")
     found = {}
     for point in points:
-        if not isinstance(point, (tuple, list)) or len(point) != 3:
-            raise ValueError(f"{point!r} is not a (decision, vin, null) triple")
-        decision, vin, null = point
-        if isinstance(decision, bool) or decision not in DECISIONS:
-            raise ValueError(f"decision {decision!r} is not one of {DECISIONS}")
+        decision, vin, null = _triple(point, "null")
         key = (decision, _number(vin, "vin"))
         if key in found:
             raise ValueError(f"{order} nulls hold d = {decision}, vin {vin} V twice")
