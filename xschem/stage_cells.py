@@ -240,7 +240,7 @@ def zcstage(path):
 
     # ramp
     sch.group("ramp source with switched cascodes")
-    sch.pfet("MRAMP", "VDD", "VBP", "RAMP_S", 36, 1, "9:1 mirror of the bias diode, 6.75 uA, for the drawn ramp load", nf=4)
+    sch.pfet("MRAMP", "VDD", "VBP", "RAMP_S", 36, 1, "9:1 mirror of the bias diode, about 6.8 uA, for the drawn ramp load", nf=4)
     sch.pfet("MCASOUT", "RAMP_S", "CAS_OUT", "OUT", 4, 0.3, "small gate, small kick on VBPC", nf=2)
     sch.pfet("MCASDUMP", "RAMP_S", "CAS_DUMP", "VSS", 4, 0.3, "same as MCASOUT", nf=2)
     sch.nor("ON", ["RAMP_N", "FIRE"], "ON")
@@ -272,7 +272,7 @@ def zcstage(path):
     sch.pfet("MPCLOAD1", "VDD", "MIR_D", "MIR_D", 1.2, 0.6, "mirror, its offset divided by a gain of 16", lvt=True)
     sch.pfet("MPCLOAD2", "VDD", "MIR_D", "MIR_O", 1.2, 0.6, "mirror, its offset divided by a gain of 16", lvt=True)
     sch.nfet("MPCLAMP", "MIR_O", "MIR_O", "MIR_D", 0.42, 0.5, "limits the idle swing of MIR_O", lvt=True)
-    # output stage: a copy of the mirror load against a 1 uA sink, so it trips close to
+    # output stage: a copy of the mirror load against a 2 uA sink, so it trips close to
     # balance at every corner. DET_Q has no feedback and one dc solution, and a static
     # nand latch holds the fire, because a regenerative pull-up on DET_Q gave the node two
     # states that a long time step could jump between with nothing driving it
