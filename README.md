@@ -131,7 +131,7 @@ CPU time of one run, one thread each, from the analysis time in the run logs of 
 | residue | 33 us | 14.8 (tt), 16.7 (ss_cold), 14.9 (ff_hot) | 5 |
 | timing | 17 us | 4.7 (ss_cold) | 2 |
 
-Every bench misses its CPU budget, and the sign-off run does not end within CI's 120 minutes on 8 cores: its simulations add up to about 1800 us of circuit time at 35 to 45 CPU seconds per microsecond under load. Each phase edge costs about 700 time points, because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges, and ngspice cannot lift its step limit over the idle cycles. The signoff command dispatches runs in the order of the specification's rows, so the testmode runs start last. A reltol of 1e-4 cuts the stage bench's time by about 40%, but the schematic stage then reads 2.08% of gain error against 0.125%, so it is not used. A 5 ns step limit saved no time and gave 15.2% on the schematic stage.
+Every bench misses its CPU budget, and the sign-off run is not expected to end within CI's 120 minutes on 8 cores (the run of 9238d09 had not ended after 93 minutes, with its testmode runs about a fifth done): its simulations add up to about 1800 us of circuit time at 35 to 45 CPU seconds per microsecond under load. Each phase edge costs about 700 time points, because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges, and ngspice cannot lift its step limit over the idle cycles. The signoff command dispatches runs in the order of the specification's rows, so the testmode runs start last. A reltol of 1e-4 cuts the stage bench's time by about 40%, but the schematic stage then reads 2.08% of gain error against 0.125%, so it is not used. A 5 ns step limit saved no time and gave 15.2% on the schematic stage.
 
 ## Repository
 
