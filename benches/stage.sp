@@ -43,6 +43,10 @@ rswap swap_drive swap 50
 xcore vin refp cm refn ibias clk vtest bias_en runa runb track frc fhi flo test swap
 + hia loa hib lob vdd 0 unazca_core
 
+* the step limit bounds the error on the ramps, and the six gains moved by at most
+* 0.011% between trtol 7 and 20, which takes a fifth fewer time points
+.options trtol=20
+
 * controller outputs through 50 ohm
 vruna runa_drive 0 pwl(0 {vdd} 1001.000n {vdd} 1002.000n 0 16001.000n 0 16002.000n {vdd} 17001.000n {vdd} 17002.000n 0 18001.000n 0 18002.000n {vdd} 19001.000n {vdd} 19002.000n 0 20001.000n 0 20002.000n {vdd} 21001.000n {vdd} 21002.000n 0 22001.000n 0 22002.000n {vdd} 23001.000n {vdd} 23002.000n 0 24001.000n 0 24002.000n {vdd} 25001.000n {vdd} 25002.000n 0 26001.000n 0 26002.000n {vdd} 27001.000n {vdd} 27002.000n 0)
 rruna runa_drive runa 50

@@ -117,7 +117,7 @@ The schematics are typed out by `xschem/stage_cells.py` (zcstage, biasgen) and `
 
 The stage, residue and timing decks are typed out by `benches/stage_benches.py`. They run the analog core from a 1 MHz clock through the phase generator, with the controller's mode inputs as sources that change at the controller's clock edges, and load each stage input with its real comparator pair. Benches feed VIN through 1 kOhm, each reference through 100 Ohm with 100 pF at the pin, CLK with 1 ns edges through 50 Ohm, and IBIAS as 1 uA with 10 MOhm and 1 pF. Every ngspice run uses one thread and saves only the nodes that it measures. Short benches of the leaf cells are in benches/blocks/.
 
-The converter benches run at reltol 1e-4 and trtol 1 with a 2 ns step limit, because the overshoot depended on the time step at trtol 7. The convert bench at ff_hot gave the same codes with the step limit at 2 ns and at 1 ns (schematic stage, `signoff sim` runs, worst error 0.5 LSB and offset 39.16 mV in both). The testmode bench runs at trtol 7 in the sign-off run, because at trtol 1 it takes 81 CPU minutes a corner and the three corners would not end within CI's time. Its figures there are not converged. At trtol 1 with a 2 ns step limit, at tt on the drawn stage, the swapped procedure read 0.170% of gain error and 0.058 mV of offset error, and its six direct-order nulls came out the same with the step limit at 1 ns (a run of those six searches alone), with the probed residues within 36 uV. The stage, residue and timing benches run at reltol 1e-5 with a 2.5 ns step limit and agreed with 1.25 ns on the schematic stage. On the drawn stage of two rows, before the last changes to the schematic, the timing bench at ss_cold gave 419.61 and 419.59 ns and 43.917 and 43.903 mV at 2.5 and 1.25 ns, the stage bench at tt 0.501 and 0.496%, and the residue bench 0.170 and 0.148 mV (tt), 0.080 and 0.072 mV (ss_cold) and 0.104 and 0.096 mV (ff_hot). The figures of the final revision in the results table were not run again with the step limit halved. A reltol of 1e-4 in the stage bench moved the schematic stage's gain error from 0.125 to 2.08%, so those benches keep 1e-5.
+The converter benches run at reltol 1e-4 and trtol 1 with a 2 ns step limit, because the overshoot depended on the time step at trtol 7. The convert bench at ff_hot gave the same codes with the step limit at 2 ns and at 1 ns (schematic stage, `signoff sim` runs, worst error 0.5 LSB and offset 39.16 mV in both). The testmode bench runs at trtol 7 in the sign-off run, because at trtol 1 it takes 81 CPU minutes a corner and the three corners would not end within CI's time. Its figures there are not converged. At trtol 1 with a 2 ns step limit, at tt on the drawn stage, the swapped procedure read 0.170% of gain error and 0.058 mV of offset error, and its six direct-order nulls came out the same with the step limit at 1 ns (a run of those six searches alone), with the probed residues within 36 uV. The stage, residue and timing benches run at reltol 1e-5 with a 2.5 ns step limit and agreed with 1.25 ns on the schematic stage. Every simulation bypasses devices whose terminal voltages have not moved (ngspice's bypass option), and the stage bench runs at trtol 20. On the drawn stage at tt, sample 1, its gain error read 0.1147% and 0.1202% at step limits of 2.5 and 1.25 ns with both, against 0.1131% without them (runs on copies of a sign-off run folder). On the drawn stage of two rows, before the last changes to the schematic, the timing bench at ss_cold gave 419.61 and 419.59 ns and 43.917 and 43.903 mV at 2.5 and 1.25 ns, the stage bench at tt 0.501 and 0.496%, and the residue bench 0.170 and 0.148 mV (tt), 0.080 and 0.072 mV (ss_cold) and 0.104 and 0.096 mV (ff_hot). The figures of the final revision in the results table were not run again with the step limit halved. A reltol of 1e-4 in the stage bench moved the schematic stage's gain error from 0.125 to 2.08%, so those benches keep 1e-5.
 
 `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges that the sign-off corners leave out (ss at 1.62 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors), and the whole converter at tt from -40 to 85 C with a trim taken at 27 C. It writes `doc/crossings.rst`, a generated file, from `signoff/crossings.toml`.
 
