@@ -10,23 +10,33 @@ The diagram is drawn by `scripts/block_diagram.py`.
 
 ## Results
 
-The stage is drawn, and the converter's rows are judged with its extracted netlist. The figures below come from the CI run of commit 9238d09 (`.ci/run` in a fresh clone with an empty HOME, started in the working session) where that run had reached them, and otherwise from single-bench `signoff sim` runs, one ngspice process each, as the source column says. That CI run had not printed its verdict when the session ended, so no verdict line is quoted here. The model and the logic flow are not built yet. Open rows stand in `signoff/pending` with their reasons.
+The stage is drawn, and the converter's rows are judged with its extracted netlist. The figures below come from the CI run of commit 3ad05dd (`.ci/run` in a fresh clone with an empty HOME, started in the working session), unless the source column names another run. Both configurations ended with `SIGNOFF OPEN`, and `make check` took 5729 s. The converter's last line was
+
+    SIGNOFF OPEN unazca (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+
+and the drawn stage's
+
+    SIGNOFF OPEN zcstage (not signed off): 4 passed; open: spec; not applicable: lock, lef, rebuilt, goals
+
+so neither is signed off. The model and the logic flow are not built yet. Open rows stand in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| codes_typical, worst code error after trim | 1 LSB at tt | 0.675 LSB | | | extracted stage, convert, CI run of 9238d09 |
-| codes, worst code error after trim | 2 LSB | 0.675 LSB | 0.750 LSB | 1.300 LSB | extracted stage, convert, CI run of 9238d09 |
-| offset before trim | 80 mV | 63.1 mV | 49.4 mV | 70.9 mV | extracted stage, convert, CI run of 9238d09 |
-| stage gain error, worse stage | 0.2% | 0.090 to 0.152% in 10 seeds | 0.052 to 0.178% in 10 seeds | 0.074 to 0.140% in 10 seeds | extracted stage, stage, CI run of 9238d09 |
-| stage gain error, drawn stage alone, no mismatch | 0.2% | 0.115% | 0.103% | 0.100% | extracted stage, `signoff/zcstage.toml` in the CI run of 9238d09 |
-| residue nonlinearity | 0.5 mV | 0.129 mV | 0.075 mV | 0.144 mV | extracted stage, residue, CI run of 9238d09 |
-| detector firing for a 1.2 V residue | 400 ns at ss_cold | | 386.36 ns | | extracted stage, timing, CI run of 9238d09 |
-| overshoot | 50 mV at ss_cold | | 42.389 mV | | extracted stage, timing, CI run of 9238d09 |
-| testmode gain | 0.1% | 0.170%, open | not seen | not seen | extracted stage, testmode at trtol 1, `signoff sim` on the test-path branch |
-| testmode offset | 2 mV | 0.058 mV | not seen | not seen | extracted stage, testmode at trtol 1, `signoff sim` on the test-path branch, offset read afterwards from its log |
-| test comparator's level shift, 3 seeds | 0.2 mV | 0.762, 0.518 and 0.116 mV, open | | | strongarm_levels, CI run of 9238d09 |
-| power at 50 kS/s | 40 uW at tt | 33.6 uW | | | extracted stage, power with the gate-level controller, CI run of 9238d09 |
-| zcstage alone: DRC, LVS | zero errors, match | clean, match | | | layout, `signoff/zcstage.toml` in the CI run of 9238d09 |
+| codes_typical, worst code error after trim | 1 LSB at tt | 0.750 LSB | | | extracted stage, convert |
+| codes, worst code error after trim | 2 LSB | 0.750 LSB | 0.750 LSB | 1.300 LSB | extracted stage, convert |
+| offset before trim | 80 mV | 63.1 mV | 49.4 mV | 70.9 mV | extracted stage, convert |
+| stage gain error, worse stage | 0.2% | 0.088 to 0.152% in 10 seeds | 0.052 to 0.184% in 10 seeds | 0.077 to 0.142% in 10 seeds | extracted stage, stage |
+| stage gain error, drawn stage alone, no mismatch | 0.2% | 0.119% | 0.116% | 0.099% | extracted stage, `signoff/zcstage.toml` |
+| residue nonlinearity | 0.5 mV | 0.130 mV | 0.073 mV | 0.142 mV | extracted stage, residue |
+| detector firing for a 1.2 V residue | 400 ns at ss_cold | | 386.36 ns | | extracted stage, timing |
+| overshoot | 50 mV at ss_cold | | 42.397 mV | | extracted stage, timing |
+| testmode gain | 0.1% | 0.236%, open | 0.525%, open | 0.044% | extracted stage, testmode at trtol 7, not converged |
+| testmode gain, converged | 0.1% | 0.170%, open | not run | not run | extracted stage, testmode at trtol 1, `signoff sim` on the test-path branch, before device bypass |
+| testmode offset | 2 mV | 0.042 mV | 0.067 mV | 0.115 mV | extracted stage, testmode at trtol 7, not converged |
+| test comparator's level shift, 3 seeds | 0.2 mV | 0.759, 0.523 and 0.117 mV, open | | | strongarm_levels |
+| power at 50 kS/s | 40 uW at tt | 33.1 uW | | | extracted stage, power with the gate-level controller |
+| zcstage alone: DRC, LVS | zero errors, match | clean, match | | | layout, `signoff/zcstage.toml` |
+| planted faults | caught | ramp_cascode and mim_unit caught | | | `signoff/unazca.toml` and `signoff/zcstage.toml` |
 
 The drawn stage first read its gain 0.5 to 0.8% low. The cause was the top-plate switch opening late on the drawn wiring of its two minimum SAMPE inverters, which are now three times minimum (see the design failures). On the schematic stage the earlier benches gave codes within 0.5 LSB at ff_hot with the step limit at 2 ns and at 1 ns, a firing time of 355.1 ns with 17.8 mV of overshoot at ss_cold, and a stage gain error of 0.125% at tt without mismatch.
 
@@ -117,21 +127,33 @@ The schematics are typed out by `xschem/stage_cells.py` (zcstage, biasgen) and `
 
 The stage, residue and timing decks are typed out by `benches/stage_benches.py`. They run the analog core from a 1 MHz clock through the phase generator, with the controller's mode inputs as sources that change at the controller's clock edges, and load each stage input with its real comparator pair. Benches feed VIN through 1 kOhm, each reference through 100 Ohm with 100 pF at the pin, CLK with 1 ns edges through 50 Ohm, and IBIAS as 1 uA with 10 MOhm and 1 pF. Every ngspice run uses one thread and saves only the nodes that it measures. Short benches of the leaf cells are in benches/blocks/.
 
-The converter benches run at reltol 1e-4 and trtol 1 with a 2 ns step limit, because the overshoot depended on the time step at trtol 7. The convert bench at ff_hot gave the same codes with the step limit at 2 ns and at 1 ns (schematic stage, `signoff sim` runs, worst error 0.5 LSB and offset 39.16 mV in both). The testmode bench runs at trtol 7 in the sign-off run, because at trtol 1 it takes 81 CPU minutes a corner and the three corners would not end within CI's time. Its figures there are not converged. At trtol 1 with a 2 ns step limit, at tt on the drawn stage, the swapped procedure read 0.170% of gain error and 0.058 mV of offset error, and its six direct-order nulls came out the same with the step limit at 1 ns (a run of those six searches alone), with the probed residues within 36 uV. The stage, residue and timing benches run at reltol 1e-5 with a 2.5 ns step limit and agreed with 1.25 ns on the schematic stage. Every simulation bypasses devices whose terminal voltages have not moved (ngspice's bypass option), and the stage bench runs at trtol 20. On the drawn stage at tt, sample 1, its gain error read 0.1147% and 0.1202% at step limits of 2.5 and 1.25 ns with both, against 0.1131% without them (runs on copies of a sign-off run folder). On the drawn stage of two rows, before the last changes to the schematic, the timing bench at ss_cold gave 419.61 and 419.59 ns and 43.917 and 43.903 mV at 2.5 and 1.25 ns, the stage bench at tt 0.501 and 0.496%, and the residue bench 0.170 and 0.148 mV (tt), 0.080 and 0.072 mV (ss_cold) and 0.104 and 0.096 mV (ff_hot). The figures of the final revision in the results table were not run again with the step limit halved. A reltol of 1e-4 in the stage bench moved the schematic stage's gain error from 0.125 to 2.08%, so those benches keep 1e-5.
+The converter benches run at reltol 1e-4 and trtol 1 with a 2 ns step limit, because the overshoot depended on the time step at trtol 7. The stage, residue and timing benches run at reltol 1e-5 with a 2.5 ns step limit, and the stage bench at trtol 20. Every simulation bypasses devices whose terminal voltages have not moved (ngspice's bypass option), which cut the stage bench's device evaluation by 30%. A reltol of 1e-4 in the stage bench moved the schematic stage's gain error from 0.125 to 2.08%, so those benches keep 1e-5. The testmode bench runs at trtol 7 in the sign-off run, because at trtol 1 it took 81 CPU minutes a corner. Its figures there are not converged.
+
+The figures of commit 3ad05dd were run again with the step limit halved, one bench at one corner, on the drawn stage:
+
+| bench | corner | at the sign-off step limit | at half of it | run |
+|---|---|---|---|---|
+| convert | tt | codes 334, 355, 744, 1153, 1564, 1953 at 2 ns | the same codes at 1 ns | ngspice on a copy of a sign-off run folder |
+| stage | tt, sample 1 | 0.1147% at 2.5 ns | 0.1202% at 1.25 ns | ngspice on a copy of a sign-off run folder |
+| residue | tt | 0.130 mV at 2.5 ns | 0.119 mV at 1.25 ns | `signoff sim --at step_max=1.25n` |
+| timing | ss_cold | 386.36 ns and 42.397 mV at 2.5 ns | 386.35 ns and 42.386 mV at 1.25 ns | `signoff sim --at step_max=1.25n` |
+
+The stage bench at tt, sample 1, read 0.1131% without bypass and at trtol 7. Its six gains move by up to 0.011% between those settings, which is the stage bench's numerical resolution. At trtol 1 with a 2 ns step limit, at tt on the drawn stage and before device bypass, the testmode procedure read 0.170% of gain error and 0.058 mV of offset error, and its six direct-order nulls came out the same with the step limit at 1 ns, with the probed residues within 36 uV. The other corners of the convert, residue and stage benches were not run again at half the step.
 
 `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges that the sign-off corners leave out (ss at 1.62 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors), and the whole converter at tt from -40 to 85 C with a trim taken at 27 C. It writes `doc/crossings.rst`, a generated file, from `signoff/crossings.toml`.
 
-CPU time of one run, one thread each, from the analysis time in the run logs of the CI run of commit 9238d09, with 11 to 14 runs sharing the 8 cores, and of `signoff sim` runs where that run had not reached a bench:
+CPU time of one run, one thread each, from the analysis time in the run logs of the CI run of commit 3ad05dd, with 8 to 12 runs sharing the 8 cores for most of it:
 
 | bench | simulated time | CPU minutes per run | budget |
 |---|---|---|---|
-| convert | 136 us | 63.7 (tt), 67.7 (ss_cold), 61.1 (ff_hot) | 15 |
-| stage, per sample | 27.5 us | 14.7 to 17.7 | 3 |
-| testmode | 94 one-cycle frames | 81 (tt, trtol 1, `signoff sim` on the test-path branch); at trtol 7 it simulated 23 of about 103 us in 18 minutes under the CI run's load | 40 |
-| residue | 33 us | 14.8 (tt), 16.7 (ss_cold), 14.9 (ff_hot) | 5 |
-| timing | 17 us | 4.7 (ss_cold) | 2 |
+| convert | 136 us | 52.8 (tt), 56.6 (ss_cold), 52.2 (ff_hot) | 15 |
+| stage, per sample | 27.5 us | 5.5 to 13.9, 9.1 on average over 33 runs | 3 |
+| testmode | 94 one-cycle frames | 38.5 (tt), 39.8 (ss_cold), 36.2 (ff_hot), at trtol 7 | 40 |
+| residue | 33 us | 13.8 (tt), 14.5 (ss_cold), 13.2 (ff_hot) | 5 |
+| timing | 17 us | 3.6 (ss_cold) | 2 |
+| power | 2 frames | 11.0 (tt) | |
 
-Every bench misses its CPU budget, and the sign-off run is not expected to end within CI's 120 minutes on 8 cores (the run of 9238d09 had not ended after 93 minutes, with its testmode runs about a fifth done): its simulations add up to about 1800 us of circuit time at 35 to 45 CPU seconds per microsecond under load. Each phase edge costs about 700 time points, because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges, and ngspice cannot lift its step limit over the idle cycles. The signoff command dispatches runs in the order of the specification's rows, so the testmode runs start last. A reltol of 1e-4 cuts the stage bench's time by about 40%, but the schematic stage then reads 2.08% of gain error against 0.125%, so it is not used. A 5 ns step limit saved no time and gave 15.2% on the schematic stage.
+The run's benches took about 640 CPU minutes. The sign-off run ended within CI's 120 minutes, but not within the 60 minutes that the CPU budgets aim at, and every bench except testmode at trtol 7 misses its budget. Under full load a run takes about twice its CPU time alone. Each phase edge costs about 700 time points in the 35 ns after it, because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges, and three quarters of the time goes into the device equations. ngspice cannot lift its step limit over the idle cycles. The signoff command dispatches runs in the order of the specification's rows, so the three testmode runs started 53 minutes in, after every stage run, and ended last.
 
 ## Repository
 
