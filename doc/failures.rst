@@ -157,7 +157,7 @@ Loose tolerance in the stage benches
    To save time the stage bench was run at reltol 1e-4. The drawn stage at tt read 0.756% against 0.743% at reltol 1e-5, but the schematic stage read 2.08% against 0.125%, with stage B's gain at d = -1 at 2.042, and 15.2% with a 5 ns step limit at reltol 1e-5. The stage benches keep reltol 1e-5 and the 2.5 ns step limit.
 
 Sign-off run longer than CI
-   The sign-off run of the drawn stage did not end within CI's 120 minutes. Its simulations took about 850 CPU minutes on the 8 cores, and under full load each run takes about twice its CPU time alone. In the stage bench three quarters of the time went into the device equations, and the time points crowd into the 35 ns after each clock edge, where the phase generator, the switch drivers and the comparators switch in turn. Every simulation now bypasses devices whose terminal voltages have not moved (ngspice's bypass option), which cut the stage bench's load time by 30%. The stage bench also runs at trtol 20 with its 2.5 ns step limit kept, which took 21% fewer time points. On the drawn stage at tt, sample 1, with four other runs beside it, the bench took 764 s as it was and 440 s with both changes. Its gain error read 0.1131% as it was, 0.1139% with bypass, and 0.1147% with both changes, and 0.1202% with both at a 1.25 ns step limit. With both changes the CI run of commit 3ad05dd took 5729 s for `make check`, inside the 120 minutes but not the 60 that the benches' CPU budgets aim at. The stage runs averaged 9.1 CPU minutes against 3, and the testmode runs, dispatched after every stage run, ended last.
+   The sign-off run of the drawn stage did not end within CI's 120 minutes. Its simulations took about 850 CPU minutes on the 8 cores, and under full load each run takes about twice its CPU time alone. In the stage bench three quarters of the time went into the device equations, and the time points crowd into the 35 ns after each clock edge, where the phase generator, the switch drivers and the comparators switch in turn. Every simulation now bypasses devices whose terminal voltages have not moved (ngspice's bypass option), which cut the stage bench's load time by 30%. The stage bench also runs at trtol 20 with its 2.5 ns step limit kept, which took 21% fewer time points. On the drawn stage at tt, sample 1, with four other runs beside it, the bench took 764 s as it was and 440 s with both changes. Its gain error read 0.1131% as it was, 0.1139% with bypass, and 0.1147% with both changes, and 0.1202% with both at a 1.25 ns step limit. With both changes the CI run of commit 3ad05dd took 5729 s for ``make check``, inside the 120 minutes but not the 60 that the benches' CPU budgets aim at. The stage runs averaged 9.1 CPU minutes against 3, and the testmode runs, dispatched after every stage run, ended last.
 
 Converter
 ---------
