@@ -196,5 +196,5 @@ Low-threshold pfet below its shortest length
    A pfet_01v8_lvt of L = 0.15 um has no model in the kit, and ngspice stopped with no valid model name. The swap gates' pfets are 0.35 um long.
 
 Tester's gain after the swap
-   On the drawn stage at tt the swapped procedure reads 0.170% of gain error (0.162% in one order), with the search converged at trtol 1 and the same six direct nulls at 2 ns and 1 ns. Without mismatch the comparator's own offset is zero, so the remainder is the test path's offset, the part of the strobe kick that differs between INB and CMPIN. It moves by +0.08, +0.45 and +0.44 mV between the two residue levels for d = -1, 0 and +1, because the DAC switch behind INB differs. This is open.
+   On the drawn stage at tt the swapped procedure reads 0.170% of gain error (0.162% in one order), with the search converged at trtol 1 and the same six direct nulls at 2 ns and 1 ns. Without mismatch the comparator's own offset is zero, so the remainder is the test path's offset, the part of the strobe kick that differs between INB and CMPIN. It moves by +0.08, +0.45 and +0.44 mV between the two residue levels for d = -1, 0 and +1, because the DAC switch behind INB differs. With device bypass, at trtol 1, the procedure reads 0.196% at tt, 0.534% at ss_cold and 0.046% at ff_hot. This is open.
 

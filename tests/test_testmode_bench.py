@@ -131,7 +131,7 @@ def test_deck_runs_every_search_for_its_steps(tmp_path):
     steps = sum(steps for _, steps, _ in testmode_bench.PLAN)
     fallbacks = sum(1 for _, _, centre in testmode_bench.PLAN if centre is not None)
     assert text.count("if v(tdec)") == steps + fallbacks * testmode_bench.STEPS
-    assert "0 2.0n" in text and ".options xtrtol=7" in text
+    assert "0 2.0n" in text and ".options xtrtol=1" in text
     assert text.count("let null_") == 2 * len(testmode_bench.SEARCHES)
 
     # one change of order, with HALT low for one cycle and FORCE at 11 as it rises

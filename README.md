@@ -10,7 +10,7 @@ The diagram is drawn by `scripts/block_diagram.py`.
 
 ## Results
 
-The stage is drawn, and the converter's rows are judged with its extracted netlist. The figures below come from the CI run of commit 3ad05dd (`.ci/run` in a fresh clone with an empty HOME, started in the working session), unless the source column names another run. Both configurations ended with `SIGNOFF OPEN`, and `make check` took 5729 s. The converter's last line was
+The stage is drawn, and the converter's rows are judged with its extracted netlist. The figures below come from the CI run of commit 3ad05dd (`.ci/run` in a fresh clone with an empty HOME, started in the working session), unless the source column names another run. The only later change to a simulation is the testmode bench's trtol. Both configurations ended with `SIGNOFF OPEN`, and `make check` took 5729 s. The converter's last line was
 
     SIGNOFF OPEN unazca (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 
@@ -30,9 +30,8 @@ so neither is signed off. The model and the logic flow are not built yet. Open r
 | residue nonlinearity | 0.5 mV | 0.130 mV | 0.073 mV | 0.142 mV | extracted stage, residue |
 | detector firing for a 1.2 V residue | 400 ns at ss_cold | | 386.36 ns | | extracted stage, timing |
 | overshoot | 50 mV at ss_cold | | 42.397 mV | | extracted stage, timing |
-| testmode gain | 0.1% | 0.236%, open | 0.525%, open | 0.044% | extracted stage, testmode at trtol 7, not converged |
-| testmode gain, converged | 0.1% | 0.170%, open | not run | not run | extracted stage, testmode at trtol 1, `signoff sim` on the test-path branch, before device bypass |
-| testmode offset | 2 mV | 0.042 mV | 0.067 mV | 0.115 mV | extracted stage, testmode at trtol 7, not converged |
+| testmode gain | 0.1% | 0.196%, open | 0.534%, open | 0.046% | extracted stage, testmode at trtol 1, ngspice on copies of the sign-off run's testmode folders |
+| testmode offset | 2 mV | 0.0005 mV | 0.108 mV | 0.023 mV | extracted stage, testmode at trtol 1, ngspice on copies of the sign-off run's testmode folders |
 | test comparator's level shift, 3 seeds | 0.2 mV | 0.759, 0.523 and 0.117 mV, open | | | strongarm_levels |
 | power at 50 kS/s | 40 uW at tt | 33.1 uW | | | extracted stage, power with the gate-level controller |
 | zcstage alone: DRC, LVS | zero errors, match | clean, match | | | layout, `signoff/zcstage.toml` |
@@ -127,7 +126,7 @@ The schematics are typed out by `xschem/stage_cells.py` (zcstage, biasgen) and `
 
 The stage, residue and timing decks are typed out by `benches/stage_benches.py`. They run the analog core from a 1 MHz clock through the phase generator, with the controller's mode inputs as sources that change at the controller's clock edges, and load each stage input with its real comparator pair. Benches feed VIN through 1 kOhm, each reference through 100 Ohm with 100 pF at the pin, CLK with 1 ns edges through 50 Ohm, and IBIAS as 1 uA with 10 MOhm and 1 pF. Every ngspice run uses one thread and saves only the nodes that it measures. Short benches of the leaf cells are in benches/blocks/.
 
-The converter benches run at reltol 1e-4 and trtol 1 with a 2 ns step limit, because the overshoot depended on the time step at trtol 7. The stage, residue and timing benches run at reltol 1e-5 with a 2.5 ns step limit, and the stage bench at trtol 20. Every simulation bypasses devices whose terminal voltages have not moved (ngspice's bypass option), which cut the stage bench's device evaluation by 30%. A reltol of 1e-4 in the stage bench moved the schematic stage's gain error from 0.125 to 2.08%, so those benches keep 1e-5. The testmode bench runs at trtol 7 in the sign-off run, because at trtol 1 it took 81 CPU minutes a corner. Its figures there are not converged.
+The converter benches run at reltol 1e-4 and trtol 1 with a 2 ns step limit, because the overshoot depended on the time step at trtol 7. The stage, residue and timing benches run at reltol 1e-5 with a 2.5 ns step limit, and the stage bench at trtol 20. Every simulation bypasses devices whose terminal voltages have not moved (ngspice's bypass option), which cut the stage bench's device evaluation by 30%. A reltol of 1e-4 in the stage bench moved the schematic stage's gain error from 0.125 to 2.08%, so those benches keep 1e-5. The testmode bench runs at trtol 1. The CI run of 3ad05dd still took it at trtol 7, where its figures were not converged (0.236, 0.525 and 0.044% of gain error at tt, ss_cold and ff_hot) and its nulls lay up to 0.49 mV from those at trtol 1. Its decks from that run, run again by hand with trtol 1 and the kit's ngspice settings, give the testmode rows in the results table, at 40 to 43 CPU minutes a corner with three runs sharing the cores.
 
 The figures of commit 3ad05dd were run again with the step limit halved, one bench at one corner, on the drawn stage:
 
@@ -138,7 +137,7 @@ The figures of commit 3ad05dd were run again with the step limit halved, one ben
 | residue | tt | 0.130 mV at 2.5 ns | 0.119 mV at 1.25 ns | `signoff sim --at step_max=1.25n` |
 | timing | ss_cold | 386.36 ns and 42.397 mV at 2.5 ns | 386.35 ns and 42.386 mV at 1.25 ns | `signoff sim --at step_max=1.25n` |
 
-The stage bench at tt, sample 1, read 0.1131% without bypass and at trtol 7. Its six gains move by up to 0.011% between those settings, which is the stage bench's numerical resolution. At trtol 1 with a 2 ns step limit, at tt on the drawn stage and before device bypass, the testmode procedure read 0.170% of gain error and 0.058 mV of offset error, and its six direct-order nulls came out the same with the step limit at 1 ns, with the probed residues within 36 uV. The other corners of the convert, residue and stage benches were not run again at half the step.
+The stage bench at tt, sample 1, read 0.1131% without bypass and at trtol 7. Its six gains move by up to 0.011% between those settings, which is the stage bench's numerical resolution. Before device bypass, at trtol 1 at tt, the testmode procedure read 0.170% of gain error against 0.196% with it, and its six direct-order nulls came out the same with the step limit at 1 ns, with the probed residues within 36 uV. The other corners of the convert, residue and stage benches were not run again at half the step.
 
 `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges that the sign-off corners leave out (ss at 1.62 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors), and the whole converter at tt from -40 to 85 C with a trim taken at 27 C. It writes `doc/crossings.rst`, a generated file, from `signoff/crossings.toml`.
 
@@ -148,12 +147,12 @@ CPU time of one run, one thread each, from the analysis time in the run logs of 
 |---|---|---|---|
 | convert | 136 us | 52.8 (tt), 56.6 (ss_cold), 52.2 (ff_hot) | 15 |
 | stage, per sample | 27.5 us | 5.5 to 13.9, 9.1 on average over 33 runs | 3 |
-| testmode | 94 one-cycle frames | 38.5 (tt), 39.8 (ss_cold), 36.2 (ff_hot), at trtol 7 | 40 |
+| testmode | 94 one-cycle frames | 38.5 (tt), 39.8 (ss_cold), 36.2 (ff_hot), at trtol 7; 43.1, 43.0 and 40.4 at trtol 1 in the hand runs | 40 |
 | residue | 33 us | 13.8 (tt), 14.5 (ss_cold), 13.2 (ff_hot) | 5 |
 | timing | 17 us | 3.6 (ss_cold) | 2 |
 | power | 2 frames | 11.0 (tt) | |
 
-The run's benches took about 640 CPU minutes. The sign-off run ended within CI's 120 minutes, but not within the 60 minutes that the CPU budgets aim at, and every bench except testmode at trtol 7 misses its budget. Under full load a run takes about twice its CPU time alone. Each phase edge costs about 700 time points in the 35 ns after it, because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges, and three quarters of the time goes into the device equations. ngspice cannot lift its step limit over the idle cycles. The signoff command dispatches runs in the order of the specification's rows, so the three testmode runs started 53 minutes in, after every stage run, and ended last.
+The run's benches took about 640 CPU minutes. The sign-off run ended within CI's 120 minutes, but not within the 60 minutes that the CPU budgets aim at, and every bench misses its budget. Under full load a run takes about twice its CPU time alone. Each phase edge costs about 700 time points in the 35 ns after it, because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges, and three quarters of the time goes into the device equations. ngspice cannot lift its step limit over the idle cycles. The signoff command dispatches runs in the order of the specification's rows, so the three testmode runs started 53 minutes in, after every stage run, and ended last.
 
 ## Repository
 
