@@ -126,7 +126,7 @@ The schematics are typed out by `xschem/stage_cells.py` (zcstage, biasgen) and `
 
 The stage, residue and timing decks are typed out by `benches/stage_benches.py`. They run the analog core from a 1 MHz clock through the phase generator, with the controller's mode inputs as sources that change at the controller's clock edges, and load each stage input with its real comparator pair. Benches feed VIN through 1 kOhm, each reference through 100 Ohm with 100 pF at the pin, CLK with 1 ns edges through 50 Ohm, and IBIAS as 1 uA with 10 MOhm and 1 pF. Every ngspice run uses one thread and saves only the nodes that it measures. Short benches of the leaf cells are in benches/blocks/.
 
-The converter benches run at reltol 1e-4 and trtol 1 with a 2 ns step limit, because the overshoot depended on the time step at trtol 7. The stage, residue and timing benches run at reltol 1e-5 with a 2.5 ns step limit, and the stage bench at trtol 20. Every simulation bypasses devices whose terminal voltages have not moved (ngspice's bypass option), which cut the stage bench's device evaluation by 30%. A reltol of 1e-4 in the stage bench moved the schematic stage's gain error from 0.125 to 2.08%, so those benches keep 1e-5. The testmode bench runs at trtol 1. The CI run of 3ad05dd still took it at trtol 7, where its figures were not converged (0.236, 0.525 and 0.044% of gain error at tt, ss_cold and ff_hot) and its nulls lay up to 0.49 mV from those at trtol 1. Its decks from that run, run again by hand with trtol 1 and the kit's ngspice settings, give the testmode rows in the results table, at 40 to 43 CPU minutes a corner with three runs sharing the cores.
+The converter benches run at reltol 1e-4 and trtol 1 with a 2 ns step limit, because the overshoot depended on the time step at trtol 7. The stage, residue and timing benches run at reltol 1e-5 with a 2.5 ns step limit, and the stage bench at trtol 20. Every simulation bypasses devices whose terminal voltages have not moved (ngspice's bypass option), which cut the stage bench's device evaluation by 30%. A reltol of 1e-4 in the stage bench moved the schematic stage's gain error from 0.125 to 2.08%, so those benches keep 1e-5. The testmode bench runs at trtol 1. The CI run of 3ad05dd still took it at trtol 7, where its figures were not converged (0.236, 0.525 and 0.044% of gain error at tt, ss_cold and ff_hot) and its nulls lay up to 0.49 mV from those at trtol 1. Its decks from that run, run again by hand with trtol 1 and the kit's ngspice settings, give the testmode rows in the results table, at 40 to 43 CPU minutes a corner with three runs sharing the cores. The committed bench, run alone by `signoff sim` at tt, gave the same 0.196% in 38.6 CPU minutes.
 
 The figures of commit 3ad05dd were run again with the step limit halved, one bench at one corner, on the drawn stage:
 
