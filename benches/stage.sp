@@ -44,7 +44,7 @@ xcore vin refp cm refn ibias clk vtest bias_en runa runb track frc fhi flo test 
 + hia loa hib lob vdd 0 unazca_core
 
 * the step limit bounds the error on the ramps, and the six gains moved by at most
-* 0.011% between trtol 7 and 20, which takes a fifth fewer time points
+* 0.015% between trtol 7 and 20 with bypass, which takes a fifth fewer time points
 .options trtol=20
 
 * controller outputs through 50 ohm

@@ -245,7 +245,7 @@ def stage_deck():
     lines = []
     header(lines, "* zcstage gain, stages a and b in the core, three decisions each")
     lines += ["", "* the step limit bounds the error on the ramps, and the six gains moved by at most",
-              "* 0.011% between trtol 7 and 20, which takes a fifth fewer time points", ".options trtol=20"]
+              "* 0.015% between trtol 7 and 20 with bypass, which takes a fifth fewer time points", ".options trtol=20"]
     mode_sources(lines, controller)
     vin_source(lines, plan[0][1], [(rise(c - 1) + VIN_MOVE, p[1]) for c, p in zip(cycles[1:], plan[1:])])
 
