@@ -136,10 +136,12 @@ The figures of commit 3ad05dd were run again with the step limit halved, one ben
 | stage | tt, sample 1 | 0.1147% at 2.5 ns | 0.1202% at 1.25 ns | ngspice on a copy of a sign-off run folder |
 | residue | tt | 0.130 mV at 2.5 ns | 0.119 mV at 1.25 ns | `signoff sim --at step_max=1.25n` |
 | residue | ff_hot | 0.142 mV at 2.5 ns | 0.154 mV at 1.25 ns | `signoff sim --at step_max=1.25n` |
+| residue | ss_cold | 0.073 mV at 2.5 ns | 0.092 mV at 1.25 ns | `signoff sim --at step_max=1.25n` |
 | stage, drawn stage alone, no mismatch | ss_cold | 0.116% at 2.5 ns | 0.125% at 1.25 ns | `signoff sim signoff/zcstage.toml --at step_max=1.25n` |
+| stage, drawn stage alone, no mismatch | ff_hot | 0.099% at 2.5 ns | 0.106% at 1.25 ns | `signoff sim signoff/zcstage.toml --at step_max=1.25n` |
 | timing | ss_cold | 386.36 ns and 42.397 mV at 2.5 ns | 386.35 ns and 42.386 mV at 1.25 ns | `signoff sim --at step_max=1.25n` |
 
-The stage bench at tt, sample 1, read 0.1131% without bypass and at trtol 7. Its six gains move by up to 0.011% between those settings, so the bench resolves gain to about 0.01%. Before device bypass, at trtol 1 at tt, the testmode procedure read 0.170% of gain error against 0.196% with it, and its six direct-order nulls came out the same with the step limit at 1 ns, with the probed residues within 36 uV. The convert bench at ss_cold and ff_hot, the residue bench at ss_cold, the stage bench at ff_hot and with mismatch at ss_cold and ff_hot, and the testmode bench with bypass were not run again at half the step.
+The stage bench at tt, sample 1, read 0.1131% without bypass and at trtol 7. Its six gains move by up to 0.011% between those settings, so the bench resolves gain to about 0.01%. Before device bypass, at trtol 1 at tt, the testmode procedure read 0.170% of gain error against 0.196% with it, and its six direct-order nulls came out the same with the step limit at 1 ns, with the probed residues within 36 uV. The convert bench at ss_cold and ff_hot, the stage bench with mismatch at ss_cold and ff_hot, and the testmode bench with bypass were not run again at half the step.
 
 `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges that the sign-off corners leave out (ss at 1.62 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors), and the whole converter at tt from -40 to 85 C with a trim taken at 27 C. It writes `doc/crossings.rst`, a generated file, from `signoff/crossings.toml`.
 
