@@ -5,7 +5,7 @@ CELLS := zcstage strongarm bootsw refladder biasgen phasegen testgate
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/unazca.toml
 
-.PHONY: convert setup netlists rtl layout check test signoff crossings clean
+.PHONY: convert setup netlists rtl layout check test signoff crossings model clean
 
 convert: setup netlists rtl layout
 	signoff sim $(CONFIG) convert --corner tt
@@ -51,6 +51,15 @@ check: test signoff
 
 crossings: setup netlists rtl
 	python3 scripts/crossings.py
+
+# The model bench converts on transistors besides its block runs, and with its fault it would take CI
+# past its time, so it runs here, one corner at a time, on a configuration that adds it to the converter's.
+MODEL_CORNER ?= tt
+
+model: setup netlists rtl layout
+	printf '%s\n' 'include = "signoff/unazca.toml"' 'name = "model"' '[[bench]]' 'name = "model"' \
+	  'command = "python3 -m unazca.model_bench"' 'minutes = 120' 'cell = ["zcstage", "strongarm", "bootsw", "refladder", "biasgen", "phasegen", "testgate"]' > build/model.toml
+	signoff sim build/model.toml model --corner $(MODEL_CORNER)
 
 clean:
 	rm -rf build

@@ -406,6 +406,20 @@ if db5 ne 0
   let failed = failed + 1
   echo stage b took $&db5 at input $&ib5, planned 0
 end
+if failed = 0
+  echo point a 0 0 $&ia0 $&oa0
+  echo point b 0 $&db0 $&ib0 $&ob0
+  echo point a 1 1 $&ia1 $&oa1
+  echo point b 1 $&db1 $&ib1 $&ob1
+  echo point a 2 -1 $&ia2 $&oa2
+  echo point b 2 $&db2 $&ib2 $&ob2
+  echo point a 3 0 $&ia3 $&oa3
+  echo point b 3 $&db3 $&ib3 $&ob3
+  echo point a 4 1 $&ia4 $&oa4
+  echo point b 4 $&db4 $&ib4 $&ob4
+  echo point a 5 -1 $&ia5 $&oa5
+  echo point b 5 $&db5 $&ib5 $&ob5
+end
 let worst = 0
 let g0 = (oa5 - oa2) / (ia5 - ia2)
 echo gain_am1 = $&g0

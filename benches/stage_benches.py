@@ -275,6 +275,12 @@ def stage_deck():
             "end",
         ]
 
+    # the raw points, from which the model bench fits each stage
+    lines.append("if failed = 0")
+    for k, (decision_a, _, _) in enumerate(plan):
+        lines += [f"  echo point a {k} {decision_a} $&ia{k} $&oa{k}", f"  echo point b {k} $&db{k} $&ib{k} $&ob{k}"]
+    lines.append("end")
+
     gains = []
     for d in (-1, 0, 1):
         i, j = [k for k, p in enumerate(plan) if p[0] == d]

@@ -1,0 +1,200 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from unazca import convert_report, spectrum, tester, trim
+from unazca.testmode_bench import inline
+
+ROOT = Path(__file__).resolve().parents[2]
+BOLTZMANN = 1.380649e-23
+SAMPLING_CAPACITANCE = 1e-12
+SAMPLE_RATE = 50e3
+SINE_SAMPLES = 4096
+SINE_TARGET = 1e3
+SINE_LOW, SINE_HIGH = 0.4, 1.2
+SEED = 1
+
+# The converter runs first, because the stage deck's reltol and trtol would stay set for the
+# circuits after it, and the noise deck last, because it moves to the sparse solver.
+PARTS = [("convert", ROOT / "benches" / "convert.sp"),
+         ("stage", ROOT / "benches" / "stage.sp"),
+         ("comparators", ROOT / "benches" / "model" / "comparators.sp"),
+         ("noise", ROOT / "benches" / "model" / "noise.sp")]
+
+MODEL_SOURCES = [ROOT / "model" / "unazca_model.sv", ROOT / "rtl" / "unazca_ctrl.sv",
+                 ROOT / "model" / "unazca_model_run.sv"]
+
+POINT = re.compile(r"^point ([ab]) (\d+) (\S+) (\S+) (\S+)\s*$")
+THRESHOLD = re.compile(r"^threshold (\w+) = (\S+)\s*$")
+NOISE = re.compile(r"^noise_estimate_uv = (\S+)\s*$")
+STAGE_POINTS = 6
+THRESHOLDS = ("thi_a", "tlo_a", "thi_b", "tlo_b")
+
+
+def part_deck(deck, header, netlist, folder):
+    """The bench deck with the corner's header and netlist after its title line."""
+    title, _, body = deck.read_text().partition("\n")
+    path = folder / f"{deck.stem}.cir"
+    text = inline(deck, folder).partition("\n")[2]
+    path.write_text("\n".join([title, f".include {header}", f".include {netlist}", text]) + "\n")
+    return path.name
+
+
+def master_deck(names):
+    lines = ["unazca model: block runs for the model's parameters, then five transistor conversions", ".control"]
+    for name in names:
+        lines += [f"source {name}", "remcirc"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def _value(text, name):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{name} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{name} {text!r} is not finite")
+    return value
+
+
+def parse(text):
+    """Stage points, comparator thresholds, the .noise estimate and the converter's frames."""
+    points = {"a": {}, "b": {}}
+    thresholds, noise = {}, []
+    for line in text.splitlines():
+        line = line.strip()
+        if match := POINT.match(line):
+            stage, index = match[1], int(match[2])
+            if index in points[stage]:
+                raise ValueError(f"stage {stage} point {index} is reported twice")
+            decision = _value(match[3], "decision")
+            if decision not in tester.DECISIONS:
+                raise ValueError(f"stage {stage} point {index} has decision {match[3]}")
+            points[stage][index] = (int(decision), _value(match[4], "input"), _value(match[5], "output"))
+        elif match := THRESHOLD.match(line):
+            if match[1] in thresholds:
+                raise ValueError(f"threshold {match[1]} is reported twice")
+            thresholds[match[1]] = _value(match[2], match[1])
+        elif match := NOISE.match(line):
+            noise.append(_value(match[1], "noise estimate"))
+    for stage, found in points.items():
+        if sorted(found) != list(range(STAGE_POINTS)):
+            raise ValueError(f"stage {stage} reported points {sorted(found)}, not 0 to {STAGE_POINTS - 1}")
+    missing = [name for name in THRESHOLDS if name not in thresholds]
+    if missing:
+        raise ValueError(f"thresholds {missing} are missing")
+    if len(noise) != 1 or not noise[0] > 0:
+        raise ValueError("the log has no single positive .noise estimate")
+    frames = convert_report.read_frames(text)
+    return {"points": {stage: [found[index] for index in range(STAGE_POINTS)] for stage, found in points.items()},
+            "thresholds": thresholds, "noise_v": noise[0] * 1e-6, "frames": frames}
+
+
+def parameters(found, temperature):
+    """The model's parameter file, every value from the runs at this corner."""
+    values = {"vrefp": 1.3, "vcm": tester.VCM, "vrefn": 0.3}
+    for stage in "ab":
+        fitted = tester.fit(found["points"][stage])
+        values |= {f"gain_{stage}": fitted.gain, f"step_{stage}": fitted.step, f"offset_{stage}": fitted.offset}
+        values |= {f"{name}_{stage}": found["thresholds"][f"{name}_{stage}"] for name in ("thi", "tlo")}
+        values[f"noise_detector_{stage}"] = found["noise_v"]
+    values["noise_sample"] = math.sqrt(BOLTZMANN * (temperature + 273.15) / SAMPLING_CAPACITANCE)
+    values["seed"] = SEED
+    return values
+
+
+def write_parameters(values, path):
+    path.write_text("".join(f"{name} {value:.9g}\n" if name != "seed" else f"{name} {value}\n"
+                            for name, value in values.items()))
+
+
+def run_model(vvp, folder, name, parameter_file, inputs):
+    """Codes of the model for one input per frame, in order."""
+    input_file, code_file = folder / f"{name}.inputs", folder / f"{name}.codes"
+    input_file.write_text("".join(f"{value:.9f}\n" for value in inputs))
+    code_file.unlink(missing_ok=True)
+    with open(folder / f"{name}.log", "w") as log:
+        code = subprocess.run(["vvp", "-n", str(vvp), f"+params={parameter_file}", f"+inputs={input_file}",
+                               f"+codes={code_file}"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    if code != 0:
+        raise RuntimeError(f"the model run {name} exited with {code}, see {name}.log")
+    return read_codes(code_file.read_text(), len(inputs))
+
+
+def read_codes(text, count):
+    codes = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not re.fullmatch(r"\s*\d+\s*", line):
+            raise ValueError(f"code line {number} reads {line!r}")
+        codes.append(trim._dout(int(line), f"code {number}"))
+    if len(codes) != count:
+        raise ValueError(f"{len(codes)} codes for {count} inputs")
+    return codes
+
+
+def code_mismatch_lsb(model_codes, transistor_codes):
+    """Worst |model code - transistor code| before trim, in LSB of 0.78 mV."""
+    if len(model_codes) != len(transistor_codes) or not model_codes:
+        raise ValueError("the model and the transistors converted different inputs")
+    return max(abs(trim._dout(m) - trim._dout(t)) for m, t in zip(model_codes, transistor_codes)) * trim.CODE_SCALE
+
+
+def sine_sndr_db(codes, cycles):
+    """SNDR of the trimmed codes; the first code is the 0.4 V trim reading."""
+    reference, readings = codes[0], codes[1:]
+    return spectrum.sndr_db([trim.trimmed_code(code, reference) for code in readings], cycles)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+
+    names = [part_deck(deck, header, netlist, folder) for _, deck in PARTS]
+    (folder / "model.sp").write_text(master_deck(names))
+    with open(folder / "model.log", "w") as log:
+        code = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    text = (folder / "model.log").read_text()
+    if code != 0:
+        raise RuntimeError(f"ngspice exited with {code}, see model.log")
+    found = parse(text)
+    seconds = convert_report.analysis_seconds(text)
+
+    values = parameters(found, temperature)
+    write_parameters(values, folder / "model.params")
+    for name, value in values.items():
+        print(f"parameter {name} {value:.6g}")
+    print(f"noise_estimate_uv = {found['noise_v'] * 1e6:.2f}")
+    print("the detector noise in the model is a .noise estimate")
+
+    vvp = folder / "unazca_model.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *map(str, MODEL_SOURCES)],
+                           capture_output=True, text=True)
+    if built.returncode != 0:
+        raise RuntimeError(f"iverilog failed: {built.stdout}{built.stderr}")
+
+    frames = found["frames"]
+    indices = range(convert_report.FIRST_INPUT_FRAME, convert_report.FRAMES)
+    transistor = [int(frames[index][0]) for index in indices]
+    model = run_model(vvp, folder, "dc", folder / "model.params", [frames[index][1] for index in indices])
+    for index, model_code, transistor_code in zip(indices, model, transistor):
+        print(f"frame {index}: vin {frames[index][1]:.3f} V, model {model_code}, transistors {transistor_code}")
+    print(f"code_mismatch_lsb = {code_mismatch_lsb(model, transistor):.4f}")
+
+    cycles, frequency = spectrum.coherent_frequency(SAMPLE_RATE, SINE_SAMPLES, SINE_TARGET)
+    inputs = [trim.TRIM_INPUT] + list(spectrum.sine_inputs(SINE_SAMPLES, cycles, SINE_LOW, SINE_HIGH))
+    codes = run_model(vvp, folder, "sine", folder / "model.params", inputs)
+    print(f"sine {frequency:.2f} Hz, {cycles} cycles in {SINE_SAMPLES} samples at {SAMPLE_RATE / 1e3:g} kS/s")
+    print(f"sndr_db = {sine_sndr_db(codes, cycles):.3f}")
+    print(f"cpu_s = {seconds:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (KeyError, OSError, RuntimeError, ValueError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)
