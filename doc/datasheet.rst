@@ -1,0 +1,165 @@
+UNAZCA datasheet
+================
+
+UNAZCA is a 10-bit, 50 kS/s cyclic ADC on SKY130 for the diagnostics monitor of an optical-transceiver controller. It converts a single-ended input from 0.4 to 1.2 V (LSB 0.78 mV) and draws under 40 uW at 50 kS/s. Two identical 1.5-bit multiplying stages pass the residue back and forth. Each stage replaces the op-amp with a zero-crossing detector and a cascoded current source that ramps its output at about 4 mV/ns. A bootstrapped bottom-plate switch samples the input, two StrongARM comparators per stage on a resistor ladder form the sub-ADC, a bias mirror takes 1 uA from the bench, a phase generator of kit standard cells drives the switches, and a SystemVerilog controller corrects the ten 1.5-bit decisions into an 11-bit code.
+
+Every figure below names its run and says whether it comes from the model, the schematic or the extracted layout. Where a block is drawn (the multiplying stage), the transistor benches simulate its extracted netlist, and the other blocks are simulated from their schematics with estimated wire loads.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - use
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - VIN
+     - analog in
+     - 0.4 to 1.2 V from the monitor multiplexer, sampled at the end of cycle 0 of each frame
+   * - VREFP, VCM, VREFN
+     - analog in
+     - 1.3, 0.8 and 0.3 V references
+   * - IBIAS
+     - analog in
+     - 1 uA drawn into an on-chip pfet diode
+   * - CLK
+     - digital in
+     - 1 MHz, 50% duty cycle; a frame is 20 cycles
+   * - RST_N
+     - digital in
+     - asynchronous reset, active low
+   * - DOUT[10:0]
+     - digital out
+     - code in steps of 1.0 V/2048 = 0.488 mV
+   * - DRDY
+     - digital out
+     - one-cycle strobe when DOUT changes; none for the first frame after reset
+   * - HALT, FORCE[1:0]
+     - digital in
+     - test mode and the forced first decision
+   * - VTEST
+     - analog in
+     - test pin, a transmission gate to one input of stage B's upper comparator in test mode
+   * - TDEC
+     - digital out
+     - that comparator's decision in test mode
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - min
+     - typical
+     - max
+   * - supply VDD
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - clock
+     -
+     - 1 MHz
+     -
+   * - reference source impedance
+     -
+     - 100 Ohm with 100 pF at the pin
+     -
+   * - input source impedance
+     -
+     - 1 kOhm
+     -
+
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
+
+Conversion
+----------
+
+The clock is split into two phases of 500 ns. While CLK is high stage A amplifies and stage B samples the output of A, and while CLK is low the roles swap. Stage A samples VIN at the end of cycle 0, the stages give d1 to d10 over cycles 1 to 5, and the controller stores
+
+    DOUT = 1024 + sum of d_i 2^(10-i)
+
+at the end of cycle 5 and pulses DRDY. The detectors and ramps are off for cycles 6 to 19. Each residue carries a positive overshoot, the ramp's slope times the detector's delay, which refers to the input as an offset of about one overshoot.
+
+Specification
+-------------
+
+.. include:: datasheet_table.rst
+
+Power
+-----
+
+The power bench runs the whole converter with the controller as its gate-level netlist of kit standard cells at transistor level, over two frames after the first.
+
+.. include:: datasheet_power.rst
+
+Trim
+----
+
+The offset is removed with a one-point digital trim and gain is never trimmed. The host converts the 0.4 V reference input of the monitor multiplexer, stores that DOUT as T, and reads every later conversion as the 10-bit code (DOUT - T) x 5/8, in LSB of 0.78 mV. The references span 1.0 V against the 0.8 V input range, so the whole range converts without clipping for any offset within 100 mV.
+
+The overshoot drifts with temperature. On the schematic at tt (``make crossings``, revision 0fb9774) the offset moved by 35.2 uV per degree between -40 and 85 C, and a trim taken at 27 C left errors of 3.25 LSB at -40 C and 2.75 LSB at 85 C, against 0.33 and 0.50 LSB with a trim taken at each temperature. The host must therefore re-read T in every multiplexer scan.
+
+Test mode
+---------
+
+Production test measures stage A's gain and offset through stage B's upper comparator. With HALT high every frame is one clock cycle. Stage A samples VIN and amplifies with d1 forced by FORCE (00 free, 01 for -1, 10 for 0, 11 for +1), stage B samples that residue, and its upper comparator compares it with VTEST in place of the upper ladder tap. TDEC gives the decision at the next rising edge, high when the residue lies above VTEST. FORCE = 11 at the edge that enters test mode swaps the comparator's inputs until HALT falls, and TDEC keeps its sense in both orders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - tester action
+   * - 1
+     - in the direct order, for each forced decision, find the null of VTEST at two inputs (0.50 and 0.60 V for d = -1, 0.75 and 0.85 V for 0, 1.00 and 1.10 V for +1) by bisection, one conversion for each halving
+   * - 2
+     - re-enter test mode in the swapped order and find the same six nulls
+   * - 3
+     - fit residue = VCM + G (VIN - VCM) - d D + O to the mean of the two nulls at each input, which gives gain G, step D and offset O without the comparator's offset
+   * - 4
+     - take half the difference of the two nulls as the comparator's offset
+
+``unazca.tester.fit_swapped`` does steps 3 and 4, and ``unazca.tester.null_from_decisions`` takes the 50% point when the last levels are repeated on silicon.
+
+Model
+-----
+
+``model/unazca_model.sv`` is a real-number model of the analog core. Each stage follows OUT = VCM + G (IN - VCM) - d D + Vos, with the sampling switch's kT/C noise on its input and the detector's input noise referred to its output, and compares IN with its own two thresholds. The model runs with the controller's RTL. Its parameters come from the model bench (``make model``), which runs the stage bench, the four comparators on the ladder and a .noise analysis of the detector at the corner, and converts the five DC inputs on the transistors in the same ngspice process. The detector noise is a .noise estimate.
+
+.. include:: datasheet_model.rst
+
+Planted faults
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - caught by
+   * - ramp cascode gate on the mirror bias
+     - tests/faults/ramp_cascode.patch
+     - fire_time at ss_cold, in ``signoff/unazca.toml``
+   * - one C1 unit whose top plate is not joined to X in the layout
+     - tests/faults/mim_unit.patch
+     - LVS and stage gain in ``signoff/zcstage.toml``
+   * - a wrong weight in the controller's correction
+     - tests/faults/correction_weight.patch
+     - logic bench in ``signoff/unazca.toml``
+   * - feedback capacitor at 0.45 pF
+     - not planted yet
+     - the model's SNDR, once the model bench runs in CI
+
+Plots
+-----
+
+.. include:: datasheet_plots.rst
