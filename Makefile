@@ -5,7 +5,7 @@ CELLS := zcstage strongarm bootsw refladder biasgen phasegen testgate
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/unazca.toml
 
-.PHONY: convert setup netlists rtl layout check test signoff crossings clean
+.PHONY: convert setup netlists rtl model layout check test signoff crossings clean
 
 convert: setup netlists rtl layout
 	signoff sim $(CONFIG) convert --corner tt
@@ -36,6 +36,12 @@ rtl: build/rtl/unazca_ctrl.vvp
 build/rtl/unazca_ctrl.vvp: rtl/unazca_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+model: build/model/unazca_model.vvp
+
+build/model/unazca_model.vvp: model/unazca_model.sv rtl/unazca_ctrl.sv model/unazca_model_run.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $^
 
 test: setup rtl
 	python3 -m pytest -q tests
