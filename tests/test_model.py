@@ -146,3 +146,32 @@ def test_noise_has_its_rms_and_repeats(image, tmp_path, name):
     assert 2.0 < rms < 2.8
     assert runs[0] == runs[1]
     assert runs[0] != runs[2]
+
+
+def stage_pair_code(level, stages, vcm=VCM, vrefp=1.3, vrefn=0.32):
+    code, residue = 1024, level
+    for position in range(1, 11):
+        gain, step, offset, upper, lower = stages[(position - 1) % 2]
+        decision = 1 if residue > upper else -1 if residue < lower else 0
+        code += decision * 2 ** (10 - position)
+        dac = step if decision > 0 else -step * (vcm - vrefn) / (vrefp - vcm) if decision < 0 else 0
+        residue = vcm + gain * (residue - vcm) - dac + offset
+    return code
+
+
+def test_each_stage_takes_its_own_parameters(image, tmp_path):
+    # stage A makes the odd decisions, stage B the even ones
+    stages = [(1.98, 0.49, 0.02, 0.92, 0.64), (2.01, 0.505, 0.04, 0.88, 0.67)]
+    text = IDEAL.read_text().replace("vrefn 0.3\n", "vrefn 0.32\n")
+    for suffix, (gain, step, offset, upper, lower) in zip("ab", stages):
+        for name, value in [("gain", gain), ("step", step), ("offset", offset), ("thi", upper), ("tlo", lower)]:
+            text = "\n".join(f"{name}_{suffix} {value}" if line.startswith(f"{name}_{suffix} ") else line
+                             for line in text.splitlines()) + "\n"
+    params = tmp_path / "stages.params"
+    params.write_text(text)
+    levels = [0.4 + 0.8 * (index + 0.37) / 97 for index in range(97)]
+    result, codes = convert(image, tmp_path, levels, params)
+    assert result.returncode == 0, result.stdout
+    codes = [int(line) for line in codes.read_text().split()]
+    assert codes == [stage_pair_code(level, stages) for level in levels]
+    assert codes != [stage_pair_code(level, stages[::-1]) for level in levels]
