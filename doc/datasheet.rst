@@ -37,7 +37,7 @@ Pins
      - code in steps of 1.0 V/2048 = 0.488 mV
    * - DRDY
      - digital out
-     - one-cycle strobe when DOUT changes; none for the first frame after reset
+     - one-cycle strobe with each new code, none for the first frame after reset
    * - HALT, FORCE[1:0]
      - digital in
      - test mode and the forced first decision
