@@ -5,7 +5,7 @@ CELLS := zcstage strongarm bootsw refladder biasgen phasegen testgate
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/unazca.toml
 
-.PHONY: convert setup netlists rtl layout check test signoff crossings clean
+.PHONY: convert setup netlists rtl layout check test signoff crossings flow clean
 
 convert: setup netlists rtl layout
 	signoff sim $(CONFIG) convert --corner tt
@@ -51,6 +51,9 @@ check: test signoff
 
 crossings: setup netlists rtl
 	python3 scripts/crossings.py
+
+flow: setup
+	python3 -m unazca.flow_bench
 
 clean:
 	rm -rf build
