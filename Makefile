@@ -5,7 +5,7 @@ CELLS := zcstage strongarm bootsw refladder biasgen phasegen testgate
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/unazca.toml
 
-.PHONY: convert setup netlists rtl model-rtl layout check test signoff crossings model clean
+.PHONY: convert setup netlists rtl model-rtl layout check test signoff crossings model flow clean
 
 convert: setup netlists rtl layout
 	signoff sim $(CONFIG) convert --corner tt
@@ -66,6 +66,9 @@ model: setup netlists rtl model-rtl layout
 	printf '%s\n' 'include = "signoff/unazca.toml"' 'name = "model"' '[[bench]]' 'name = "model"' \
 	  'command = "python3 -m unazca.model_bench"' 'minutes = 120' 'cell = ["zcstage", "strongarm", "bootsw", "refladder", "biasgen", "phasegen", "testgate"]' > build/model.toml
 	signoff sim build/model.toml model --corner $(MODEL_CORNER)
+
+flow: setup
+	python3 -m unazca.flow_bench
 
 clean:
 	rm -rf build
