@@ -57,6 +57,12 @@ Port bits renamed
 Tie cell with an open output
    The single ``conb_1`` tie cell has an unused output, which was rejected as an open pin. Open outputs now get their own node, and open inputs still fail.
 
+Slow corner taken hot
+   The flow first repaired and timed the controller at ss_100C_1v60, the slow Liberty that sign-off takes by default for sky130hd. At 1.6 V the cells are slower cold, and on the same layout ss_n40C_1v60 read 0.377 ns of minimum slack against 0.491 ns. The flow now repairs at ss_n40C_1v60, the converter's own cold end, and the flow bench times both temperatures at each corner.
+
+Forced wires in the Icarus bench
+   Icarus 13 evaluates a procedural ``force`` once, so a forced decision wire did not follow a later change of its expression, and a ``logic`` variable driven by a port cannot be forced at all. The bench forces a constant again at each change, and the model's comparator outputs are wires.
+
 Multiplying stage
 -----------------
 
