@@ -59,13 +59,14 @@ crossings: setup netlists rtl
 	python3 scripts/crossings.py
 
 # The model bench converts on transistors besides its block runs, and with its fault it would take CI
-# past its time, so it runs here, one corner at a time, on a configuration that adds it to the converter's.
+# past its time, so it runs here, one corner a run, on a configuration that adds it to the converter's.
 MODEL_CORNER ?= tt
 
 model: setup netlists rtl model-rtl layout
-	printf '%s\n' 'include = "signoff/unazca.toml"' 'name = "model"' '[[bench]]' 'name = "model"' \
-	  'command = "python3 -m unazca.model_bench"' 'minutes = 120' 'cell = ["zcstage", "strongarm", "bootsw", "refladder", "biasgen", "phasegen", "testgate"]' > build/model.toml
-	signoff sim build/model.toml model --corner $(MODEL_CORNER)
+	printf '%s\n' 'include = "signoff/unazca.toml"' 'name = "model_$(MODEL_CORNER)"' '[[bench]]' 'name = "model"' \
+	  'command = "python3 -m unazca.model_bench"' 'minutes = 120' \
+	  'cell = ["zcstage", "strongarm", "bootsw", "refladder", "biasgen", "phasegen", "testgate"]' > build/model_$(MODEL_CORNER).toml
+	signoff sim build/model_$(MODEL_CORNER).toml model --corner $(MODEL_CORNER)
 
 flow: setup
 	python3 -m unazca.flow_bench

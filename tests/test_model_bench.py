@@ -17,11 +17,11 @@ def point_lines(stage, gain, step, offset):
     return lines
 
 
-def log(drop=None, noise="240.9", extra=()):
+def log(drop=None, noise="0.0031", extra=()):
     lines = point_lines("a", GAIN_A, STEP_A, OFFSET_A) + point_lines("b", GAIN_B, STEP_B, OFFSET_B)
     lines += ["threshold thi_a = 0.8999", "threshold tlo_a = 0.6497", "threshold thi_b = 0.8955",
               "threshold tlo_b = 0.6497", "threshold tap_hi = 0.9026", "threshold tap_lo = 0.6519"]
-    lines += [f"noise_estimate_uv = {noise}"]
+    lines += [f"noise output_rms = {noise}", "noise gain = 12.87"]
     codes = [0, 245, 265, 654, 1064, 1474, 1863]
     inputs = [0.4, 0.4, 0.41, 0.60, 0.80, 1.00, 1.19]
     lines += [f"frame {index} code {code} vin {vin}" for index, (code, vin) in enumerate(zip(codes, inputs))]
@@ -37,7 +37,7 @@ def test_stage_fit_gives_each_stage_its_own_values():
     assert values["gain_b"] == pytest.approx(GAIN_B, abs=1e-6)
     assert values["offset_b"] == pytest.approx(OFFSET_B, abs=1e-6)
     assert values["thi_b"] == pytest.approx(0.8955)
-    assert values["noise_detector_a"] == pytest.approx(240.9e-6)
+    assert values["noise_detector_a"] == pytest.approx(0.0031 / 12.87)
 
 
 def test_sampling_noise_is_kt_over_one_picofarad():
@@ -47,7 +47,7 @@ def test_sampling_noise_is_kt_over_one_picofarad():
     assert cold["noise_sample"] == pytest.approx(values["noise_sample"] * math.sqrt(233.15 / 300.15), rel=1e-6)
 
 
-@pytest.mark.parametrize("drop", ["point a 3", "point b 0", "threshold tlo_b", "noise_estimate", "frame 4"])
+@pytest.mark.parametrize("drop", ["point a 3", "point b 0", "threshold tlo_b", "noise gain", "noise output", "frame 4"])
 def test_missing_line_fails(drop):
     with pytest.raises(ValueError):
         model_bench.parse(log(drop=drop))
@@ -60,6 +60,10 @@ def test_garbled_and_repeated_lines_fail():
         model_bench.parse(log(extra=["point a 2 0 0.965 0.9"]))
     with pytest.raises(ValueError):
         model_bench.parse(log(extra=["threshold thi_a = 0.9"]))
+    with pytest.raises(ValueError):
+        model_bench.parse(log(extra=["noise gain = 12"]))
+    with pytest.raises(ValueError):
+        model_bench.parse(log(noise="-0.003"))
     with pytest.raises(ValueError):
         model_bench.parse(log(extra=["point b 7 2 0.965 0.9"]))
 

@@ -27,11 +27,11 @@ let pre = v(xs.pre_m1) - v(xs.pre_m2)
 echo preamp offset at the output = $&pre
 * below the 50 kHz frame rate the noise moves every decision of a frame alike
 noise v(xs.pre_m1, xs.pre_m2) vx dec 20 50k 10g
-setplot noise1
+
+* plots are taken by position, since their numbers depend on the runs before in the session
+echo noise output_rms = $&onoise_total
+setplot previous
 let gain = onoise_spectrum[0] / inoise_spectrum[0]
-setplot noise2
-let input_rms = onoise_total / noise1.gain
-echo detector gain = $&noise1.gain
-echo noise_estimate_uv = $&input_rms
+echo noise gain = $&gain
 .endc
 .end

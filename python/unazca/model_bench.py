@@ -29,9 +29,10 @@ MODEL_SOURCES = [ROOT / "model" / "unazca_model.sv", ROOT / "rtl" / "unazca_ctrl
 
 POINT = re.compile(r"^point ([ab]) (\d+) (\S+) (\S+) (\S+)\s*$")
 THRESHOLD = re.compile(r"^threshold (\w+) = (\S+)\s*$")
-NOISE = re.compile(r"^noise_estimate_uv = (\S+)\s*$")
+NOISE = re.compile(r"^noise (output_rms|gain) = (\S+)\s*$")
 STAGE_POINTS = 6
 THRESHOLDS = ("thi_a", "tlo_a", "thi_b", "tlo_b")
+NOISES = ("noise_detector_a", "noise_detector_b", "noise_sample")
 
 
 def part_deck(deck, header, netlist, folder):
@@ -63,7 +64,7 @@ def _value(text, name):
 def parse(text):
     """Stage points, comparator thresholds, the .noise estimate and the converter's frames."""
     points = {"a": {}, "b": {}}
-    thresholds, noise = {}, []
+    thresholds, noise = {}, {}
     for line in text.splitlines():
         line = line.strip()
         if match := POINT.match(line):
@@ -79,18 +80,20 @@ def parse(text):
                 raise ValueError(f"threshold {match[1]} is reported twice")
             thresholds[match[1]] = _value(match[2], match[1])
         elif match := NOISE.match(line):
-            noise.append(_value(match[1], "noise estimate"))
+            if match[1] in noise:
+                raise ValueError(f"the .noise {match[1]} is reported twice")
+            noise[match[1]] = _value(match[2], f".noise {match[1]}")
     for stage, found in points.items():
         if sorted(found) != list(range(STAGE_POINTS)):
             raise ValueError(f"stage {stage} reported points {sorted(found)}, not 0 to {STAGE_POINTS - 1}")
     missing = [name for name in THRESHOLDS if name not in thresholds]
     if missing:
         raise ValueError(f"thresholds {missing} are missing")
-    if len(noise) != 1 or not noise[0] > 0:
-        raise ValueError("the log has no single positive .noise estimate")
+    if sorted(noise) != ["gain", "output_rms"] or not (noise["gain"] > 0 and noise["output_rms"] > 0):
+        raise ValueError("the log has no positive .noise output and gain")
     frames = convert_report.read_frames(text)
     return {"points": {stage: [found[index] for index in range(STAGE_POINTS)] for stage, found in points.items()},
-            "thresholds": thresholds, "noise_v": noise[0] * 1e-6, "frames": frames}
+            "thresholds": thresholds, "noise_v": noise["output_rms"] / noise["gain"], "frames": frames}
 
 
 def parameters(found, temperature):
@@ -165,6 +168,10 @@ def main():
 
     values = parameters(found, temperature)
     write_parameters(values, folder / "model.params")
+
+    # ngspice's devices are silent in a transient, so the model meets the transistors without its noise
+    quiet = values | {name: 0.0 for name in NOISES}
+    write_parameters(quiet, folder / "model_quiet.params")
     for name, value in values.items():
         print(f"parameter {name} {value:.6g}")
     print(f"noise_estimate_uv = {found['noise_v'] * 1e6:.2f}")
@@ -179,10 +186,11 @@ def main():
     frames = found["frames"]
     indices = range(convert_report.FIRST_INPUT_FRAME, convert_report.FRAMES)
     transistor = [int(frames[index][0]) for index in indices]
-    model = run_model(vvp, folder, "dc", folder / "model.params", [frames[index][1] for index in indices])
+    model = run_model(vvp, folder, "dc", folder / "model_quiet.params", [frames[index][1] for index in indices])
     for index, model_code, transistor_code in zip(indices, model, transistor):
         print(f"frame {index}: vin {frames[index][1]:.3f} V, model {model_code}, transistors {transistor_code}")
     print(f"code_mismatch_lsb = {code_mismatch_lsb(model, transistor):.4f}")
+    print("the model meets the transistors with its noise sources at zero")
 
     cycles, frequency = spectrum.coherent_frequency(SAMPLE_RATE, SINE_SAMPLES, SINE_TARGET)
     inputs = [trim.TRIM_INPUT] + list(spectrum.sine_inputs(SINE_SAMPLES, cycles, SINE_LOW, SINE_HIGH))
