@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Draws the datasheet's plots from the files of a run folder.
 
-    python3 scripts/datasheet_plots.py {spectrum,residue,firing} INPUT OUTPUT.png
+    python3 scripts/datasheet_plots.py {spectrum,residue,transfer,firing} INPUT OUTPUT.png
 """
 
 import argparse
@@ -137,6 +137,72 @@ def plot_residue(arguments):
     return figure
 
 
+def read_parameters(path):
+    """The model's parameter file, one name and value a line."""
+    values = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 2 or not _is_number(fields[1]):
+            raise ValueError(f"{path}:{number}: {line.strip()!r} is not a name and a value")
+        values[fields[0]] = float(fields[1])
+    return values
+
+
+def read_points(path, stage):
+    """The stage bench's (decision, input, output) points of one stage, from its log."""
+    points = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 6 and fields[:2] == ["point", stage]:
+            points.append(tuple(float(field) for field in fields[3:]))
+    if not points:
+        raise ValueError(f"{path} holds no points of stage {stage}")
+    return np.array(points)
+
+
+def model_residue(vin, values, stage, decision=None):
+    high, low = values[f"thi_{stage}"], values[f"tlo_{stage}"]
+    if decision is None:
+        decision = np.where(vin > high, 1, np.where(vin < low, -1, 0))
+    decision = np.broadcast_to(decision, np.shape(vin))
+    step = np.where(decision > 0, values[f"step_{stage}"],
+                    values[f"step_{stage}"] * (values["vcm"] - values["vrefn"]) / (values["vrefp"] - values["vcm"]))
+    return values["vcm"] + values[f"gain_{stage}"] * (vin - values["vcm"]) - decision * step + values[f"offset_{stage}"]
+
+
+def plot_transfer(arguments):
+    values = read_parameters(arguments.input)
+    needed = [f"{name}_{arguments.stage}" for name in ("gain", "step", "offset", "thi", "tlo")] + ["vcm", "vrefp", "vrefn"]
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise ValueError(f"{arguments.input} gives no {', '.join(missing)}")
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    edges = [0.3, values[f"tlo_{arguments.stage}"], values[f"thi_{arguments.stage}"], 1.3]
+    for number, (start, end) in enumerate(zip(edges, edges[1:])):
+        span = np.linspace(start, end, 50)
+        axes.plot(span, ideal_residue(span, ideal_decision((start + end) / 2)), "--", color="#999", linewidth=1,
+                  label="ideal 1.5-bit" if number == 0 else None)
+        axes.plot(span, model_residue(span, values, arguments.stage), color="#234", linewidth=1,
+                  label=f"model of stage {arguments.stage.upper()}" if number == 0 else None)
+    # the stage bench forces some decisions outside the sub-ADC's own band
+    whole = np.linspace(0.3, 1.3, 100)
+    for number, decision in enumerate((-1, 0, 1)):
+        axes.plot(whole, model_residue(whole, values, arguments.stage, decision), color="#bbc", linewidth=0.6,
+                  label="model, each decision" if number == 0 else None)
+    if arguments.points:
+        points = read_points(arguments.points, arguments.stage)
+        axes.plot(points[:, 1], points[:, 2], "o", markersize=4, color="#a33", label=arguments.label)
+    axes.set_ylim(0.2, 1.45)
+    axes.set_xlabel("stage input (V)")
+    axes.set_ylabel("residue (V)")
+    axes.set_title(f"residue transfer of stage {arguments.stage.upper()}: gain {values[f'gain_{arguments.stage}']:.5f}, "
+                   f"offset {values[f'offset_{arguments.stage}'] * 1e3:.1f} mV", fontsize=10)
+    axes.grid(linewidth=0.3)
+    axes.legend(fontsize=8)
+    return figure
+
+
 def plot_firing(arguments):
     table = read_table(arguments.input)
 
@@ -189,12 +255,18 @@ def parse(argv):
     transfer.add_argument("--label", default="simulated")
     transfer.set_defaults(draw=plot_residue)
 
+    model = plots.add_parser("transfer", help="a stage's transfer from the model's parameter file")
+    model.add_argument("--stage", choices=("a", "b"), default="a")
+    model.add_argument("--points", type=Path, help="the model bench's log, whose stage points are drawn")
+    model.add_argument("--label", default="stage bench")
+    model.set_defaults(draw=plot_transfer)
+
     ramp = plots.add_parser("firing", help="ramp and detector from wrdata columns: time, ramp, top plate, detector")
     ramp.add_argument("--corner", default="ss_cold")
     ramp.add_argument("--phase-start", type=float, help="ns, by default the first time in the file")
     ramp.set_defaults(draw=plot_firing)
 
-    for command in (codes, transfer, ramp):
+    for command in (codes, transfer, model, ramp):
         command.add_argument("input", type=Path)
         command.add_argument("output", type=Path)
     return parser.parse_args(argv)

@@ -106,3 +106,27 @@ def test_missing_input_fails(tmp_path, plot):
 def test_wrong_signal_bin_fails(tmp_path):
     assert run("spectrum", "--cycles", 81, CASES / "plot_codes.txt", tmp_path / "plot.png") == 1
     assert not (tmp_path / "plot.png").exists()
+
+
+def test_transfer_from_model_parameters(tmp_path):
+    params = CASES / "model_ideal.params"
+    log = tmp_path / "model.log"
+    log.write_text("point a 0 0 0.735 0.70\npoint a 1 1 1.165 1.06\npoint b 0 0 0.7 0.63\n")
+    output = tmp_path / "transfer.png"
+    assert datasheet_plots.main(["transfer", "--points", str(log), str(params), str(output)]) == 0
+    assert output.stat().st_size > 1000
+
+
+def test_model_residue_known_answers():
+    values = {"vcm": 0.8, "vrefp": 1.3, "vrefn": 0.3, "gain_a": 2.0, "step_a": 0.5, "offset_a": 0.03,
+              "thi_a": 0.9, "tlo_a": 0.65}
+    vin = np.array([0.5, 0.75, 1.0])
+    assert datasheet_plots.model_residue(vin, values, "a") == pytest.approx([0.73, 0.73, 0.73])
+    values["gain_a"] = 2.002
+    assert datasheet_plots.model_residue(np.array([1.0]), values, "a")[0] == pytest.approx(0.7304)
+
+
+def test_transfer_without_a_parameter_fails(tmp_path):
+    params = tmp_path / "bad.params"
+    params.write_text("vcm 0.8\ngain_a 2\n")
+    assert datasheet_plots.main(["transfer", str(params), str(tmp_path / "x.png")]) == 1
