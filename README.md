@@ -48,9 +48,17 @@ Two commands do all the set-up on a fresh machine, from the project's root:
 | `make` | netlists the schematics, compiles the controller, and converts the five DC inputs at typical on the whole converter, printing each frame's code, the code errors after trim and the offset |
 | `make check` | what CI runs: the Python tests, then `signoff run` on `signoff/unazca.toml` (every row of the specification at every corner) and, beside it, on `signoff/zcstage.toml` (the drawn stage alone: DRC, LVS and stage gain), whose output is printed after the converter's |
 
+Longer runs are make targets outside CI:
+
+| command | what it does |
+|---|---|
+| `make model MODEL_CORNER=tt` | the model bench at one corner (tt, ss_cold or ff_hot): the model's parameters from the block runs, its codes against the transistors' on the five DC inputs, and its SNDR |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, written to `doc/crossings.rst` |
+| `make flow` | the controller's OpenROAD flow alone, as the flow bench runs it |
+
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of the project. It judges every row of the specification table. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each row, part and planted fault that is not met or not built yet.
 
-The other tools are those of the machine: ngspice 45 with XSPICE d_cosim, xschem, Magic, Icarus Verilog, Yosys, KLayout's Python module for the layout picture, and Python 3 with NumPy and pytest (`make` installs the Python package `unazca` and its test dependencies with pip).
+The other tools are those of the machine: ngspice 45 with XSPICE d_cosim, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with OpenSTA and OpenROAD-flow-scripts, KLayout, and Python 3 with NumPy, matplotlib and pytest (`make` installs the Python package `unazca` and its test dependencies with pip).
 
 ## Conversion
 
@@ -124,6 +132,9 @@ The schematics are typed out by `xschem/stage_cells.py` (zcstage, biasgen) and `
 | power | benches/power.sp | whole converter with the gate-level controller, two frames after the first | total_uw |
 | testmode | python/unazca/testmode_bench.py | the tester's bisection on VTEST at six inputs and three forced decisions in both input orders, and the residues probed at OUTA, in one ngspice process | gain_error_pct, offset_error_mv |
 | strongarm_levels | benches/blocks/strongarm_levels.sp | stage B's upper comparator on its real input path through the test gate cell, nulls at residues of 0.72 and 0.92 V swept both ways in both input orders | level_shift_mv, threshold_error_mv |
+| logic | python/unazca/logic_bench.py | the controller's self-checking bench and reset test in Icarus around the real-number model, no corners | failures, reset_unknowns |
+| flow | python/unazca/flow_bench.py | the kit's stock OpenROAD flow on sky130hd for the controller (`flow/config.mk`, `flow/constraints.sdc`), routed and finished, KLayout DRC of its GDS, then OpenSTA on the routed netlist with the flow's SPEF, one Liberty at a time with a 5% derate, no corners | violations, slack_slow_ns, slack_fast_ns |
+| model, by `make model` outside CI | python/unazca/model_bench.py | the convert, stage, comparator and noise decks in one ngspice process, then the real-number model on the five DC inputs and on a full-scale sine | sndr_db, code_mismatch_lsb, noise_estimate_uv |
 
 The stage, residue and timing decks are typed out by `benches/stage_benches.py`. They run the analog core from a 1 MHz clock through the phase generator, with the controller's mode inputs as sources that change at the controller's clock edges, and load each stage input with its real comparator pair. Benches feed VIN through 1 kOhm, each reference through 100 Ohm with 100 pF at the pin, CLK with 1 ns edges through 50 Ohm, and IBIAS as 1 uA with 10 MOhm and 1 pF. Every ngspice run uses one thread and saves only the nodes that it measures. Short benches of the leaf cells are in benches/blocks/.
 
