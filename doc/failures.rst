@@ -153,6 +153,9 @@ Ideal input switch
 Missing ramp matched to the next phase
    The stage benches' tests, run on a stand-in core, showed that a ramp that never started was measured on the next phase's ramp. Every measurement now stops at the end of its own phase.
 
+Looped stage plan for less CPU
+   To drop the stage bench's lost cycle, stage A was to take stage B's residue as its next measured input, with A's decisions forced and B's free. Every pass doubles a residue's deviation from plan, so even on the ideal equation a six-cycle loop leaves a window of 98 uV on VIN, and the stages' real offsets (55 to 80 mV for A, 40 to 63 mV for B, against the 30 mV the plan assumes) left no plan of three two-cycle chains with the bench's margins. One plan of three chains, run at sample 1, read 0.196% at tt and 0.356% at ss_cold against 0.115% and 0.052%, because B's pairs ended 30 mV apart and one of A's pairs mixed a VIN sample with a loop sample, for about 10% fewer time points. The present plan stays. Lifting the step limit over the idle frame would save about 60 s a run, but ngspice 45 cannot change it during a run.
+
 Detector fired early at a 5 ns step
    With the phase generator driving the stages and a 5 ns step limit, some amplify phases ended about 30 mV low, which read as 11.7 and 14.4% of gain error at tt. At reltol 1e-4 the detector fired about 6 ns before the summing node reached VCM. The stage, residue and timing benches run at reltol 1e-5 with a 2.5 ns step limit and agree with 1.25 ns.
 
