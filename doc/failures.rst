@@ -66,6 +66,9 @@ Forced wires in the Icarus bench
 Multiplying stage
 -----------------
 
+Detector noise above its budget
+   The plan gave the detector 100 uV rms at its input. The model bench's .noise estimate, integrated from 50 kHz to 10 GHz on the preamplifier's output and referred to its input by the gain at 50 kHz, reads 241, 177 and 320 uV at tt, ss_cold and ff_hot on the drawn stage. The model's SNDR with that noise is still 58.5, 60.6 and 56.6 dB against 54 dB, so the detector is left as it is, and ff_hot misses only the 58 dB stretch row.
+
 Low-threshold gates at ss_cold
    Low-threshold pass gates went from 0.4 to 12 kOhm over 0.3 to 1.3 V at ss_cold. The charge then lagged behind the ramp and left residue errors of millivolts. The bottom-plate, C2, DAC VCM and loop switches are now bootstrapped, and their resistance is flat within about 10%.
 

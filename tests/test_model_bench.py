@@ -89,3 +89,19 @@ def test_master_deck_runs_each_part_and_frees_it():
     text = model_bench.master_deck(["convert.cir", "stage.cir"])
     assert text.index("source convert.cir") < text.index("source stage.cir")
     assert text.count("remcirc") == 2
+
+
+def test_part_deck_scales_its_step_limit(tmp_path):
+    deck = tmp_path / "part.sp"
+    deck.write_text("* a part\n.param step_max = 2.5n\n.csparam step_limit = {step_max}\nr1 a 0 1\n.end\n")
+    name = model_bench.part_deck(deck, "h.spice", "n.spice", tmp_path, 0.5)
+    text = (tmp_path / name).read_text()
+    assert text.splitlines()[:3] == ["* a part", ".include h.spice", ".include n.spice"]
+    assert ".param step_max = 1.25n" in text and "2.5n" not in text
+
+
+def test_part_deck_without_a_step_limit_fails(tmp_path):
+    deck = tmp_path / "part.sp"
+    deck.write_text("* a part\nr1 a 0 1\n.end\n")
+    with pytest.raises(ValueError):
+        model_bench.part_deck(deck, "h.spice", "n.spice", tmp_path)

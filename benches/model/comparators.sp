@@ -1,5 +1,8 @@
 * sub-adc thresholds: the four comparators on the ladder, each input ramped across its tap
 
+.param step_max = 1n
+.csparam step_limit = {step_max}
+
 vvdd vdd 0 {vdd}
 
 * references through 100 ohm, 100 pF at the pin
@@ -51,7 +54,7 @@ cw_inn_b inn_b 0 3f
 .control
 set num_threads=1
 save v(vdd) v(ina_hi) v(ina_lo) v(inb_hi) v(inb_lo) v(hia) v(loa) v(hib) v(lob) v(thi) v(tlo)
-tran 1n 17u 0 1n
+tran 1n 17u 0 $&step_limit
 let half = v(vdd)[0] / 2
 let failed = 0
 meas tran tap_hi find v(thi) at=16u

@@ -27,6 +27,7 @@ PARTS = [("convert", ROOT / "benches" / "convert.sp"),
 MODEL_SOURCES = [ROOT / "model" / "unazca_model.sv", ROOT / "rtl" / "unazca_ctrl.sv",
                  ROOT / "model" / "unazca_model_run.sv"]
 
+STEP = re.compile(r"^\.param step_max = (\S+)n$", re.MULTILINE)
 POINT = re.compile(r"^point ([ab]) (\d+) (\S+) (\S+) (\S+)\s*$")
 THRESHOLD = re.compile(r"^threshold (\w+) = (\S+)\s*$")
 NOISE = re.compile(r"^noise (output_rms|gain) = (\S+)\s*$")
@@ -35,11 +36,14 @@ THRESHOLDS = ("thi_a", "tlo_a", "thi_b", "tlo_b")
 NOISES = ("noise_detector_a", "noise_detector_b", "noise_sample")
 
 
-def part_deck(deck, header, netlist, folder):
-    """The bench deck with the corner's header and netlist after its title line."""
-    title, _, body = deck.read_text().partition("\n")
+def part_deck(deck, header, netlist, folder, step_scale=1.0):
+    """The bench deck with the corner's header and netlist after its title line, its step limit scaled."""
+    title = deck.read_text().partition("\n")[0]
     path = folder / f"{deck.stem}.cir"
     text = inline(deck, folder).partition("\n")[2]
+    text, found = STEP.subn(lambda match: f".param step_max = {float(match[1]) * step_scale:g}n", text)
+    if found != 1 and deck.stem != "noise":
+        raise ValueError(f"{deck.name} sets its step limit {found} times")
     path.write_text("\n".join([title, f".include {header}", f".include {netlist}", text]) + "\n")
     return path.name
 
@@ -156,7 +160,11 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     temperature = float(os.environ["SIGNOFF_TEMP"])
 
-    names = [part_deck(deck, header, netlist, folder) for _, deck in PARTS]
+    # the step limits can be scaled from the environment, to show that the figures have converged
+    step_scale = float(os.environ.get("MODEL_STEP_SCALE", "1"))
+    if not 0 < step_scale <= 1:
+        raise ValueError(f"step scale {step_scale} is not in (0, 1]")
+    names = [part_deck(deck, header, netlist, folder, step_scale) for _, deck in PARTS]
     (folder / "model.sp").write_text(master_deck(names))
     with open(folder / "model.log", "w") as log:
         code = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
@@ -197,6 +205,7 @@ def main():
     codes = run_model(vvp, folder, "sine", folder / "model.params", inputs)
     print(f"sine {frequency:.2f} Hz, {cycles} cycles in {SINE_SAMPLES} samples at {SAMPLE_RATE / 1e3:g} kS/s")
     print(f"sndr_db = {sine_sndr_db(codes, cycles):.3f}")
+    print(f"step_scale = {step_scale:g}")
     print(f"cpu_s = {seconds:.1f}")
 
 
