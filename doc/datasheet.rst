@@ -135,7 +135,58 @@ Model
 
 ``model/unazca_model.sv`` is a real-number model of the analog core. Each stage follows OUT = VCM + G (IN - VCM) - d D + Vos, with the sampling switch's kT/C noise on its input and the detector's input noise referred to its output, and compares IN with its own two thresholds. The model runs with the controller's RTL. Its parameters come from the model bench (``make model``), which runs the stage bench, the four comparators on the ladder and a .noise analysis of the detector at the corner, and converts the five DC inputs on the transistors in the same ngspice process. The detector noise is a .noise estimate.
 
-.. include:: datasheet_model.rst
+The model bench ran once at each corner through ``make model`` on commit 3ed64f2, with the stage extracted and the other blocks from their schematics. It does not run in CI (see the README). The model's figures come from the model and its parameters from the transistor runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - source
+   * - SNDR, 1013.18 Hz sine from 0.4 to 1.2 V, 4096 codes (at least 54 dB)
+     - 58.50 dB
+     - 60.62 dB
+     - 56.65 dB
+     - model
+   * - worst model code less transistor code before trim, five DC inputs (at most 1 LSB)
+     - 0.625 LSB
+     - 0.625 LSB
+     - 0.625 LSB
+     - model and extracted stage
+   * - detector input noise, .noise estimate
+     - 241 uV
+     - 177 uV
+     - 320 uV
+     - extracted stage
+   * - stage A gain, step, offset
+     - 1.99798, 0.49884 V, 63.5 mV
+     - 1.99911, 0.49935 V, 49.9 mV
+     - 1.99782, 0.49861 V, 71.4 mV
+     - extracted stage, stage bench
+   * - stage B gain, step, offset
+     - 2.00178, 0.49991 V, 63.3 mV
+     - 2.00177, 0.50011 V, 49.8 mV
+     - 2.00191, 0.49977 V, 71.1 mV
+     - extracted stage, stage bench
+   * - thresholds THI, TLO of stage A
+     - 0.8999, 0.6497 V
+     - 0.9016, 0.6505 V
+     - 0.9013, 0.6496 V
+     - schematic comparators
+   * - thresholds THI, TLO of stage B
+     - 0.8955, 0.6497 V
+     - 0.9001, 0.6506 V
+     - 0.8954, 0.6496 V
+     - schematic comparators and test gate
+   * - sampled kT/C noise on 1 pF
+     - 64.4 uV
+     - 56.7 uV
+     - 70.3 uV
+     - kT/C
+
+The one code of difference is at 0.80 V at every corner. The model meets the transistors with its noise sources at zero, because ngspice's devices are silent in a transient. The SNDR includes both noise sources, and the detector noise in it is a .noise estimate.
 
 Planted faults
 --------------
@@ -162,4 +213,18 @@ Planted faults
 Plots
 -----
 
-.. include:: datasheet_plots.rst
+The residue transfer of stage A, from the model's parameters at tt with the stage bench's six points on the extracted stage:
+
+.. image:: datasheet_transfer.png
+
+The model's output spectrum at tt, 4096 codes of the sine above, from the model bench's run (the model):
+
+.. image:: datasheet_spectrum.png
+
+The ramp and the detector at ss_cold for a 1.2 V residue after an idle frame, from the timing deck run once by hand with the corner's sign-off header and a ``wrdata`` line added (extracted stage). It fired 386.36 ns after the clock edge with 42.40 mV of overshoot, the same as the CI run of 3ad05dd:
+
+.. image:: datasheet_firing.png
+
+The drawn stage, from ``scripts/layout_picture.py``:
+
+.. image:: zcstage_layout.png
