@@ -168,7 +168,7 @@ CPU time of one run, one thread each, from the analysis time in the run logs of 
 | timing | 17 us | 3.6 (ss_cold) | 2 |
 | power | 2 frames | 11.0 (tt) | |
 
-The run's benches took about 640 CPU minutes. The sign-off run ended within CI's 120 minutes, but not within the 60 minutes that the CPU budgets aim at, and every bench misses its budget. Under full load a run takes about twice its CPU time alone. Each phase edge costs about 700 time points in the 35 ns after it, because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges, and three quarters of the time goes into the device equations. ngspice cannot lift its step limit over the idle cycles. The signoff command dispatches runs in the order of the specification's rows, so the three testmode runs started 53 minutes in, after every stage run, and ended last.
+The run's benches took about 640 CPU minutes. The sign-off run ended within CI's 120 minutes, but not within the 60 minutes that the CPU budgets aim at, and every bench misses its budget. Under full load a run takes about twice its CPU time alone. In the stage bench at tt an edge that starts a measurement costs 380 to 750 time points in the 35 ns after it, and an idle edge about 60, because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges. Three quarters of the time goes into the device equations. The frame before the measurements and its idle cycles take about 30% of the run, mostly at the 2.5 ns step limit, and ngspice 45 cannot lift the limit during a run. A looped plan without the lost cycles moved the gain figures (see the design failures). The signoff command dispatches runs in the order of the specification's rows, so the three testmode runs started 53 minutes in, after every stage run, and ended last.
 
 ## Model
 
