@@ -3,7 +3,7 @@ UNAZCA datasheet
 
 UNAZCA is a 10-bit, 50 kS/s cyclic ADC on SKY130 for the diagnostics monitor of an optical-transceiver controller. It converts a single-ended input from 0.4 to 1.2 V (LSB 0.78 mV) and draws under 40 uW at 50 kS/s. Two identical 1.5-bit multiplying stages pass the residue back and forth. Each stage replaces the op-amp with a zero-crossing detector and a cascoded current source that ramps its output at about 4 mV/ns. A bootstrapped bottom-plate switch samples the input, two StrongARM comparators per stage on a resistor ladder form the sub-ADC, a bias mirror takes 1 uA from the bench, a phase generator of kit standard cells drives the switches, and a SystemVerilog controller corrects the ten 1.5-bit decisions into an 11-bit code.
 
-Every figure below names its run and says whether it comes from the model, the schematic or the extracted layout. Where a block is drawn (the multiplying stage), the transistor benches simulate its extracted netlist, and the other blocks are simulated from their schematics with estimated wire loads.
+Every figure below names its run and says whether it comes from the model, the schematic or the extracted layout. Where a block is drawn (the multiplying stage), the transistor benches simulate its extracted netlist, and the other blocks are simulated from their schematics with estimated wire loads. The specification table comes from the CI run of commit 0327c1a, and the model rows from ``make model`` runs, which CI does not make. Rows that miss their limit stand in ``signoff/pending`` with their reasons.
 
 Pins
 ----
@@ -100,7 +100,21 @@ Power
 
 The power bench runs the whole converter with the controller as its gate-level netlist of kit standard cells at transistor level, over two frames after the first.
 
-.. include:: datasheet_power.rst
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - power at tt, 50 kS/s
+   * - VDD: the analog core, the phase generator and the controller
+     - 32.52 uW
+   * - references VREFP, VCM, VREFN
+     - 0.53 uW
+   * - clock pin
+     - 0.02 uW
+   * - total (at most 40 uW)
+     - 33.07 uW
+
+These figures come from the power bench in the CI run of commit 0327c1a, with the stage extracted and the other blocks from their schematics. The bench does not split VDD between blocks, because they share the supply pin. The detectors and ramps draw only in cycles 0 to 5 of each frame.
 
 Trim
 ----

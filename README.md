@@ -10,7 +10,7 @@ The diagram is drawn by `scripts/block_diagram.py`.
 
 ## Results
 
-The stage is drawn, and the converter's rows are judged with its extracted netlist. The figures below come from the CI run of commit 3ad05dd (`.ci/run` in a fresh clone with an empty HOME, started in the working session), unless the source column names another run. The only later change to a simulation is the testmode bench's trtol. Both configurations ended with `SIGNOFF OPEN`, and `make check` took 5729 s. The converter's last line was
+The stage is drawn, and the converter's rows are judged with its extracted netlist. The figures below come from the CI run of commit 0327c1a (`.ci/run` in a fresh clone with an empty HOME, started in the working session), unless the source column names another run. One more ngspice run, the model bench with its step limits halved, shared the machine for the first 75 minutes of it. Both configurations ended with `SIGNOFF OPEN`, and `make check` took 6402 s. The converter's last line was
 
     SIGNOFF OPEN unazca (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 
@@ -18,7 +18,7 @@ and the drawn stage's
 
     SIGNOFF OPEN zcstage (not signed off): 4 passed; open: spec; not applicable: lock, lef, rebuilt, goals
 
-so neither is signed off. The model and the logic flow are not built yet. Open rows stand in `signoff/pending` with their reasons.
+so neither is signed off. The model bench runs outside CI (see "Model"), so CI leaves the model's rows open. Open rows stand in `signoff/pending` with their reasons. `doc/datasheet.rst` gives the same figures as a datasheet.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -30,12 +30,19 @@ so neither is signed off. The model and the logic flow are not built yet. Open r
 | residue nonlinearity | 0.5 mV | 0.130 mV | 0.073 mV | 0.142 mV | extracted stage, residue |
 | detector firing for a 1.2 V residue | 400 ns at ss_cold | | 386.36 ns | | extracted stage, timing |
 | overshoot | 50 mV at ss_cold | | 42.397 mV | | extracted stage, timing |
-| testmode gain | 0.1% | 0.196%, open | 0.534%, open | 0.046% | extracted stage, testmode at trtol 1, ngspice on copies of the sign-off run's testmode folders |
-| testmode offset | 2 mV | 0.0005 mV | 0.108 mV | 0.023 mV | extracted stage, testmode at trtol 1, ngspice on copies of the sign-off run's testmode folders |
+| testmode gain | 0.1% | 0.196%, open | 0.534%, open | 0.038% | extracted stage, testmode |
+| testmode offset | 2 mV | 0.0005 mV | 0.108 mV | 0.052 mV | extracted stage, testmode |
 | test comparator's level shift, 3 seeds | 0.2 mV | 0.759, 0.523 and 0.117 mV, open | | | strongarm_levels |
 | power at 50 kS/s | 40 uW at tt | 33.1 uW | | | extracted stage, power with the gate-level controller |
+| model SNDR, 1013 Hz full-scale sine | 54 dB | 58.50 dB | 60.62 dB | 56.65 dB, below the 58 dB stretch | model, `make model` on commit 3ed64f2, outside CI |
+| model against transistors before trim, five DC inputs | 1 LSB | 0.625 LSB | 0.625 LSB | 0.625 LSB | model and extracted stage, `make model` on commit 3ed64f2, outside CI |
+| controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus, logic |
+| controller flow: violations | 0 | 0 | | | sky130hd, flow |
+| controller flow: worst slack, slow and fast with a 5% derate | 0 ns | 0.709 ns (slow), 0.201 ns (fast) | | | sky130hd, flow |
 | zcstage alone: DRC, LVS | zero errors, match | clean, match | | | layout, `signoff/zcstage.toml` |
-| planted faults | caught | ramp_cascode and mim_unit caught | | | `signoff/unazca.toml` and `signoff/zcstage.toml` |
+| planted faults | caught | ramp_cascode, correction_weight and mim_unit caught | | | `signoff/unazca.toml` and `signoff/zcstage.toml` |
+
+The testmode figures are the bench's own at trtol 1. At ff_hot the CI run read 0.038% of gain error and 0.052 mV of offset error, against 0.046% and 0.023 mV in the earlier hand runs of the previous sign-off run's decks. The flow's slow corner is the worse of ss_n40C_1v60 and ss_100C_1v60, and its fast corner the worse of ff_n40C_1v95 and ff_100C_1v95, because the kit has no 1.98 V Liberty. Hold binds at both, and setup has about 390 ns to spare. The parasitics are the flow's SPEF from its single nominal RC set.
 
 The drawn stage first read its gain 0.5 to 0.8% low. The cause was the top-plate switch opening late on the drawn wiring of its two minimum SAMPE inverters, which are now three times minimum (see the design failures). On the schematic stage the earlier benches gave codes within 0.5 LSB at ff_hot with the step limit at 2 ns and at 1 ns, a firing time of 355.1 ns with 17.8 mV of overshoot at ss_cold, and a stage gain error of 0.125% at tt without mismatch.
 
@@ -138,7 +145,7 @@ The schematics are typed out by `xschem/stage_cells.py` (zcstage, biasgen) and `
 
 The stage, residue and timing decks are typed out by `benches/stage_benches.py`. They run the analog core from a 1 MHz clock through the phase generator, with the controller's mode inputs as sources that change at the controller's clock edges, and load each stage input with its real comparator pair. Benches feed VIN through 1 kOhm, each reference through 100 Ohm with 100 pF at the pin, CLK with 1 ns edges through 50 Ohm, and IBIAS as 1 uA with 10 MOhm and 1 pF. Every ngspice run uses one thread and saves only the nodes that it measures. Short benches of the leaf cells are in benches/blocks/.
 
-The converter benches run at reltol 1e-4 and trtol 1 with a 2 ns step limit, because the overshoot depended on the time step at trtol 7. The stage, residue and timing benches run at reltol 1e-5 with a 2.5 ns step limit, and the stage bench at trtol 20. Every simulation bypasses devices whose terminal voltages have not moved (ngspice's bypass option), which cut the stage bench's device evaluation by 30%. A reltol of 1e-4 in the stage bench moved the schematic stage's gain error from 0.125 to 2.08%, so those benches keep 1e-5. The testmode bench runs at trtol 1. The CI run of 3ad05dd still took it at trtol 7, where its figures were not converged (0.236, 0.525 and 0.044% of gain error at tt, ss_cold and ff_hot) and its nulls lay up to 0.49 mV from those at trtol 1. Its decks from that run, run again by hand with trtol 1 and the kit's ngspice settings, give the testmode rows in the results table, at 40 to 43 CPU minutes a corner with three runs sharing the cores. The committed bench, run alone by `signoff sim` at tt, gave the same 0.196% in 38.6 CPU minutes.
+The converter benches run at reltol 1e-4 and trtol 1 with a 2 ns step limit, because the overshoot depended on the time step at trtol 7. The stage, residue and timing benches run at reltol 1e-5 with a 2.5 ns step limit, and the stage bench at trtol 20. Every simulation bypasses devices whose terminal voltages have not moved (ngspice's bypass option), which cut the stage bench's device evaluation by 30%. A reltol of 1e-4 in the stage bench moved the schematic stage's gain error from 0.125 to 2.08%, so those benches keep 1e-5. The testmode bench runs at trtol 1, because at trtol 7 its nulls lay up to 0.49 mV from those at trtol 1 (see the design failures).
 
 The figures of commit 3ad05dd were run again with the step limit halved, one bench at one corner, on the drawn stage:
 
@@ -158,18 +165,22 @@ The stage bench at tt, sample 1, read 0.1131% without bypass and at trtol 7. Its
 
 `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges that the sign-off corners leave out (ss at 1.62 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors), and the whole converter at tt from -40 to 85 C with a trim taken at 27 C. It writes `doc/crossings.rst`, a generated file, from `signoff/crossings.toml`.
 
-CPU time of one run, one thread each, from the analysis time in the run logs of the CI run of commit 3ad05dd, with 8 to 12 runs sharing the 8 cores for most of it:
+CPU time of one run, one thread each, from the analysis time in the run logs of the CI run of commit 0327c1a, with 8 to 12 runs sharing the 8 cores for most of it:
 
 | bench | simulated time | CPU minutes per run | budget |
 |---|---|---|---|
-| convert | 136 us | 52.8 (tt), 56.6 (ss_cold), 52.2 (ff_hot) | 15 |
-| stage, per sample | 27.5 us | 5.5 to 13.9, 9.1 on average over 33 runs | 3 |
-| testmode | 94 one-cycle frames | 38.5 (tt), 39.8 (ss_cold), 36.2 (ff_hot), at trtol 7; 43.1, 43.0 and 40.4 at trtol 1 in the hand runs | 40 |
-| residue | 33 us | 13.8 (tt), 14.5 (ss_cold), 13.2 (ff_hot) | 5 |
-| timing | 17 us | 3.6 (ss_cold) | 2 |
-| power | 2 frames | 11.0 (tt) | |
+| convert | 136 us | 46.4 (tt), 50.6 (ss_cold), 47.2 (ff_hot) | 15 |
+| stage, per sample | 27.5 us | 6.3 to 11.9, 7.8 on average over 30 runs; the drawn stage alone 11.6, 12.2 and 9.9 | 3 |
+| testmode | 94 one-cycle frames | 49.5 (tt), 55.2 (ss_cold), 48.9 (ff_hot) | 40 |
+| residue | 33 us | 9.7 (tt), 10.8 (ss_cold), 9.1 (ff_hot) | 5 |
+| timing | 17 us | 3.1 (ss_cold) | 2 |
+| power | 2 frames | 8.9 (tt) | |
+| strongarm_levels, per sample | | 1.7 to 1.9 | |
+| flow | | 2.6, OpenROAD and OpenSTA | |
+| logic | | seconds, Icarus | |
+| model, by `make model` | 136 us and 27.5 us and two short runs | 48.4 (tt), 49.0 (ss_cold), 45.0 (ff_hot), with four to five runs sharing the cores | 40 |
 
-The run's benches took about 640 CPU minutes. The sign-off run ended within CI's 120 minutes, but not within the 60 minutes that the CPU budgets aim at, and every bench misses its budget. Under full load a run takes about twice its CPU time alone. In the stage bench at tt an edge that starts a measurement costs 380 to 750 time points in the 35 ns after it, and an idle edge about 60, because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges. Three quarters of the time goes into the device equations. The frame before the measurements and its idle cycles take about 30% of the run, mostly at the 2.5 ns step limit, and ngspice 45 cannot lift the limit during a run. A looped plan without the lost cycles moved the gain figures (see the design failures). The signoff command dispatches runs in the order of the specification's rows, so the three testmode runs started 53 minutes in, after every stage run, and ended last.
+The run's ngspice benches took about 614 CPU minutes. The sign-off run ended within CI's 120 minutes, but not within the 60 minutes that the CPU budgets aim at, and every bench misses its budget. Under full load a run takes about twice its CPU time alone. In the stage bench at tt an edge that starts a measurement costs 380 to 750 time points in the 35 ns after it, and an idle edge about 60, because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges. Three quarters of the time goes into the device equations. The frame before the measurements and its idle cycles take about 30% of the run, mostly at the 2.5 ns step limit, and ngspice 45 cannot lift the limit during a run. A looped plan without the lost cycles moved the gain figures (see the design failures). The signoff command dispatches runs in the order of the specification's rows, so the three testmode runs started after every stage run, about 50 minutes in, and ended last.
 
 ## Model
 
