@@ -207,4 +207,4 @@ The logic bench (`python/unazca/logic_bench.py`) compiles two Icarus benches aro
 
 ## Repository
 
-xschem/ holds the leaf cells and the scripts that type them out, spice/ the levels above, rtl/ the controller, model/ the real-number model and its run top, benches/ the decks, the model bench's block decks and the controller's Icarus benches, python/unazca/ the trim arithmetic, the tester procedure, the spectrum procedure and the command benches, layout/ the Magic script of the drawn stage, scripts/ the controller's synthesis, the crossings and the pictures, signoff/ the configurations and the pending list, doc/ the datasheet, the design review, the design failures, the layout and the crossings, and tests/ the pytest suite with cases/, fixtures/ and the planted faults in faults/.
+xschem/ holds the leaf cells and the scripts that type them out, spice/ the levels above, rtl/ the controller, model/ the real-number model and its run top, benches/ the decks, the model bench's block decks and the controller's Icarus benches, python/unazca/ the trim arithmetic, the tester procedure, the spectrum procedure and the command benches, layout/ the Magic script of the drawn stage, flow/ the controller's OpenROAD configuration, constraints and slack script, scripts/ the controller's synthesis, the crossings and the pictures, signoff/ the configurations and the pending list, doc/ the datasheet, the design review, the design failures, the layout and the crossings, and tests/ the pytest suite with cases/, fixtures/ and the planted faults in faults/.
