@@ -147,7 +147,7 @@ The stage, residue and timing decks are typed out by `benches/stage_benches.py`.
 
 The converter benches run at reltol 1e-4 and trtol 1 with a 2 ns step limit, because the overshoot depended on the time step at trtol 7. The stage, residue and timing benches run at reltol 1e-5 with a 2.5 ns step limit, and the stage bench at trtol 20. Every simulation bypasses devices whose terminal voltages have not moved (ngspice's bypass option), which cut the stage bench's device evaluation by 30%. A reltol of 1e-4 in the stage bench moved the schematic stage's gain error from 0.125 to 2.08%, so those benches keep 1e-5. The testmode bench runs at trtol 1, because at trtol 7 its nulls lay up to 0.49 mV from those at trtol 1 (see the design failures).
 
-The figures of commit 3ad05dd were run again with the step limit halved, one bench at one corner, on the drawn stage:
+No circuit changed between commits 3ad05dd and 0327c1a, and their CI runs gave the same convert, stage, residue, timing and power figures. The figures of commit 3ad05dd were run again with the step limit halved, one bench at one corner, on the drawn stage:
 
 | bench | corner | at the sign-off step limit | at half of it | run |
 |---|---|---|---|---|
