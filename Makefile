@@ -5,7 +5,7 @@ CELLS := zcstage strongarm bootsw refladder biasgen phasegen testgate
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/unazca.toml
 
-.PHONY: convert setup netlists rtl model-rtl layout check test signoff crossings model flow clean
+.PHONY: convert setup netlists rtl layout check test signoff crossings model flow clean
 
 convert: setup netlists rtl layout
 	signoff sim $(CONFIG) convert --corner tt
@@ -37,12 +37,6 @@ build/rtl/unazca_ctrl.vvp: rtl/unazca_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-model-rtl: build/model/unazca_model.vvp
-
-build/model/unazca_model.vvp: model/unazca_model.sv rtl/unazca_ctrl.sv model/unazca_model_run.sv
-	@mkdir -p build/model
-	iverilog -g2012 -o $@ $^
-
 test: setup rtl
 	python3 -m pytest -q tests
 
@@ -62,7 +56,7 @@ crossings: setup netlists rtl
 # past its time, so it runs here, one corner a run, on a configuration that adds it to the converter's.
 MODEL_CORNER ?= tt
 
-model: setup netlists rtl model-rtl layout
+model: setup netlists rtl layout
 	printf '%s\n' 'include = "signoff/unazca.toml"' 'name = "model_$(MODEL_CORNER)"' '[[bench]]' 'name = "model"' \
 	  'command = "python3 -m unazca.model_bench"' 'minutes = 120' \
 	  'cell = ["zcstage", "strongarm", "bootsw", "refladder", "biasgen", "phasegen", "testgate"]' > build/model_$(MODEL_CORNER).toml

@@ -17,12 +17,10 @@ SINE_TARGET = 1e3
 SINE_LOW, SINE_HIGH = 0.4, 1.2
 SEED = 1
 
-# The converter runs first, because the stage deck's reltol and trtol would stay set for the
-# circuits after it, and the noise deck last, because it moves to the sparse solver.
-PARTS = [("convert", ROOT / "benches" / "convert.sp"),
-         ("stage", ROOT / "benches" / "stage.sp"),
-         ("comparators", ROOT / "benches" / "model" / "comparators.sp"),
-         ("noise", ROOT / "benches" / "model" / "noise.sp")]
+# ngspice may carry a circuit's options into the next one of the session, so the converter runs first,
+# before the stage deck sets its reltol and trtol, and the noise deck last, since it takes the sparse solver
+PARTS = [ROOT / "benches" / "convert.sp", ROOT / "benches" / "stage.sp",
+         ROOT / "benches" / "model" / "comparators.sp", ROOT / "benches" / "model" / "noise.sp"]
 
 MODEL_SOURCES = [ROOT / "model" / "unazca_model.sv", ROOT / "rtl" / "unazca_ctrl.sv",
                  ROOT / "model" / "unazca_model_run.sv"]
@@ -164,7 +162,7 @@ def main():
     step_scale = float(os.environ.get("MODEL_STEP_SCALE", "1"))
     if not 0 < step_scale <= 1:
         raise ValueError(f"step scale {step_scale} is not in (0, 1]")
-    names = [part_deck(deck, header, netlist, folder, step_scale) for _, deck in PARTS]
+    names = [part_deck(deck, header, netlist, folder, step_scale) for deck in PARTS]
     (folder / "model.sp").write_text(master_deck(names))
     with open(folder / "model.log", "w") as log:
         code = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
