@@ -156,6 +156,12 @@ Ideal input switch
 Missing ramp matched to the next phase
    The stage benches' tests, run on a stand-in core, showed that a ramp that never started was measured on the next phase's ramp. Every measurement now stops at the end of its own phase.
 
+Noise plots named by number
+   The model bench's first run at every corner lost its .noise figure. The noise deck read its spectra from the plots noise1 and noise2, which holds when it runs alone, but in the bench's one ngspice session after three other circuits ngspice could not find them, so no figure came out. The deck now prints the integrated output noise from the plot that the analysis leaves current, steps to the previous plot for the gain, and the bench divides the two.
+
+Model noise against silent transistors
+   The first model run at tt missed the transistors by 1.25 LSB, two codes at 1.19 V, with its kT/C and detector noise on, while the same parameters without noise missed by one code at 0.80 V, 0.625 LSB. Other noise seeds moved the codes by one or two. ngspice's devices make no noise in a transient, so the model now meets the transistors with its noise sources at zero, and the SNDR keeps them.
+
 Looped stage plan for less CPU
    To drop the stage bench's lost cycle, stage A was to take stage B's residue as its next measured input, with A's decisions forced and B's free. Every pass doubles a residue's deviation from plan, so even on the ideal equation a six-cycle loop leaves a window of 98 uV on VIN, and the stages' real offsets (55 to 80 mV for A, 40 to 63 mV for B, against the 30 mV the plan assumes) left no plan of three two-cycle chains with the bench's margins. One plan of three chains, run at sample 1, read 0.196% at tt and 0.356% at ss_cold against 0.115% and 0.052%, because B's pairs ended 30 mV apart and one of A's pairs mixed a VIN sample with a loop sample, for about 10% fewer time points. The present plan stays. Lifting the step limit over the idle frame would save about 60 s a run, but ngspice 45 cannot change it during a run.
 
