@@ -1,7 +1,7 @@
 UNAZCA datasheet
 ================
 
-UNAZCA is a 10-bit, 50 kS/s cyclic ADC on SKY130 for the diagnostics monitor of an optical-transceiver controller. It converts a single-ended input from 0.4 to 1.2 V (LSB 0.78 mV) and draws under 40 uW at 50 kS/s. Two identical 1.5-bit multiplying stages pass the residue back and forth. Each stage replaces the op-amp with a zero-crossing detector and a cascoded current source that ramps its output at about 4 mV/ns. A bootstrapped bottom-plate switch samples the input, two StrongARM comparators per stage on a resistor ladder form the sub-ADC, a bias mirror takes 1 uA from the bench, a phase generator of kit standard cells drives the switches, and a SystemVerilog controller corrects the ten 1.5-bit decisions into an 11-bit code.
+UNAZCA is a 10-bit, 50 kS/s cyclic ADC on SKY130 for the diagnostics monitor of an optical-transceiver controller. It converts a single-ended input from 0.4 to 1.2 V (LSB 0.78 mV) and draws under 40 uW at 50 kS/s. Two identical 1.5-bit multiplying stages pass the residue back and forth. Each stage replaces the op-amp with a zero-crossing detector and a cascoded current source that ramps its output until the detector fires. A bootstrapped bottom-plate switch samples the input, two StrongARM comparators per stage on a resistor ladder form the sub-ADC, a bias mirror takes 1 uA from the bench, a phase generator of kit standard cells drives the switches, and a SystemVerilog controller corrects the ten 1.5-bit decisions into an 11-bit code.
 
 Every figure below names its run and says whether it comes from the model, the schematic or the extracted layout. Where a block is drawn (the multiplying stage), the transistor benches simulate its extracted netlist, and the other blocks are simulated from their schematics with estimated wire loads. The specification table comes from the CI run of commit 0327c1a, and the model rows from ``make model`` runs, which CI does not make. Rows that miss their limit stand in ``signoff/pending`` with their reasons.
 
@@ -227,15 +227,15 @@ Planted faults
 Plots
 -----
 
-The residue transfer of stage A, from the model's parameters at tt with the stage bench's six points on the extracted stage:
+The residue transfer of stage A from the ``make model`` run at tt on commit 3ed64f2: the model with its parameters (the model), and the six points of the stage deck in that run (extracted stage):
 
 .. image:: datasheet_transfer.png
 
-The model's output spectrum at tt, 4096 codes of the sine above, from the model bench's run (the model):
+The model's output spectrum at tt, 4096 codes of the sine above, from the same ``make model`` run (the model):
 
 .. image:: datasheet_spectrum.png
 
-The ramp and the detector at ss_cold for a 1.2 V residue after an idle frame, from the timing deck run once by hand with the corner's sign-off header and a ``wrdata`` line added (extracted stage). It fired 386.36 ns after the clock edge with 42.40 mV of overshoot, the same as the CI run of 3ad05dd:
+The ramp and the detector at ss_cold for a 1.2 V residue after an idle frame, from the timing deck run once by hand with the corner's sign-off header and a ``wrdata`` line added (extracted stage). It fired 386.36 ns after the clock edge with 42.40 mV of overshoot, the same as the CI runs of 3ad05dd and 0327c1a:
 
 .. image:: datasheet_firing.png
 
