@@ -162,6 +162,7 @@ No circuit changed between commits 3ad05dd and 0327c1a, and their CI runs gave t
 | model | tt | 58.495 dB and 0.625 LSB, every step limit as in its decks | 58.497 dB and 0.625 LSB, the same six codes, every step limit halved | `make model` and `MODEL_STEP_SCALE=0.5 make model` on commits 3ed64f2 and 0327c1a |
 | model | ss_cold | 60.621 dB and 0.625 LSB | 60.634 dB and 0 LSB: the transistors' code at 0.80 V moved by one step, to the model's | `make model` and `MODEL_STEP_SCALE=0.5 make model` on commits 3ed64f2 and c03a9f7 |
 | model | ff_hot | 56.648 dB and 0.625 LSB | 56.625 dB and 0.625 LSB, the same six codes | the same |
+| testmode | ff_hot | 0.038% of gain error, 0.052 mV of offset error at 2 ns (CI run of 0327c1a) | 0.029% and 0.009 mV at 1 ns | `TESTMODE_MAX_STEP_NS=1 signoff sim` on commit c03a9f7 |
 
 The stage bench at tt, sample 1, read 0.1131% without bypass and at trtol 7. Its six gains move by up to 0.011% between those settings, so the bench resolves gain to about 0.01%. Before device bypass, at trtol 1 at tt, the testmode procedure read 0.170% of gain error against 0.196% with it, and its six direct-order nulls came out the same with the step limit at 1 ns, with the probed residues within 36 uV. The convert bench at ss_cold and ff_hot, the stage bench with mismatch at ss_cold and ff_hot, and the testmode bench with bypass were not run again at half the step.
 
