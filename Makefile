@@ -52,14 +52,13 @@ check: test signoff
 crossings: setup netlists rtl
 	python3 scripts/crossings.py
 
-# The model bench converts on transistors besides its block runs, and with its fault it would take CI
-# past its time, so it runs here, one corner a run, on a configuration that adds it to the converter's.
+# the model bench with its five transistor conversions, which CI leaves out for time
 MODEL_CORNER ?= tt
 
 model: setup netlists rtl layout
-	printf '%s\n' 'include = "signoff/unazca.toml"' 'name = "model_$(MODEL_CORNER)"' '[[bench]]' 'name = "model"' \
-	  'command = "python3 -m unazca.model_bench"' 'minutes = 120' \
-	  'cell = ["zcstage", "strongarm", "bootsw", "refladder", "biasgen", "phasegen", "testgate"]' > build/model_$(MODEL_CORNER).toml
+	( echo 'name = "model_$(MODEL_CORNER)"'; \
+	  sed 's/"python3 -m unazca.model_bench"/"python3 -m unazca.model_bench --transistors"/' $(CONFIG) ) > build/model_$(MODEL_CORNER).toml
+	grep -q 'model_bench --transistors' build/model_$(MODEL_CORNER).toml
 	signoff sim build/model_$(MODEL_CORNER).toml model --corner $(MODEL_CORNER)
 
 flow: setup

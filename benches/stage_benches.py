@@ -75,8 +75,9 @@ class Controller:
     rising edges.
     """
 
-    def __init__(self, cycles):
+    def __init__(self, cycles, wake=WAKE):
         self.cycles = cycles
+        self.wake = wake
         self.a, self.b, self.loop = set(), set(), set()
         self.decisions = {}
 
@@ -98,9 +99,9 @@ class Controller:
         runa.set(fall(0) + MODE_DELAY, 0)
         bias.set(rise(1) + MODE_DELAY, 0)
         runb.set(rise(1) + MODE_DELAY, 0)
-        bias.set(rise(WAKE) + MODE_DELAY, 1)
+        bias.set(rise(self.wake) + MODE_DELAY, 1)
 
-        for cycle in range(WAKE, self.cycles):
+        for cycle in range(self.wake, self.cycles):
             at = fall(cycle) + MODE_DELAY
             runa.set(at, int(cycle + 1 in self.a))
             track.set(at, int(cycle not in self.loop))
@@ -112,11 +113,11 @@ class Controller:
                 "frc": frc, "fhi": fhi, "flo": flo}
 
 
-def header(lines, title):
+def header(lines, title, spice="../spice"):
     lines += [
         title,
         "",
-        ".include ../spice/unazca_core.spice",
+        f".include {spice}/unazca_core.spice",
         "",
         "* the residue must be resolved to about 10 uV, and at reltol 1e-4 the detector fired",
         "* before the summing node reached VCM",
@@ -204,10 +205,13 @@ def measure(lines, name, spec):
 
 
 def control_end(lines, figures):
-    lines.append("if failed = 0")
-    lines += [f"  echo {figure} = $&{value}" for figure, value in figures]
+    if figures:
+        lines.append("if failed = 0")
+        lines += [f"  echo {figure} = $&{value}" for figure, value in figures]
+        lines.append("else")
+    else:
+        lines.append("if failed gt 0")
     lines += [
-        "else",
         "  echo measurements failed: $&failed",
         "end",
         "rusage time",
@@ -223,47 +227,30 @@ def stage_plan():
     50 mV inside its decision band, and 150 mV above THI, where the strobe kick on CMPIN
     raises the threshold.
     """
+    return _plan(((0, 0.70, 0), (+1, 1.06, +1), (-1, 0.58, -1),
+                  (0, 1.16, +1), (+1, 0.48, -1), (-1, 0.82, 0)))
+
+
+def model_plan():
+    """The stage plan with stage B's inputs 80 mV or more inside its bands below THI.
+
+    The stage's offset lifts every residue by 50 to 80 mV against the plan's 30 mV, and a
+    feedback capacitor 10% small moves the outer residues 20 mV further out.
+    """
+    return _plan(((0, 0.70, 0), (+1, 1.06, +1), (-1, 0.52, -1),
+                  (0, 1.16, +1), (+1, 0.42, -1), (-1, 0.76, 0)))
+
+
+def _plan(entries):
     plan = []
-    for decision_a, residue, decision_b in (
-        (0, 0.70, 0), (+1, 1.06, +1), (-1, 0.58, -1),
-        (0, 1.16, +1), (+1, 0.48, -1), (-1, 0.82, 0),
-    ):
+    for decision_a, residue, decision_b in entries:
         vin = (residue - OVERSHOOT + VCM + decision_a * (VREFP - VCM)) / 2
         plan.append((decision_a, round(vin, 4), decision_b))
     return plan
 
 
 def stage_deck():
-    plan = stage_plan()
-    cycles = [FIRST + 2 * k for k in range(len(plan))]
-    controller = Controller(cycles[-1] + 2)
-    for cycle, (decision_a, _, _) in zip(cycles, plan):
-        controller.amplify_a(cycle, decision_a)
-        controller.amplify_b(cycle, loaded_by_a=True)
-    stop = rise(cycles[-1] + 1)
-
-    lines = []
-    header(lines, "* zcstage gain, stages a and b in the core, three decisions each")
-    lines += ["", "* the step limit bounds the error on the ramps, and the six gains moved by at most",
-              "* 0.015% between trtol 7 and 20 with bypass, which takes a fifth fewer time points", ".options trtol=20"]
-    mode_sources(lines, controller)
-    vin_source(lines, plan[0][1], [(rise(c - 1) + VIN_MOVE, p[1]) for c, p in zip(cycles[1:], plan[1:])])
-
-    saves = ["v(vdd)", "v(cm)", "v(hib)", "v(lob)", "v(xcore.ina)", "v(xcore.outa)", "v(xcore.inb)",
-             "v(xcore.outb)", "v(xcore.xa.x)", "v(xcore.xb.x)", "v(xcore.ramp_a)", "v(xcore.ramp_b)"]
-    control_start(lines, saves, stop)
-    lines += ["let vxa = v(cm) - v(xcore.xa.x)", "let vxb = v(cm) - v(xcore.xb.x)"]
-    for k, cycle in enumerate(cycles):
-        measure(lines, f"ia{k}", f"find v(xcore.ina) at={ns(rise(cycle) - 1e-9)}")
-        measure(lines, f"oa{k}", f"find v(xcore.outa) at={ns(fall(cycle) - 1e-9)}")
-        measure(lines, f"ib{k}", f"find v(xcore.inb) at={ns(fall(cycle) - 1e-9)}")
-        measure(lines, f"ob{k}", f"find v(xcore.outb) at={ns(rise(cycle + 1) - 1e-9)}")
-        measure(lines, f"hb{k}", f"find v(hib) at={ns(rise(cycle + 1) - 1e-9)}")
-        measure(lines, f"lb{k}", f"find v(lob) at={ns(rise(cycle + 1) - 1e-9)}")
-        measure(lines, f"ra{k}", f"when v(xcore.ramp_a)=$&half rise=1 from={ns(rise(cycle))} to={ns(fall(cycle))}")
-        measure(lines, f"rb{k}", f"when v(xcore.ramp_b)=$&half rise=1 from={ns(fall(cycle))} to={ns(rise(cycle + 1))}")
-        measure(lines, f"xa{k}", f"find vxa at=$&ra{k}")
-        measure(lines, f"xb{k}", f"find vxb at=$&rb{k}")
+    lines, plan = _stage_run("* zcstage gain, stages a and b in the core, three decisions each", stage_plan(), WAKE)
 
     # stage b's own decisions must be those planned, or its pairs mix decisions
     for k, (_, _, decision_b) in enumerate(plan):
@@ -274,12 +261,7 @@ def stage_deck():
             f"  echo stage b took $&db{k} at input $&ib{k}, planned {decision_b}",
             "end",
         ]
-
-    # the raw points, from which the model bench fits each stage
-    lines.append("if failed = 0")
-    for k, (decision_a, _, _) in enumerate(plan):
-        lines += [f"  echo point a {k} {decision_a} $&ia{k} $&oa{k}", f"  echo point b {k} $&db{k} $&ib{k} $&ob{k}"]
-    lines.append("end")
+    _points(lines, plan)
 
     gains = []
     for d in (-1, 0, 1):
@@ -306,6 +288,59 @@ def stage_deck():
     lines.append("let vxmin_mv = vxmin * 1000")
     control_end(lines, [("gain_error_pct", "worst"), ("vx_start_mv", "vxmin_mv")])
     return "\n".join(lines) + "\n"
+
+
+def model_stage_deck():
+    """The stage points for the model, after one idle cycle, with stage B's decisions as taken."""
+    lines, plan = _stage_run("* zcstage points for the model, one idle cycle before the wake", model_plan(), 2,
+                               spice="../../spice")
+    for k in range(len(plan)):
+        lines.append(f"let db{k} = (hb{k} gt half) - (lb{k} gt half) * (hb{k} lt half)")
+    _points(lines, plan)
+    control_end(lines, [])
+    return "\n".join(lines) + "\n"
+
+
+def _stage_run(title, plan, wake, spice="../spice"):
+    first = wake + 1
+    cycles = [first + 2 * k for k in range(len(plan))]
+    controller = Controller(cycles[-1] + 2, wake)
+    for cycle, (decision_a, _, _) in zip(cycles, plan):
+        controller.amplify_a(cycle, decision_a)
+        controller.amplify_b(cycle, loaded_by_a=True)
+    stop = rise(cycles[-1] + 1)
+
+    lines = []
+    header(lines, title, spice)
+    lines += ["", "* the step limit bounds the error on the ramps, and the six gains moved by at most",
+              "* 0.015% between trtol 7 and 20 with bypass, which takes a fifth fewer time points", ".options trtol=20"]
+    mode_sources(lines, controller)
+    vin_source(lines, plan[0][1], [(rise(c - 1) + VIN_MOVE, p[1]) for c, p in zip(cycles[1:], plan[1:])])
+
+    saves = ["v(vdd)", "v(cm)", "v(hib)", "v(lob)", "v(xcore.ina)", "v(xcore.outa)", "v(xcore.inb)",
+             "v(xcore.outb)", "v(xcore.xa.x)", "v(xcore.xb.x)", "v(xcore.ramp_a)", "v(xcore.ramp_b)"]
+    control_start(lines, saves, stop)
+    lines += ["let vxa = v(cm) - v(xcore.xa.x)", "let vxb = v(cm) - v(xcore.xb.x)"]
+    for k, cycle in enumerate(cycles):
+        measure(lines, f"ia{k}", f"find v(xcore.ina) at={ns(rise(cycle) - 1e-9)}")
+        measure(lines, f"oa{k}", f"find v(xcore.outa) at={ns(fall(cycle) - 1e-9)}")
+        measure(lines, f"ib{k}", f"find v(xcore.inb) at={ns(fall(cycle) - 1e-9)}")
+        measure(lines, f"ob{k}", f"find v(xcore.outb) at={ns(rise(cycle + 1) - 1e-9)}")
+        measure(lines, f"hb{k}", f"find v(hib) at={ns(rise(cycle + 1) - 1e-9)}")
+        measure(lines, f"lb{k}", f"find v(lob) at={ns(rise(cycle + 1) - 1e-9)}")
+        measure(lines, f"ra{k}", f"when v(xcore.ramp_a)=$&half rise=1 from={ns(rise(cycle))} to={ns(fall(cycle))}")
+        measure(lines, f"rb{k}", f"when v(xcore.ramp_b)=$&half rise=1 from={ns(fall(cycle))} to={ns(rise(cycle + 1))}")
+        measure(lines, f"xa{k}", f"find vxa at=$&ra{k}")
+        measure(lines, f"xb{k}", f"find vxb at=$&rb{k}")
+    return lines, plan
+
+
+def _points(lines, plan):
+    """The raw points, from which the model bench fits each stage."""
+    lines.append("if failed = 0")
+    for k, (decision_a, _, _) in enumerate(plan):
+        lines += [f"  echo point a {k} {decision_a} $&ia{k} $&oa{k}", f"  echo point b {k} $&db{k} $&ib{k} $&ob{k}"]
+    lines.append("end")
 
 
 def residue_deck():
@@ -383,6 +418,7 @@ def timing_deck():
 def main():
     root = pathlib.Path(__file__).resolve().parent
     (root / "stage.sp").write_text(stage_deck())
+    (root / "model" / "stage.sp").write_text(model_stage_deck())
     (root / "residue.sp").write_text(residue_deck())
     (root / "timing.sp").write_text(timing_deck())
     return 0

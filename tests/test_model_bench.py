@@ -105,3 +105,24 @@ def test_part_deck_without_a_step_limit_fails(tmp_path):
     deck.write_text("* a part\nr1 a 0 1\n.end\n")
     with pytest.raises(ValueError):
         model_bench.part_deck(deck, "h.spice", "n.spice", tmp_path)
+
+
+def test_dc_inputs_are_the_converter_decks():
+    deck = (model_bench.ROOT / "benches" / "convert.sp").read_text()
+    assert model_bench.dc_inputs(deck) == pytest.approx([0.41, 0.60, 0.80, 1.00, 1.19])
+
+
+@pytest.mark.parametrize("change", [("let vin_frame[4] = 0.80", ""), ("let vin_frame[4] = 0.80", "let vin_frame[4] = x")])
+def test_dc_inputs_missing_or_garbled_fail(change):
+    deck = (model_bench.ROOT / "benches" / "convert.sp").read_text()
+    assert change[0] in deck
+    with pytest.raises(ValueError):
+        model_bench.dc_inputs(deck.replace(*change))
+
+
+def test_block_runs_alone_need_no_frames():
+    found = model_bench.parse(log(drop="frame"), converter=False)
+    assert found["frames"] is None
+    assert model_bench.parameters(found, 27)["gain_b"] == pytest.approx(GAIN_B, abs=1e-6)
+    with pytest.raises(ValueError):
+        model_bench.parse(log(drop="frame"))

@@ -63,9 +63,10 @@ def run(deck_text, core, tmp_path):
     return figures, result.stdout
 
 
-def stage_core(gain_a, gain_b, decisions_b=None, vx=None, drop_ramp_b=None):
-    plan = benches.stage_plan()
-    cycles = [benches.FIRST + 2 * k for k in range(len(plan))]
+def stage_core(gain_a, gain_b, decisions_b=None, vx=None, drop_ramp_b=None, plan=None, first=None):
+    plan = plan or benches.stage_plan()
+    first = first or benches.FIRST
+    cycles = [first + 2 * k for k in range(len(plan))]
     rise, fall = benches.rise, benches.fall
     ina, outa, outb, hib, lob, ramp_a, ramp_b, x_a, x_b = ([] for _ in range(9))
     for k, (cycle, (decision_a, vin, decision_b)) in enumerate(zip(cycles, plan)):
@@ -112,6 +113,73 @@ def test_stage_plan_inputs():
             assert residue >= benches.THI + 0.15
         else:
             assert benches.TLO + 0.049 <= residue <= benches.THI - 0.07
+
+
+def test_model_plan_inputs():
+    plan = benches.model_plan()
+    for column in (0, 2):
+        for decision in (-1, 0, 1):
+            assert [p[column] for p in plan].count(decision) == 2
+    assert all(0.3 <= p[1] <= 1.3 for p in plan)
+    for decision_a, vin, decision_b in plan:
+        residue = 2 * vin - benches.VCM - decision_a * (benches.VREFP - benches.VCM) + benches.OVERSHOOT
+        if decision_b < 0:
+            assert residue <= benches.TLO - 0.12
+        elif decision_b > 0:
+            assert residue >= benches.THI + 0.15
+        else:
+            assert benches.TLO + 0.049 <= residue <= benches.THI - 0.13
+
+
+def model_points(log):
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == ["point"]:
+            found[words[1], int(words[2])] = (float(words[3]), float(words[4]), float(words[5]))
+    return found
+
+
+@needs_ngspice
+def test_model_deck_prints_each_stage_point(tmp_path):
+    plan = benches.model_plan()
+    gain_a, gain_b = {-1: 2.0, 0: 2.01, 1: 2.0}, {-1: 1.99, 0: 2.0, 1: 2.0}
+    core = stage_core(gain_a, gain_b, plan=plan, first=3)
+    deck = benches.model_stage_deck().replace("../../spice", "../spice")
+    _, log = run(deck, core, tmp_path)
+    found = model_points(log)
+    assert len(found) == 12, log
+    for k, (decision_a, vin, decision_b) in enumerate(plan):
+        residue = 0.8 + gain_a[decision_a] * (vin - 0.8) - 0.5 * decision_a + 0.03
+        second = 0.8 + gain_b[decision_b] * (residue - 0.8) - 0.5 * decision_b + 0.03
+        assert found["a", k] == pytest.approx((decision_a, vin, residue), abs=1e-6)
+        assert found["b", k] == pytest.approx((decision_b, residue, second), abs=1e-6)
+
+
+@needs_ngspice
+def test_model_deck_takes_stage_b_decisions_as_found(tmp_path):
+    plan = benches.model_plan()
+    decisions = [p[2] for p in plan]
+    decisions[5] = 1
+    core = stage_core(ideal(), ideal(), decisions_b=decisions, plan=plan, first=3)
+    _, log = run(benches.model_stage_deck().replace("../../spice", "../spice"), core, tmp_path)
+    found = model_points(log)
+    assert [found["b", k][0] for k in range(len(plan))] == decisions, log
+    assert "measurements failed" not in log
+
+
+@needs_ngspice
+def test_model_deck_missing_ramp_fails(tmp_path):
+    core = stage_core(ideal(), ideal(), drop_ramp_b=2, plan=benches.model_plan(), first=3)
+    _, log = run(benches.model_stage_deck().replace("../../spice", "../spice"), core, tmp_path)
+    assert not model_points(log)
+    assert "measurements failed" in log
+
+
+def test_committed_decks_are_the_generated_ones():
+    for path, deck in (("stage.sp", benches.stage_deck), ("model/stage.sp", benches.model_stage_deck),
+                       ("residue.sp", benches.residue_deck), ("timing.sp", benches.timing_deck)):
+        assert (ROOT / "benches" / path).read_text() == deck(), path
 
 
 def test_mode_inputs_change_at_their_clock_edges():

@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import re
@@ -19,8 +20,10 @@ SEED = 1
 
 # ngspice may carry a circuit's options into the next one of the session, so the converter runs first,
 # before the stage deck sets its reltol and trtol, and the noise deck last, since it takes the sparse solver
-PARTS = [ROOT / "benches" / "convert.sp", ROOT / "benches" / "stage.sp",
-         ROOT / "benches" / "model" / "comparators.sp", ROOT / "benches" / "model" / "noise.sp"]
+CONVERTER = ROOT / "benches" / "convert.sp"
+PARTS = [ROOT / "benches" / "model" / "stage.sp", ROOT / "benches" / "model" / "comparators.sp",
+         ROOT / "benches" / "model" / "noise.sp"]
+DC_INPUT = re.compile(r"^let vin_frame\[(\d+)\] = (\S+)\s*$", re.MULTILINE)
 
 MODEL_SOURCES = [ROOT / "model" / "unazca_model.sv", ROOT / "rtl" / "unazca_ctrl.sv",
                  ROOT / "model" / "unazca_model_run.sv"]
@@ -47,7 +50,7 @@ def part_deck(deck, header, netlist, folder, step_scale=1.0):
 
 
 def master_deck(names):
-    lines = ["unazca model: block runs for the model's parameters, then five transistor conversions", ".control"]
+    lines = ["unazca model: block runs for the model's parameters", ".control"]
     for name in names:
         lines += [f"source {name}", "remcirc"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
@@ -63,8 +66,16 @@ def _value(text, name):
     return value
 
 
-def parse(text):
-    """Stage points, comparator thresholds, the .noise estimate and the converter's frames."""
+def dc_inputs(deck_text):
+    """The five dc inputs of the converter deck, after its discarded frame and its trim frame."""
+    found = {int(index): _value(value, f"vin_frame[{index}]") for index, value in DC_INPUT.findall(deck_text)}
+    if sorted(found) != list(range(convert_report.FRAMES)):
+        raise ValueError(f"the converter deck sets frames {sorted(found)}, not 0 to {convert_report.FRAMES - 1}")
+    return [found[index] for index in range(convert_report.FIRST_INPUT_FRAME, convert_report.FRAMES)]
+
+
+def parse(text, converter=True):
+    """Stage points, comparator thresholds, the .noise estimate and, with the converter, its frames."""
     points = {"a": {}, "b": {}}
     thresholds, noise = {}, {}
     for line in text.splitlines():
@@ -93,7 +104,7 @@ def parse(text):
         raise ValueError(f"thresholds {missing} are missing")
     if sorted(noise) != ["gain", "output_rms"] or not (noise["gain"] > 0 and noise["output_rms"] > 0):
         raise ValueError("the log has no positive .noise output and gain")
-    frames = convert_report.read_frames(text)
+    frames = convert_report.read_frames(text) if converter else None
     return {"points": {stage: [found[index] for index in range(STAGE_POINTS)] for stage, found in points.items()},
             "thresholds": thresholds, "noise_v": noise["output_rms"] / noise["gain"], "frames": frames}
 
@@ -153,7 +164,11 @@ def sine_sndr_db(codes, cycles):
     return spectrum.sndr_db([trim.trimmed_code(code, reference) for code in readings], cycles)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the model's block runs, its sine and its dc codes")
+    parser.add_argument("--transistors", action="store_true",
+                        help="convert the five dc inputs on transistors too, and print code_mismatch_lsb")
+    args = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     temperature = float(os.environ["SIGNOFF_TEMP"])
@@ -162,14 +177,15 @@ def main():
     step_scale = float(os.environ.get("MODEL_STEP_SCALE", "1"))
     if not 0 < step_scale <= 1:
         raise ValueError(f"step scale {step_scale} is not in (0, 1]")
-    names = [part_deck(deck, header, netlist, folder, step_scale) for deck in PARTS]
+    decks = [CONVERTER] * args.transistors + PARTS
+    names = [part_deck(deck, header, netlist, folder, step_scale) for deck in decks]
     (folder / "model.sp").write_text(master_deck(names))
     with open(folder / "model.log", "w") as log:
         code = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
     text = (folder / "model.log").read_text()
     if code != 0:
         raise RuntimeError(f"ngspice exited with {code}, see model.log")
-    found = parse(text)
+    found = parse(text, converter=args.transistors)
     seconds = convert_report.analysis_seconds(text)
 
     values = parameters(found, temperature)
@@ -189,18 +205,26 @@ def main():
     if built.returncode != 0:
         raise RuntimeError(f"iverilog failed: {built.stdout}{built.stderr}")
 
-    frames = found["frames"]
-    indices = range(convert_report.FIRST_INPUT_FRAME, convert_report.FRAMES)
-    transistor = [int(frames[index][0]) for index in indices]
-    model = run_model(vvp, folder, "dc", folder / "model_quiet.params", [frames[index][1] for index in indices])
-    for index, model_code, transistor_code in zip(indices, model, transistor):
-        print(f"frame {index}: vin {frames[index][1]:.3f} V, model {model_code}, transistors {transistor_code}")
-    print(f"code_mismatch_lsb = {code_mismatch_lsb(model, transistor):.4f}")
-    print("the model meets the transistors with its noise sources at zero")
+    inputs = dc_inputs(CONVERTER.read_text())
+    model = run_model(vvp, folder, "dc", folder / "model_quiet.params", inputs)
+    if args.transistors:
+        indices = range(convert_report.FIRST_INPUT_FRAME, convert_report.FRAMES)
+        frames = found["frames"]
+        if any(abs(frames[index][1] - vin) > 1e-9 for index, vin in zip(indices, inputs)):
+            raise ValueError("the converter's log and its deck give different dc inputs")
+        transistor = [int(frames[index][0]) for index in indices]
+        for vin, model_code, transistor_code in zip(inputs, model, transistor):
+            print(f"dc {vin:.3f} V: model {model_code}, transistors {transistor_code}")
+        print(f"code_mismatch_lsb = {code_mismatch_lsb(model, transistor):.4f}")
+        print("the model meets the transistors with its noise sources at zero")
+    else:
+        for vin, model_code in zip(inputs, model):
+            print(f"dc {vin:.3f} V: model {model_code}")
+        print("no transistor conversions in this run, so no code_mismatch_lsb: make model runs them")
 
     cycles, frequency = spectrum.coherent_frequency(SAMPLE_RATE, SINE_SAMPLES, SINE_TARGET)
-    inputs = [trim.TRIM_INPUT] + list(spectrum.sine_inputs(SINE_SAMPLES, cycles, SINE_LOW, SINE_HIGH))
-    codes = run_model(vvp, folder, "sine", folder / "model.params", inputs)
+    sine = [trim.TRIM_INPUT] + list(spectrum.sine_inputs(SINE_SAMPLES, cycles, SINE_LOW, SINE_HIGH))
+    codes = run_model(vvp, folder, "sine", folder / "model.params", sine)
     print(f"sine {frequency:.2f} Hz, {cycles} cycles in {SINE_SAMPLES} samples at {SAMPLE_RATE / 1e3:g} kS/s")
     print(f"sndr_db = {sine_sndr_db(codes, cycles):.3f}")
     print(f"step_scale = {step_scale:g}")
