@@ -16,7 +16,7 @@ The plan was reviewed before design work began by readers who had no part in it 
      - With references at 1.2, 0.8 and 0.4 V the code span equals the input range. Every residue carries a positive overshoot, so inputs above 1.2 V less the overshoot read full scale and a full-scale sine clips.
      - high
      - The bench references are 1.3, 0.8 and 0.3 V. The code step is 0.488 mV and the host reads (DOUT - T) x 5/8 LSB, so any offset within 100 mV converts the whole range.
-     - convert bench (0.41 V and 1.19 V among its inputs) at every corner; the model bench's SNDR on a full-scale sine, run by ``make model`` outside CI
+     - convert bench (0.41 V and 1.19 V among its inputs) at every corner; the model bench's SNDR on a full-scale sine at every corner
    * - R2
      - At a phase edge the sampling stage joins bottom plates that still hold old DAC and output voltages to the amplifying stage's output. The charge shared there can start the top-plate node above VCM, so the detector fires at once.
      - high
@@ -46,7 +46,7 @@ The plan was reviewed before design work began by readers who had no part in it 
      - A detector budget of 8 uA cannot give 100 uV rms if the preamplifier's noise is set by its current and bandwidth.
      - low
      - The detector budget is 10 uA, on only while a frame runs, with the noise set by the preamplifier's integrating capacitance.
-     - .noise estimate of the detector in the model bench, run by ``make model`` outside CI; power bench at tt
+     - .noise estimate of the detector in the model bench at every corner; power bench at tt
    * - R8
      - At a fixed bias current the overshoot grows with temperature, so a trim read once shifts every later reading by 4 to 5 LSB at 85 C.
      - medium

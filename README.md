@@ -59,7 +59,7 @@ Longer runs are make targets outside CI:
 
 | command | what it does |
 |---|---|
-| `make model MODEL_CORNER=tt` | the model bench at one corner (tt, ss_cold or ff_hot): the model's parameters from the block runs, its codes against the transistors' on the five DC inputs, and its SNDR |
+| `make model MODEL_CORNER=tt` | the model bench at one corner (tt, ss_cold or ff_hot) with the five transistor conversions that CI leaves out: the model's parameters from the block runs, its codes against the transistors' on the five DC inputs, and its SNDR |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, written to `doc/crossings.rst` |
 | `make flow` | the controller's OpenROAD flow alone, as the flow bench runs it |
 
@@ -141,9 +141,9 @@ The schematics are typed out by `xschem/stage_cells.py` (zcstage, biasgen) and `
 | strongarm_levels | benches/blocks/strongarm_levels.sp | stage B's upper comparator on its real input path through the test gate cell, nulls at residues of 0.72 and 0.92 V swept both ways in both input orders | level_shift_mv, threshold_error_mv |
 | logic | python/unazca/logic_bench.py | the controller's self-checking bench and reset test in Icarus around the real-number model, no corners | failures, reset_unknowns |
 | flow | python/unazca/flow_bench.py | the kit's stock OpenROAD flow on sky130hd for the controller (`flow/config.mk`, `flow/constraints.sdc`), routed and finished, KLayout DRC of its GDS, then OpenSTA on the routed netlist with the flow's SPEF, one Liberty at a time with a 5% derate, no corners | violations, slack_slow_ns, slack_fast_ns |
-| model, by `make model` outside CI | python/unazca/model_bench.py | the convert, stage, comparator and noise decks in one ngspice process, then the real-number model on the five DC inputs and on a full-scale sine | sndr_db, code_mismatch_lsb, noise_estimate_uv |
+| model | python/unazca/model_bench.py | the model's own stage deck, the comparator and noise decks in one ngspice process, then the real-number model on the five DC inputs and on a full-scale sine; with `--transistors` (`make model`) the convert deck first | sndr_db, noise_estimate_uv; code_mismatch_lsb with `--transistors` |
 
-The stage, residue and timing decks are typed out by `benches/stage_benches.py`. They run the analog core from a 1 MHz clock through the phase generator, with the controller's mode inputs as sources that change at the controller's clock edges, and load each stage input with its real comparator pair. Benches feed VIN through 1 kOhm, each reference through 100 Ohm with 100 pF at the pin, CLK with 1 ns edges through 50 Ohm, and IBIAS as 1 uA with 10 MOhm and 1 pF. Every ngspice run uses one thread and saves only the nodes that it measures. Short benches of the leaf cells are in benches/blocks/.
+The stage, residue and timing decks and the model's stage deck are typed out by `benches/stage_benches.py`. They run the analog core from a 1 MHz clock through the phase generator, with the controller's mode inputs as sources that change at the controller's clock edges, and load each stage input with its real comparator pair. Benches feed VIN through 1 kOhm, each reference through 100 Ohm with 100 pF at the pin, CLK with 1 ns edges through 50 Ohm, and IBIAS as 1 uA with 10 MOhm and 1 pF. Every ngspice run uses one thread and saves only the nodes that it measures. Short benches of the leaf cells are in benches/blocks/.
 
 The converter benches run at reltol 1e-4 and trtol 1 with a 2 ns step limit, because the overshoot depended on the time step at trtol 7. The stage, residue and timing benches run at reltol 1e-5 with a 2.5 ns step limit, and the stage bench at trtol 20. Every simulation bypasses devices whose terminal voltages have not moved (ngspice's bypass option), which cut the stage bench's device evaluation by 30%. A reltol of 1e-4 in the stage bench moved the schematic stage's gain error from 0.125 to 2.08%, so those benches keep 1e-5. The testmode bench runs at trtol 1, because at trtol 7 its nulls lay up to 0.49 mV from those at trtol 1 (see the design failures).
 
@@ -196,13 +196,13 @@ where n_sample is the sampling switch's kT/C noise on 1 pF and n_detector the de
 | parameter | meaning | from |
 |---|---|---|
 | vrefp, vcm, vrefn | references | the benches' sources |
-| gain_a, step_a, offset_a, and the same for b | G, D and Vos of each stage | a fit of OUT = VCM + G (IN - VCM) - d D + Vos to the stage bench's six points of that stage |
+| gain_a, step_a, offset_a, and the same for b | G, D and Vos of each stage | a fit of OUT = VCM + G (IN - VCM) - d D + Vos to the six points of that stage in the model's stage deck |
 | thi_a, tlo_a, thi_b, tlo_b | comparator thresholds at the stage input | the four comparators on the ladder, each input ramped by 0.5 mV a strobe across its tap |
 | noise_detector_a, noise_detector_b | detector input noise, rms | .noise on the preamplifier with its summing node held at VCM, from 50 kHz to 10 GHz, referred to the input by the gain at 50 kHz; a .noise estimate |
 | noise_sample | sampled kT/C noise, rms | kT/1 pF at the corner's temperature |
 | seed | noise seed | fixed at 1 |
 
-The model bench (`python/unazca/model_bench.py`) runs in one ngspice process at a corner: the convert deck, the stage deck, `benches/model/comparators.sp` and `benches/model/noise.sp`, each with the corner's header and netlist. It writes the parameter file, runs the model on the five DC inputs of the convert bench and prints code_mismatch_lsb, the worst |model DOUT - transistor DOUT| x 5/8 before trim, and then runs a 0.4 V trim frame and 4096 frames of a 1013.18 Hz sine from 0.4 to 1.2 V (83 cycles, coherent at 50 kS/s) and prints sndr_db of (DOUT - T) x 5/8 (`unazca.spectrum`). `make model MODEL_CORNER=tt` runs it through `signoff sim` on `build/model.toml`, a configuration that the target writes, which adds the bench to the converter's. It does not run in CI, because its five transistor conversions cost about as much as the convert bench, and the feedback-capacitor fault would run it three times more.
+The model bench (`python/unazca/model_bench.py`) runs in one ngspice process at a corner: `benches/model/stage.sp`, `benches/model/comparators.sp` and `benches/model/noise.sp`, each with the corner's header and netlist. The stage deck is the stage bench's, typed out by the same script, but it wakes the bias after one idle cycle instead of fourteen and takes stage B's decisions as found, with stage B's inputs planned lower, since the stages' offsets lift every residue by 50 to 80 mV. The bench writes the parameter file, runs the model on the five DC inputs of the convert deck and prints their codes, and then runs a 0.4 V trim frame and 4096 frames of a 1013.18 Hz sine from 0.4 to 1.2 V (83 cycles, coherent at 50 kS/s) and prints sndr_db of (DOUT - T) x 5/8 (`unazca.spectrum`). CI runs it at every corner. With `--transistors` it runs the convert deck first in the same ngspice process and prints code_mismatch_lsb, the worst |model DOUT - transistor DOUT| x 5/8 before trim, with the model's noise sources at zero, since ngspice's devices make no noise in a transient. `make model MODEL_CORNER=tt` runs it so through `signoff sim`, on `build/model_tt.toml`, which the target writes from `signoff/unazca.toml`. CI leaves the conversions out, because they cost about as much as the convert bench, 45 to 49 CPU minutes a corner, which would take CI past its 120 minutes, so model_agreement stays open in `signoff/pending`.
 
 ## Controller benches
 
