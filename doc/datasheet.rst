@@ -3,7 +3,7 @@ UNAZCA datasheet
 
 UNAZCA is a 10-bit, 50 kS/s cyclic ADC on SKY130 for the diagnostics monitor of an optical-transceiver controller. It converts a single-ended input from 0.4 to 1.2 V (LSB 0.78 mV) and draws under 40 uW at 50 kS/s. Two identical 1.5-bit multiplying stages pass the residue back and forth. Each stage replaces the op-amp with a zero-crossing detector and a cascoded current source that ramps its output until the detector fires. A bootstrapped bottom-plate switch samples the input, two StrongARM comparators per stage on a resistor ladder form the sub-ADC, a bias mirror takes 1 uA from the bench, a phase generator of kit standard cells drives the switches, and a SystemVerilog controller corrects the ten 1.5-bit decisions into an 11-bit code.
 
-Every figure below names its run and says whether it comes from the model, the schematic or the extracted layout. Where a block is drawn (the multiplying stage), the transistor benches simulate its extracted netlist, and the other blocks are simulated from their schematics with estimated wire loads. The specification table comes from the CI run of commit 0327c1a, and the model rows from ``make model`` runs, which CI does not make. Rows that miss their limit stand in ``signoff/pending`` with their reasons.
+Every figure below names its run and says whether it comes from the model, the schematic or the extracted layout. Where a block is drawn (the multiplying stage), the transistor benches simulate its extracted netlist, and the other blocks are simulated from their schematics with estimated wire loads. The specification table comes from the CI run of commit e53ffd6, the model's SNDR included, and the model's agreement with the transistors from ``make model`` runs, whose transistor conversions CI leaves out. Rows that miss their limit stand in ``signoff/pending`` with their reasons.
 
 Pins
 ----
@@ -114,7 +114,7 @@ The power bench runs the whole converter with the controller as its gate-level n
    * - total (at most 40 uW)
      - 33.07 uW
 
-These figures come from the power bench in the CI run of commit 0327c1a, with the stage extracted and the other blocks from their schematics. The bench does not split VDD between blocks, because they share the supply pin. The detectors and ramps draw only in cycles 0 to 5 of each frame.
+These figures come from the power bench in the CI run of commit e53ffd6, with the stage extracted and the other blocks from their schematics. The bench does not split VDD between blocks, because they share the supply pin. The detectors and ramps draw only in cycles 0 to 5 of each frame.
 
 Trim
 ----
@@ -147,9 +147,9 @@ Production test measures stage A's gain and offset through stage B's upper compa
 Model
 -----
 
-``model/unazca_model.sv`` is a real-number model of the analog core. Each stage follows OUT = VCM + G (IN - VCM) - d D + Vos, with the sampling switch's kT/C noise on its input and the detector's input noise referred to its output, and compares IN with its own two thresholds. The model runs with the controller's RTL. Its parameters come from the model bench (``make model``), which runs the stage bench, the four comparators on the ladder and a .noise analysis of the detector at the corner, and converts the five DC inputs on the transistors in the same ngspice process. The detector noise is a .noise estimate.
+``model/unazca_model.sv`` is a real-number model of the analog core. Each stage follows OUT = VCM + G (IN - VCM) - d D + Vos, with the sampling switch's kT/C noise on its input and the detector's input noise referred to its output, and compares IN with its own two thresholds. The model runs with the controller's RTL. Its parameters come from the model bench, which runs a short stage deck, the four comparators on the ladder and a .noise analysis of the detector at the corner in one ngspice process. ``make model`` also converts the five DC inputs on the transistors, first in the same process. The detector noise is a .noise estimate.
 
-The model bench ran once at each corner through ``make model`` on commit 3ed64f2, with the stage extracted and the other blocks from their schematics. It does not run in CI (see the README). The model's figures come from the model and its parameters from the transistor runs.
+The SNDR, the noise estimate and the parameters come from the model bench in the CI run of commit e53ffd6, and the agreement from ``make model`` at each corner on commit 1ab1540, which gave the same SNDR and parameters. In both the stage is extracted and the other blocks come from their schematics. The model's figures come from the model and its parameters from the transistor runs.
 
 .. list-table::
    :header-rows: 1
@@ -160,9 +160,9 @@ The model bench ran once at each corner through ``make model`` on commit 3ed64f2
      - ff_hot
      - source
    * - SNDR, 1013.18 Hz sine from 0.4 to 1.2 V, 4096 codes (at least 54 dB)
-     - 58.50 dB
-     - 60.62 dB
-     - 56.65 dB
+     - 58.29 dB
+     - 60.44 dB
+     - 56.45 dB, below the 58 dB stretch
      - model
    * - worst model code less transistor code before trim, five DC inputs (at most 1 LSB)
      - 0.625 LSB
@@ -175,15 +175,15 @@ The model bench ran once at each corner through ``make model`` on commit 3ed64f2
      - 320 uV
      - extracted stage
    * - stage A gain, step, offset
-     - 1.99798, 0.49884 V, 63.5 mV
-     - 1.99911, 0.49935 V, 49.9 mV
-     - 1.99782, 0.49861 V, 71.4 mV
-     - extracted stage, stage bench
+     - 1.99783, 0.49880 V, 63.5 mV
+     - 1.99903, 0.49933 V, 49.9 mV
+     - 1.99754, 0.49852 V, 71.4 mV
+     - extracted stage, the model's stage deck
    * - stage B gain, step, offset
-     - 2.00178, 0.49991 V, 63.3 mV
-     - 2.00177, 0.50011 V, 49.8 mV
-     - 2.00191, 0.49977 V, 71.1 mV
-     - extracted stage, stage bench
+     - 2.00234, 0.50013 V, 63.3 mV
+     - 2.00215, 0.50026 V, 49.9 mV
+     - 2.00238, 0.49996 V, 71.2 mV
+     - extracted stage, the model's stage deck
    * - thresholds THI, TLO of stage A
      - 0.8999, 0.6497 V
      - 0.9016, 0.6505 V
@@ -200,7 +200,7 @@ The model bench ran once at each corner through ``make model`` on commit 3ed64f2
      - 70.3 uV
      - kT/C
 
-The one code of difference is at 0.80 V at every corner. The model meets the transistors with its noise sources at zero, because ngspice's devices are silent in a transient. The SNDR includes both noise sources, and the detector noise in it is a .noise estimate.
+The one code of difference is at 0.80 V at every corner, and at ff_hot also at 0.41 and 0.60 V. The model meets the transistors with its noise sources at zero, because ngspice's devices are silent in a transient. The SNDR includes both noise sources, and the detector noise in it is a .noise estimate.
 
 Planted faults
 --------------
@@ -220,22 +220,22 @@ Planted faults
    * - a wrong weight in the controller's correction
      - tests/faults/correction_weight.patch
      - logic bench in ``signoff/unazca.toml``
-   * - feedback capacitor at 0.45 pF
-     - not planted yet
-     - the model's SNDR, once the model bench runs in CI
+   * - feedback capacitor at 0.45 pF, each C2 unit drawn 7.75 by 6.97 um
+     - tests/faults/feedback_cap.patch
+     - the model's SNDR (sndr), in ``signoff/unazca.toml``
 
 Plots
 -----
 
-The residue transfer of stage A from the ``make model`` run at tt on commit 3ed64f2: the model with its parameters (the model), and the six points of the stage deck in that run (extracted stage):
+The residue transfer of stage A from the model bench at tt in the CI run of commit e53ffd6: the model with its parameters (the model), and the six points of the model's stage deck in that run (extracted stage):
 
 .. image:: datasheet_transfer.png
 
-The model's output spectrum at tt, 4096 codes of the sine above, from the same ``make model`` run (the model):
+The model's output spectrum at tt, the 4096 codes of the sine above without the trim frame before them, from the same run (the model):
 
 .. image:: datasheet_spectrum.png
 
-The ramp and the detector at ss_cold for a 1.2 V residue after an idle frame, from the timing deck run once by hand with the corner's sign-off header and a ``wrdata`` line added (extracted stage). It fired 386.36 ns after the clock edge with 42.40 mV of overshoot, the same as the CI runs of 3ad05dd and 0327c1a:
+The ramp and the detector at ss_cold for a 1.2 V residue after an idle frame, from the timing deck run once by hand with the corner's sign-off header and a ``wrdata`` line added (extracted stage). It fired 386.36 ns after the clock edge with 42.40 mV of overshoot, the same as the CI runs of 3ad05dd, 0327c1a and e53ffd6:
 
 .. image:: datasheet_firing.png
 

@@ -10,7 +10,7 @@ The diagram is drawn by `scripts/block_diagram.py`.
 
 ## Results
 
-The stage is drawn, and the converter's rows are judged with its extracted netlist. The figures below come from the CI run of commit 0327c1a (`.ci/run` in a fresh clone with an empty HOME, started in the working session), unless the source column names another run. One more ngspice run, the model bench with its step limits halved, shared the machine for the first 75 minutes of it. Both configurations ended with `SIGNOFF OPEN`, and `make check` took 6402 s. The converter's last line was
+The stage is drawn, and the converter's rows are judged with its extracted netlist. The figures below come from the CI run of commit e53ffd6 (`.ci/run` in a fresh clone with an empty HOME, started in the working session with nothing else running), unless the source column names another run. Both configurations ended with `SIGNOFF OPEN`, and `make check` took 6378 s. The converter's last line was
 
     SIGNOFF OPEN unazca (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 
@@ -18,7 +18,7 @@ and the drawn stage's
 
     SIGNOFF OPEN zcstage (not signed off): 4 passed; open: spec; not applicable: lock, lef, rebuilt, goals
 
-so neither is signed off. The model bench runs outside CI (see "Model"), so CI leaves the model's rows open. Open rows stand in `signoff/pending` with their reasons. `doc/datasheet.rst` gives the same figures as a datasheet.
+so neither is signed off. CI runs the model bench without its transistor conversions (see "Model"), so it leaves model_agreement open. Open rows stand in `signoff/pending` with their reasons. `doc/datasheet.rst` gives the same figures as a datasheet.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -34,13 +34,13 @@ so neither is signed off. The model bench runs outside CI (see "Model"), so CI l
 | testmode offset | 2 mV | 0.0005 mV | 0.108 mV | 0.052 mV | extracted stage, testmode |
 | test comparator's level shift, 3 seeds | 0.2 mV | 0.759, 0.523 and 0.117 mV, open | | | strongarm_levels |
 | power at 50 kS/s | 40 uW at tt | 33.1 uW | | | extracted stage, power with the gate-level controller |
-| model SNDR, 1013 Hz full-scale sine | 54 dB | 58.50 dB | 60.62 dB | 56.65 dB, below the 58 dB stretch | model, `make model` on commit 3ed64f2, outside CI |
-| model against transistors before trim, five DC inputs | 1 LSB | 0.625 LSB | 0.625 LSB | 0.625 LSB | model and extracted stage, `make model` on commit 3ed64f2, outside CI |
+| model SNDR, 1013 Hz full-scale sine | 54 dB | 58.29 dB | 60.44 dB | 56.45 dB, below the 58 dB stretch | model, model bench |
+| model against transistors before trim, five DC inputs | 1 LSB | 0.625 LSB | 0.625 LSB | 0.625 LSB | model and extracted stage, `make model` on commit 1ab1540; open in CI, which leaves the conversions out |
 | controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus, logic |
 | controller flow: violations | 0 | 0 | | | sky130hd, flow |
 | controller flow: worst slack, slow and fast with a 5% derate | 0 ns | 0.709 ns (slow), 0.201 ns (fast) | | | sky130hd, flow |
 | zcstage alone: DRC, LVS | zero errors, match | clean, match | | | layout, `signoff/zcstage.toml` |
-| planted faults | caught | ramp_cascode, correction_weight and mim_unit caught | | | `signoff/unazca.toml` and `signoff/zcstage.toml` |
+| planted faults | caught | ramp_cascode, correction_weight, feedback_cap (36.34 to 37.07 dB over the three corners) and mim_unit caught | | | `signoff/unazca.toml` and `signoff/zcstage.toml` |
 
 The testmode figures are the bench's own at trtol 1. At ff_hot the CI run read 0.038% of gain error and 0.052 mV of offset error, against 0.046% and 0.023 mV in the earlier hand runs of the previous sign-off run's decks. The flow's slow corner is the worse of ss_n40C_1v60 and ss_100C_1v60, and its fast corner the worse of ff_n40C_1v95 and ff_100C_1v95, because the kit has no 1.98 V Liberty. Hold binds at both, and setup has about 390 ns to spare. The parasitics are the flow's SPEF from its single nominal RC set.
 
@@ -147,7 +147,7 @@ The stage, residue and timing decks and the model's stage deck are typed out by 
 
 The converter benches run at reltol 1e-4 and trtol 1 with a 2 ns step limit, because the overshoot depended on the time step at trtol 7. The stage, residue and timing benches run at reltol 1e-5 with a 2.5 ns step limit, and the stage bench at trtol 20. Every simulation bypasses devices whose terminal voltages have not moved (ngspice's bypass option), which cut the stage bench's device evaluation by 30%. A reltol of 1e-4 in the stage bench moved the schematic stage's gain error from 0.125 to 2.08%, so those benches keep 1e-5. The testmode bench runs at trtol 1, because at trtol 7 its nulls lay up to 0.49 mV from those at trtol 1 (see the design failures).
 
-No circuit changed between commits 3ad05dd and 0327c1a, and their CI runs gave the same convert, stage, residue, timing and power figures. The figures of commit 3ad05dd were run again with the step limit halved, one bench at one corner, on the drawn stage:
+No circuit changed between commits 3ad05dd, 0327c1a and e53ffd6, and their CI runs gave the same convert, stage, residue, timing, power and testmode figures. The figures of commit 3ad05dd were run again with the step limit halved, one bench at one corner, on the drawn stage:
 
 | bench | corner | at the sign-off step limit | at half of it | run |
 |---|---|---|---|---|
@@ -159,31 +159,31 @@ No circuit changed between commits 3ad05dd and 0327c1a, and their CI runs gave t
 | stage, drawn stage alone, no mismatch | ss_cold | 0.116% at 2.5 ns | 0.125% at 1.25 ns | `signoff sim signoff/zcstage.toml --at step_max=1.25n` |
 | stage, drawn stage alone, no mismatch | ff_hot | 0.099% at 2.5 ns | 0.106% at 1.25 ns | `signoff sim signoff/zcstage.toml --at step_max=1.25n` |
 | timing | ss_cold | 386.36 ns and 42.397 mV at 2.5 ns | 386.35 ns and 42.386 mV at 1.25 ns | `signoff sim --at step_max=1.25n` |
-| model | tt | 58.495 dB and 0.625 LSB, every step limit as in its decks | 58.497 dB and 0.625 LSB, the same six codes, every step limit halved | `make model` and `MODEL_STEP_SCALE=0.5 make model` on commits 3ed64f2 and 0327c1a |
-| model | ss_cold | 60.621 dB and 0.625 LSB | 60.634 dB and 0 LSB: the transistors' code at 0.80 V moved by one step, to the model's | `make model` and `MODEL_STEP_SCALE=0.5 make model` on commits 3ed64f2 and c03a9f7 |
-| model | ff_hot | 56.648 dB and 0.625 LSB | 56.625 dB and 0.625 LSB, the same six codes | the same |
+| model | tt | 58.292 dB, every step limit as in its decks (CI run of e53ffd6) | 58.267 dB, every step limit halved | `MODEL_STEP_SCALE=0.5 signoff sim signoff/unazca.toml model` on commit 1ab1540 |
+| model | ss_cold | 60.441 dB | 60.390 dB | the same |
+| model | ff_hot | 56.450 dB | 56.431 dB | the same |
 | testmode | ff_hot | 0.038% of gain error, 0.052 mV of offset error at 2 ns (CI run of 0327c1a) | 0.029% and 0.009 mV at 1 ns | `TESTMODE_MAX_STEP_NS=1 signoff sim` on commit c03a9f7 |
 
-The stage bench at tt, sample 1, read 0.1131% without bypass and at trtol 7. Its six gains move by up to 0.011% between those settings, so the bench resolves gain to about 0.01%. Before device bypass, at trtol 1 at tt, the testmode procedure read 0.170% of gain error against 0.196% with it, and its six direct-order nulls came out the same with the step limit at 1 ns, with the probed residues within 36 uV. The convert bench at ss_cold and ff_hot, the stage bench with mismatch at ss_cold and ff_hot, and the testmode bench with bypass were not run again at half the step.
+The stage bench at tt, sample 1, read 0.1131% without bypass and at trtol 7. Its six gains move by up to 0.011% between those settings, so the bench resolves gain to about 0.01%. Before device bypass, at trtol 1 at tt, the testmode procedure read 0.170% of gain error against 0.196% with it, and its six direct-order nulls came out the same with the step limit at 1 ns, with the probed residues within 36 uV. The convert bench at ss_cold and ff_hot, the stage bench with mismatch at ss_cold and ff_hot, and the testmode bench with bypass were not run again at half the step. The model bench's halved runs above are its block runs alone. Its transistor conversions were last run at half the step with the stage bench's deck, on commits 0327c1a and c03a9f7: the same six codes at tt and ff_hot, and at ss_cold the transistors' code at 0.80 V moved one step, to the model's.
 
 `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges that the sign-off corners leave out (ss at 1.62 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors), and the whole converter at tt from -40 to 85 C with a trim taken at 27 C. It writes `doc/crossings.rst`, a generated file, from `signoff/crossings.toml`.
 
-CPU time of one run, one thread each, from the analysis time in the run logs of the CI run of commit 0327c1a, with 8 to 12 runs sharing the 8 cores for most of it:
+CPU time of one run, one thread each, from the analysis time in the run logs of the CI run of commit e53ffd6, with 8 to 11 runs sharing the 8 cores for most of it:
 
 | bench | simulated time | CPU minutes per run | budget |
 |---|---|---|---|
-| convert | 136 us | 46.4 (tt), 50.6 (ss_cold), 47.2 (ff_hot) | 15 |
-| stage, per sample | 27.5 us | 6.3 to 11.9, 7.8 on average over 30 runs; the drawn stage alone 11.6, 12.2 and 9.9 | 3 |
-| testmode | 94 one-cycle frames | 49.5 (tt), 55.2 (ss_cold), 48.9 (ff_hot) | 40 |
-| residue | 33 us | 9.7 (tt), 10.8 (ss_cold), 9.1 (ff_hot) | 5 |
-| timing | 17 us | 3.1 (ss_cold) | 2 |
-| power | 2 frames | 8.9 (tt) | |
-| strongarm_levels, per sample | | 1.7 to 1.9 | |
-| flow | | 2.6, OpenROAD and OpenSTA | |
+| convert | 136 us | 34.1 (tt), 36.1 (ss_cold), 36.8 (ff_hot) | 15 |
+| stage, per sample | 27.5 us | 4.7 to 9.4, 6.6 on average over 30 runs; the drawn stage alone 8.7, 9.7 and 8.8 | 3 |
+| testmode | 94 one-cycle frames | 49.3 (tt), 55.7 (ss_cold), 45.9 (ff_hot) | 40 |
+| residue | 33 us | 8.3 (tt), 9.3 (ss_cold), 7.5 (ff_hot) | 5 |
+| timing | 17 us | 2.9 (ss_cold) | 2 |
+| power | 2 frames | 7.6 (tt) | |
+| strongarm_levels, per sample | | 1.7 to 1.8 | |
+| flow | | 2.4, OpenROAD and OpenSTA | |
 | logic | | seconds, Icarus | |
-| model, by `make model` | 136 us and 27.5 us and two short runs | 48.4 (tt), 49.0 (ss_cold), 45.0 (ff_hot), with four to five runs sharing the cores | 40 |
+| model | 14.5 us and two short runs | 5.2 (tt), 5.0 (ss_cold), 4.3 (ff_hot); with the conversions of `make model` 42.2, 44.6 and 42.6 on commit 1ab1540, with five to six runs sharing the cores | 25 beyond the converter run |
 
-The run's ngspice benches took about 614 CPU minutes. The sign-off run ended within CI's 120 minutes, but not within the 60 minutes that the CPU budgets aim at, and every bench misses its budget. Under full load a run takes about twice its CPU time alone. In the stage bench at tt an edge that starts a measurement costs 380 to 750 time points in the 35 ns after it, and an idle edge about 60, because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges. Three quarters of the time goes into the device equations. The frame before the measurements and its idle cycles take about 30% of the run, mostly at the 2.5 ns step limit, and ngspice 45 cannot lift the limit during a run. A looped plan without the lost cycles moved the gain figures (see the design failures). The signoff command dispatches runs in the order of the specification's rows, so the three testmode runs started after every stage run, about 50 minutes in, and ended last.
+The run's ngspice benches took about 513 CPU minutes, and the drawn stage's three stage runs 27 more; the CI run of 0327c1a, with one more run beside it, took 614, so the same runs cost about a fifth more CPU time under heavier load. The feedback-capacitor fault ran the model bench at three corners more, two at a time, in the 418 s that the faults took after the last testmode run. The sign-off run ended within CI's 120 minutes, but not within the 60 minutes that the CPU budgets aim at, and every bench misses its budget. Under full load a run takes about twice its CPU time alone. In the stage bench at tt an edge that starts a measurement costs 380 to 750 time points in the 35 ns after it, and an idle edge about 60, because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges. Three quarters of the time goes into the device equations. The frame before the measurements and its idle cycles take about 30% of the run, mostly at the 2.5 ns step limit, and ngspice 45 cannot lift the limit during a run. A looped plan without the lost cycles moved the gain figures (see the design failures). The signoff command dispatches runs in the order of the specification's rows, so the three testmode runs started after every stage run and the model runs, 40 to 44 minutes in, and the last ended about 99 minutes in.
 
 ## Model
 
