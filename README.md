@@ -202,7 +202,7 @@ where n_sample is the sampling switch's kT/C noise on 1 pF and n_detector the de
 | noise_sample | sampled kT/C noise, rms | kT/1 pF at the corner's temperature |
 | seed | noise seed | fixed at 1 |
 
-The model bench (`python/unazca/model_bench.py`) runs in one ngspice process at a corner: `benches/model/stage.sp`, `benches/model/comparators.sp` and `benches/model/noise.sp`, each with the corner's header and netlist. The stage deck is the stage bench's, typed out by the same script, but it wakes the bias after one idle cycle instead of fourteen and takes stage B's decisions as found, with stage B's inputs planned lower, since the stages' offsets lift every residue by 50 to 80 mV. The bench writes the parameter file, runs the model on the five DC inputs of the convert deck and prints their codes, and then runs a 0.4 V trim frame and 4096 frames of a 1013.18 Hz sine from 0.4 to 1.2 V (83 cycles, coherent at 50 kS/s) and prints sndr_db of (DOUT - T) x 5/8 (`unazca.spectrum`). CI runs it at every corner. With `--transistors` it runs the convert deck first in the same ngspice process and prints code_mismatch_lsb, the worst |model DOUT - transistor DOUT| x 5/8 before trim, with the model's noise sources at zero, since ngspice's devices make no noise in a transient. `make model MODEL_CORNER=tt` runs it so through `signoff sim`, on `build/model_tt.toml`, which the target writes from `signoff/unazca.toml`. CI leaves the conversions out, because they cost about as much as the convert bench (38 to 40 of the 42 to 45 CPU minutes of a `make model` run), which would bring CI to its 120-minute limit (see `signoff/pending`), so model_agreement stays open in `signoff/pending`.
+The model bench (`python/unazca/model_bench.py`) runs in one ngspice process at a corner: `benches/model/stage.sp`, `benches/model/comparators.sp` and `benches/model/noise.sp`, each with the corner's header and netlist. The stage deck is the stage bench's, typed out by the same script, but it wakes the bias after one idle cycle instead of fourteen and takes stage B's decisions as found, with stage B's inputs planned lower, since the stages' offsets lift every residue by 50 to 80 mV. The bench writes the parameter file, runs the model on the five DC inputs of the convert deck and prints their codes, and then runs a 0.4 V trim frame and 4096 frames of a 1013.18 Hz sine from 0.4 to 1.2 V (83 cycles, coherent at 50 kS/s) and prints sndr_db of (DOUT - T) x 5/8 (`unazca.spectrum`). CI runs it at every corner. With `--transistors` it runs the convert deck first in the same ngspice process and prints code_mismatch_lsb, the worst |model DOUT - transistor DOUT| x 5/8 before trim, with the model's noise sources at zero, since ngspice's devices make no noise in a transient. `make model MODEL_CORNER=tt` runs it so through `signoff sim`, on `build/model_tt.toml`, which the target writes from `signoff/unazca.toml`. CI leaves the conversions out, because they cost about as much as the convert bench (38 to 40 of the 42 to 45 CPU minutes of a `make model` run), which would bring CI to its 120-minute limit, so model_agreement stays open in `signoff/pending`.
 
 ## Controller benches
 
