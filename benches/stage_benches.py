@@ -232,10 +232,11 @@ def stage_plan():
 
 
 def model_plan():
-    """The stage plan with stage B's inputs 80 mV or more inside its bands below THI.
+    """The stage plan with stage B's d = -1 inputs 60 mV lower and its upper d = 0 input at 0.76 V.
 
-    The stage's offset lifts every residue by 50 to 80 mV against the plan's 30 mV, and a
-    feedback capacitor 10% small moves the outer residues 20 mV further out.
+    The stage's offset lifts every residue by 50 to 80 mV against the plan's 30 mV, which leaves
+    each of stage B's inputs 70 mV or more inside its band, and a feedback capacitor 10% small
+    moves the outer residues 20 mV further out.
     """
     return _plan(((0, 0.70, 0), (+1, 1.06, +1), (-1, 0.52, -1),
                   (0, 1.16, +1), (+1, 0.42, -1), (-1, 0.76, 0)))

@@ -126,6 +126,9 @@ Boost divided by wiring
 Detector delay and ramp load after extraction
    On the extracted stage the 1.2 V residue fires at 434.5 ns at ss_cold, against 334.9 ns on the schematic, with 46.1 mV of overshoot against 17.9 mV (the timing bench with PWL phases). Removing the wiring capacitance of the bottom plates, OUT and IN from the extraction brought the firing to 360.9 ns, and removing that of the detector's inner nodes brought the overshoot to 18.4 mV, each group of those nodes (gain stages, mirror, output stage) giving 7 to 11 mV. The stage is drawn in one row of 952 um, so the bottom plates carry 131 to 162 fF and each detector node 7 to 14 fF. A faster ramp alone would have pushed the overshoot past 50 mV. The stage is now drawn in two rows around one channel with the detector as a compact block (see the floorplan failures below), which halves the wiring of the bottom plates and OUT and gave 419.6 ns and 43.9 mV. The detector's mirror and output stages now run at twice their current (2 uA per side and a 2 uA sink), which took the one-row stage's overshoot from 45.6 to 39.7 mV, and the ramp mirror is 9:1 instead of 8:1 for the drawn ramp load. Together they give 382.5 ns and 42.9 mV at ss_cold (timing bench, ``signoff sim``, extracted stage). The detector draws 3 uA more per stage while a frame runs, and the converter 37.1 uW at tt.
 
+Capacitor units of a second size
+   Drawing the feedback-capacitor fault's shorter C2 units first left the whole array unjoined, and extraction found 4 MIM devices against 6. ``measure`` loads and saves a cell of its own, so calling it inside the array's drawing loop moved the drawing out of zcstage. The fault's patch measures every unit size before ``load_edit``, as the array already does for its one size.
+
 Gain of the drawn stage
    The whole converter with the drawn stage converted with a gain about 0.9% low at every corner (worst code errors of 9.3, 6.8 and 10.0 LSB at tt, ss_cold and ff_hot), the stage bench read gains of 1.985 to 1.993 at tt, and the residue's nonlinearity reached 0.618 mV at ff_hot. The overshoot was blamed first, but the ramp's slope on the drawn stage stays within 0.8% from 0.4 to 1.2 V at tt, and removing the wiring of the bottom plates, X, the detector, the boosters or the ramp changed the stage bench's figure by less than 0.1%. With every wiring capacitor removed it read 0.138% (0.125% on the schematic stage), and with only the 91 capacitors on SAMPE, SAMPE_N and SAMPE_BUF removed 0.038%, against 0.743% with them (stage bench at tt, no mismatch, reltol 1e-5, ngspice on copies of a ``signoff sim`` folder). Minimum inverters drove about 110 fF of wiring on each of SAMPE_N and SAMPE_BUF, so the top-plate switch opened late against the bottom-plate switches, and part of their charge, which follows the input, reached X. The two SAMPE inverters are now three times minimum, and the drawn stage reads 0.0325% at tt (stage bench, ``signoff sim``, no mismatch).
 
@@ -163,7 +166,7 @@ Model noise against silent transistors
    The first model run at tt missed the transistors by 1.25 LSB, two codes at 1.19 V, with its kT/C and detector noise on, while the same parameters without noise missed by one code at 0.80 V, 0.625 LSB. Other noise seeds moved the codes by one or two. ngspice's devices make no noise in a transient, so the model now meets the transistors with its noise sources at zero, and the SNDR keeps them.
 
 Model bench too long for CI
-   The first model bench ran the convert deck and the stage bench's deck beside its comparator and noise decks, 45 to 49 CPU minutes a corner. The feedback-capacitor fault reruns the bench at every corner after the other runs have ended, so with it CI would have run past its 120 minutes, and the bench ran outside CI. The stage points now come from a deck of the model's own, which wakes the bias after one idle cycle instead of fourteen (14.5 us against 27.5 us) and takes stage B's decisions as found. Its stage B inputs are planned 60 mV lower for d = -1 and at 0.76 V for d = 0, because the stages' offsets lift every residue by 50 to 80 mV against the 30 mV of the stage plan, and a feedback capacitor 10% small moves the outer residues 20 mV further out. At tt that bench took 326 s and read 58.292 dB, against 58.495 dB with the stage bench's deck. The five transistor conversions stay in the bench, but only ``make model`` asks for them, so CI prints no code_mismatch_lsb and model_agreement stays open.
+   The first model bench ran the convert deck and the stage bench's deck beside its comparator and noise decks, 45 to 49 CPU minutes a corner. The feedback-capacitor fault reruns the bench at every corner after the other runs have ended, so with it CI would have run past its 120 minutes, and the bench ran outside CI. The stage points now come from a deck of the model's own, which wakes the bias after one idle cycle instead of fourteen (14.5 us against 27.5 us) and takes stage B's decisions as found. Its stage B inputs are planned 60 mV lower for d = -1 and at 0.76 V for d = 0, because the stages' offsets lift every residue by 50 to 80 mV against the 30 mV of the stage plan, and a feedback capacitor 10% small moves the outer residues 20 mV further out. In a ``signoff sim`` run at tt on the code of commit 1ab1540 that bench took 326 s and read 58.292 dB (model, extracted stage), against 58.495 dB with the stage bench's deck in ``make model`` on commit 3ed64f2. In the CI run of e53ffd6 stage B's inputs lay 70 mV or more inside their bands at every corner. The five transistor conversions stay in the bench, but only ``make model`` asks for them, so CI prints no code_mismatch_lsb and model_agreement stays open.
 
 Looped stage plan for less CPU
    To drop the stage bench's lost cycle, stage A was to take stage B's residue as its next measured input, with A's decisions forced and B's free. Every pass doubles a residue's deviation from plan, so even on the ideal equation a six-cycle loop leaves a window of 98 uV on VIN, and the stages' real offsets (55 to 80 mV for A, 40 to 63 mV for B, against the 30 mV the plan assumes) left no plan of three two-cycle chains with the bench's margins. One plan of three chains, run at sample 1, read 0.196% at tt and 0.356% at ss_cold against 0.115% and 0.052%, because B's pairs ended 30 mV apart and one of A's pairs mixed a VIN sample with a loop sample, for about 10% fewer time points. The present plan stays. Lifting the step limit over the idle frame would save about 60 s a run, but ngspice 45 cannot change it during a run.

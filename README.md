@@ -162,6 +162,7 @@ No circuit changed between commits 3ad05dd, 0327c1a and e53ffd6, and their CI ru
 | model | tt | 58.292 dB, every step limit as in its decks (CI run of e53ffd6) | 58.267 dB, every step limit halved | `MODEL_STEP_SCALE=0.5 signoff sim signoff/unazca.toml model` on commit 1ab1540 |
 | model | ss_cold | 60.441 dB | 60.390 dB | the same |
 | model | ff_hot | 56.450 dB | 56.431 dB | the same |
+| model's stage fit | tt, ss_cold, ff_hot | gains, steps and offsets of both stages (CI run of e53ffd6, extracted stage) | gains within 0.012%, steps within 0.02% and offsets within 0.03 mV of them | the same |
 | testmode | ff_hot | 0.038% of gain error, 0.052 mV of offset error at 2 ns (CI run of 0327c1a) | 0.029% and 0.009 mV at 1 ns | `TESTMODE_MAX_STEP_NS=1 signoff sim` on commit c03a9f7 |
 
 The stage bench at tt, sample 1, read 0.1131% without bypass and at trtol 7. Its six gains move by up to 0.011% between those settings, so the bench resolves gain to about 0.01%. Before device bypass, at trtol 1 at tt, the testmode procedure read 0.170% of gain error against 0.196% with it, and its six direct-order nulls came out the same with the step limit at 1 ns, with the probed residues within 36 uV. The convert bench at ss_cold and ff_hot, the stage bench with mismatch at ss_cold and ff_hot, and the testmode bench with bypass were not run again at half the step. The model bench's halved runs above are its block runs alone. Its transistor conversions were last run at half the step with the stage bench's deck, on commits 0327c1a and c03a9f7: the same six codes at tt and ff_hot, and at ss_cold the transistors' code at 0.80 V moved one step, to the model's.
