@@ -68,7 +68,9 @@ module unazca_ctrl (
             TDEC <= 1'b0;
         end else begin
             running <= 1'b1;
-            primed <= primed | (running & restart);
+            // test mode clears primed, so the frame that starts as HALT falls is not reported either:
+            // THI and the test gate's hold capacitor are still settling from VTEST in that frame
+            primed <= !HALT && !TEST && (primed | (running & restart));
             cycle <= next_cycle;
             TEST <= HALT;
             BIAS_EN <= HALT || next_cycle <= 5'd5;
@@ -83,7 +85,7 @@ module unazca_ctrl (
                 minus_b <= {minus_b[2:0], LOB & ~HIB};
             end
 
-            // the first frame after reset is not reported, its boot capacitor was still charging
+            // the first frame after reset is not reported, since its boot capacitor was still charging
             DRDY <= 1'b0;
             if (!TEST && cycle == 5'd5 && primed) begin
                 DOUT <= code;

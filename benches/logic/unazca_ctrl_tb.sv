@@ -355,13 +355,15 @@ module unazca_ctrl_tb;
         HALT = 1'b0;
         FORCE = 2'b00;
 
-        // after test mode the next frame starts at the edge where TEST falls and is reported
+        // after test mode the next frame starts at the edge where TEST falls and is not reported,
+        // and the frame after it is
         rise();
         check(TEST === 1'b0 && SWAP === 1'b0, "exit: TEST or SWAP still high");
         VIN = 0.8;
+        frame(1'b0, 1'b0, 11'd0, 0.8);
         frame(1'b0, 1'b1, ideal_code(0.8), 0.8);
 
-        // HALT rising mid-frame drops the frame, and the frame after HALT falls is reported
+        // HALT rising mid-frame drops the frame, and the second frame after HALT falls is reported
         take_over();
         fill(1, -1, 1, 4);
         frame(1'b1, 1'b1, 11'd0, VIN, 3);
@@ -373,6 +375,8 @@ module unazca_ctrl_tb;
         end
         leave_test();
         fill(-1, 1, 0, 6);
+        frame(1'b1, 1'b0, 11'd0, VIN);
+        fill(1, -1, 1, 9);
         forced_frame();
 
         // the frame is complete at the end of cycle 5, so HALT raised then still reports it
@@ -392,6 +396,8 @@ module unazca_ctrl_tb;
         check(DRDY === 1'b0, "HALT in cycle 5: DRDY longer than a cycle");
         leave_test();
         fill(0, 1, -1, 2);
+        frame(1'b1, 1'b0, 11'd0, VIN);
+        fill(-1, 0, 1, 4);
         forced_frame();
 
         // a HALT pulse between two rising edges does nothing

@@ -17,6 +17,8 @@ module unazca_reset_tb;
 
     logic [WIDTH-1:0] unknown = '0;
     integer           points = 0;
+    integer           stale_reports = 0;
+    integer           next_reports = 0;
 
     unazca_core_model core (
         .CLK(CLK), .BIAS_EN(BIAS_EN), .RUNA(RUNA), .RUNB(RUNB), .TRACK(TRACK),
@@ -76,8 +78,30 @@ module unazca_reset_tb;
         repeat (25) @(posedge CLK);
         #(20.0) sample("a frame after reset");
 
+        // test mode with VTEST at the rail, then back: the frame that starts where TEST falls must
+        // give no DRDY, and the frame after it one
+        HALT = 1'b1;
+        FORCE = 2'b10;
+        VTEST = 1.8;
+        repeat (4) @(posedge CLK);
+        #(20.0) HALT = 1'b0;
+        @(posedge CLK);
+        repeat (20) begin
+            @(posedge CLK) #(20.0);
+            stale_reports += DRDY === 1'b1;
+        end
+        repeat (20) begin
+            @(posedge CLK) #(20.0);
+            next_reports += DRDY === 1'b1;
+        end
+        if (stale_reports != 0)
+            $display("DRDY came %0d times in the frame that started as test mode ended", stale_reports);
+        if (next_reports != 1)
+            $display("DRDY came %0d times in the second frame after test mode", next_reports);
+
         $display("points = %0d", points);
         $display("reset_unknowns = %0d", $countones(unknown));
+        $display("failures = %0d", (stale_reports != 0) + (next_reports != 1));
         $finish;
     end
 

@@ -8,10 +8,11 @@ SOURCES = ["model/unazca_model.sv", "rtl/unazca_ctrl.sv"]
 PARAMS = "tests/cases/model_ideal.params"
 TIMEOUT_S = 300
 
-# bench top, its file, the figure that it prints, and the count that shows it did its work
+# bench top, its file, the figures that it prints, and the count that shows it did its work;
+# failures from both benches add up
 BENCHES = [
-    ("unazca_ctrl_tb", "benches/logic/unazca_ctrl_tb.sv", "failures", "checks"),
-    ("unazca_reset_tb", "benches/logic/unazca_reset_tb.sv", "reset_unknowns", "points"),
+    ("unazca_ctrl_tb", "benches/logic/unazca_ctrl_tb.sv", ("failures",), "checks"),
+    ("unazca_reset_tb", "benches/logic/unazca_reset_tb.sv", ("reset_unknowns", "failures"), "points"),
 ]
 
 
@@ -31,12 +32,13 @@ def figures(outputs):
     if len(outputs) != len(BENCHES):
         raise ValueError(f"{len(outputs)} outputs for {len(BENCHES)} benches")
     result = {}
-    for (top, _, figure, work), text in zip(BENCHES, outputs):
+    for (top, _, names, work), text in zip(BENCHES, outputs):
         if re.search(r"^(FATAL|ERROR|VVP error)", text, re.MULTILINE):
             raise ValueError(f"{top} stopped with an error")
         if count(text, work) == 0:
             raise ValueError(f"{top} made no check")
-        result[figure] = count(text, figure)
+        for name in names:
+            result[name] = result.get(name, 0) + count(text, name)
     return result
 
 
