@@ -5,7 +5,10 @@ CELLS := zcstage strongarm bootsw refladder biasgen phasegen testgate
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/unazca.toml
 
-.PHONY: convert setup netlists rtl layout check test signoff crossings model flow clean
+CORES := $(shell nproc)
+CONVERTER_JOBS := $(shell echo $$(( $(CORES) > 1 ? $(CORES) - 1 : 1 )))
+
+.PHONY: convert setup netlists rtl layout check test signoff crossings model exit flow clean
 
 convert: setup netlists rtl layout
 	signoff sim $(CONFIG) convert --corner tt
@@ -40,10 +43,10 @@ build/rtl/unazca_ctrl.vvp: rtl/unazca_ctrl.sv
 test: setup rtl
 	python3 -m pytest -q tests
 
-# the drawn stage's short configuration runs beside the converter's, whose long runs leave cores idle
+# the drawn stage's short configuration runs on one core beside the converter's on the others
 signoff: setup netlists rtl layout
-	( signoff run signoff/zcstage.toml -j 3 > build/zcstage.signoff.log 2>&1; echo $$? > build/zcstage.signoff.status ) & \
-	signoff run $(CONFIG); converter=$$?; wait; \
+	( signoff run signoff/zcstage.toml -j 1 > build/zcstage.signoff.log 2>&1; echo $$? > build/zcstage.signoff.status ) & \
+	signoff run $(CONFIG) -j $(CONVERTER_JOBS); converter=$$?; wait; \
 	cat build/zcstage.signoff.log; stage=$$(cat build/zcstage.signoff.status); \
 	test $$converter -eq 0 -a "$$stage" = 0
 
@@ -60,6 +63,12 @@ model: setup netlists rtl layout
 	  sed 's/"python3 -m unazca.model_bench"/"python3 -m unazca.model_bench --transistors"/' $(CONFIG) ) > build/model_$(MODEL_CORNER).toml
 	grep -q 'model_bench --transistors' build/model_$(MODEL_CORNER).toml
 	signoff sim build/model_$(MODEL_CORNER).toml model --corner $(MODEL_CORNER)
+
+# the converter at tt leaving test mode with vtest at 0 v and at vdd, outside CI
+exit: setup netlists rtl layout
+	( echo 'name = "exit"'; cat $(CONFIG); \
+	  printf '\n[[bench]]\nname = "convert_exit"\ndeck = "benches/convert_exit.sp"\npost = "python3 -m unazca.convert_report --frames 4"\nminutes = 75\n' ) > build/exit.toml
+	signoff sim build/exit.toml convert_exit --corner tt
 
 flow: setup
 	python3 -m unazca.flow_bench

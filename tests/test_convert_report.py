@@ -71,3 +71,15 @@ def test_analysis_time_is_read():
 def test_missing_analysis_time_fails():
     with pytest.raises(ValueError, match="analysis"):
         convert_report.analysis_seconds(frames_for([0] * 7))
+
+
+def test_shorter_deck_reads_its_own_frame_count():
+    text = "\n".join(["frame 0 code 0 vin 0.4", "frame 1 code 205 vin 0.4", "frame 2 code 1168 vin 0.87",
+                      "frame 3 code 1331 vin 0.95"])
+    frames = convert_report.read_frames(text, 4)
+    # 0.87 V: (1168 - 205) x 5/8 = 601.875 against 601.6 LSB
+    assert convert_report.figures(frames)["code_error_lsb"] == pytest.approx(0.275, abs=1e-6)
+    with pytest.raises(ValueError, match="missing"):
+        convert_report.read_frames(text)
+    with pytest.raises(ValueError, match="more than"):
+        convert_report.read_frames(text, 3)
