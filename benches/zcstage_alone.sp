@@ -56,8 +56,8 @@ vramp_b ramp_b 0 pulse(0 {vdd} {warm + 0.5u + 27.9n*tscale - 0.5n} 1n 1n {500n -
 vloopen_b loopen_b 0 pulse({vdd} 0 {warm + 0.5u + 4.8n*tscale - 0.5n} 1n 1n {500n + 14.3n*tscale - 1n} 1u)
 
 * vin through 1 kohm and a bootstrapped switch of bootsw's size, a warm-up cycle and six frames of two cycles
-vvin vin_drive 0 pwl(0 0.8 {warm + 0.1u} 0.8 {warm + 0.11u} 0.45 {ta + 1.1u} 0.45 {ta + 1.11u} 0.86 {ta + 3.1u} 0.86 {ta + 3.11u} 0.445
-+ {ta + 5.1u} 0.445 {ta + 5.11u} 0.81 {ta + 7.1u} 0.81 {ta + 7.11u} 0.945 {ta + 9.1u} 0.945 {ta + 9.11u} 0.61)
+vvin vin_drive 0 pwl(0 0.8 {warm + 0.1u} 0.8 {warm + 0.11u} 0.45 {ta + 1.1u} 0.45 {ta + 1.11u} 0.695
++ {ta + 3.1u} 0.695 {ta + 3.11u} 0.7 {ta + 5.1u} 0.7 {ta + 5.11u} 0.865 {ta + 9.1u} 0.865 {ta + 9.11u} 1.065)
 rvin vin_drive vin 1k
 vtrack_first track_first 0 pwl(0 1 {warm + 4.7n*tscale - 0.5n} 1 {warm + 4.7n*tscale + 0.5n} 0)
 vtrack track 0 pulse(0 1 {ta - 0.5u + 19.4n*tscale - 0.5n} 1n 1n {500n - 14.7n*tscale - 1n} 2u)
@@ -65,32 +65,30 @@ bboot boot 0 v = (v(track_first) + v(track)) * (v(vin) + {vdd})
 xsw vin boot ina 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * forced decisions, set as a strobed comparator would set them
-* a: -1 +1 +1 0 -1 -1 0 +1 0 +1 -1 0, b: -1 +1 -1 0 0 +1 0 0 +1 +1 +1 0
+* a: -1 +1 0 -1 -1 +1 0 0 +1 0 +1, b: -1 +1 0 +1 +1 +1 +1 0 -1 0 0
 vfhi_a fhi_a 0 pwl(0 0
 + {ta + 1.0025u} 0 {ta + 1.0035u} {vdd}
-+ {ta + 3.0025u} {vdd} {ta + 3.0035u} 0
-+ {ta + 7.0025u} 0 {ta + 7.0035u} {vdd}
-+ {ta + 8.0025u} {vdd} {ta + 8.0035u} 0
-+ {ta + 9.0025u} 0 {ta + 9.0035u} {vdd}
-+ {ta + 10.0025u} {vdd} {ta + 10.0035u} 0)
++ {ta + 2.0025u} {vdd} {ta + 2.0035u} 0
++ {ta + 5.0025u} 0 {ta + 5.0035u} {vdd}
++ {ta + 6.0025u} {vdd} {ta + 6.0035u} 0
++ {ta + 8.0025u} 0 {ta + 8.0035u} {vdd}
++ {ta + 9.0025u} {vdd} {ta + 9.0035u} 0
++ {ta + 10.0025u} 0 {ta + 10.0035u} {vdd})
 vflo_a flo_a 0 pwl(0 0
 + {ta + 0.0025u} 0 {ta + 0.0035u} {vdd}
 + {ta + 1.0025u} {vdd} {ta + 1.0035u} 0
-+ {ta + 4.0025u} 0 {ta + 4.0035u} {vdd}
-+ {ta + 6.0025u} {vdd} {ta + 6.0035u} 0
-+ {ta + 10.0025u} 0 {ta + 10.0035u} {vdd}
-+ {ta + 11.0025u} {vdd} {ta + 11.0035u} 0)
++ {ta + 3.0025u} 0 {ta + 3.0035u} {vdd}
++ {ta + 5.0025u} {vdd} {ta + 5.0035u} 0)
 vfhi_b fhi_b 0 pwl(0 0
 + {tb + 1.0025u} 0 {tb + 1.0035u} {vdd}
 + {tb + 2.0025u} {vdd} {tb + 2.0035u} 0
-+ {tb + 5.0025u} 0 {tb + 5.0035u} {vdd}
-+ {tb + 6.0025u} {vdd} {tb + 6.0035u} 0
-+ {tb + 8.0025u} 0 {tb + 8.0035u} {vdd})
++ {tb + 3.0025u} 0 {tb + 3.0035u} {vdd}
++ {tb + 7.0025u} {vdd} {tb + 7.0035u} 0)
 vflo_b flo_b 0 pwl(0 0
 + {tb + 0.0025u} 0 {tb + 0.0035u} {vdd}
 + {tb + 1.0025u} {vdd} {tb + 1.0035u} 0
-+ {tb + 2.0025u} 0 {tb + 2.0035u} {vdd}
-+ {tb + 3.0025u} {vdd} {tb + 3.0035u} 0)
++ {tb + 8.0025u} 0 {tb + 8.0035u} {vdd}
++ {tb + 9.0025u} {vdd} {tb + 9.0035u} 0)
 
 xa ina outb outa cm refp refn sampe_a samp_a amp_a preset_a ramp_a loopen_a 0 0 vdd fhi_a flo_a
 + vbp vbpc vbn vdd 0 zcstage
@@ -114,41 +112,39 @@ set num_threads=1
 option reltol=$&tolerance
 save v(ina) v(outa) v(inb) v(outb)
 echo step limit $&step_limit reltol $&tolerance
-tran 1n 14.5u 0 $&step_limit
+tran 1n 13u 0 $&step_limit
 
-* a amplifies from ta + k us, and b's residue counts only in the cycles where a samples it
+* frame f starts at ta + 2f us: a amplifies vin, b amplifies that residue while a samples it,
+* then a amplifies b's residue; a's loop samples only load b, since the gain of a loop sample
+* differs by about 0.1% from that of a vin sample through the other switch
 let ta = 2e-6
 * decisions plus one, since compose reads a minus sign as a subtraction
-compose decision_a values 0 2 2 1 0 0 1 2 1 2 0 1
-compose decision_b values 0 0 1 1 2 2
+compose decision_a values 0 1 0 1 2 2
+compose decision_b values 0 1 2 2 0 1
 let decision_a = decision_a - 1
 let decision_b = decision_b - 1
-let in_a = vector(12)
-let out_a = vector(12)
+let in_a = vector(6)
+let out_a = vector(6)
 let in_b = vector(6)
 let out_b = vector(6)
-let failed = 0
-let k = 0
-while k < 12
-  let t_in = ta + k * 1e-6 - 1e-9
-  let t_out = t_in + 0.5e-6
+let frame = 0
+while frame < 6
+  let t_in = ta + frame * 2e-6 - 1e-9
+  let t_a = t_in + 0.5e-6
+  let t_b = t_a + 0.5e-6
   let value = 1e30
   meas tran value find v(ina) at=$&t_in
-  let in_a[$&k] = value
+  let in_a[$&frame] = value
   let value = 1e30
-  meas tran value find v(outa) at=$&t_out
-  let out_a[$&k] = value
-  let frame = floor(k / 2)
-  if k = 2 * frame
-    let value = 1e30
-    meas tran value find v(inb) at=$&t_out
-    let in_b[$&frame] = value
-    let value = 1e30
-    let t_b = t_out + 0.5e-6
-    meas tran value find v(outb) at=$&t_b
-    let out_b[$&frame] = value
-  end
-  let k = k + 1
+  meas tran value find v(outa) at=$&t_a
+  let out_a[$&frame] = value
+  let value = 1e30
+  meas tran value find v(inb) at=$&t_a
+  let in_b[$&frame] = value
+  let value = 1e30
+  meas tran value find v(outb) at=$&t_b
+  let out_b[$&frame] = value
+  let frame = frame + 1
 end
 let failed = vecmax(in_a) gt 1e29 or vecmax(out_a) gt 1e29 or vecmax(in_b) gt 1e29 or vecmax(out_b) gt 1e29
 echo stage a in $&in_a
@@ -156,20 +152,16 @@ echo stage a out $&out_a
 echo stage b in $&in_b
 echo stage b out $&out_b
 
-* least-squares gain of each stage at each decision, m picks the points of one decision
+* gain of each stage at each decision, m picks the two points of one decision
 let gain_error_pct = 0
 foreach stage a b
   foreach d -1 0 1
     let delta = decision_$stage - ($d)
     let m = (1 - delta * delta) * (4 - delta * delta) / 4
-    let x = in_$stage
-    let y = out_$stage
     let n = mean(m) * length(m)
-    let sx = mean(m * x) * length(m)
-    let sy = mean(m * y) * length(m)
-    let sxx = mean(m * x * x) * length(m)
-    let sxy = mean(m * x * y) * length(m)
-    let gain = (n * sxy - sx * sy) / (n * sxx - sx * sx)
+    let dx = mean(m * in_$stage * (in_$stage - mean(m * in_$stage) * length(m) / n)) * length(m)
+    let dy = mean(m * out_$stage * (in_$stage - mean(m * in_$stage) * length(m) / n)) * length(m)
+    let gain = dy / dx
     echo gain $stage $d $&gain from $&n points
     let error = abs(gain / 2 - 1) * 100
     if error gt gain_error_pct
@@ -180,7 +172,7 @@ end
 if failed = 0
   echo gain_error_pct = $&gain_error_pct
 else
-  echo measurements failed: $&failed
+  echo measurements failed
 end
 rusage time
 .endc

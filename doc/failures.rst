@@ -183,6 +183,12 @@ Loose tolerance in the stage benches
 Sign-off run longer than CI
    The sign-off run of the drawn stage did not end within CI's 120 minutes. Its simulations took about 850 CPU minutes on the 8 cores, and under full load each run takes about twice its CPU time alone. In the stage bench three quarters of the time went into the device equations, and the time points crowd into the 35 ns after each clock edge, where the phase generator, the switch drivers and the comparators switch in turn. Every simulation now bypasses devices whose terminal voltages have not moved (ngspice's bypass option), which cut the stage bench's load time by 30%. The stage bench also runs at trtol 20 with its 2.5 ns step limit kept, which took 21% fewer time points. On the drawn stage at tt, sample 1, with four other runs beside it, the bench took 764 s as it was and 440 s with both changes. Its gain error read 0.1131% as it was, 0.1139% with bypass, and 0.1147% with both changes, and 0.1202% with both at a 1.25 ns step limit. With both changes the CI run of commit 3ad05dd took 5729 s for ``make check``, inside the 120 minutes but not the 60 that the benches' CPU budgets aim at. The stage runs averaged 9.1 CPU minutes against 3, and the testmode runs, dispatched after every stage run, ended last.
 
+Stage B of zcstage alone without its load
+   The first plan of the bench of zcstage alone let stage A track VIN in every phase in which stage B amplified, so B drove only its 20 fF of wire. Its ramp ran several times faster than in the converter, the residues carried 180 mV of overshoot against 62 mV in stage A, and B's gain read 0.5 to 0.66% low at tt. In the present plan stage A samples B's output through its loop gate in every phase whose residue is measured, as it does in conversion.
+
+Loop and input samples in one fit
+   A fit of stage A's gain over four points, some sampled through the input switch and some through the loop gate, left residuals of up to 180 uV between the two kinds at tt, which reads as about 0.1% of gain. A held output and the 1 kOhm input source take the top-plate switch's charge differently. The bench of zcstage alone now fits stage A on its input samples and stage B on its loop samples, two points per decision, as the core's stage bench does.
+
 Testmode nulls at trtol 7
    The testmode bench ran at trtol 7 to save time in the sign-off run, and its nulls there lay up to 0.49 mV from those at trtol 1, which read as 0.236% of gain error at tt against 0.196%. With device bypass the bench takes about 40 CPU minutes a corner at trtol 1, little more than at trtol 7 under load, so it runs at trtol 1.
 
