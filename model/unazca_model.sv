@@ -23,6 +23,7 @@ module unazca_stage_model #(
     input  real    thi,
     input  real    tlo,
     input  real    noise_detector,
+    input  real    feedback,
     input  real    noise_sample,
     input  integer seed,
     output real    out,
@@ -81,15 +82,17 @@ module unazca_stage_model #(
             decision = decide_hi ? 1 : decide_lo ? -1 : 0;
 
         // residue
-        // step is C1/C2 (VREFP - VCM), so the step down to VREFN scales with the lower reference
+        // step is C1/C2 (VREFP - VCM), so the step down to VREFN scales with the lower reference;
+        // the detector's noise sits on the summing node, so it reaches the output through
+        // (C1 + C2 + Cx)/C2 rather than the gain
         if (!bias_en)
             out = 0.0;
         else if (decision > 0)
-            out = vcm + gain * (held - vcm) - step + offset + gain * n_detector;
+            out = vcm + gain * (held - vcm) - step + offset + feedback * n_detector;
         else if (decision < 0)
-            out = vcm + gain * (held - vcm) + step * (vcm - vrefn) / (vrefp - vcm) + offset + gain * n_detector;
+            out = vcm + gain * (held - vcm) + step * (vcm - vrefn) / (vrefp - vcm) + offset + feedback * n_detector;
         else
-            out = vcm + gain * (held - vcm) + offset + gain * n_detector;
+            out = vcm + gain * (held - vcm) + offset + feedback * n_detector;
     end
 
     always @(negedge amplify)
@@ -118,7 +121,7 @@ module unazca_core_model (
     output logic LOB
 );
 
-    localparam int COUNT = 17;
+    localparam int COUNT = 19;
 
     function automatic string name_of(input integer index);
         case (index)
@@ -139,6 +142,8 @@ module unazca_core_model (
             14: return "noise_detector_b";
             15: return "noise_sample";
             16: return "seed";
+            17: return "feedback_a";
+            18: return "feedback_b";
             default: return "";
         endcase
     endfunction
@@ -149,6 +154,7 @@ module unazca_core_model (
     real    gain_a, step_a, offset_a, thi_a, tlo_a;
     real    gain_b, step_b, offset_b, thi_b, tlo_b;
     real    noise_detector_a, noise_detector_b, noise_sample;
+    real    feedback_a, feedback_b;
     integer seed;
 
     logic amplify_a = 1'b0;
@@ -222,6 +228,8 @@ module unazca_core_model (
         noise_detector_b = value[14];
         noise_sample = value[15];
         seed = $rtoi(value[16]);
+        feedback_a = value[17];
+        feedback_b = value[18];
 
         if (seed != value[16])
             $fatal(1, "%s: seed %g is not an integer", path, value[16]);
@@ -231,6 +239,8 @@ module unazca_core_model (
             $fatal(1, "%s: a lower tap is not below its upper tap", path);
         if (!(gain_a > 0 && gain_b > 0 && step_a > 0 && step_b > 0))
             $fatal(1, "%s: gain and step must be positive", path);
+        if (!(feedback_a >= 1 && feedback_b >= 1))
+            $fatal(1, "%s: a summing node's factor is below one", path);
         if (noise_detector_a < 0 || noise_detector_b < 0 || noise_sample < 0)
             $fatal(1, "%s: a noise figure is negative", path);
     end
@@ -257,7 +267,7 @@ module unazca_core_model (
         .frc(FRC), .fhi(FHI), .flo(FLO), .test(1'b0), .swap(1'b0), .vtest(VTEST),
         .vcm(vcm), .vrefp(vrefp), .vrefn(vrefn),
         .gain(gain_a), .step(step_a), .offset(offset_a), .thi(thi_a), .tlo(tlo_a),
-        .noise_detector(noise_detector_a), .noise_sample(noise_sample), .seed(seed),
+        .noise_detector(noise_detector_a), .feedback(feedback_a), .noise_sample(noise_sample), .seed(seed),
         .out(out_a), .hi(HIA), .lo(LOA));
 
     // stage B's forcing inputs are tied low in the core
@@ -266,7 +276,7 @@ module unazca_core_model (
         .frc(1'b0), .fhi(1'b0), .flo(1'b0), .test(TEST), .swap(SWAP), .vtest(VTEST),
         .vcm(vcm), .vrefp(vrefp), .vrefn(vrefn),
         .gain(gain_b), .step(step_b), .offset(offset_b), .thi(thi_b), .tlo(tlo_b),
-        .noise_detector(noise_detector_b), .noise_sample(noise_sample), .seed(seed),
+        .noise_detector(noise_detector_b), .feedback(feedback_b), .noise_sample(noise_sample), .seed(seed),
         .out(out_b), .hi(HIB), .lo(LOB));
 
 endmodule

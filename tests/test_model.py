@@ -175,3 +175,25 @@ def test_each_stage_takes_its_own_parameters(image, tmp_path):
     codes = [int(line) for line in codes.read_text().split()]
     assert codes == [stage_pair_code(level, stages) for level in levels]
     assert codes != [stage_pair_code(level, stages[::-1]) for level in levels]
+
+
+def test_detector_noise_reaches_the_output_through_the_summing_nodes_factor(image, tmp_path):
+    # with the factor doubled from 2 to 4 the same 1 mV at the summing node gives twice the codes' rms
+    text = IDEAL.read_text().replace("noise_detector_a 0\n", "noise_detector_a 1e-3\n")
+    text = text.replace("noise_detector_b 0\n", "noise_detector_b 1e-3\n")
+    text = text.replace("feedback_a 2.0\n", "feedback_a 4.0\n").replace("feedback_b 2.0\n", "feedback_b 4.0\n")
+    params = tmp_path / "factor.params"
+    params.write_text(text)
+    result, codes = convert(image, tmp_path, [0.8037] * 400, params)
+    assert result.returncode == 0, result.stdout
+    codes = [int(line) for line in codes.read_text().split()]
+    mean = sum(codes) / len(codes)
+    rms = (sum((code - mean) ** 2 for code in codes) / len(codes)) ** 0.5
+    assert 4.0 < rms < 5.6
+
+
+def test_factor_below_one_stops_the_run(image, tmp_path):
+    params = tmp_path / "low.params"
+    params.write_text(IDEAL.read_text().replace("feedback_b 2.0\n", "feedback_b 0.5\n"))
+    result, _ = convert(image, tmp_path, [0.8], params)
+    assert result.returncode != 0

@@ -17,11 +17,11 @@ def point_lines(stage, gain, step, offset):
     return lines
 
 
-def log(drop=None, noise="0.0031", extra=()):
+def log(drop=None, noise="0.0031", extra=(), feedback="2.1254"):
     lines = point_lines("a", GAIN_A, STEP_A, OFFSET_A) + point_lines("b", GAIN_B, STEP_B, OFFSET_B)
     lines += ["threshold thi_a = 0.8999", "threshold tlo_a = 0.6497", "threshold thi_b = 0.8955",
               "threshold tlo_b = 0.6497", "threshold tap_hi = 0.9026", "threshold tap_lo = 0.6519"]
-    lines += [f"noise output_rms = {noise}", "noise gain = 12.87"]
+    lines += [f"noise output_rms = {noise}", "noise gain = 12.87", f"feedback factor = {feedback}"]
     codes = [0, 245, 265, 654, 1064, 1474, 1863]
     inputs = [0.4, 0.4, 0.41, 0.60, 0.80, 1.00, 1.19]
     lines += [f"frame {index} code {code} vin {vin}" for index, (code, vin) in enumerate(zip(codes, inputs))]
@@ -38,6 +38,7 @@ def test_stage_fit_gives_each_stage_its_own_values():
     assert values["offset_b"] == pytest.approx(OFFSET_B, abs=1e-6)
     assert values["thi_b"] == pytest.approx(0.8955)
     assert values["noise_detector_a"] == pytest.approx(0.0031 / 12.87)
+    assert values["feedback_a"] == values["feedback_b"] == pytest.approx(2.1254)
 
 
 def test_sampling_noise_is_kt_over_one_picofarad():
@@ -47,7 +48,8 @@ def test_sampling_noise_is_kt_over_one_picofarad():
     assert cold["noise_sample"] == pytest.approx(values["noise_sample"] * math.sqrt(233.15 / 300.15), rel=1e-6)
 
 
-@pytest.mark.parametrize("drop", ["point a 3", "point b 0", "threshold tlo_b", "noise gain", "noise output", "frame 4"])
+@pytest.mark.parametrize("drop", ["point a 3", "point b 0", "threshold tlo_b", "noise gain", "noise output", "frame 4",
+                                  "feedback factor"])
 def test_missing_line_fails(drop):
     with pytest.raises(ValueError):
         model_bench.parse(log(drop=drop))
@@ -56,6 +58,12 @@ def test_missing_line_fails(drop):
 def test_garbled_and_repeated_lines_fail():
     with pytest.raises(ValueError):
         model_bench.parse(log(noise="nan"))
+    with pytest.raises(ValueError):
+        model_bench.parse(log(feedback="0.47"))
+    with pytest.raises(ValueError):
+        model_bench.parse(log(feedback="two"))
+    with pytest.raises(ValueError):
+        model_bench.parse(log(extra=["feedback factor = 2.2"]))
     with pytest.raises(ValueError):
         model_bench.parse(log(extra=["point a 2 0 0.965 0.9"]))
     with pytest.raises(ValueError):

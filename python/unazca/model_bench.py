@@ -22,7 +22,8 @@ SEED = 1
 # before the stage deck sets its reltol and trtol, and the noise deck last, since it takes the sparse solver
 CONVERTER = ROOT / "benches" / "convert.sp"
 PARTS = [ROOT / "benches" / "model" / "stage.sp", ROOT / "benches" / "model" / "comparators.sp",
-         ROOT / "benches" / "model" / "noise.sp"]
+         ROOT / "benches" / "model" / "feedback.sp", ROOT / "benches" / "model" / "noise.sp"]
+UNPACED = ("feedback", "noise")
 DC_INPUT = re.compile(r"^let vin_frame\[(\d+)\] = (\S+)\s*$", re.MULTILINE)
 
 MODEL_SOURCES = [ROOT / "model" / "unazca_model.sv", ROOT / "rtl" / "unazca_ctrl.sv",
@@ -32,6 +33,7 @@ STEP = re.compile(r"^\.param step_max = (\S+)n$", re.MULTILINE)
 POINT = re.compile(r"^point ([ab]) (\d+) (\S+) (\S+) (\S+)\s*$")
 THRESHOLD = re.compile(r"^threshold (\w+) = (\S+)\s*$")
 NOISE = re.compile(r"^noise (output_rms|gain) = (\S+)\s*$")
+FEEDBACK = re.compile(r"^feedback factor = (\S+)\s*$")
 STAGE_POINTS = 6
 THRESHOLDS = ("thi_a", "tlo_a", "thi_b", "tlo_b")
 NOISES = ("noise_detector_a", "noise_detector_b", "noise_sample")
@@ -43,7 +45,7 @@ def part_deck(deck, header, netlist, folder, step_scale=1.0):
     path = folder / f"{deck.stem}.cir"
     text = inline(deck, folder).partition("\n")[2]
     text, found = STEP.subn(lambda match: f".param step_max = {float(match[1]) * step_scale:g}n", text)
-    if found != 1 and deck.stem != "noise":
+    if found != 1 and deck.stem not in UNPACED:
         raise ValueError(f"{deck.name} sets its step limit {found} times")
     path.write_text("\n".join([title, f".include {header}", f".include {netlist}", text]) + "\n")
     return path.name
@@ -77,7 +79,7 @@ def dc_inputs(deck_text):
 def parse(text, converter=True):
     """Stage points, comparator thresholds, the .noise estimate and, with the converter, its frames."""
     points = {"a": {}, "b": {}}
-    thresholds, noise = {}, {}
+    thresholds, noise, feedback = {}, {}, []
     for line in text.splitlines():
         line = line.strip()
         if match := POINT.match(line):
@@ -96,6 +98,8 @@ def parse(text, converter=True):
             if match[1] in noise:
                 raise ValueError(f"the .noise {match[1]} is reported twice")
             noise[match[1]] = _value(match[2], f".noise {match[1]}")
+        elif match := FEEDBACK.match(line):
+            feedback.append(_value(match[1], "the summing node's factor"))
     for stage, found in points.items():
         if sorted(found) != list(range(STAGE_POINTS)):
             raise ValueError(f"stage {stage} reported points {sorted(found)}, not 0 to {STAGE_POINTS - 1}")
@@ -104,9 +108,14 @@ def parse(text, converter=True):
         raise ValueError(f"thresholds {missing} are missing")
     if sorted(noise) != ["gain", "output_rms"] or not (noise["gain"] > 0 and noise["output_rms"] > 0):
         raise ValueError("the log has no positive .noise output and gain")
+    if len(feedback) != 1:
+        raise ValueError(f"the summing node's factor is reported {len(feedback)} times")
+    if not feedback[0] > 1:
+        raise ValueError(f"the summing node's factor {feedback[0]} is not above one")
     frames = convert_report.read_frames(text) if converter else None
     return {"points": {stage: [found[index] for index in range(STAGE_POINTS)] for stage, found in points.items()},
-            "thresholds": thresholds, "noise_v": noise["output_rms"] / noise["gain"], "frames": frames}
+            "thresholds": thresholds, "noise_v": noise["output_rms"] / noise["gain"], "feedback": feedback[0],
+            "frames": frames}
 
 
 def parameters(found, temperature):
@@ -117,6 +126,7 @@ def parameters(found, temperature):
         values |= {f"gain_{stage}": fitted.gain, f"step_{stage}": fitted.step, f"offset_{stage}": fitted.offset}
         values |= {f"{name}_{stage}": found["thresholds"][f"{name}_{stage}"] for name in ("thi", "tlo")}
         values[f"noise_detector_{stage}"] = found["noise_v"]
+        values[f"feedback_{stage}"] = found["feedback"]
     values["noise_sample"] = math.sqrt(BOLTZMANN * (temperature + 273.15) / SAMPLING_CAPACITANCE)
     values["seed"] = SEED
     return values
