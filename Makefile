@@ -52,7 +52,7 @@ signoff: setup netlists rtl layout
 
 check: test signoff
 
-crossings: setup netlists rtl
+crossings: setup netlists rtl layout
 	python3 scripts/crossings.py
 
 # the model bench with its five transistor conversions, which CI leaves out for time
