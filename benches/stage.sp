@@ -6,7 +6,11 @@
 * before the summing node reached VCM
 .options reltol=1e-5
 
-* the residue forms on ramps of 500 ns, where a long step once let a detector fire early
+* the six gains moved by at most 0.015% between trtol 7 and 20 with bypass, and trtol 20
+* takes a fifth fewer time points
+.options trtol=20
+
+* the step limit holds only while a stage amplifies (see the control section)
 .param step_max = 2.5n
 .csparam step_limit = {step_max}
 
@@ -28,8 +32,8 @@ ibias ibias 0 1u
 ribias ibias 0 10meg
 cibias ibias 0 1p
 
-* clock with 1 ns edges through 50 ohm
-vclk clk_drive 0 pulse(0 {vdd} 500.000n 1n 1n 499n 1u)
+* clock with 1 ns edges through 50 ohm, cycle n rises at n + 0.5 us
+vclk clk_drive 0 pulse(0 {vdd} 500n 1n 1n 499n 1u)
 rclk clk_drive clk 50
 
 * idle test pin, test mode and swap off
@@ -43,464 +47,187 @@ rswap swap_drive swap 50
 xcore vin refp cm refn ibias clk vtest bias_en runa runb track frc fhi flo test swap
 + hia loa hib lob vdd 0 unazca_core
 
-* the step limit bounds the error on the ramps, and the six gains moved by at most
-* 0.015% between trtol 7 and 20 with bypass, which takes a fifth fewer time points
-.options trtol=20
-
-* controller outputs through 50 ohm
-vruna runa_drive 0 pwl(0 {vdd} 1001.000n {vdd} 1002.000n 0 16001.000n 0 16002.000n {vdd} 17001.000n {vdd} 17002.000n 0 18001.000n 0 18002.000n {vdd} 19001.000n {vdd} 19002.000n 0 20001.000n 0 20002.000n {vdd} 21001.000n {vdd} 21002.000n 0 22001.000n 0 22002.000n {vdd} 23001.000n {vdd} 23002.000n 0 24001.000n 0 24002.000n {vdd} 25001.000n {vdd} 25002.000n 0 26001.000n 0 26002.000n {vdd} 27001.000n {vdd} 27002.000n 0)
+* controller outputs through 50 ohm, 1 ns after their clock edges
+* cycle 0 ends a frame with both stages amplifying, cycles 1 to 14 are idle with the bias off,
+* cycle 15 wakes the bias, and cycles 16, 18 ... 26 each take one pair of measurements
+* (stage a amplifies while the clock is high, stage b while it is low, and in the next cycle
+* stage a tracks the next input)
+vruna runa_drive runa_pairs pwl(0 {vdd} 1001n {vdd} 1002n 0)
+vruna_pairs runa_pairs 0 pulse(0 {vdd} 16001n 1n 1n 999n 2u 6)
 rruna runa_drive runa 50
-vrunb runb_drive 0 pwl(0 {vdd} 1501.000n {vdd} 1502.000n 0 16501.000n 0 16502.000n {vdd} 17501.000n {vdd} 17502.000n 0 18501.000n 0 18502.000n {vdd} 19501.000n {vdd} 19502.000n 0 20501.000n 0 20502.000n {vdd} 21501.000n {vdd} 21502.000n 0 22501.000n 0 22502.000n {vdd} 23501.000n {vdd} 23502.000n 0 24501.000n 0 24502.000n {vdd} 25501.000n {vdd} 25502.000n 0 26501.000n 0 26502.000n {vdd} 27501.000n {vdd} 27502.000n 0)
+vrunb runb_drive runb_pairs pwl(0 {vdd} 1501n {vdd} 1502n 0)
+vrunb_pairs runb_pairs 0 pulse(0 {vdd} 16501n 1n 1n 999n 2u 6)
 rrunb runb_drive runb 50
-vtrack track_drive 0 pwl(0 0 1001.000n 0 1002.000n {vdd} 17001.000n {vdd} 17002.000n 0 18001.000n 0 18002.000n {vdd} 19001.000n {vdd} 19002.000n 0 20001.000n 0 20002.000n {vdd} 21001.000n {vdd} 21002.000n 0 22001.000n 0 22002.000n {vdd} 23001.000n {vdd} 23002.000n 0 24001.000n 0 24002.000n {vdd} 25001.000n {vdd} 25002.000n 0 26001.000n 0 26002.000n {vdd} 27001.000n {vdd} 27002.000n 0 28001.000n 0 28002.000n {vdd})
+
+* stage a samples stage b while b amplifies, as in a conversion
+vtrack track_drive track_pairs pwl(0 0 1001n 0 1002n {vdd})
+vtrack_pairs track_pairs 0 pulse(0 {-vdd} 17001n 1n 1n 999n 2u 6)
 rtrack track_drive track 50
-vbias_en bias_en_drive 0 pwl(0 {vdd} 1501.000n {vdd} 1502.000n 0 15501.000n 0 15502.000n {vdd})
+
+vbias_en bias_en_drive 0 pwl(0 {vdd} 1501n {vdd} 1502n 0 15501n 0 15502n {vdd})
 rbias_en bias_en_drive bias_en 50
-vfrc frc_drive 0 pwl(0 {vdd})
+
+* stage a's forced decisions 0, +1, -1, 0, +1, -1
+vfrc frc_drive 0 {vdd}
 rfrc frc_drive frc 50
-vfhi fhi_drive 0 pwl(0 0 18001.000n 0 18002.000n {vdd} 19001.000n {vdd} 19002.000n 0 24001.000n 0 24002.000n {vdd} 25001.000n {vdd} 25002.000n 0)
+vfhi fhi_drive 0 pulse(0 {vdd} 18001n 1n 1n 999n 6u 2)
 rfhi fhi_drive fhi 50
-vflo flo_drive 0 pwl(0 0 20001.000n 0 20002.000n {vdd} 21001.000n {vdd} 21002.000n 0 26001.000n 0 26002.000n {vdd} 27001.000n {vdd} 27002.000n 0)
+vflo flo_drive 0 pulse(0 {vdd} 20001n 1n 1n 999n 6u 2)
 rflo flo_drive flo 50
 
-* input through 1 kohm
-vvin vin_drive 0 pwl(0 0.7350 17600.000n 0.7350 17610.000n 1.1650 19600.000n 1.1650 19610.000n 0.4250 21600.000n 0.4250 21610.000n 0.9650 23600.000n 0.9650 23610.000n 0.8750 25600.000n 0.8750 25610.000n 0.5450)
+* input through 1 kohm, moved while stage a holds
+* stage b's inputs lie at least 50 mV inside the bands of its own decisions 0, +1, -1, +1, -1, 0,
+* and 150 mV above THI, where the strobe kick on CMPIN raises the threshold
+vvin vin_drive 0 pwl(0 0.735 17600n 0.735 17610n 1.165 19600n 1.165 19610n 0.425
++ 21600n 0.425 21610n 0.965 23600n 0.965 23610n 0.875 25600n 0.875 25610n 0.545)
 rvin vin_drive vin 1k
 
 .control
 set num_threads=1
 save v(vdd) v(cm) v(hib) v(lob) v(xcore.ina) v(xcore.outa) v(xcore.inb) v(xcore.outb) v(xcore.xa.x) v(xcore.xb.x) v(xcore.ramp_a) v(xcore.ramp_b)
+
+* the limit holds from 100 ns before a stage starts to amplify until 100 ns after the last one
+* stops. Over the idle frame and the tracking cycles no detector is armed, and the step is set by
+* the truncation error alone. Without the nostepsizelimit flag the limit is the tran step, and
+* every resume reads the flag again.
 echo step limit $&step_limit
-tran 1n 27500.000n 0 $&step_limit
-let failed = 0
+unset nostepsizelimit
+stop when time > 1.60037e-6
+tran $&step_limit 27500n
+let k = 0
+while k < 6
+  let from = (16.4 + 2 * k) * 1e-6 + 0.37e-9
+  let to = from + 1.2e-6
+  delete all
+  set nostepsizelimit
+  stop when time > $&from
+  resume
+  delete all
+  unset nostepsizelimit
+  stop when time > $&to
+  resume
+  let k = k + 1
+end
+delete all
+let points = length(time)
+echo time points: $&points
+
+* measurements of each pair
 let half = v(vdd)[0] / 2
 let vxa = v(cm) - v(xcore.xa.x)
 let vxb = v(cm) - v(xcore.xb.x)
-let ia0 = 1e30
-meas tran ia0 find v(xcore.ina) at=16499.000n
-if ia0 gt 1e29
-  let failed = failed + 1
-end
-let oa0 = 1e30
-meas tran oa0 find v(xcore.outa) at=16999.000n
-if oa0 gt 1e29
-  let failed = failed + 1
-end
-let ib0 = 1e30
-meas tran ib0 find v(xcore.inb) at=16999.000n
-if ib0 gt 1e29
-  let failed = failed + 1
-end
-let ob0 = 1e30
-meas tran ob0 find v(xcore.outb) at=17499.000n
-if ob0 gt 1e29
-  let failed = failed + 1
-end
-let hb0 = 1e30
-meas tran hb0 find v(hib) at=17499.000n
-if hb0 gt 1e29
-  let failed = failed + 1
-end
-let lb0 = 1e30
-meas tran lb0 find v(lob) at=17499.000n
-if lb0 gt 1e29
-  let failed = failed + 1
-end
-let ra0 = 1e30
-meas tran ra0 when v(xcore.ramp_a)=$&half rise=1 from=16500.000n to=17000.000n
-if ra0 gt 1e29
-  let failed = failed + 1
-end
-let rb0 = 1e30
-meas tran rb0 when v(xcore.ramp_b)=$&half rise=1 from=17000.000n to=17500.000n
-if rb0 gt 1e29
-  let failed = failed + 1
-end
-let xa0 = 1e30
-meas tran xa0 find vxa at=$&ra0
-if xa0 gt 1e29
-  let failed = failed + 1
-end
-let xb0 = 1e30
-meas tran xb0 find vxb at=$&rb0
-if xb0 gt 1e29
-  let failed = failed + 1
-end
-let ia1 = 1e30
-meas tran ia1 find v(xcore.ina) at=18499.000n
-if ia1 gt 1e29
-  let failed = failed + 1
-end
-let oa1 = 1e30
-meas tran oa1 find v(xcore.outa) at=18999.000n
-if oa1 gt 1e29
-  let failed = failed + 1
-end
-let ib1 = 1e30
-meas tran ib1 find v(xcore.inb) at=18999.000n
-if ib1 gt 1e29
-  let failed = failed + 1
-end
-let ob1 = 1e30
-meas tran ob1 find v(xcore.outb) at=19499.000n
-if ob1 gt 1e29
-  let failed = failed + 1
-end
-let hb1 = 1e30
-meas tran hb1 find v(hib) at=19499.000n
-if hb1 gt 1e29
-  let failed = failed + 1
-end
-let lb1 = 1e30
-meas tran lb1 find v(lob) at=19499.000n
-if lb1 gt 1e29
-  let failed = failed + 1
-end
-let ra1 = 1e30
-meas tran ra1 when v(xcore.ramp_a)=$&half rise=1 from=18500.000n to=19000.000n
-if ra1 gt 1e29
-  let failed = failed + 1
-end
-let rb1 = 1e30
-meas tran rb1 when v(xcore.ramp_b)=$&half rise=1 from=19000.000n to=19500.000n
-if rb1 gt 1e29
-  let failed = failed + 1
-end
-let xa1 = 1e30
-meas tran xa1 find vxa at=$&ra1
-if xa1 gt 1e29
-  let failed = failed + 1
-end
-let xb1 = 1e30
-meas tran xb1 find vxb at=$&rb1
-if xb1 gt 1e29
-  let failed = failed + 1
-end
-let ia2 = 1e30
-meas tran ia2 find v(xcore.ina) at=20499.000n
-if ia2 gt 1e29
-  let failed = failed + 1
-end
-let oa2 = 1e30
-meas tran oa2 find v(xcore.outa) at=20999.000n
-if oa2 gt 1e29
-  let failed = failed + 1
-end
-let ib2 = 1e30
-meas tran ib2 find v(xcore.inb) at=20999.000n
-if ib2 gt 1e29
-  let failed = failed + 1
-end
-let ob2 = 1e30
-meas tran ob2 find v(xcore.outb) at=21499.000n
-if ob2 gt 1e29
-  let failed = failed + 1
-end
-let hb2 = 1e30
-meas tran hb2 find v(hib) at=21499.000n
-if hb2 gt 1e29
-  let failed = failed + 1
-end
-let lb2 = 1e30
-meas tran lb2 find v(lob) at=21499.000n
-if lb2 gt 1e29
-  let failed = failed + 1
-end
-let ra2 = 1e30
-meas tran ra2 when v(xcore.ramp_a)=$&half rise=1 from=20500.000n to=21000.000n
-if ra2 gt 1e29
-  let failed = failed + 1
-end
-let rb2 = 1e30
-meas tran rb2 when v(xcore.ramp_b)=$&half rise=1 from=21000.000n to=21500.000n
-if rb2 gt 1e29
-  let failed = failed + 1
-end
-let xa2 = 1e30
-meas tran xa2 find vxa at=$&ra2
-if xa2 gt 1e29
-  let failed = failed + 1
-end
-let xb2 = 1e30
-meas tran xb2 find vxb at=$&rb2
-if xb2 gt 1e29
-  let failed = failed + 1
-end
-let ia3 = 1e30
-meas tran ia3 find v(xcore.ina) at=22499.000n
-if ia3 gt 1e29
-  let failed = failed + 1
-end
-let oa3 = 1e30
-meas tran oa3 find v(xcore.outa) at=22999.000n
-if oa3 gt 1e29
-  let failed = failed + 1
-end
-let ib3 = 1e30
-meas tran ib3 find v(xcore.inb) at=22999.000n
-if ib3 gt 1e29
-  let failed = failed + 1
-end
-let ob3 = 1e30
-meas tran ob3 find v(xcore.outb) at=23499.000n
-if ob3 gt 1e29
-  let failed = failed + 1
-end
-let hb3 = 1e30
-meas tran hb3 find v(hib) at=23499.000n
-if hb3 gt 1e29
-  let failed = failed + 1
-end
-let lb3 = 1e30
-meas tran lb3 find v(lob) at=23499.000n
-if lb3 gt 1e29
-  let failed = failed + 1
-end
-let ra3 = 1e30
-meas tran ra3 when v(xcore.ramp_a)=$&half rise=1 from=22500.000n to=23000.000n
-if ra3 gt 1e29
-  let failed = failed + 1
-end
-let rb3 = 1e30
-meas tran rb3 when v(xcore.ramp_b)=$&half rise=1 from=23000.000n to=23500.000n
-if rb3 gt 1e29
-  let failed = failed + 1
-end
-let xa3 = 1e30
-meas tran xa3 find vxa at=$&ra3
-if xa3 gt 1e29
-  let failed = failed + 1
-end
-let xb3 = 1e30
-meas tran xb3 find vxb at=$&rb3
-if xb3 gt 1e29
-  let failed = failed + 1
-end
-let ia4 = 1e30
-meas tran ia4 find v(xcore.ina) at=24499.000n
-if ia4 gt 1e29
-  let failed = failed + 1
-end
-let oa4 = 1e30
-meas tran oa4 find v(xcore.outa) at=24999.000n
-if oa4 gt 1e29
-  let failed = failed + 1
-end
-let ib4 = 1e30
-meas tran ib4 find v(xcore.inb) at=24999.000n
-if ib4 gt 1e29
-  let failed = failed + 1
-end
-let ob4 = 1e30
-meas tran ob4 find v(xcore.outb) at=25499.000n
-if ob4 gt 1e29
-  let failed = failed + 1
-end
-let hb4 = 1e30
-meas tran hb4 find v(hib) at=25499.000n
-if hb4 gt 1e29
-  let failed = failed + 1
-end
-let lb4 = 1e30
-meas tran lb4 find v(lob) at=25499.000n
-if lb4 gt 1e29
-  let failed = failed + 1
-end
-let ra4 = 1e30
-meas tran ra4 when v(xcore.ramp_a)=$&half rise=1 from=24500.000n to=25000.000n
-if ra4 gt 1e29
-  let failed = failed + 1
-end
-let rb4 = 1e30
-meas tran rb4 when v(xcore.ramp_b)=$&half rise=1 from=25000.000n to=25500.000n
-if rb4 gt 1e29
-  let failed = failed + 1
-end
-let xa4 = 1e30
-meas tran xa4 find vxa at=$&ra4
-if xa4 gt 1e29
-  let failed = failed + 1
-end
-let xb4 = 1e30
-meas tran xb4 find vxb at=$&rb4
-if xb4 gt 1e29
-  let failed = failed + 1
-end
-let ia5 = 1e30
-meas tran ia5 find v(xcore.ina) at=26499.000n
-if ia5 gt 1e29
-  let failed = failed + 1
-end
-let oa5 = 1e30
-meas tran oa5 find v(xcore.outa) at=26999.000n
-if oa5 gt 1e29
-  let failed = failed + 1
-end
-let ib5 = 1e30
-meas tran ib5 find v(xcore.inb) at=26999.000n
-if ib5 gt 1e29
-  let failed = failed + 1
-end
-let ob5 = 1e30
-meas tran ob5 find v(xcore.outb) at=27499.000n
-if ob5 gt 1e29
-  let failed = failed + 1
-end
-let hb5 = 1e30
-meas tran hb5 find v(hib) at=27499.000n
-if hb5 gt 1e29
-  let failed = failed + 1
-end
-let lb5 = 1e30
-meas tran lb5 find v(lob) at=27499.000n
-if lb5 gt 1e29
-  let failed = failed + 1
-end
-let ra5 = 1e30
-meas tran ra5 when v(xcore.ramp_a)=$&half rise=1 from=26500.000n to=27000.000n
-if ra5 gt 1e29
-  let failed = failed + 1
-end
-let rb5 = 1e30
-meas tran rb5 when v(xcore.ramp_b)=$&half rise=1 from=27000.000n to=27500.000n
-if rb5 gt 1e29
-  let failed = failed + 1
-end
-let xa5 = 1e30
-meas tran xa5 find vxa at=$&ra5
-if xa5 gt 1e29
-  let failed = failed + 1
-end
-let xb5 = 1e30
-meas tran xb5 find vxb at=$&rb5
-if xb5 gt 1e29
-  let failed = failed + 1
-end
-let db0 = (hb0 gt half) - (lb0 gt half) * (hb0 lt half)
-if db0 ne 0
-  let failed = failed + 1
-  echo stage b took $&db0 at input $&ib0, planned 0
-end
-let db1 = (hb1 gt half) - (lb1 gt half) * (hb1 lt half)
-if db1 ne 1
-  let failed = failed + 1
-  echo stage b took $&db1 at input $&ib1, planned 1
-end
-let db2 = (hb2 gt half) - (lb2 gt half) * (hb2 lt half)
-if db2 ne -1
-  let failed = failed + 1
-  echo stage b took $&db2 at input $&ib2, planned -1
-end
-let db3 = (hb3 gt half) - (lb3 gt half) * (hb3 lt half)
-if db3 ne 1
-  let failed = failed + 1
-  echo stage b took $&db3 at input $&ib3, planned 1
-end
-let db4 = (hb4 gt half) - (lb4 gt half) * (hb4 lt half)
-if db4 ne -1
-  let failed = failed + 1
-  echo stage b took $&db4 at input $&ib4, planned -1
-end
-let db5 = (hb5 gt half) - (lb5 gt half) * (hb5 lt half)
-if db5 ne 0
-  let failed = failed + 1
-  echo stage b took $&db5 at input $&ib5, planned 0
-end
-if failed = 0
-  echo point a 0 0 $&ia0 $&oa0
-  echo point b 0 $&db0 $&ib0 $&ob0
-  echo point a 1 1 $&ia1 $&oa1
-  echo point b 1 $&db1 $&ib1 $&ob1
-  echo point a 2 -1 $&ia2 $&oa2
-  echo point b 2 $&db2 $&ib2 $&ob2
-  echo point a 3 0 $&ia3 $&oa3
-  echo point b 3 $&db3 $&ib3 $&ob3
-  echo point a 4 1 $&ia4 $&oa4
-  echo point b 4 $&db4 $&ib4 $&ob4
-  echo point a 5 -1 $&ia5 $&oa5
-  echo point b 5 $&db5 $&ib5 $&ob5
-end
-let worst = 0
-let g0 = (oa5 - oa2) / (ia5 - ia2)
-echo gain_am1 = $&g0
-let e0 = abs(g0 / 2 - 1) * 100
-if e0 gt worst
-  let worst = e0
-end
-let g1 = (oa3 - oa0) / (ia3 - ia0)
-echo gain_ap0 = $&g1
-let e1 = abs(g1 / 2 - 1) * 100
-if e1 gt worst
-  let worst = e1
-end
-let g2 = (oa4 - oa1) / (ia4 - ia1)
-echo gain_ap1 = $&g2
-let e2 = abs(g2 / 2 - 1) * 100
-if e2 gt worst
-  let worst = e2
-end
-let g3 = (ob4 - ob2) / (ib4 - ib2)
-echo gain_bm1 = $&g3
-let e3 = abs(g3 / 2 - 1) * 100
-if e3 gt worst
-  let worst = e3
-end
-let g4 = (ob5 - ob0) / (ib5 - ib0)
-echo gain_bp0 = $&g4
-let e4 = abs(g4 / 2 - 1) * 100
-if e4 gt worst
-  let worst = e4
-end
-let g5 = (ob3 - ob1) / (ib3 - ib1)
-echo gain_bp1 = $&g5
-let e5 = abs(g5 / 2 - 1) * 100
-if e5 gt worst
-  let worst = e5
-end
-let vxmin = 1e30
-if xa0 lt vxmin
-  let vxmin = xa0
-end
-if xb0 lt vxmin
-  let vxmin = xb0
-end
-if xa1 lt vxmin
-  let vxmin = xa1
-end
-if xb1 lt vxmin
-  let vxmin = xb1
-end
-if xa2 lt vxmin
-  let vxmin = xa2
-end
-if xb2 lt vxmin
-  let vxmin = xb2
-end
-if xa3 lt vxmin
-  let vxmin = xa3
-end
-if xb3 lt vxmin
-  let vxmin = xb3
-end
-if xa4 lt vxmin
-  let vxmin = xa4
-end
-if xb4 lt vxmin
-  let vxmin = xb4
-end
-if xa5 lt vxmin
-  let vxmin = xa5
-end
-if xb5 lt vxmin
-  let vxmin = xb5
-end
-let vxmin_mv = vxmin * 1000
+let in_a = vector(6)
+let out_a = vector(6)
+let in_b = vector(6)
+let out_b = vector(6)
+let hi_b = vector(6)
+let lo_b = vector(6)
+let start_a = vector(6)
+let start_b = vector(6)
+let k = 0
+while k < 6
+  let up = (16.5 + 2 * k) * 1e-6
+  let down = up + 500e-9
+  let next = up + 1e-6
+  let before_up = up - 1e-9
+  let before_down = down - 1e-9
+  let before_next = next - 1e-9
+  let found = 1e30
+  meas tran found find v(xcore.ina) at=$&before_up
+  let in_a[k] = found
+  let found = 1e30
+  meas tran found find v(xcore.outa) at=$&before_down
+  let out_a[k] = found
+  let found = 1e30
+  meas tran found find v(xcore.inb) at=$&before_down
+  let in_b[k] = found
+  let found = 1e30
+  meas tran found find v(xcore.outb) at=$&before_next
+  let out_b[k] = found
+  let found = 1e30
+  meas tran found find v(hib) at=$&before_next
+  let hi_b[k] = found
+  let found = 1e30
+  meas tran found find v(lob) at=$&before_next
+  let lo_b[k] = found
+
+  * a ramp that never starts must not be matched to the next phase's ramp
+  let ramp = 1e30
+  meas tran ramp when v(xcore.ramp_a)=$&half rise=1 from=$&up to=$&down
+  let found = 1e30
+  meas tran found find vxa at=$&ramp
+  let start_a[k] = found
+  let ramp = 1e30
+  meas tran ramp when v(xcore.ramp_b)=$&half rise=1 from=$&down to=$&next
+  let found = 1e30
+  meas tran found find vxb at=$&ramp
+  let start_b[k] = found
+  let k = k + 1
+end
+let failed = 0
+let k = 0
+while k < 6
+  if in_a[k] gt 1e29 or out_a[k] gt 1e29 or in_b[k] gt 1e29 or out_b[k] gt 1e29
+    let failed = failed + 1
+  end
+  if hi_b[k] gt 1e29 or lo_b[k] gt 1e29 or start_a[k] gt 1e29 or start_b[k] gt 1e29
+    let failed = failed + 1
+  end
+  let k = k + 1
+end
+
+* stage b's own decisions must be those planned, or its pairs mix decisions
+let planned_b = vector(6) * 0
+let planned_b[1] = 1
+let planned_b[2] = -1
+let planned_b[3] = 1
+let planned_b[4] = -1
+let taken_b = (hi_b gt half) - (lo_b gt half) * (hi_b lt half)
+let k = 0
+while k < 6
+  if taken_b[k] ne planned_b[k]
+    let failed = failed + 1
+    let taken = taken_b[k]
+    let planned = planned_b[k]
+    let input = in_b[k]
+    echo stage b took $&taken at input $&input, planned $&planned
+  end
+  let k = k + 1
+end
+
+* gains from the pairs that share a decision
+let gain_am1 = (out_a[5] - out_a[2]) / (in_a[5] - in_a[2])
+let gain_ap0 = (out_a[3] - out_a[0]) / (in_a[3] - in_a[0])
+let gain_ap1 = (out_a[4] - out_a[1]) / (in_a[4] - in_a[1])
+let gain_bm1 = (out_b[4] - out_b[2]) / (in_b[4] - in_b[2])
+let gain_bp0 = (out_b[5] - out_b[0]) / (in_b[5] - in_b[0])
+let gain_bp1 = (out_b[3] - out_b[1]) / (in_b[3] - in_b[1])
+echo gain_am1 = $&gain_am1
+echo gain_ap0 = $&gain_ap0
+echo gain_ap1 = $&gain_ap1
+echo gain_bm1 = $&gain_bm1
+echo gain_bp0 = $&gain_bp0
+echo gain_bp1 = $&gain_bp1
+let gains = vector(6)
+let gains[0] = gain_am1
+let gains[1] = gain_ap0
+let gains[2] = gain_ap1
+let gains[3] = gain_bm1
+let gains[4] = gain_bp0
+let gains[5] = gain_bp1
+let worst = vecmax(abs(gains / 2 - 1)) * 100
+let vxmin_mv = vecmin(start_a) * 1000
+if vecmin(start_b) lt vecmin(start_a)
+  let vxmin_mv = vecmin(start_b) * 1000
+end
+
 if failed = 0
   echo gain_error_pct = $&worst
   echo vx_start_mv = $&vxmin_mv
 else
   echo measurements failed: $&failed
 end
+unset nostepsizelimit
 rusage time
 .endc
 .end

@@ -6,7 +6,7 @@
 * before the summing node reached VCM
 .options reltol=1e-5
 
-* the residue forms on ramps of 500 ns, where a long step once let a detector fire early
+* the step limit holds only while a stage amplifies (see the control section)
 .param step_max = 2.5n
 .csparam step_limit = {step_max}
 
@@ -28,8 +28,8 @@ ibias ibias 0 1u
 ribias ibias 0 10meg
 cibias ibias 0 1p
 
-* clock with 1 ns edges through 50 ohm
-vclk clk_drive 0 pulse(0 {vdd} 500.000n 1n 1n 499n 1u)
+* clock with 1 ns edges through 50 ohm, cycle n rises at n + 0.5 us
+vclk clk_drive 0 pulse(0 {vdd} 500n 1n 1n 499n 1u)
 rclk clk_drive clk 50
 
 * idle test pin, test mode and swap off
@@ -43,59 +43,74 @@ rswap swap_drive swap 50
 xcore vin refp cm refn ibias clk vtest bias_en runa runb track frc fhi flo test swap
 + hia loa hib lob vdd 0 unazca_core
 
-* controller outputs through 50 ohm
-vruna runa_drive 0 pwl(0 {vdd} 1001.000n {vdd} 1002.000n 0 16001.000n 0 16002.000n {vdd} 17001.000n {vdd} 17002.000n 0)
+* controller outputs through 50 ohm, 1 ns after their clock edges
+* cycle 0 ends a frame with both stages amplifying, cycles 1 to 14 are idle with the bias off,
+* cycle 15 wakes the bias, and stage a amplifies at d = 0 in cycle 16
+vruna runa_drive 0 pwl(0 {vdd} 1001n {vdd} 1002n 0 16001n 0 16002n {vdd} 17001n {vdd} 17002n 0)
 rruna runa_drive runa 50
-vrunb runb_drive 0 pwl(0 {vdd} 1501.000n {vdd} 1502.000n 0)
+vrunb runb_drive 0 pwl(0 {vdd} 1501n {vdd} 1502n 0)
 rrunb runb_drive runb 50
-vtrack track_drive 0 pwl(0 0 1001.000n 0 1002.000n {vdd})
+vtrack track_drive 0 pwl(0 0 1001n 0 1002n {vdd})
 rtrack track_drive track 50
-vbias_en bias_en_drive 0 pwl(0 {vdd} 1501.000n {vdd} 1502.000n 0 15501.000n 0 15502.000n {vdd})
+vbias_en bias_en_drive 0 pwl(0 {vdd} 1501n {vdd} 1502n 0 15501n 0 15502n {vdd})
 rbias_en bias_en_drive bias_en 50
-vfrc frc_drive 0 pwl(0 {vdd})
+vfrc frc_drive 0 {vdd}
 rfrc frc_drive frc 50
-vfhi fhi_drive 0 pwl(0 0)
+vfhi fhi_drive 0 0
 rfhi fhi_drive fhi 50
-vflo flo_drive 0 pwl(0 0)
+vflo flo_drive 0 0
 rflo flo_drive flo 50
 
-* input through 1 kohm
-vvin vin_drive 0 pwl(0 1.0000)
+* 1.0 V at d = 0 gives a 1.2 V residue plus the overshoot
+vvin vin_drive 0 1.0
 rvin vin_drive vin 1k
 
 .control
 set num_threads=1
 save v(vdd) v(clk) v(cm) v(xcore.outa) v(xcore.xa.x) v(xcore.xa.fire) v(xcore.ramp_a)
+
+* the limit holds over the frame's last cycle and from 100 ns before stage a starts to amplify.
+* Over the idle frame no detector is armed, and the step is set by the truncation error alone.
+* Without the nostepsizelimit flag the limit is the tran step, and every resume reads the flag again.
 echo step limit $&step_limit
-tran 1n 17000.000n 0 $&step_limit
+unset nostepsizelimit
+stop when time > 1.60037e-6
+tran $&step_limit 17000n
+delete all
+set nostepsizelimit
+stop when time > 16.40037e-6
+resume
+delete all
+unset nostepsizelimit
+resume
+let points = length(time)
+echo time points: $&points
+
 let failed = 0
 let half = v(vdd)[0] / 2
 let tclk = 1e30
-meas tran tclk when v(clk)=$&half rise=1 from=16495.000n
-if tclk gt 1e29
-  let failed = failed + 1
-end
+meas tran tclk when v(clk)=$&half rise=1 from=16495n
 let tramp = 1e30
-meas tran tramp when v(xcore.ramp_a)=$&half rise=1 from=16500.000n to=17000.000n
-if tramp gt 1e29
-  let failed = failed + 1
-end
+meas tran tramp when v(xcore.ramp_a)=$&half rise=1 from=16500n to=17000n
 let ofinal = 1e30
-meas tran ofinal find v(xcore.outa) at=16999.000n
-if ofinal gt 1e29
+meas tran ofinal find v(xcore.outa) at=16999n
+if tclk gt 1e29 or tramp gt 1e29 or ofinal gt 1e29
   let failed = failed + 1
 end
+
+* a detector that does not fire within the phase is given the phase end, which fails the row
 let tfire = 1e30
-meas tran tfire when v(xcore.xa.fire)=$&half rise=1 from=16500.000n to=17000.000n
+meas tran tfire when v(xcore.xa.fire)=$&half rise=1 from=16500n to=17000n
 if tfire gt 1e29
   echo detector did not fire within the phase
-  let tfire = 1.700000e-05
+  let tfire = 17e-6
 end
 let fire_ns = (tfire - tclk) * 1e9
 if failed = 0
   echo fire_ns = $&fire_ns
   echo residue_v = $&ofinal
 end
+
 let ocross = 1e30
 meas tran ocross find v(xcore.outa) when v(xcore.xa.x)=v(cm) rise=1 from=$&tramp
 if ocross gt 1e29
