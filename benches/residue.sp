@@ -4,7 +4,8 @@
 
 * the residue must be resolved to about 10 uV, and at reltol 1e-4 the detector fired
 * before the summing node reached VCM
-.options reltol=1e-5
+.param residue_reltol = 1e-5
+.options reltol={residue_reltol}
 
 * the step limit holds only while stage a amplifies (see the control section)
 .param step_max = 2.5n

@@ -4,7 +4,8 @@
 
 * the residue must be resolved to about 10 uV, and at reltol 1e-4 the detector fired
 * before the summing node reached VCM
-.options reltol=1e-5
+.param residue_reltol = 1e-5
+.options reltol={residue_reltol}
 
 * the six gains moved by at most 0.015% between trtol 7 and 20 with bypass, and trtol 20
 * takes a fifth fewer time points
