@@ -75,10 +75,12 @@ rvin vin_drive vin 1k
 set num_threads=1
 save v(vdd) v(xcore.ina) v(xcore.outa)
 
-* the limit holds from 100 ns before stage a starts to amplify until 100 ns after it stops. Over
-* the idle frame and the low halves, where stage a tracks, no detector is armed, and the step is
-* set by the truncation error alone. Without the nostepsizelimit flag the limit is the tran step,
-* and every resume reads the flag again.
+* the step limit holds from 100 ns before a stage amplifies until 100 ns after, and elsewhere the
+* truncation error alone sets the step, since no detector is armed. The transient pauses at each
+* window edge and resumes with the nostepsizelimit flag changed, which every resume reads again
+* (without the flag the limit is the tran step). The pauses fall about 0.4 ns off the grid of source
+* corners, because limited steps that met a corner exactly stepped over its edge. delete all
+* also clears the save list, but the running plot keeps its vectors.
 echo step limit $&step_limit
 unset nostepsizelimit
 stop when time > 1.60037e-6

@@ -87,10 +87,12 @@ rvin vin_drive vin 1k
 set num_threads=1
 save v(vdd) v(cm) v(hib) v(lob) v(xcore.ina) v(xcore.outa) v(xcore.inb) v(xcore.outb) v(xcore.xa.x) v(xcore.xb.x) v(xcore.ramp_a) v(xcore.ramp_b)
 
-* the limit holds from 100 ns before a stage starts to amplify until 100 ns after the last one
-* stops. Over the idle frame and the tracking cycles no detector is armed, and the step is set by
-* the truncation error alone. Without the nostepsizelimit flag the limit is the tran step, and
-* every resume reads the flag again.
+* the step limit holds from 100 ns before a stage amplifies until 100 ns after, and elsewhere the
+* truncation error alone sets the step, since no detector is armed. The transient pauses at each
+* window edge and resumes with the nostepsizelimit flag changed, which every resume reads again
+* (without the flag the limit is the tran step). The pauses fall about 0.4 ns off the grid of source
+* corners, because limited steps that met a corner exactly stepped over its edge. delete all
+* also clears the save list, but the running plot keeps its vectors.
 echo step limit $&step_limit
 unset nostepsizelimit
 stop when time > 1.60037e-6

@@ -171,6 +171,9 @@ Model bench too long for CI
 Looped stage plan for less CPU
    To drop the stage bench's lost cycle, stage A was to take stage B's residue as its next measured input, with A's decisions forced and B's free. Every pass doubles a residue's deviation from plan, so even on the ideal equation a six-cycle loop leaves a window of 98 uV on VIN, and the stages' real offsets (55 to 80 mV for A, 40 to 63 mV for B, against the 30 mV the plan assumes) left no plan of three two-cycle chains with the bench's margins. One plan of three chains, run at sample 1, read 0.196% at tt and 0.356% at ss_cold against 0.115% and 0.052%, because B's pairs ended 30 mV apart and one of A's pairs mixed a VIN sample with a loop sample, for about 10% fewer time points. The present plan stays. Lifting the step limit over the idle frame would save about 60 s a run, but ngspice 45 cannot change it during a run.
 
+Clock edge crossed in one step after a pause
+   The stage benches pause the transient to hold the step limit only while a stage amplifies. With the pause at 16.4 us, the timing deck's test on a stand-in core read the firing time 0.73 ns short, because the limited steps from the pause landed on the clock's corner at 16.5 us without ngspice taking it as a breakpoint, and the 1 ns edge was crossed in one 2.4 ns step. The pauses now fall 0.4 ns off the nanosecond grid on which every source corner lies.
+
 Detector fired early at a 5 ns step
    With the phase generator driving the stages and a 5 ns step limit, some amplify phases ended about 30 mV low, which read as 11.7 and 14.4% of gain error at tt. At reltol 1e-4 the detector fired about 6 ns before the summing node reached VCM. The stage, residue and timing benches run at reltol 1e-5 with a 2.5 ns step limit and agree with 1.25 ns.
 
