@@ -4,8 +4,7 @@
 
 * the residue must be resolved to about 10 uV, and at reltol 1e-4 the detector fired
 * before the summing node reached VCM
-.param residue_reltol = 1e-5
-.options reltol={residue_reltol}
+.options reltol=1e-5
 
 * the six gains moved by at most 0.015% between trtol 7 and 20 with bypass, and trtol 20
 * takes a fifth fewer time points

@@ -4,8 +4,7 @@
 
 * the residue must be resolved to about 10 uV, and at reltol 1e-4 the detector fired
 * before the summing node reached VCM
-.param residue_reltol = 1e-5
-.options reltol={residue_reltol}
+.options reltol=1e-5
 
 * the step limit holds only while a stage amplifies (see the control section)
 .param step_max = 2.5n
