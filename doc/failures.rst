@@ -174,6 +174,9 @@ Looped stage plan for less CPU
 Clock edge crossed in one step after a pause
    The stage benches pause the transient to hold the step limit only while a stage amplifies. With the pause at 16.4 us, the timing deck's test on a stand-in core read the firing time 0.73 ns short, because the limited steps from the pause landed on the clock's corner at 16.5 us without ngspice taking it as a breakpoint, and the 1 ns edge was crossed in one 2.4 ns step. The pauses now fall 0.4 ns off the nanosecond grid on which every source corner lies.
 
+Tolerance given as a parameter
+   To tighten reltol from the command line, the stage decks once set it as ``.options reltol={residue_reltol}``. ngspice took the default of 1e-3 there without an error, and the halved-step stage run read gains up to 0.2% away from those at the sign-off step, with fewer time points than at the full step. The decks set reltol as a literal, and the tighter runs edit a copy of the run folder.
+
 Detector fired early at a 5 ns step
    With the phase generator driving the stages and a 5 ns step limit, some amplify phases ended about 30 mV low, which read as 11.7 and 14.4% of gain error at tt. At reltol 1e-4 the detector fired about 6 ns before the summing node reached VCM. The stage, residue and timing benches run at reltol 1e-5 with a 2.5 ns step limit and agree with 1.25 ns.
 
