@@ -115,6 +115,9 @@ def deck_inputs(deck):
 @pytest.mark.parametrize("deck, plan", [("stage.sp", STAGE_PLAN), ("model/stage.sp", MODEL_PLAN)])
 def test_decks_follow_their_plans(deck, plan):
     assert deck_inputs(BENCHES / deck) == pytest.approx([vin for _, vin, _ in plan], abs=1e-9)
+
+
+def test_residue_deck_steps_through_its_inputs():
     assert deck_inputs(BENCHES / "residue.sp") == pytest.approx(RESIDUE_INPUTS, abs=1e-9)
 
 
