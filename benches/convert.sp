@@ -47,8 +47,35 @@ xdut vin refp cm refn ibias clk rst_n halt force1 force0 vtest
 .control
 set num_threads=1
 save vdd dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy
-echo "step limit $&step_limit"
-tran 10n 136u 0 $&step_limit
+
+* the step limit holds from cycle 1 to the middle of cycle 5 of each frame, 100 ns either side of
+* the ramps, and elsewhere the truncation error alone sets the step. The transient pauses at each
+* window edge and resumes with nostepsizelimit changed; the pauses lie 0.37 ns off the grid of
+* source corners. delete all also clears the save list, but the running plot keeps its vectors.
+echo step limit $&step_limit
+set nostepsizelimit
+let frame = 0
+let pause = 5.90037e-6
+stop when time > $&pause
+tran $&step_limit 136u
+while frame < 7
+  delete all
+  unset nostepsizelimit
+  let pause = 5.90037e-6 + frame * 20e-6 + 4.7e-6
+  stop when time > $&pause
+  resume
+  delete all
+  set nostepsizelimit
+  let frame = frame + 1
+  if frame < 7
+    let pause = 5.90037e-6 + frame * 20e-6
+    stop when time > $&pause
+  end
+  resume
+end
+unset nostepsizelimit
+let points = length(time)
+echo time points: $&points
 rusage time
 
 let vth = v(vdd)[length(v(vdd)) - 1] / 2

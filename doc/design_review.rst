@@ -127,3 +127,48 @@ The first whole converter was read once more, from the specification, the plan a
      - high
      - The detector's output node has no feedback and one solution, and a NAND latch holds the fire. The overshoot also depended on the step at trtol 7 (22.3 to 30.5 mV between 2 and 0.25 ns), and is settled at trtol 1, so the convert bench runs at trtol 1 with a 2 ns limit. The stage benches run at reltol 1e-5 with a 2.5 ns limit.
      - convert bench at ff_hot with the step limit 2 ns and 1 ns; the stage benches at 2.5 and 1.25 ns
+
+Review of the drawn stage
+-------------------------
+
+The converter with its stage drawn was read once more, from the specification, the plan, the netlists, the layout script and the benches, with short runs of the sign-off's own decks at tt and ss_cold and one .noise run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - E1
+     - Simulation cost. ``make check`` took 106 minutes on 8 cores and about 611 CPU minutes, near CI's 120, and the model's agreement was kept out of CI for time. The stage bench at tt took 24,459 time points, a quarter of them in the idle frame at the 2.5 ns step limit, and every residue needs reltol 1e-5 and a step limit while its ramp runs.
+     - high
+     - EXPLAIN_E1
+     - README's CPU table from the final CI run; the convergence table (each changed bench at half the step limit and at reltol a decade tighter); ``ci_time`` in ``signoff/pending``
+   * - E2
+     - The drawn stage's own row was judged on the schematic, because its configuration ran the whole core's stage bench, whose other blocks are not drawn.
+     - high
+     - ``benches/zcstage_alone.sp`` runs zcstage alone: its two stages in their loop, phases from ideal sources with phasegen's edge spacing at each corner, the bias from ideal currents into biasgen's diodes, and each stage input loaded by two StrongARM input gates. zcstage is the configuration's only listed cell, and the feedback-capacitor fault is aimed at this bench.
+     - ``signoff/zcstage.toml`` (``stage_gain`` on the extracted stage at three corners, ``feedback_cap`` and ``mim_unit`` faults)
+   * - E3
+     - Test-mode gain 0.196% (tt) and 0.534% (ss_cold). The test comparator strobed while stage B's sampling and loop gates still conducted, so the kick on INB passed through stage A's capacitors to the forced decision's DAC leg while the kick on CMPIN met a plain capacitor, and the swap gates carried both kick currents through level-dependent, mismatched resistance.
+     - high
+     - EXPLAIN_E3
+     - ``strongarm_levels`` (``comparator_level_shift``, three seeds, all three forced decisions); testmode bench at every corner
+   * - E4
+     - Margins eaten by the layout: at ss_cold the extracted stage fires at 386.4 ns of 400 with 42.4 mV of overshoot of 50, and the offset at ff_hot is 70.9 of 80 mV. The crossings were not rerun on the drawn stage, and the strip comes from a row placer and channel router with long detector wires and an unshielded summing node.
+     - high
+     - Open. The hand floorplan is the next revision's work. ``make crossings`` now runs on the drawn stage's extraction.
+     - timing bench at ss_cold; ``make crossings`` (``doc/crossings.rst``)
+   * - E5
+     - Leaving test mode, CMPIN's capacitor still at VTEST joins THI, which settles through about 446 kOhm of ladder, and the frame that starts then was reported.
+     - medium
+     - Test mode clears the controller's primed flag, so the frame that starts as HALT falls gives no DRDY, and the frame after it is reported.
+     - ``benches/logic/unazca_reset_tb.sv`` (``logic_bench``) and ``unazca_ctrl_tb.sv``; ``make exit`` (``benches/convert_exit.sp``, VTEST parked at 0 V and at VDD)
+   * - E6
+     - Detector noise 241 uV rms at tt against the plan's 100 uV, with a noise band set only by parasitics, and the model referred the detector's noise by the stage gain rather than the summing node's factor (C1 + C2 + Cx)/C2.
+     - medium
+     - The model now takes the factor from an ac deck at each corner (2.125 at tt on the drawn stage) and applies it to the detector noise, which stays a .noise estimate. The noise itself is open (``noise_estimate`` in ``signoff/pending``) and goes with the next revision's detector.
+     - model bench at every corner (``feedback_a``, ``feedback_b``, ``noise_estimate_uv``, ``sndr``)
