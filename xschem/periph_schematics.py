@@ -199,25 +199,48 @@ def testgate():
     sheet.fet("MP2", "pfet_01v8_lvt", 0.42, 0.35, "TAP", "TESTI", "CMPIN", "VDD", "drives one gate only")
 
     # With 15 fF alone the strobe dipped CMPIN ten times as far as INB, which sits on stage B's
-    # capacitors, and the tester's null moved by over 100 mV between residues. With the lower comparator
-    # idle in test mode INB takes one kick, and this size moved the swapped null least between 0.72 and 0.92 V.
+    # capacitors. The size now sets stage B's upper threshold in conversion, and in test mode it is the
+    # source behind one hold gate, so it is kept.
     sheet.cap("CH", 11, 11, "CMPIN", "VSS", "about 250 fF, sized from the strongarm_levels bench")
 
-    # Swap gates: the comparator takes INB and CMPIN either way round, so that the tester can cancel
-    # its offset. All four are the same size, so that each input sees the same path in both orders.
-    swap = {"D": ("SWAPB", "SWAPI", {"INB": "INP", "CMPIN": "INN"}),
-            "S": ("SWAPI", "SWAPB", {"INB": "INN", "CMPIN": "INP"})}
+    # conversion gates, on while TEST is low
     why = "lvt for 0.3 to 1.3 V at ss cold, wide so that the comparator's gate follows its node through the strobe kick"
-    for order, (on_n, on_p, pairs) in swap.items():
+    for node, pin in {"INB": "INP", "CMPIN": "INN"}.items():
+        sheet.fet(f"MNC{pin[-1]}", "nfet_01v8_lvt", 2, 0.15, node, "TESTB", pin, "VSS", why)
+        sheet.fet(f"MPC{pin[-1]}", "pfet_01v8_lvt", 4, 0.35, node, "TESTI", pin, "VDD", "the kit's shortest lvt pfet, " + why)
+
+    # In test mode the strobe fired while stage B's loop gate still held INB to OUTA, so INB's kick path
+    # changed with the forced decision and CMPIN's did not. Both comparator inputs are now held on equal
+    # capacitors by equal gates that open as STROBE rises, and the comparator is strobed a delay cell
+    # later, so the kick lands on the two hold capacitors alike. Each input order has its own pair.
+    sheet.cell("xdirect", "nor3_1", A="TESTB", B="SWAPI", C="STROBE", Y="DIRECT")
+    sheet.cell("xcross", "nor3_1", A="TESTB", B="SWAPB", C="STROBE", Y="CROSS")
+    inverter(sheet, "MI5", "DIRECT", "DIRECTB", "control buffer")
+    inverter(sheet, "MI6", "CROSS", "CROSSB", "control buffer")
+    hold = {"DIRECT": {"INB": "INP", "CMPIN": "INN"}, "CROSS": {"INB": "INN", "CMPIN": "INP"}}
+    for gate, pairs in hold.items():
         for node, pin in pairs.items():
-            sheet.fet(f"MN{order}{pin[-1]}", "nfet_01v8_lvt", 2, 0.15, node, on_n, pin, "VSS", why)
-            sheet.fet(f"MP{order}{pin[-1]}", "pfet_01v8_lvt", 4, 0.35, node, on_p, pin, "VDD",
-                      "the kit's shortest lvt pfet, " + why)
+            name = f"{gate[0]}{node[0]}{pin[-1]}"
+            sheet.fet(f"MNH{name}", "nfet_01v8_lvt", 0.42, 0.15, node, gate, pin, "VSS",
+                      "small, so that its charge splits evenly as it opens; 1 ns into the hold capacitor")
+            sheet.fet(f"MPH{name}", "pfet_01v8_lvt", 0.84, 0.35, node, f"{gate}B", pin, "VDD",
+                      "small, so that its charge splits evenly as it opens; 1 ns into the hold capacitor")
+
+    # The hold capacitors reach ground only in test mode. In conversion they float on their open
+    # bottom switch, so the comparator's inputs carry what they carried before.
+    for pin in ("INP", "INN"):
+        sheet.cap(f"CH{pin[-1]}", 11, 11, pin, f"HOLD{pin[-1]}", "about 250 fF like CH, same on both inputs")
+        sheet.fet(f"MB{pin[-1]}", "nfet_01v8", 2, 0.15, f"HOLD{pin[-1]}", "TESTI", "VSS", "VSS",
+                  "at ground with full drive, about 0.1 ns with the hold capacitor")
 
     # In test mode the lower comparator is not strobed. Its kick on INB changes with the residue
-    # and has no match on CMPIN, so the swap could not cancel it. The upper comparator's strobe passes
-    # an identical gate, so both keep the same timing in conversion.
-    sheet.cell("xstrobeh", "and2_1", A="STROBE", B="VDD", X="STROBEH")
+    # and has no match on CMPIN. The upper comparator's strobe waits for the hold gates in test mode
+    # and passes the same AND gate in conversion, where GO stays high.
+    sheet.cell("xstrobed", "dlygate4sd3_1", "opens the hold gates well before the comparator fires",
+               A="STROBE", X="STROBE_D")
+    sheet.cell("xstrobedb", "inv_1", A="STROBE_D", Y="STROBE_DB")
+    sheet.cell("xgo", "nand2_1", A="TESTI", B="STROBE_DB", Y="GO")
+    sheet.cell("xstrobeh", "and2_1", A="STROBE", B="GO", X="STROBEH")
     sheet.cell("xstrobel", "and2_1", A="STROBE", B="TESTB", X="STROBEL")
     return sheet
 
