@@ -106,6 +106,20 @@ def test_bad_bisection_fails(args):
         tester.bisect_steps(*args)
 
 
+def test_steps_for_reaches_the_width():
+    assert tester.steps_for(0.2, 25e-6) == 14
+    assert tester.steps_for(6.25e-3, 25e-6) == 9
+    assert tester.steps_for(0.2, 195.3125e-6) == 11
+    assert tester.steps_for(0.2, 195.3e-6) == 12
+    assert tester.steps_for(0.01, 0.5) == 1
+
+
+@pytest.mark.parametrize("args", [(0, 25e-6), (0.2, 0), (-0.2, 25e-6), (math.nan, 25e-6), (0.2, None)])
+def test_bad_steps_for_fails(args):
+    with pytest.raises(ValueError):
+        tester.steps_for(*args)
+
+
 def test_search_null():
     null = 0.91234
     found = tester.search_null(lambda level: null > level, 0.9, 0.05, 13)

@@ -93,7 +93,8 @@ def test_first_searches_hold_a_large_overshoot_and_comparator_offset():
 def test_every_search_ends_at_the_same_resolution():
     for half_width, steps, _ in testmode_bench.PLAN:
         assert 2 * half_width / 2 ** steps == pytest.approx(testmode_bench.RESOLUTION, rel=1e-9)
-    assert testmode_bench.RESOLUTION == pytest.approx(195.3e-6, rel=1e-3)
+    assert testmode_bench.RESOLUTION == pytest.approx(24.41e-6, rel=1e-3)
+    assert testmode_bench.STEPS == 14
 
 
 def test_search_that_never_moved_fails():

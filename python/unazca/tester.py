@@ -136,6 +136,20 @@ def bisect_steps(center, half_width, steps):
     return (center - half_width, center + half_width), 2 * half_width / 2 ** steps
 
 
+def steps_for(half_width, width):
+    """Fewest bisection steps after which a bracket of +-half_width is no wider than width."""
+    half_width = _number(half_width, "half width")
+    width = _number(width, "width")
+    if half_width <= 0 or width <= 0:
+        raise ValueError(f"half width {half_width} and width {width} must both be positive")
+    steps = max(1, math.ceil(math.log2(2 * half_width / width)))
+
+    # the logarithm can land a hair above an exact power of two
+    while steps > 1 and 2 * half_width / 2 ** (steps - 1) <= width:
+        steps -= 1
+    return steps
+
+
 def search_null(above, center, half_width, steps):
     """Bisect for the null, where above(v) tells whether the null lies above v.
 

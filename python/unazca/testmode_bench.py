@@ -34,18 +34,21 @@ SEARCHES = [(order, *entry) for order in range(len(ORDERS)) for entry in INPUTS]
 # overshoot and the comparator's offset are common to every search. The others are centred on what the
 # nulls found so far predict, and fall back to the full bracket if the null is not inside. The first
 # swapped null lies twice the comparator's offset from the first direct one. Each entry is the half
-# width in volts, the steps, and the centre as an expression of earlier nulls; every search ends within
-# 195 uV, so a null is known to 98 uV.
+# width in volts and the centre as an expression of earlier nulls. Every search takes the steps that
+# bring its bracket within NULL_WIDTH.
+NULL_WIDTH = 25e-6
+STEPS = tester.steps_for(HALF_WIDTH, NULL_WIDTH)
 GAIN_PAIR = "((null_1 - null_0) / 0.1)"
-PLAN = [
-    (HALF_WIDTH, STEPS, None),
-    (6.25e-3, 6, "null_0 + 0.2"),
-    (12.5e-3, 7, f"null_1 + {GAIN_PAIR} * 0.15 - {STEP}"),
-    (3.125e-3, 5, f"null_2 + {GAIN_PAIR} * 0.1"),
-    (12.5e-3, 7, f"null_3 + {GAIN_PAIR} * 0.15 - (null_1 + {GAIN_PAIR} * 0.15 - null_2)"),
-    (3.125e-3, 5, f"null_4 + {GAIN_PAIR} * 0.1"),
-    (HALF_WIDTH / 2, STEPS - 1, "null_0"),
-] + [(6.25e-3, 6, f"null_{index} + (null_6 - null_0)") for index in range(1, 6)]
+BRACKETS = [
+    (HALF_WIDTH, None),
+    (6.25e-3, "null_0 + 0.2"),
+    (12.5e-3, f"null_1 + {GAIN_PAIR} * 0.15 - {STEP}"),
+    (3.125e-3, f"null_2 + {GAIN_PAIR} * 0.1"),
+    (12.5e-3, f"null_3 + {GAIN_PAIR} * 0.15 - (null_1 + {GAIN_PAIR} * 0.15 - null_2)"),
+    (3.125e-3, f"null_4 + {GAIN_PAIR} * 0.1"),
+    (HALF_WIDTH / 2, "null_0"),
+] + [(6.25e-3, f"null_{index} + (null_6 - null_0)") for index in range(1, 6)]
+PLAN = [(half_width, tester.steps_for(half_width, NULL_WIDTH), centre) for half_width, centre in BRACKETS]
 RESOLUTION = 2 * HALF_WIDTH / 2 ** STEPS
 
 RESULT = re.compile(r"^search (\d+) order (\S+) vin (\S+) d (\S+) lo (\S+) hi (\S+) moved_lo (\S+) moved_hi (\S+) "
