@@ -24,7 +24,7 @@ xcmp inp inn strobeh o ob vdd vss strongarm
 
 .control
 set num_threads=1
-save v(cmpin) v(thi)
+save v(cmpin) v(thi) v(vdd) v(strobeh) v(xdut.direct)
 tran 1n 24u
 let etap = v(cmpin) - v(thi)
 meas tran e_low find etap at=5.99u
@@ -47,5 +47,12 @@ echo "tap_err_after_test_uv = $&tap_err_after_test_uv"
 echo "test07_err_uv = $&test07_err_uv"
 echo "test09_err_uv = $&test09_err_uv"
 echo "settle_ns = $&settle_ns"
+
+* in test mode the hold gates must be open before the comparator fires
+let half = v(vdd)[0] / 2
+meas tran hold_open when v(xdut.direct)=$&half fall=1 from=13u to=14u
+meas tran strobe_fire when v(strobeh)=$&half rise=1 from=13u to=14u
+let hold_lead_ns = (strobe_fire - hold_open) * 1e9
+echo "hold_lead_ns = $&hold_lead_ns"
 .endc
 .end
