@@ -159,7 +159,7 @@ while decision < 2
       let kick_cmpin_mv = (cmpin_before - cmpin_low) * 1e3
       echo "d $&decision level $&level order $&order kick_inb_mv $&kick_inb_mv kick_cmpin_mv $&kick_cmpin_mv"
 
-      * bisection over 200 mV either side, 14 steps to 24 uV; above means the residue lies above VTEST in either order
+      * bisection over 200 mV either side in 14 steps to 24 uV, where above means the residue lies above VTEST
       let lo = level - 0.2
       let hi = level + 0.2
       let moved_lo = 0
@@ -194,8 +194,8 @@ while decision < 2
       end
       let coarse = (lo + hi) / 2
 
-      * sweep 100 uV either side of the bisection's null in 10 uV steps, up then down; a flip is taken
-      * halfway between strobes
+      * sweep 100 uV either side of the bisection's null in 10 uV steps, up then down, and take each flip
+      * halfway between two strobes
       let null_up = 0
       let null_down = 0
       let found_up = 0
