@@ -222,21 +222,21 @@ def testgate():
         for node, pin in pairs.items():
             name = f"{gate[0]}{node[0]}{pin[-1]}"
             sheet.fet(f"MNH{name}", "nfet_01v8_lvt", 0.42, 0.15, node, gate, pin, "VSS",
-                      "small, so that its charge splits evenly as it opens; 1 ns into the hold capacitor")
+                      "small, so that its charge splits evenly as it opens; settles in the sampling half cycle")
             sheet.fet(f"MPH{name}", "pfet_01v8_lvt", 0.84, 0.35, node, f"{gate}B", pin, "VDD",
-                      "small, so that its charge splits evenly as it opens; 1 ns into the hold capacitor")
+                      "the kit's shortest lvt pfet, twice the nfet's width to share the mid-rail drive")
 
     # The hold capacitors reach ground only in test mode. In conversion they float on their open
     # bottom switch, so the comparator's inputs carry what they carried before.
     for pin in ("INP", "INN"):
         sheet.cap(f"CH{pin[-1]}", 11, 11, pin, f"HOLD{pin[-1]}", "about 250 fF like CH, same on both inputs")
         sheet.fet(f"MB{pin[-1]}", "nfet_01v8", 2, 0.15, f"HOLD{pin[-1]}", "TESTI", "VSS", "VSS",
-                  "at ground with full drive, about 0.1 ns with the hold capacitor")
+                  "at ground with full gate drive, so it adds little in series with the hold capacitor")
 
     # In test mode the lower comparator is not strobed. Its kick on INB changes with the residue
     # and has no match on CMPIN. The upper comparator's strobe waits for the hold gates in test mode
     # and passes the same AND gate in conversion, where GO stays high.
-    sheet.cell("xstrobed", "dlygate4sd3_1", "opens the hold gates well before the comparator fires",
+    sheet.cell("xstrobed", "dlygate4sd3_1", "the test-mode strobe follows the hold gates' opening by about 0.5 ns",
                A="STROBE", X="STROBE_D")
     sheet.cell("xstrobedb", "inv_1", A="STROBE_D", Y="STROBE_DB")
     sheet.cell("xgo", "nand2_1", A="TESTI", B="STROBE_DB", Y="GO")

@@ -157,49 +157,49 @@ C {devices/lab_pin.sym} 2120 810 0 0 {name=l91 lab=INB}
 C {devices/lab_pin.sym} 2080 840 0 0 {name=l92 lab=DIRECT}
 C {devices/lab_pin.sym} 2120 870 0 0 {name=l93 lab=INP}
 C {devices/lab_pin.sym} 2120 840 0 0 {name=l94 lab=VSS}
-T {0.42/0.15: small, so that its charge splits evenly as it opens; 1 ns into the hold capacitor} 2040 910 0 0 0.2 0.2 {}
+T {0.42/0.15: small, so that its charge splits evenly as it opens; settles in the sampling half cycle} 2040 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1120 0 0 {name=MPHDIP L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1150 0 0 {name=l95 lab=INB}
 C {devices/lab_pin.sym} -20 1120 0 0 {name=l96 lab=DIRECTB}
 C {devices/lab_pin.sym} 20 1090 0 0 {name=l97 lab=INP}
 C {devices/lab_pin.sym} 20 1120 0 0 {name=l98 lab=VDD}
-T {0.84/0.35: small, so that its charge splits evenly as it opens; 1 ns into the hold capacitor} -60 1190 0 0 0.2 0.2 {}
+T {0.84/0.35: the kit's shortest lvt pfet, twice the nfet's width to share the mid-rail drive} -60 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1120 0 0 {name=MNHDCN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 1090 0 0 {name=l99 lab=CMPIN}
 C {devices/lab_pin.sym} 400 1120 0 0 {name=l100 lab=DIRECT}
 C {devices/lab_pin.sym} 440 1150 0 0 {name=l101 lab=INN}
 C {devices/lab_pin.sym} 440 1120 0 0 {name=l102 lab=VSS}
-T {0.42/0.15: small, so that its charge splits evenly as it opens; 1 ns into the hold capacitor} 360 1190 0 0 0.2 0.2 {}
+T {0.42/0.15: small, so that its charge splits evenly as it opens; settles in the sampling half cycle} 360 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 1120 0 0 {name=MPHDCN L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 860 1150 0 0 {name=l103 lab=CMPIN}
 C {devices/lab_pin.sym} 820 1120 0 0 {name=l104 lab=DIRECTB}
 C {devices/lab_pin.sym} 860 1090 0 0 {name=l105 lab=INN}
 C {devices/lab_pin.sym} 860 1120 0 0 {name=l106 lab=VDD}
-T {0.84/0.35: small, so that its charge splits evenly as it opens; 1 ns into the hold capacitor} 780 1190 0 0 0.2 0.2 {}
+T {0.84/0.35: the kit's shortest lvt pfet, twice the nfet's width to share the mid-rail drive} 780 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 1120 0 0 {name=MNHCIN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1090 0 0 {name=l107 lab=INB}
 C {devices/lab_pin.sym} 1240 1120 0 0 {name=l108 lab=CROSS}
 C {devices/lab_pin.sym} 1280 1150 0 0 {name=l109 lab=INN}
 C {devices/lab_pin.sym} 1280 1120 0 0 {name=l110 lab=VSS}
-T {0.42/0.15: small, so that its charge splits evenly as it opens; 1 ns into the hold capacitor} 1200 1190 0 0 0.2 0.2 {}
+T {0.42/0.15: small, so that its charge splits evenly as it opens; settles in the sampling half cycle} 1200 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1120 0 0 {name=MPHCIN L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1700 1150 0 0 {name=l111 lab=INB}
 C {devices/lab_pin.sym} 1660 1120 0 0 {name=l112 lab=CROSSB}
 C {devices/lab_pin.sym} 1700 1090 0 0 {name=l113 lab=INN}
 C {devices/lab_pin.sym} 1700 1120 0 0 {name=l114 lab=VDD}
-T {0.84/0.35: small, so that its charge splits evenly as it opens; 1 ns into the hold capacitor} 1620 1190 0 0 0.2 0.2 {}
+T {0.84/0.35: the kit's shortest lvt pfet, twice the nfet's width to share the mid-rail drive} 1620 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1120 0 0 {name=MNHCCP L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1090 0 0 {name=l115 lab=CMPIN}
 C {devices/lab_pin.sym} 2080 1120 0 0 {name=l116 lab=CROSS}
 C {devices/lab_pin.sym} 2120 1150 0 0 {name=l117 lab=INP}
 C {devices/lab_pin.sym} 2120 1120 0 0 {name=l118 lab=VSS}
-T {0.42/0.15: small, so that its charge splits evenly as it opens; 1 ns into the hold capacitor} 2040 1190 0 0 0.2 0.2 {}
+T {0.42/0.15: small, so that its charge splits evenly as it opens; settles in the sampling half cycle} 2040 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=MPHCCP L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l119 lab=CMPIN}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l120 lab=CROSSB}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l121 lab=INP}
 C {devices/lab_pin.sym} 20 1400 0 0 {name=l122 lab=VDD}
-T {0.84/0.35: small, so that its charge splits evenly as it opens; 1 ns into the hold capacitor} -60 1470 0 0 0.2 0.2 {}
+T {0.84/0.35: the kit's shortest lvt pfet, twice the nfet's width to share the mid-rail drive} -60 1470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1400 0 0 {name=CHP model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1370 0 0 {name=l123 lab=INP}
 C {devices/lab_pin.sym} 420 1430 0 0 {name=l124 lab=HOLDP}
@@ -209,7 +209,7 @@ C {devices/lab_pin.sym} 860 1370 0 0 {name=l125 lab=HOLDP}
 C {devices/lab_pin.sym} 820 1400 0 0 {name=l126 lab=TESTI}
 C {devices/lab_pin.sym} 860 1430 0 0 {name=l127 lab=VSS}
 C {devices/lab_pin.sym} 860 1400 0 0 {name=l128 lab=VSS}
-T {2/0.15: at ground with full drive, about 0.1 ns with the hold capacitor} 780 1470 0 0 0.2 0.2 {}
+T {2/0.15: at ground with full gate drive, so it adds little in series with the hold capacitor} 780 1470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1400 0 0 {name=CHN model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 1370 0 0 {name=l129 lab=INN}
 C {devices/lab_pin.sym} 1260 1430 0 0 {name=l130 lab=HOLDN}
@@ -219,11 +219,11 @@ C {devices/lab_pin.sym} 1700 1370 0 0 {name=l131 lab=HOLDN}
 C {devices/lab_pin.sym} 1660 1400 0 0 {name=l132 lab=TESTI}
 C {devices/lab_pin.sym} 1700 1430 0 0 {name=l133 lab=VSS}
 C {devices/lab_pin.sym} 1700 1400 0 0 {name=l134 lab=VSS}
-T {2/0.15: at ground with full drive, about 0.1 ns with the hold capacitor} 1620 1470 0 0 0.2 0.2 {}
+T {2/0.15: at ground with full gate drive, so it adds little in series with the hold capacitor} 1620 1470 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} 2100 1400 0 0 {name=xstrobed VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2060 1400 0 0 {name=l135 lab=STROBE}
 C {devices/lab_pin.sym} 2140 1400 0 0 {name=l136 lab=STROBE_D}
-T {opens the hold gates well before the comparator fires} 2040 1470 0 0 0.2 0.2 {}
+T {the test-mode strobe follows the hold gates' opening by about 0.5 ns} 2040 1470 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 0 1680 0 0 {name=xstrobedb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -40 1680 0 0 {name=l137 lab=STROBE_D}
 C {devices/lab_pin.sym} 40 1680 0 0 {name=l138 lab=STROBE_DB}
