@@ -226,5 +226,5 @@ Tester's gain after the swap
    On the drawn stage at tt the swapped procedure reads 0.170% of gain error (0.162% in one order), with the search converged at trtol 1 and the same six direct nulls at 2 ns and 1 ns. Without mismatch the comparator's own offset is zero, so the remainder is the test path's offset, the part of the strobe kick that differs between INB and CMPIN. It moves by +0.08, +0.45 and +0.44 mV between the two residue levels for d = -1, 0 and +1, because the DAC switch behind INB differs. With device bypass, at trtol 1, the procedure reads 0.196% at tt, 0.534% at ss_cold and 0.046% at ff_hot. This is open.
 
 Strobe while the loop gate held INB
-   Phasegen strobes stage B's comparators a delay cell after the top-plate switch opens, while SAMP_B and LOOPEN_B still conduct. In test mode the upper comparator's kick on INB therefore passed through stage A's capacitors to the forced decision's DAC leg, while its kick on CMPIN met a plain capacitor, and the swap gates carried both kick currents through their mismatched, level-dependent resistance. The test gate now holds the two comparator inputs on equal MIM capacitors of about 250 fF behind equal small gates, one pair for each input order, which open as STROBE rises in test mode, and it strobes the comparator a dlygate4sd3_1 later (0.53 ns of lead at tt). The kick then lands on the two hold capacitors alike. In conversion the hold capacitors float on their open ground switches and the old gates carry the inputs, so stage B's upper threshold without mismatch moved from 7.088 to 7.087 mV on the level bench. Cross-coupled neutralising devices were not used, because the common-mode part of the kick, which the differing impedances turned into an offset, is not cancelled by them. On the level bench at tt, at all three forced decisions, the swapped null moves 0.007, 0.008 and 0.059 mV over three mismatch draws, against 0.72 to 1.15 mV over two draws with the old cell. One input order alone still moves 0.89, 2.71 and 1.28 mV, so the swap stays. On the drawn stage the procedure reads 0.0031% of gain error and 0.049 mV of offset error at tt, and 0.0011% and 0.020 mV at ss_cold. With the step limit halved to 1 ns, tt reads 0.0028% and 0.005 mV, and the level bench 0.010 to 0.049 mV.
+   Phasegen strobes stage B's comparators a delay cell after the top-plate switch opens, while SAMP_B and LOOPEN_B still conduct. In test mode the upper comparator's kick on INB therefore passed through stage A's capacitors to the forced decision's DAC leg, while its kick on CMPIN met a plain capacitor, and the swap gates carried both kick currents through their mismatched, level-dependent resistance. The test gate now holds the two comparator inputs on equal MIM capacitors of about 250 fF behind equal small gates, one pair for each input order, which open as STROBE rises in test mode, and it strobes the comparator a dlygate4sd3_1 later (0.53 ns of lead at tt). The kick then lands on the two hold capacitors alike. In conversion the hold capacitors float on their open ground switches and the old gates carry the inputs, so stage B's upper threshold without mismatch moved from 7.088 to 7.087 mV on the level bench. Cross-coupled neutralising devices were not used, because the common-mode part of the kick, which the differing impedances turned into an offset, is not cancelled by them. On the level bench at tt, at all three forced decisions, the swapped null moves 0.007, 0.008 and 0.059 mV over three mismatch draws, against 0.72 to 1.15 mV over two draws with the old cell. One input order alone still moves 0.89, 2.71 and 1.28 mV, so the swap stays. On the drawn stage the procedure reads 0.0031% of gain error and 0.049 mV of offset error at tt, 0.0011% and 0.020 mV at ss_cold, and 0.0025% and 0.005 mV at ff_hot. With the step limit halved to 1 ns, tt reads 0.0028% and 0.005 mV, and the level bench 0.010 to 0.049 mV.
 
