@@ -70,8 +70,8 @@ The plan was reviewed before design work began by readers who had no part in it 
    * - S1
      - A StrongARM's offset changes with its input level, and the tester's gain is a difference of two nulls taken 0.2 V apart in residue, so 0.2 mV of change is 0.1% of gain. A run of the project's strongarm at tt with both inputs at 0.7 V and then at 0.9 V gave a change of 4.6 mV with no mismatch (the offset is -12.6 mV at 0.7 V and -8.0 mV at 0.9 V) and 5.6 to 16.5 mV over twelve mismatch draws. The fit cannot separate this from gain, because every decision uses the same two levels.
      - high
-     - The test gate cell carries four low-threshold gates that connect INB and CMPIN to the comparator either way round, chosen by FORCE = 11 at the entry into test mode. The tester takes each null in both orders, gain and offset from the mean of the two and the comparator's offset from half their difference (``unazca.tester.fit_swapped``). Swapping cancels the comparator's own offset and its level dependence but not a difference between the kicks on INB and CMPIN, so stage B's lower comparator is not strobed in test mode and the CMPIN capacitor is resized (D1). On the level bench the swapped mean then moves 0.76, 0.52 and 0.12 mV over three mismatch draws, where one order alone moved 0.65, 1.57 and 0.84 mV before. What is left does not change sign with the order, so it is the part of the kicks that differs between INB and CMPIN. In the testmode bench at tt on the drawn stage, with no mismatch, the comparator's offset from the two orders is 0.01 mV and the procedure's gain is 0.17% off (0.16% in one order), because the test path's offset moves by +0.08, +0.45 and +0.44 mV between the two levels for d = -1, 0 and +1.
-     - ``strongarm_levels`` (``comparator_level_shift``, 3 seeds, open); testmode bench at every corner, where ``testmode_gain`` stays open in ``signoff/pending``
+     - The test gate cell carries four low-threshold gates that connect INB and CMPIN to the comparator either way round, chosen by FORCE = 11 at the entry into test mode. The tester takes each null in both orders, gain and offset from the mean of the two and the comparator's offset from half their difference (``unazca.tester.fit_swapped``). Swapping cancels the comparator's own offset and its level dependence but not a difference between the kicks on INB and CMPIN, so stage B's lower comparator is not strobed in test mode and the CMPIN capacitor is resized (D1). On the level bench the swapped mean then moves 0.76, 0.52 and 0.12 mV over three mismatch draws, where one order alone moved 0.65, 1.57 and 0.84 mV before. What is left does not change sign with the order, so it is the part of the kicks that differs between INB and CMPIN. In the testmode bench at tt on the drawn stage, with no mismatch, the comparator's offset from the two orders is 0.01 mV and the procedure's gain is 0.17% off (0.16% in one order), because the test path's offset moves by +0.08, +0.45 and +0.44 mV between the two levels for d = -1, 0 and +1. The hold capacitors of E3 then took out the part of the kick that differed.
+     - ``strongarm_levels`` (``comparator_level_shift``, 3 seeds); testmode bench at every corner, after the hold capacitors of E3
    * - S2
      - A search over 50 mV either side of the design residue rejects a good die with 45 mV of overshoot and a comparator offset of +30 mV.
      - medium
@@ -101,12 +101,12 @@ The first whole converter was read once more, from the specification, the plan a
      - In test mode the StrongARM's strobe kick lands on CMPIN, which held about 15 fF behind the test gate, while INB sits on stage B's capacitors. In the converter at tt CMPIN dipped 108 and 152 mV at residues of 0.72 and 0.92 V against 15 and 24 mV on INB, and the procedure's gain was 51 to 78% off.
      - high
      - A MIM hold capacitor on CMPIN in the testgate cell, now about 250 fF. With stage B's lower comparator strobed, INB took two kicks and CMPIN one, whose ratio changed with the residue, so the lower comparator is not strobed in test mode. The capacitor was then sized on the level bench for the least change of the swapped null between the two levels: 0.15 mV at tt with no mismatch, where INB dipped 5.6 and 8.4 mV and CMPIN 6.7 and 11.1 mV at 0.72 and 0.92 V. A run with the strobe gated in the cell gave 0.154 mV. The swap gates of S1 take out the comparator's own offset.
-     - testmode bench at every corner (``testmode_gain`` open); ``strongarm_levels``
+     - testmode bench at every corner, after the hold capacitors of E3; ``strongarm_levels``
    * - D2
      - The level bench drove eight comparators from two shared 1 kOhm sources and swept only upward, so it measured its own -12.6 mV and missed the kick of D1.
      - high
      - The bench is rebuilt on the real test path: the test gate cell with its swap gates and capacitor, stage B's loads and switches, both of stage B's comparators strobed through the cell, and a bisection then a sweep up and down at 0.72 and 0.92 V in both input orders. Hysteresis is at most 0.07 mV. Its figure moves by millivolts with how the switches behind INB are modelled, so it ranks fixes and the converter bench judges them.
-     - ``strongarm_levels`` (``comparator_level_shift``, 3 seeds, open)
+     - ``strongarm_levels`` (``comparator_level_shift``, 3 seeds), which now runs all three forced decisions and bisects to 25 uV before its sweeps
    * - D3
      - The stated cause of the ff_hot code errors, a loop-gate booster drained during the idle between frames, does not hold: the recharge pfet has no drain-source voltage there and the booster keeps over 1.5 V of drive.
      - high
@@ -145,7 +145,7 @@ The converter with its stage drawn was read once more, from the specification, t
    * - E1
      - Simulation cost. ``make check`` took 106 minutes on 8 cores and about 611 CPU minutes, near CI's 120, and the model's agreement was kept out of CI for time. The stage bench at tt took 24,459 time points, a quarter of them in the idle frame at the 2.5 ns step limit, and every residue needs reltol 1e-5 and a step limit while its ramp runs.
      - high
-     - EXPLAIN_E1
+     - The stage, residue and timing decks are written by hand and hold their 2.5 ns step limit only from 100 ns before a stage amplifies until 100 ns after, pausing the transient and resuming with the nostepsizelimit flag changed; the stage bench went from 25,300 to 18,200 time points at tt and timing from 13,286 to 7,599. The convert deck holds its 2 ns limit only from cycle 1 to the middle of cycle 5 of each frame, which took 585 s at tt against 748 s for a 124 us run with the limit throughout. The drawn stage is signed on a short bench of its own (E2), and the feedback-capacitor fault moved there from the model bench, so no fault reruns the model. The model bench runs its five conversions in CI. The Makefile gives the converter's configuration one core fewer than the machine has and the stage's configuration that one, so no more simulations run than there are cores. The edges that start a measurement still cost most of the time points, so the CPU budgets are not all met, and ``ci_time`` stays open with the final run's figures.
      - README's CPU table from the final CI run; the convergence table (each changed bench at half the step limit and at reltol a decade tighter); ``ci_time`` in ``signoff/pending``
    * - E2
      - The drawn stage's own row was judged on the schematic, because its configuration ran the whole core's stage bench, whose other blocks are not drawn.
@@ -155,7 +155,7 @@ The converter with its stage drawn was read once more, from the specification, t
    * - E3
      - Test-mode gain 0.196% (tt) and 0.534% (ss_cold). The test comparator strobed while stage B's sampling and loop gates still conducted, so the kick on INB passed through stage A's capacitors to the forced decision's DAC leg while the kick on CMPIN met a plain capacitor, and the swap gates carried both kick currents through level-dependent, mismatched resistance.
      - high
-     - EXPLAIN_E3
+     - In test mode the test gate holds both comparator inputs on equal MIM capacitors of about 250 fF behind equal small low-threshold gates, one pair for each input order so that the swap lies ahead of the hold, which open as STROBE_B rises, and it strobes the comparator a dlygate4sd3_1 later (0.53 ns at tt). The kick lands on the two capacitors alike. Cross-coupled neutralising devices were not used, because they cancel only the differential part of the kick. In conversion the old gates carry INB and THI, and stage B's upper threshold without mismatch moved from 7.088 to 7.087 mV on the level bench. Every search now ends within 24.4 uV. On the level bench the swapped null moves 0.007, 0.008 and 0.059 mV over three mismatch draws, and one order alone 0.89 to 2.71 mV, so the swap stays.
      - ``strongarm_levels`` (``comparator_level_shift``, three seeds, all three forced decisions); testmode bench at every corner
    * - E4
      - Margins eaten by the layout: at ss_cold the extracted stage fires at 386.4 ns of 400 with 42.4 mV of overshoot of 50, and the offset at ff_hot is 70.9 of 80 mV. The crossings were not rerun on the drawn stage, and the strip comes from a row placer and channel router with long detector wires and an unshielded summing node.

@@ -169,7 +169,7 @@ Model bench too long for CI
    The first model bench ran the convert deck and the stage bench's deck beside its comparator and noise decks, 45 to 49 CPU minutes a corner. The feedback-capacitor fault reruns the bench at every corner after the other runs have ended, so with it CI would have run past its 120 minutes, and the bench ran outside CI. The stage points now come from a deck of the model's own, which wakes the bias after one idle cycle instead of fourteen (14.5 us against 27.5 us) and takes stage B's decisions as found. Its stage B inputs are planned 60 mV lower for d = -1 and at 0.76 V for d = 0, because the stages' offsets lift every residue by 50 to 80 mV against the 30 mV of the stage plan, and a feedback capacitor 10% small moves the outer residues 20 mV further out. In a ``signoff sim`` run at tt on the code of commit 1ab1540 that bench took 326 s and read 58.292 dB (model, extracted stage), against 58.495 dB with the stage bench's deck in ``make model`` on commit 3ed64f2. In the CI run of e53ffd6 stage B's inputs lay 70 mV or more inside their bands at every corner. The five transistor conversions stay in the bench, but only ``make model`` asks for them, so CI prints no code_mismatch_lsb and model_agreement stays open.
 
 Looped stage plan for less CPU
-   To drop the stage bench's lost cycle, stage A was to take stage B's residue as its next measured input, with A's decisions forced and B's free. Every pass doubles a residue's deviation from plan, so even on the ideal equation a six-cycle loop leaves a window of 98 uV on VIN, and the stages' real offsets (55 to 80 mV for A, 40 to 63 mV for B, against the 30 mV the plan assumes) left no plan of three two-cycle chains with the bench's margins. One plan of three chains, run at sample 1, read 0.196% at tt and 0.356% at ss_cold against 0.115% and 0.052%, because B's pairs ended 30 mV apart and one of A's pairs mixed a VIN sample with a loop sample, for about 10% fewer time points. The present plan stays. Lifting the step limit over the idle frame would save about 60 s a run, but ngspice 45 cannot change it during a run.
+   To drop the stage bench's lost cycle, stage A was to take stage B's residue as its next measured input, with A's decisions forced and B's free. Every pass doubles a residue's deviation from plan, so even on the ideal equation a six-cycle loop leaves a window of 98 uV on VIN, and the stages' real offsets (55 to 80 mV for A, 40 to 63 mV for B, against the 30 mV the plan assumes) left no plan of three two-cycle chains with the bench's margins. One plan of three chains, run at sample 1, read 0.196% at tt and 0.356% at ss_cold against 0.115% and 0.052%, because B's pairs ended 30 mV apart and one of A's pairs mixed a VIN sample with a loop sample, for about 10% fewer time points. The present plan stays, and the step limit is now lifted over the idle frame by pausing the transient and resuming with the nostepsizelimit flag changed.
 
 Clock edge crossed in one step after a pause
    The stage benches pause the transient to hold the step limit only while a stage amplifies. With the pause at 16.4 us, the timing deck's test on a stand-in core read the firing time 0.73 ns short, because the limited steps from the pause landed on the clock's corner at 16.5 us without ngspice taking it as a breakpoint, and the 1 ns edge was crossed in one 2.4 ns step. The pauses now fall 0.4 ns off the nanosecond grid on which every source corner lies.

@@ -59,7 +59,8 @@ Longer runs are make targets outside CI:
 
 | command | what it does |
 |---|---|
-| `make model MODEL_CORNER=tt` | the model bench at one corner (tt, ss_cold or ff_hot) with the five transistor conversions that CI leaves out: the model's parameters from the block runs, its codes against the transistors' on the five DC inputs, and its SNDR |
+| `make model MODEL_CORNER=tt` | the model bench at one corner (tt, ss_cold or ff_hot), as CI runs it: the model's parameters from the block runs, its codes against the transistors' on the five DC inputs, and its SNDR |
+| `make exit` | the whole converter at tt leaving test mode with VTEST parked at 0 V and at VDD (`benches/convert_exit.sp`), with the first reported code after each exit |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, written to `doc/crossings.rst` |
 | `make flow` | the controller's OpenROAD flow alone, as the flow bench runs it |
 
@@ -77,7 +78,7 @@ so the code step is 1.0 V/2048 = 0.488 mV. Every residue carries the same positi
 
 ## Test mode
 
-Production test measures stage A's gain and offset through stage B's upper comparator. While HALT is high every frame is one clock cycle: stage A samples VIN while CLK is low and amplifies with d1 forced by FORCE while CLK is high, and stage B samples that residue and strobes its upper comparator at the falling edge. The test gate then ties the comparator's second input to VTEST through a hold capacitor of about 250 fF (CMPIN) in place of the THI tap, and stage B's lower comparator is not strobed. TDEC shows the decision at the next rising edge, high when the residue lies above VTEST.
+Production test measures stage A's gain and offset through stage B's upper comparator. While HALT is high every frame is one clock cycle: stage A samples VIN while CLK is low and amplifies with d1 forced by FORCE while CLK is high, and stage B samples that residue and strobes its upper comparator at the falling edge. The test gate then puts VTEST (CMPIN, held on about 250 fF) in place of the THI tap, and stage B's lower comparator is not strobed. In test mode the gate also holds both comparator inputs on equal MIM capacitors of about 250 fF, behind equal small gates that open as STROBE_B rises, and strobes the comparator one delay cell later (0.53 ns at tt). The strobe kick then lands on two equal held capacitors, whatever network stands behind INB for the forced decision. TDEC shows the decision at the next rising edge, high when the residue lies above VTEST.
 
 The comparator's inputs can be swapped. FORCE = 11 at the rising edge that enters test mode connects VTEST to the comparator's positive input and the residue to its negative one, and any other FORCE code keeps the direct order. The order holds until HALT falls, so to change it the tester drops HALT for one cycle and raises it again with FORCE at 11, then sets FORCE to the decision that it wants. TDEC keeps its sense in both orders because the controller inverts HIB while the inputs are swapped.
 
@@ -88,7 +89,9 @@ The comparator's inputs can be swapped. FORCE = 11 at the rising edge that enter
 | 3 | fit residue = VCM + G (VIN - VCM) - d D + O to the mean of the two nulls at each input, which gives gain G, step D and offset O without the comparator's offset |
 | 4 | take half the difference of the two nulls (direct less swapped) as the comparator's offset |
 
-`unazca.tester.fit_swapped` does steps 3 and 4. The swap cancels the comparator's own offset but not the part of the strobe kick that differs between INB and CMPIN, which stays in every null as the test path's offset. The testmode bench holds the procedure's gain against a fit of the residues probed at OUTA in the same run, and the procedure's offset against the direct offset plus the test path's offset, read at the d = 0 inputs as the null less the probed residue. A bisection needs one conversion for each halving. The first search spans 200 mV either side of the design residue, and later searches are centred on what the nulls found so far predict. Because a residue carries detector noise, a tester repeats the conversion at each of the last levels and takes the 50% point (`unazca.tester.null_from_decisions`).
+`unazca.tester.fit_swapped` does steps 3 and 4. The swap cancels the comparator's own offset, which with mismatch still moves by 0.9 to 2.7 mV between the two residue levels in one order alone. The testmode bench holds the procedure's gain against a fit of the residues probed at OUTA in the same run, and the procedure's offset against the direct offset plus the test path's offset, read at the d = 0 inputs as the null less the probed residue. A bisection needs one conversion for each halving, and every search ends within 24.4 uV (`unazca.tester.steps_for`). The first search spans 200 mV either side of the design residue in 14 steps, and later searches are centred on what the nulls found so far predict, 117 steps in all. Because a residue carries detector noise, a tester repeats the conversion at each of the last levels and takes the 50% point (`unazca.tester.null_from_decisions`).
+
+Leaving test mode, CMPIN's capacitor still holds VTEST when it joins THI, which settles through the ladder. The frame that starts as HALT falls is therefore not reported, and the one after it is.
 
 ## Pins
 
@@ -99,7 +102,7 @@ The comparator's inputs can be swapped. FORCE = 11 at the rising edge that enter
 | VREFP, VCM, VREFN | 1.3, 0.8 and 0.3 V from the bench |
 | IBIAS | 1 uA drawn by the bench from an on-chip pfet diode |
 | CLK, RST_N | 1 MHz clock, reset active low |
-| DOUT[10:0], DRDY | code in steps of 0.488 mV, one-cycle strobe with each new code, none for the first frame after reset |
+| DOUT[10:0], DRDY | code in steps of 0.488 mV, one-cycle strobe with each new code, none for the first frame after reset or after test mode |
 | HALT | test mode: each frame is one cycle, stage A's residue goes to stage B only, and the test gate is on |
 | FORCE[1:0] | 00 free, 01 forces d1 = -1, 10 forces 0, 11 forces +1; 11 at the edge that enters test mode also swaps the test comparator's inputs |
 | VTEST, TDEC | analog test pin and the decision of stage B's upper comparator, which it reaches in test mode |
@@ -134,18 +137,20 @@ The schematics are typed out by `xschem/stage_cells.py` (zcstage, biasgen) and `
 |---|---|---|---|
 | convert | benches/convert.sp | whole converter from power-up with the supplies ramped from 0 V, a discarded first frame, the trim frame at 0.4 V, then 0.41, 0.60, 0.80, 1.00 and 1.19 V | code_error_lsb, offset_mv |
 | stage | benches/stage.sp | the analog core after an idle frame, stage A at two inputs for each forced decision and stage B deciding on its own comparators | gain_error_pct, vx_start_mv |
+| stage (drawn stage alone) | benches/zcstage_alone.sp | zcstage alone for `signoff/zcstage.toml`: stages A and B in their loop, phases from ideal sources with phasegen's edge spacing at each corner, the bias from ideal currents into biasgen's diodes, each stage input loaded by two StrongARM input gates; six frames of two cycles, stage A fitted on its input samples and stage B on its loop samples | gain_error_pct |
 | residue | benches/residue.sp | the analog core, one stage over 0.8 V of output | inl_mv |
 | timing | benches/timing.sp | the analog core, a 1.2 V residue | fire_ns, overshoot_mv |
 | power | benches/power.sp | whole converter with the gate-level controller, two frames after the first | total_uw |
 | testmode | python/unazca/testmode_bench.py | the tester's bisection on VTEST at six inputs and three forced decisions in both input orders, and the residues probed at OUTA, in one ngspice process | gain_error_pct, offset_error_mv |
-| strongarm_levels | benches/blocks/strongarm_levels.sp | stage B's upper comparator on its real input path through the test gate cell, nulls at residues of 0.72 and 0.92 V swept both ways in both input orders | level_shift_mv, threshold_error_mv |
+| strongarm_levels | benches/blocks/strongarm_levels.sp | stage B's upper comparator on its real input path through the test gate cell, at each of the three forced decisions, nulls at residues of 0.72 and 0.92 V found by bisection to 25 uV and then swept both ways in both input orders | level_shift_mv, threshold_error_mv |
 | logic | python/unazca/logic_bench.py | the controller's self-checking bench and reset test in Icarus around the real-number model, no corners | failures, reset_unknowns |
 | flow | python/unazca/flow_bench.py | the kit's stock OpenROAD flow on sky130hd for the controller (`flow/config.mk`, `flow/constraints.sdc`), routed and finished, KLayout DRC of its GDS, then OpenSTA on the routed netlist with the flow's SPEF, one Liberty at a time with a 5% derate, no corners | violations, slack_slow_ns, slack_fast_ns |
-| model | python/unazca/model_bench.py | the model's own stage deck, the comparator and noise decks in one ngspice process, then the real-number model on the five DC inputs and on a full-scale sine; with `--transistors` (`make model`) the convert deck first | sndr_db, noise_estimate_uv; code_mismatch_lsb with `--transistors` |
+| model | python/unazca/model_bench.py | the convert deck, the model's own stage deck, the comparator, feedback and noise decks in one ngspice process, then the real-number model on the five DC inputs and on a full-scale sine | sndr_db, code_mismatch_lsb, noise_estimate_uv |
+| convert_exit (`make exit`) | benches/convert_exit.sp | whole converter from power-up, the trim frame, then test mode with VTEST at 0 V and at VDD, each left for an unreported frame and a reported one at 0.87 and 0.95 V | code_error_lsb, offset_mv |
 
-The stage, residue and timing decks and the model's stage deck are typed out by `benches/stage_benches.py`. They run the analog core from a 1 MHz clock through the phase generator, with the controller's mode inputs as sources that change at the controller's clock edges, and load each stage input with its real comparator pair. Benches feed VIN through 1 kOhm, each reference through 100 Ohm with 100 pF at the pin, CLK with 1 ns edges through 50 Ohm, and IBIAS as 1 uA with 10 MOhm and 1 pF. Every ngspice run uses one thread and saves only the nodes that it measures. Short benches of the leaf cells are in benches/blocks/.
+The stage, residue and timing decks and the model's stage deck are written by hand, with their measurements in .control loops. They run the analog core from a 1 MHz clock through the phase generator, with the controller's mode inputs as sources that change at the controller's clock edges, and load each stage input with its real comparator pair. Benches feed VIN through 1 kOhm, each reference through 100 Ohm with 100 pF at the pin, CLK with 1 ns edges through 50 Ohm, and IBIAS as 1 uA with 10 MOhm and 1 pF. Every ngspice run uses one thread and saves only the nodes that it measures. Short benches of the leaf cells are in benches/blocks/.
 
-The converter benches run at reltol 1e-4 and trtol 1 with a 2 ns step limit, because the overshoot depended on the time step at trtol 7. The stage, residue and timing benches run at reltol 1e-5 with a 2.5 ns step limit, and the stage bench at trtol 20. Every simulation bypasses devices whose terminal voltages have not moved (ngspice's bypass option), which cut the stage bench's device evaluation by 30%. A reltol of 1e-4 in the stage bench moved the schematic stage's gain error from 0.125 to 2.08%, so those benches keep 1e-5. The testmode bench runs at trtol 1, because at trtol 7 its nulls lay up to 0.49 mV from those at trtol 1 (see the design failures).
+The converter benches run at reltol 1e-4 and trtol 1 with a 2 ns step limit, because the overshoot depended on the time step at trtol 7. The stage, residue and timing benches run at reltol 1e-5 with a 2.5 ns step limit, and the stage bench at trtol 20. Each deck holds its step limit only while a detector is armed: the convert deck from cycle 1 to the middle of cycle 5 of every frame, and the stage decks from 100 ns before a stage amplifies until 100 ns after. The transient pauses at each window's edge (`stop when`) and resumes with ngspice's nostepsizelimit flag changed, which every resume reads again, and elsewhere the truncation error alone sets the step. The pauses lie 0.37 ns off the grid of source corners, because limited steps that met a corner exactly once stepped over a 1 ns edge. reltol cannot change at a pause, so it holds for the whole run. The bench of zcstage alone has a ramp running in every phase and keeps its limit throughout. Every simulation bypasses devices whose terminal voltages have not moved (ngspice's bypass option), which cut the stage bench's device evaluation by 30%. A reltol of 1e-4 in the stage bench moved the schematic stage's gain error from 0.125 to 2.08%, so those benches keep 1e-5. The testmode bench runs at trtol 1, because at trtol 7 its nulls lay up to 0.49 mV from those at trtol 1 (see the design failures).
 
 No circuit changed between commits 3ad05dd, 0327c1a and e53ffd6, and their CI runs gave the same convert, stage, residue, timing, power and testmode figures. The figures of commit 3ad05dd were run again with the step limit halved, one bench at one corner, on the drawn stage:
 
@@ -190,24 +195,25 @@ The run's ngspice benches took about 513 CPU minutes, and the drawn stage's thre
 
 `model/unazca_model.sv` is a real-number model of the analog core, written as plain modules with real variables. Each stage holds
 
-    OUT = VCM + G (IN + n_sample - VCM) - d D + Vos + G n_detector
+    OUT = VCM + G (IN + n_sample - VCM) - d D + Vos + F n_detector
 
-where n_sample is the sampling switch's kT/C noise on 1 pF and n_detector the detector's input noise, both drawn from `$dist_normal` with a fixed seed. The step for d = -1 is scaled by (VCM - VREFN)/(VREFP - VCM). Each stage compares its input with its own two thresholds, and its comparators hold their decision until the next strobe, as the StrongARM's output latch does. In test mode stage A takes the forced decision and stage B's upper comparator compares with VTEST. `model/unazca_model_run.sv` runs the model with the controller's RTL at 1 MHz, reads one input voltage per frame from `+inputs=FILE` and writes one DOUT per reported frame to `+codes=FILE`. Every value comes from the parameter file named by `+params=FILE`, one `name value` a line, and a missing, repeated or unparsed name stops the run.
+where n_sample is the sampling switch's kT/C noise on 1 pF and n_detector the detector's input noise, which sits on the summing node and so reaches the output through F = (C1 + C2 + Cx)/C2 rather than G, both drawn from `$dist_normal` with a fixed seed. The step for d = -1 is scaled by (VCM - VREFN)/(VREFP - VCM). Each stage compares its input with its own two thresholds, and its comparators hold their decision until the next strobe, as the StrongARM's output latch does. In test mode stage A takes the forced decision and stage B's upper comparator compares with VTEST. `model/unazca_model_run.sv` runs the model with the controller's RTL at 1 MHz, reads one input voltage per frame from `+inputs=FILE` and writes one DOUT per reported frame to `+codes=FILE`. Every value comes from the parameter file named by `+params=FILE`, one `name value` a line, and a missing, repeated or unparsed name stops the run.
 
 | parameter | meaning | from |
 |---|---|---|
 | vrefp, vcm, vrefn | references | the benches' sources |
 | gain_a, step_a, offset_a, and the same for b | G, D and Vos of each stage | a fit of OUT = VCM + G (IN - VCM) - d D + Vos to the six points of that stage in the model's stage deck |
 | thi_a, tlo_a, thi_b, tlo_b | comparator thresholds at the stage input | the four comparators on the ladder, each input ramped by 0.5 mV a strobe across its tap |
+| feedback_a, feedback_b | F, the summing node's factor | an ac deck: the stage idle with its bottom plates held, a step on C2's bottom plate against what reaches X, with the preamplifier biased at balance |
 | noise_detector_a, noise_detector_b | detector input noise, rms | .noise on the preamplifier with its summing node held at VCM, from 50 kHz to 10 GHz, referred to the input by the gain at 50 kHz; a .noise estimate |
 | noise_sample | sampled kT/C noise, rms | kT/1 pF at the corner's temperature |
 | seed | noise seed | fixed at 1 |
 
-The model bench (`python/unazca/model_bench.py`) runs in one ngspice process at a corner: `benches/model/stage.sp`, `benches/model/comparators.sp` and `benches/model/noise.sp`, each with the corner's header and netlist. The stage deck is the stage bench's, typed out by the same script, but it wakes the bias after one idle cycle instead of fourteen and takes stage B's decisions as found, with stage B's inputs planned lower, since the stages' offsets lift every residue by 50 to 80 mV. The bench writes the parameter file, runs the model on the five DC inputs of the convert deck and prints their codes, and then runs a 0.4 V trim frame and 4096 frames of a 1013.18 Hz sine from 0.4 to 1.2 V (83 cycles, coherent at 50 kS/s) and prints sndr_db of (DOUT - T) x 5/8 (`unazca.spectrum`). CI runs it at every corner. With `--transistors` it runs the convert deck first in the same ngspice process and prints code_mismatch_lsb, the worst |model DOUT - transistor DOUT| x 5/8 before trim, with the model's noise sources at zero, since ngspice's devices make no noise in a transient. `make model MODEL_CORNER=tt` runs it so through `signoff sim`, on `build/model_tt.toml`, which the target writes from `signoff/unazca.toml`. CI leaves the conversions out, because they cost about as much as the convert bench (38 to 40 of the 42 to 45 CPU minutes of a `make model` run), which would bring CI to its 120-minute limit, so model_agreement stays open in `signoff/pending`.
+The model bench (`python/unazca/model_bench.py`) runs in one ngspice process at a corner: `benches/convert.sp`, then `benches/model/stage.sp`, `benches/model/comparators.sp`, `benches/model/feedback.sp` and `benches/model/noise.sp`, each with the corner's header and netlist. The converter runs first, because ngspice may carry a circuit's options into the next one. The stage deck is written like the stage bench's, but it wakes the bias after one idle cycle instead of fourteen and takes stage B's decisions as found, with stage B's inputs planned lower, since the stages' offsets lift every residue by 50 to 80 mV. The bench writes the parameter file, runs the model on the five DC inputs of the convert deck with its noise sources at zero, since ngspice's devices make no noise in a transient, and prints code_mismatch_lsb, the worst |model DOUT - transistor DOUT| x 5/8 before trim. It then runs a 0.4 V trim frame and 4096 frames of a 1013.18 Hz sine from 0.4 to 1.2 V (83 cycles, coherent at 50 kS/s) with the noise on, and prints sndr_db of (DOUT - T) x 5/8 (`unazca.spectrum`). CI runs it at every corner, and `make model MODEL_CORNER=tt` runs it at one.
 
 ## Controller benches
 
-The logic bench (`python/unazca/logic_bench.py`) compiles two Icarus benches around the real-number model and prints failures and reset_unknowns. `benches/logic/unazca_ctrl_tb.sv` drives known decision sequences onto the comparator wires and compares DOUT with the code that it adds up itself: each decision's weight alone, carry and borrow chains at every position, all decisions at 0, +1 and -1, and 100 fixed-seed random frames. Between the edges at which the controller should read them it drives wrong decisions, so a read at the wrong edge changes the code. It also checks the first frame after reset without DRDY, DRDY in cycle 6 alone, the mode outputs every half cycle, six conversions on the model's own decisions, each FORCE value with TDEC in both input orders, HALT raised mid-frame, in cycle 5 and as a short pulse, and reset released mid-frame in each phase. `benches/logic/unazca_reset_tb.sv` counts the output bits that are unknown at nine points during and after reset, with RST_N unknown until it falls before the first clock.
+The logic bench (`python/unazca/logic_bench.py`) compiles two Icarus benches around the real-number model and prints failures and reset_unknowns. `benches/logic/unazca_ctrl_tb.sv` drives known decision sequences onto the comparator wires and compares DOUT with the code that it adds up itself: each decision's weight alone, carry and borrow chains at every position, all decisions at 0, +1 and -1, and 100 fixed-seed random frames. Between the edges at which the controller should read them it drives wrong decisions, so a read at the wrong edge changes the code. It also checks the first frame after reset without DRDY, DRDY in cycle 6 alone, the mode outputs every half cycle, six conversions on the model's own decisions, each FORCE value with TDEC in both input orders, HALT raised mid-frame, in cycle 5 and as a short pulse, no report for the frame that starts as HALT falls, and reset released mid-frame in each phase. `benches/logic/unazca_reset_tb.sv` counts the output bits that are unknown at nine points during and after reset, with RST_N unknown until it falls before the first clock, and then leaves test mode with VTEST at the rail and counts as failures a DRDY in the frame that starts there and a missing one in the frame after it. The failures of both benches add up.
 
 ## Repository
 
