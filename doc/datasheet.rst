@@ -121,7 +121,7 @@ Trim
 
 The offset is removed with a one-point digital trim and gain is never trimmed. The host converts the 0.4 V reference input of the monitor multiplexer, stores that DOUT as T, and reads every later conversion as the 10-bit code (DOUT - T) x 5/8, in LSB of 0.78 mV. The references span 1.0 V against the 0.8 V input range, so the whole range converts without clipping for any offset within 100 mV.
 
-The overshoot drifts with temperature. On the schematic at tt (``make crossings``, revision 0fb9774) the offset moved by 35.2 uV per degree between -40 and 85 C, and a trim taken at 27 C left errors of 3.25 LSB at -40 C and 2.75 LSB at 85 C, against 0.33 and 0.50 LSB with a trim taken at each temperature. The host must therefore re-read T in every multiplexer scan.
+The overshoot drifts with temperature. On the extracted stage at tt (``make crossings``, revision 3a4a78b) the offset moved by 66.4 uV per degree between -40 and 85 C, from 58.20 to 66.50 mV, and a trim taken at 27 C left errors of 6.55 LSB at -40 C and 5.13 LSB at 85 C, against 0.68 and 0.75 LSB with a trim taken at each temperature. The host must therefore re-read T in every multiplexer scan.
 
 Test mode
 ---------
