@@ -126,7 +126,7 @@ The overshoot drifts with temperature. On the extracted stage at tt (``make cros
 Test mode
 ---------
 
-Production test measures stage A's gain and offset through stage B's upper comparator. With HALT high every frame is one clock cycle. Stage A samples VIN and amplifies with d1 forced by FORCE (00 free, 01 for -1, 10 for 0, 11 for +1), stage B samples that residue, and its upper comparator compares it with VTEST in place of the upper ladder tap. TDEC gives the decision at the next rising edge, high when the residue lies above VTEST. FORCE = 11 at the edge that enters test mode swaps the comparator's inputs until HALT falls, and TDEC keeps its sense in both orders.
+Production test measures stage A's gain and offset through stage B's upper comparator. With HALT high every frame is one clock cycle. Stage A samples VIN and amplifies with d1 forced by FORCE (00 free, 01 for -1, 10 for 0, 11 for +1), stage B samples that residue, and its upper comparator compares it with VTEST in place of the upper ladder tap. TDEC gives the decision at the next rising edge, high when the residue lies above VTEST. FORCE = 11 at the edge that enters test mode swaps the comparator's inputs until HALT falls, and TDEC keeps its sense in both orders. In test mode both comparator inputs are held on equal capacitors of about 250 fF that are released about 0.5 ns before the strobe, so the strobe kick lands on both alike. The frame that starts as HALT falls gives no DRDY.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +134,7 @@ Production test measures stage A's gain and offset through stage B's upper compa
    * - step
      - tester action
    * - 1
-     - in the direct order, for each forced decision, find the null of VTEST at two inputs (0.50 and 0.60 V for d = -1, 0.75 and 0.85 V for 0, 1.00 and 1.10 V for +1) by bisection, one conversion for each halving
+     - in the direct order, for each forced decision, find the null of VTEST at two inputs (0.50 and 0.60 V for d = -1, 0.75 and 0.85 V for 0, 1.00 and 1.10 V for +1) by bisection to 24.4 uV, one conversion for each halving
    * - 2
      - re-enter test mode in the swapped order and find the same six nulls
    * - 3
@@ -147,7 +147,7 @@ Production test measures stage A's gain and offset through stage B's upper compa
 Model
 -----
 
-``model/unazca_model.sv`` is a real-number model of the analog core. Each stage follows OUT = VCM + G (IN - VCM) - d D + Vos, with the sampling switch's kT/C noise on its input and the detector's input noise referred to its output, and compares IN with its own two thresholds. The model runs with the controller's RTL. Its parameters come from the model bench, which runs a short stage deck, the four comparators on the ladder and a .noise analysis of the detector at the corner in one ngspice process. ``make model`` also converts the five DC inputs on the transistors, first in the same process. The detector noise is a .noise estimate.
+``model/unazca_model.sv`` is a real-number model of the analog core. Each stage follows OUT = VCM + G (IN - VCM) - d D + Vos, with the sampling switch's kT/C noise on its input and the detector's input noise brought to its output by the summing node's factor (C1 + C2 + Cx)/C2, and compares IN with its own two thresholds. The model runs with the controller's RTL. Its parameters come from the model bench, which converts the five DC inputs on the transistors and runs a short stage deck, the four comparators on the ladder, an ac run for the summing node's factor and a .noise analysis of the detector at the corner, all in one ngspice process. The detector noise is a .noise estimate.
 
 The SNDR, the noise estimate and the parameters come from the model bench in the CI run of commit e53ffd6, and the agreement from ``make model`` at each corner on commit 1ab1540, which gave the same SNDR and parameters. In both the stage is extracted and the other blocks come from their schematics. The model's figures come from the model and its parameters from the transistor runs.
 
@@ -222,7 +222,7 @@ Planted faults
      - logic bench in ``signoff/unazca.toml``
    * - feedback capacitor at 0.45 pF, each C2 unit drawn 7.75 by 6.97 um
      - tests/faults/feedback_cap.patch
-     - the model's SNDR (sndr), in ``signoff/unazca.toml``
+     - stage gain of zcstage alone, in ``signoff/zcstage.toml``; the model bench takes the 2.11 gain as its own, and the model's sine fell to 36 to 37 dB with it in the CI run of commit e53ffd6
 
 Plots
 -----

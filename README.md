@@ -10,39 +10,41 @@ The diagram is drawn by `scripts/block_diagram.py`.
 
 ## Results
 
-The stage is drawn, and the converter's rows are judged with its extracted netlist. The figures below come from the CI run of commit e53ffd6 (`.ci/run` in a fresh clone with an empty HOME, started in the working session with nothing else running), unless the source column names another run. Both configurations ended with `SIGNOFF OPEN`, and `make check` took 6378 s. The converter's last line was
+The stage is drawn, and the converter's rows are judged with its extracted netlist. The figures below come from the CI run of commit c5e2c6f (`.ci/run` in a fresh clone under /tmp with an empty HOME, run in the working session), unless the source column names another run. One other simulation ran beside it throughout (the testmode deck at reltol 1e-5 of the convergence table), one more in its first ten minutes and two power runs in its last ten. Both configurations ended with `SIGNOFF PASS`, and `make check` took 2871 s. The converter's last line was
 
-    SIGNOFF OPEN unazca (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+    SIGNOFF PASS unazca: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 
 and the drawn stage's
 
-    SIGNOFF OPEN zcstage (not signed off): 4 passed; open: spec; not applicable: lock, lef, rebuilt, goals
+    SIGNOFF PASS zcstage: 5 passed; not applicable: lock, lef, rebuilt, goals
 
-so neither is signed off. CI runs the model bench without its transistor conversions (see "Model"), so it leaves model_agreement open. Open rows stand in `signoff/pending` with their reasons. `doc/datasheet.rst` gives the same figures as a datasheet.
+The clone had no locked files beside it, so the lock check had nothing to compare there. Only SIGNOFF PASS is signed off. `signoff/pending` still lists the open items that no locked row judges: the detector noise against its budget, CI time on two cores, the hand floorplan and the power of the test gate's hold capacitors. `doc/datasheet.rst` gives the same figures as a datasheet.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | codes_typical, worst code error after trim | 1 LSB at tt | 0.750 LSB | | | extracted stage, convert |
 | codes, worst code error after trim | 2 LSB | 0.750 LSB | 0.750 LSB | 1.300 LSB | extracted stage, convert |
 | offset before trim | 80 mV | 63.1 mV | 49.4 mV | 70.9 mV | extracted stage, convert |
-| stage gain error, worse stage | 0.2% | 0.088 to 0.152% in 10 seeds | 0.052 to 0.184% in 10 seeds | 0.077 to 0.142% in 10 seeds | extracted stage, stage |
-| stage gain error, drawn stage alone, no mismatch | 0.2% | 0.119% | 0.116% | 0.099% | extracted stage, `signoff/zcstage.toml` |
-| residue nonlinearity | 0.5 mV | 0.130 mV | 0.073 mV | 0.142 mV | extracted stage, residue |
-| detector firing for a 1.2 V residue | 400 ns at ss_cold | | 386.36 ns | | extracted stage, timing |
-| overshoot | 50 mV at ss_cold | | 42.397 mV | | extracted stage, timing |
-| testmode gain | 0.1% | 0.196%, open | 0.534%, open | 0.038% | extracted stage, testmode |
-| testmode offset | 2 mV | 0.0005 mV | 0.108 mV | 0.052 mV | extracted stage, testmode |
-| test comparator's level shift, 3 seeds | 0.2 mV | 0.759, 0.523 and 0.117 mV, open | | | strongarm_levels |
-| power at 50 kS/s | 40 uW at tt | 33.1 uW | | | extracted stage, power with the gate-level controller |
-| model SNDR, 1013 Hz full-scale sine | 54 dB | 58.29 dB | 60.44 dB | 56.45 dB, below the 58 dB stretch | model, model bench |
-| model against transistors before trim, five DC inputs | 1 LSB | 0.625 LSB | 0.625 LSB | 0.625 LSB | model and extracted stage, `make model` on commit 1ab1540; open in CI, which leaves the conversions out |
+| stage gain error, worse stage | 0.2% | 0.086 to 0.149% in 10 seeds | 0.054 to 0.172% in 10 seeds | 0.076 to 0.143% in 10 seeds | extracted stage, stage |
+| stage gain error, drawn stage alone, no mismatch | 0.2% | 0.021% | 0.014% | 0.066% | extracted stage, `signoff/zcstage.toml` |
+| residue nonlinearity | 0.5 mV | 0.131 mV | 0.074 mV | 0.136 mV | extracted stage, residue |
+| detector firing for a 1.2 V residue | 400 ns at ss_cold | | 386.06 ns | | extracted stage, timing |
+| overshoot | 50 mV at ss_cold | | 42.423 mV | | extracted stage, timing |
+| testmode gain | 0.1% | 0.0031% | 0.0011% | 0.0025% | extracted stage, testmode |
+| testmode offset | 2 mV | 0.049 mV | 0.020 mV | 0.005 mV | extracted stage, testmode |
+| test comparator's level shift, 3 seeds, worst of three forced decisions | 0.2 mV | 0.007, 0.008 and 0.059 mV | | | strongarm_levels |
+| power at 50 kS/s | 40 uW at tt | 37.3 uW | | | extracted stage, power with the gate-level controller |
+| model SNDR, 1013 Hz full-scale sine | 54 dB | 57.93 dB, below the 58 dB stretch | 60.07 dB | 55.94 dB, below the 58 dB stretch | model, model bench |
+| model against transistors before trim, five DC inputs | 1 LSB | 0.625 LSB | 0 LSB | 0.625 LSB | model and extracted stage, model bench |
 | controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus, logic |
 | controller flow: violations | 0 | 0 | | | sky130hd, flow |
-| controller flow: worst slack, slow and fast with a 5% derate | 0 ns | 0.709 ns (slow), 0.201 ns (fast) | | | sky130hd, flow |
+| controller flow: worst slack, slow and fast with a 5% derate | 0 ns | 0.301 ns (slow), 0.161 ns (fast) | | | sky130hd, flow |
 | zcstage alone: DRC, LVS | zero errors, match | clean, match | | | layout, `signoff/zcstage.toml` |
-| planted faults | caught | ramp_cascode, correction_weight, feedback_cap (36.34 to 37.07 dB over the three corners) and mim_unit caught | | | `signoff/unazca.toml` and `signoff/zcstage.toml` |
+| planted faults | caught | ramp_cascode and correction_weight in `signoff/unazca.toml`, feedback_cap and mim_unit in `signoff/zcstage.toml` | | | sign-off fault checks |
 
-The testmode figures are the bench's own at trtol 1. At ff_hot the CI run read 0.038% of gain error and 0.052 mV of offset error, against 0.046% and 0.023 mV in the earlier hand runs of the previous sign-off run's decks. The flow's slow corner is the worse of ss_n40C_1v60 and ss_100C_1v60, and its fast corner the worse of ff_n40C_1v95 and ff_100C_1v95, because the kit has no 1.98 V Liberty. Hold binds at both, and setup has about 390 ns to spare. The parasitics are the flow's SPEF from its single nominal RC set.
+The flow's slow corner is the worse of ss_n40C_1v60 and ss_100C_1v60, and its fast corner the worse of ff_n40C_1v95 and ff_100C_1v95, because the kit has no 1.98 V Liberty. Hold binds at both. The parameters are the flow's SPEF from its single nominal RC set.
+
+The stage gain of zcstage alone is about a fifth of the core's stage bench figure at the same corner without mismatch (0.119% at tt in the CI run of e53ffd6), so most of the core's figure comes from the blocks around the stage: the bootstrapped switch, the comparators' strobe kick and the phase generator's timing. The power rose from 33.1 uW in the CI run of e53ffd6. A run at tt with the test gate of that commit read 30.5 uW and one with the new test gate but without its two hold capacitors 30.8 uW, so the hold capacitors, which float on their open ground switches in conversion, account for about 6.5 uW. The cause is not found, and it stands in `signoff/pending`.
 
 The drawn stage first read its gain 0.5 to 0.8% low. The cause was the top-plate switch opening late on the drawn wiring of its two minimum SAMPE inverters, which are now three times minimum (see the design failures). On the schematic stage the earlier benches gave codes within 0.5 LSB at ff_hot with the step limit at 2 ns and at 1 ns, a firing time of 355.1 ns with 17.8 mV of overshoot at ss_cold, and a stage gain error of 0.125% at tt without mismatch.
 
@@ -152,44 +154,44 @@ The stage, residue and timing decks and the model's stage deck are written by ha
 
 The converter benches run at reltol 1e-4 and trtol 1 with a 2 ns step limit, because the overshoot depended on the time step at trtol 7. The stage, residue and timing benches run at reltol 1e-5 with a 2.5 ns step limit, and the stage bench at trtol 20. Each deck holds its step limit only while a detector is armed: the convert deck from cycle 1 to the middle of cycle 5 of every frame, and the stage decks from 100 ns before a stage amplifies until 100 ns after. The transient pauses at each window's edge (`stop when`) and resumes with ngspice's nostepsizelimit flag changed, which every resume reads again, and elsewhere the truncation error alone sets the step. The pauses lie 0.37 ns off the grid of source corners, because limited steps that met a corner exactly once stepped over a 1 ns edge. reltol cannot change at a pause, so it holds for the whole run. The bench of zcstage alone has a ramp running in every phase and keeps its limit throughout. Every simulation bypasses devices whose terminal voltages have not moved (ngspice's bypass option), which cut the stage bench's device evaluation by 30%. A reltol of 1e-4 in the stage bench moved the schematic stage's gain error from 0.125 to 2.08%, so those benches keep 1e-5. The testmode bench runs at trtol 1, because at trtol 7 its nulls lay up to 0.49 mV from those at trtol 1 (see the design failures).
 
-No circuit changed between commits 3ad05dd, 0327c1a and e53ffd6, and their CI runs gave the same convert, stage, residue, timing, power and testmode figures. The figures of commit 3ad05dd were run again with the step limit halved, one bench at one corner, on the drawn stage:
+Every figure that this revision changed was run again at half the step limit and at reltol one decade tighter, one bench at one corner, on the drawn stage. The reltol runs are ngspice on copies of sign-off run folders with the option line edited, under the sign-off's own .spiceinit, except the model's, which ran through `signoff sim` on a copy of the project with its options edited.
 
-| bench | corner | at the sign-off step limit | at half of it | run |
+| bench | corner | at the sign-off settings | step limit halved | reltol a decade tighter |
 |---|---|---|---|---|
-| convert | tt | codes 334, 355, 744, 1153, 1564, 1953 at 2 ns | the same codes at 1 ns | ngspice on a copy of a sign-off run folder |
-| stage | tt, sample 1 | 0.1147% at 2.5 ns | 0.1202% at 1.25 ns | ngspice on a copy of a sign-off run folder |
-| residue | tt | 0.130 mV at 2.5 ns | 0.119 mV at 1.25 ns | `signoff sim --at step_max=1.25n` |
-| residue | ff_hot | 0.142 mV at 2.5 ns | 0.154 mV at 1.25 ns | `signoff sim --at step_max=1.25n` |
-| residue | ss_cold | 0.073 mV at 2.5 ns | 0.092 mV at 1.25 ns | `signoff sim --at step_max=1.25n` |
-| stage, drawn stage alone, no mismatch | ss_cold | 0.116% at 2.5 ns | 0.125% at 1.25 ns | `signoff sim signoff/zcstage.toml --at step_max=1.25n` |
-| stage, drawn stage alone, no mismatch | ff_hot | 0.099% at 2.5 ns | 0.106% at 1.25 ns | `signoff sim signoff/zcstage.toml --at step_max=1.25n` |
-| timing | ss_cold | 386.36 ns and 42.397 mV at 2.5 ns | 386.35 ns and 42.386 mV at 1.25 ns | `signoff sim --at step_max=1.25n` |
-| model | tt | 58.292 dB, every step limit as in its decks (CI run of e53ffd6) | 58.267 dB, every step limit halved | `MODEL_STEP_SCALE=0.5 signoff sim signoff/unazca.toml model` on commit 1ab1540 |
-| model | ss_cold | 60.441 dB | 60.390 dB | the same |
-| model | ff_hot | 56.450 dB | 56.431 dB | the same |
-| model's stage fit | tt, ss_cold, ff_hot | gains, steps and offsets of both stages (CI run of e53ffd6, extracted stage) | gains within 0.012%, steps within 0.02% and offsets within 0.03 mV of them | the same |
-| testmode | ff_hot | 0.038% of gain error, 0.052 mV of offset error at 2 ns (CI run of 0327c1a) | 0.029% and 0.009 mV at 1 ns | `TESTMODE_MAX_STEP_NS=1 signoff sim` on commit c03a9f7 |
+| convert | tt | codes 334, 355, 744, 1153, 1564, 1953 (2 ns windows, reltol 1e-4; 585 s) | the same codes at 1 ns (645 s) | the same codes at 1e-5 (1079 s) |
+| convert | ss_cold, ff_hot | 0.750 and 1.300 LSB, offsets 49.4 and 70.9 mV, the codes of the CI run of e53ffd6, which held the limit throughout | | |
+| stage | tt, sample 1 | 0.1183% (2.5 ns, reltol 1e-5) | 0.1201% | 0.1150% at 1e-6 |
+| stage | tt, sample 2 | 0.1417% | 0.1202%, stage A's gain at d = -1 moving 0.021% | 0.1400% |
+| stage, drawn stage alone | tt | 0.0214% | 0.0381% | 0.0207% |
+| stage, drawn stage alone | ss_cold, ff_hot | 0.0141%, 0.0661% | 0.0246%, 0.0747% | |
+| residue | tt | 0.1309 mV | 0.1204 mV | 0.1278 mV |
+| timing | ss_cold | 386.36 ns, 42.396 mV | 386.36 ns, 42.379 mV | 386.36 ns, 42.374 mV |
+| testmode | tt | 0.0031% of gain error, 0.049 mV of offset error (2 ns, reltol 1e-4) | 0.0028% and 0.005 mV at 1 ns | 0.0075% and 0.021 mV at 1e-5 (3490 s) |
+| strongarm_levels | tt, 3 seeds | 0.007, 0.008 and 0.059 mV | 0.014, 0.010 and 0.049 mV | |
+| model | tt | 57.923 dB and 0.625 LSB | 57.917 dB and 0.625 LSB (`MODEL_STEP_SCALE=0.5`) | 57.880 dB and 0.625 LSB, the converter at 1e-5 and the stage deck at 1e-6 |
 
-The stage bench at tt, sample 1, read 0.1131% without bypass and at trtol 7. Its six gains move by up to 0.011% between those settings, so the bench resolves gain to about 0.01%. Before device bypass, at trtol 1 at tt, the testmode procedure read 0.170% of gain error against 0.196% with it, and its six direct-order nulls came out the same with the step limit at 1 ns, with the probed residues within 36 uV. The convert bench at ss_cold and ff_hot, the stage bench with mismatch at ss_cold and ff_hot, and the testmode bench with bypass were not run again at half the step. The model bench's halved runs above are its block runs alone. Its transistor conversions were last run at half the step with the stage bench's deck, on commits 0327c1a and c03a9f7: the same six codes at tt and ff_hot, and at ss_cold the transistors' code at 0.80 V moved one step, to the model's.
+The first rows at sign-off settings are the working session's runs, within 0.005% of gain and 0.3 ns of the CI run's. The gains of the stage benches resolve to about 0.01 to 0.02%, and the six gains of sample 1 agree with the old deck's at 1.25 ns within 1e-5. The convert bench at ss_cold and ff_hot, the stage bench with mismatch at ss_cold and ff_hot, the testmode bench at ss_cold and ff_hot at a tighter reltol, and the level bench at a tighter reltol were not run.
 
 `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges that the sign-off corners leave out (ss at 1.62 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors), and the whole converter at tt from -40 to 85 C with a trim taken at 27 C. It writes `doc/crossings.rst`, a generated file, from `signoff/crossings.toml`.
 
-CPU time of one run, one thread each, from the analysis time in the run logs of the CI run of commit e53ffd6, with 8 to 11 runs sharing the 8 cores for most of it:
+CPU time of one run, one thread each, from the analysis time in the run logs of the CI run of commit c5e2c6f, with seven converter runs and one stage run sharing the 8 cores and the runs named under "Results" beside them:
 
-| bench | simulated time | CPU minutes per run | budget |
-|---|---|---|---|
-| convert | 136 us | 34.1 (tt), 36.1 (ss_cold), 36.8 (ff_hot) | 15 |
-| stage, per sample | 27.5 us | 4.7 to 9.4, 6.6 on average over 30 runs; the drawn stage alone 8.7, 9.7 and 8.8 | 3 |
-| testmode | 94 one-cycle frames | 49.3 (tt), 55.7 (ss_cold), 45.9 (ff_hot) | 40 |
-| residue | 33 us | 8.3 (tt), 9.3 (ss_cold), 7.5 (ff_hot) | 5 |
-| timing | 17 us | 2.9 (ss_cold) | 2 |
-| power | 2 frames | 7.6 (tt) | |
-| strongarm_levels, per sample | | 1.7 to 1.8 | |
-| flow | | 2.4, OpenROAD and OpenSTA | |
-| logic | | seconds, Icarus | |
-| model | 14.5 us and two short runs | 5.2 (tt), 5.0 (ss_cold), 4.3 (ff_hot); with the conversions of `make model` 42.2, 44.6 and 42.6 on commit 1ab1540, with five to six runs sharing the cores | 25 beyond the converter run |
+| bench | simulated time | CPU minutes per run | runs | CPU minutes | budget per run |
+|---|---|---|---|---|---|
+| convert | 136 us | 12.9 (tt), 13.0 (ss_cold), 12.4 (ff_hot) | 3 | 38.2 | 15 |
+| stage, per sample | 27.5 us | 1.4 to 2.2 | 30 | 56.7 | 3 |
+| stage, drawn stage alone | 13 us | 1.0, 1.0 and 0.9 | 3 | 2.9 | 2 |
+| testmode | 117 bisection steps | 28.7 (tt), 30.7 (ss_cold), 27.2 (ff_hot) | 3 | 86.6 | 20 |
+| model, with its five conversions | 136 us, 14.5 us and short runs | 11.2 (tt), 12.1 (ss_cold), 10.7 (ff_hot) | 3 | 34.0 | 20 |
+| residue | 33 us | 2.8 (tt), 3.2 (ss_cold), 2.8 (ff_hot) | 3 | 8.7 | 3 |
+| timing | 17 us | 0.6 (ss_cold) | 1 | 0.6 | 1 |
+| power | 65 us | 4.3 (tt) | 1 | 4.3 | 10 |
+| strongarm_levels, per sample | | 3.1 | 3 | 9.3 | |
+| flow | | 1.2, OpenROAD and OpenSTA | 1 | 1.2 | |
+| logic | | seconds, Icarus | 1 | 0 | |
+| total | | | | 242.5 | |
 
-The run's ngspice benches took about 513 CPU minutes, and the drawn stage's three stage runs 27 more; the CI run of 0327c1a, with one more run beside it, took 614, so the same runs cost about a fifth more CPU time under heavier load. The feedback-capacitor fault ran the model bench at three corners more, two at a time, in the 418 s that the faults took after the last testmode run. The sign-off run ended within CI's 120 minutes, but not within the 60 minutes that the CPU budgets aim at, and every bench misses its budget. Under full load a run takes about twice its CPU time alone. In the stage bench at tt an edge that starts a measurement costs 380 to 750 time points in the 35 ns after it, and an idle edge about 60, because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges. Three quarters of the time goes into the device equations. The frame before the measurements and its idle cycles take about 30% of the run, mostly at the 2.5 ns step limit, and ngspice 45 cannot lift the limit during a run. A looped plan without the lost cycles moved the gain figures (see the design failures). The signoff command dispatches runs in the order of the specification's rows, so the three testmode runs started after every stage run and the model runs, 40 to 44 minutes in, and the last ended about 99 minutes in.
+The faults took 39 s after the converter's rows and 174 s in the stage's configuration. The runs' CPU time adds up to about 243 minutes, under the 300 that CI may spend but over the 200 at which two cores would end within CI's 120 minutes (about 122 minutes of CPU a core before any wait). Every bench meets its budget except testmode, at 27 to 31 against 20, and residue at ss_cold, at 3.2 against 3, so `ci_time` stays in `signoff/pending`. The runs cost less than in the CI run of e53ffd6 for three reasons: the step limits hold only where a detector is armed, the drawn stage is signed on its own short bench, and the Makefile no longer starts more simulations than there are cores, where before 8 to 11 runs shared 8 cores. In the stage bench the edges that start a measurement still cost most of the time points, about 1800 of the 2280 in each 1.2 us window, because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges, and reltol cannot change at a pause. The signoff command dispatches runs in the order of the specification's rows, so the three testmode runs started about 16 minutes in, after every stage and model run, and the last ended about 47 minutes in.
 
 ## Model
 
