@@ -3,7 +3,7 @@ UNAZCA datasheet
 
 UNAZCA is a 10-bit, 50 kS/s cyclic ADC on SKY130 for the diagnostics monitor of an optical-transceiver controller. It converts a single-ended input from 0.4 to 1.2 V (LSB 0.78 mV) and draws under 40 uW at 50 kS/s. Two identical 1.5-bit multiplying stages pass the residue back and forth. Each stage replaces the op-amp with a zero-crossing detector and a cascoded current source that ramps its output until the detector fires. A bootstrapped bottom-plate switch samples the input, two StrongARM comparators per stage on a resistor ladder form the sub-ADC, a bias mirror takes 1 uA from the bench, a phase generator of kit standard cells drives the switches, and a SystemVerilog controller corrects the ten 1.5-bit decisions into an 11-bit code.
 
-Every figure below names its run and says whether it comes from the model, the schematic or the extracted layout. Where a block is drawn (the multiplying stage), the transistor benches simulate its extracted netlist, and the other blocks are simulated from their schematics with estimated wire loads. The specification table comes from the CI run of commit e53ffd6, the model's SNDR included, and the model's agreement with the transistors from ``make model`` runs, whose transistor conversions CI leaves out. Rows that miss their limit stand in ``signoff/pending`` with their reasons.
+Every figure below names its run and says whether it comes from the model, the schematic or the extracted layout. Where a block is drawn (the multiplying stage), the transistor benches simulate its extracted netlist, and the other blocks are simulated from their schematics with estimated wire loads. The specification table comes from the CI run of commit c5e2c6f, the model's SNDR and its agreement with the transistors included. Every locked row is met there, and the open items stand in ``signoff/pending`` with their reasons.
 
 Pins
 ----
@@ -106,15 +106,15 @@ The power bench runs the whole converter with the controller as its gate-level n
    * - source
      - power at tt, 50 kS/s
    * - VDD: the analog core, the phase generator and the controller
-     - 32.52 uW
+     - 36.77 uW
    * - references VREFP, VCM, VREFN
-     - 0.53 uW
+     - 0.52 uW
    * - clock pin
      - 0.02 uW
    * - total (at most 40 uW)
-     - 33.07 uW
+     - 37.31 uW
 
-These figures come from the power bench in the CI run of commit e53ffd6, with the stage extracted and the other blocks from their schematics. The bench does not split VDD between blocks, because they share the supply pin. The detectors and ramps draw only in cycles 0 to 5 of each frame.
+These figures come from the power bench in the CI run of commit c5e2c6f, with the stage extracted and the other blocks from their schematics. The gate-level controller in this bench does not keep 20-cycle frames at transistor level (see ``power_frames`` in ``signoff/pending``), so these figures average over frames of uneven length and are not a clean measurement. The bench does not split VDD between blocks, because they share the supply pin. The detectors and ramps draw only in cycles 0 to 5 of each frame.
 
 Trim
 ----
@@ -149,7 +149,7 @@ Model
 
 ``model/unazca_model.sv`` is a real-number model of the analog core. Each stage follows OUT = VCM + G (IN - VCM) - d D + Vos, with the sampling switch's kT/C noise on its input and the detector's input noise brought to its output by the summing node's factor (C1 + C2 + Cx)/C2, and compares IN with its own two thresholds. The model runs with the controller's RTL. Its parameters come from the model bench, which converts the five DC inputs on the transistors and runs a short stage deck, the four comparators on the ladder, an ac run for the summing node's factor and a .noise analysis of the detector at the corner, all in one ngspice process. The detector noise is a .noise estimate.
 
-The SNDR, the noise estimate and the parameters come from the model bench in the CI run of commit e53ffd6, and the agreement from ``make model`` at each corner on commit 1ab1540, which gave the same SNDR and parameters. In both the stage is extracted and the other blocks come from their schematics. The model's figures come from the model and its parameters from the transistor runs.
+The SNDR, the agreement, the noise estimate and the parameters come from the model bench in the CI run of commit c5e2c6f, with the stage extracted and the other blocks from their schematics. The model's figures come from the model and its parameters from the transistor runs.
 
 .. list-table::
    :header-rows: 1
@@ -160,13 +160,13 @@ The SNDR, the noise estimate and the parameters come from the model bench in the
      - ff_hot
      - source
    * - SNDR, 1013.18 Hz sine from 0.4 to 1.2 V, 4096 codes (at least 54 dB)
-     - 58.29 dB
-     - 60.44 dB
-     - 56.45 dB, below the 58 dB stretch
+     - 57.93 dB, below the 58 dB stretch
+     - 60.07 dB
+     - 55.94 dB, below the 58 dB stretch
      - model
    * - worst model code less transistor code before trim, five DC inputs (at most 1 LSB)
      - 0.625 LSB
-     - 0.625 LSB
+     - 0 LSB
      - 0.625 LSB
      - model and extracted stage
    * - detector input noise, .noise estimate
@@ -174,24 +174,29 @@ The SNDR, the noise estimate and the parameters come from the model bench in the
      - 177 uV
      - 320 uV
      - extracted stage
+   * - summing node's factor (C1 + C2 + Cx)/C2
+     - 2.125
+     - 2.135
+     - 2.154
+     - extracted stage, ac deck
    * - stage A gain, step, offset
-     - 1.99783, 0.49880 V, 63.5 mV
-     - 1.99903, 0.49933 V, 49.9 mV
-     - 1.99754, 0.49852 V, 71.4 mV
+     - 1.99787, 0.49881 V, 63.5 mV
+     - 1.99906, 0.49933 V, 49.9 mV
+     - 1.99759, 0.49853 V, 71.4 mV
      - extracted stage, the model's stage deck
    * - stage B gain, step, offset
-     - 2.00234, 0.50013 V, 63.3 mV
-     - 2.00215, 0.50026 V, 49.9 mV
-     - 2.00238, 0.49996 V, 71.2 mV
+     - 2.00238, 0.50014 V, 63.3 mV
+     - 2.00205, 0.50025 V, 49.9 mV
+     - 2.00235, 0.49995 V, 71.2 mV
      - extracted stage, the model's stage deck
    * - thresholds THI, TLO of stage A
      - 0.8999, 0.6497 V
-     - 0.9016, 0.6505 V
+     - 0.9017, 0.6505 V
      - 0.9013, 0.6496 V
      - schematic comparators
    * - thresholds THI, TLO of stage B
-     - 0.8955, 0.6497 V
-     - 0.9001, 0.6506 V
+     - 0.8954, 0.6497 V
+     - 0.8999, 0.6506 V
      - 0.8954, 0.6496 V
      - schematic comparators and test gate
    * - sampled kT/C noise on 1 pF
@@ -200,7 +205,7 @@ The SNDR, the noise estimate and the parameters come from the model bench in the
      - 70.3 uV
      - kT/C
 
-The one code of difference is at 0.80 V at every corner, and at ff_hot also at 0.41 and 0.60 V. The model meets the transistors with its noise sources at zero, because ngspice's devices are silent in a transient. The SNDR includes both noise sources, and the detector noise in it is a .noise estimate.
+The one code of difference is at 0.80 V at tt and ff_hot, and at tt also at 1.19 V. The model meets the transistors with its noise sources at zero, because ngspice's devices are silent in a transient. The SNDR includes both noise sources, and the detector noise in it is a .noise estimate.
 
 Planted faults
 --------------

@@ -42,9 +42,11 @@ The clone had no locked files beside it, so the lock check had nothing to compar
 | zcstage alone: DRC, LVS | zero errors, match | clean, match | | | layout, `signoff/zcstage.toml` |
 | planted faults | caught | ramp_cascode and correction_weight in `signoff/unazca.toml`, feedback_cap and mim_unit in `signoff/zcstage.toml` | | | sign-off fault checks |
 
+Leaving test mode (`make exit` at tt on commit 924bde0, extracted stage, before the test gate's hold capacitors), the frames that started as HALT fell left DOUT at the code before them, and the next reported codes were 1297 at 0.87 V after VTEST at 0 V and 1461 at 0.95 V after VTEST at VDD, with the trim code at 334, within 0.375 LSB of ideal.
+
 The flow's slow corner is the worse of ss_n40C_1v60 and ss_100C_1v60, and its fast corner the worse of ff_n40C_1v95 and ff_100C_1v95, because the kit has no 1.98 V Liberty. Hold binds at both. The parameters are the flow's SPEF from its single nominal RC set.
 
-The stage gain of zcstage alone is about a fifth of the core's stage bench figure at the same corner without mismatch (0.119% at tt in the CI run of e53ffd6), so most of the core's figure comes from the blocks around the stage: the bootstrapped switch, the comparators' strobe kick and the phase generator's timing. The power rose from 33.1 uW in the CI run of e53ffd6. A run at tt with the test gate of that commit read 30.5 uW and one with the new test gate but without its two hold capacitors 30.8 uW, so the hold capacitors, which float on their open ground switches in conversion, account for about 6.5 uW. The cause is not found, and it stands in `signoff/pending`.
+The stage gain of zcstage alone is about a fifth of the core's stage bench figure at the same corner without mismatch (0.119% at tt in the CI run of e53ffd6), so most of the core's figure comes from the blocks around the stage: the bootstrapped switch, the comparators' strobe kick and the phase generator's timing. The power rose from 33.1 uW in the CI run of e53ffd6, and the power bench's figure is not a clean measurement. Its gate-level controller does not keep 20-cycle frames at transistor level: in a rerun of the CI run's power deck at tt with BIAS_EN, RUNA, TRACK and DRDY saved, frames started at 5, 25, 33 and 53 us at reltol 1e-4, and the controller alone in ngspice restarted its frames after 12 and 19 cycles at reltol 1e-3, the deck's own setting, but kept 20 cycles at 1e-4. Reruns at reltol 1e-3 with the test gate of e53ffd6 and with the new test gate less its hold capacitors read 30.5 and 30.8 uW, and at 1e-4 the old and the new test gate read 37.25 and 37.31 uW, so the spread comes from the frame sequence and not from the test gate. The controller's RTL through d_cosim keeps its frames in every other bench. This stands in `signoff/pending`.
 
 The drawn stage first read its gain 0.5 to 0.8% low. The cause was the top-plate switch opening late on the drawn wiring of its two minimum SAMPE inverters, which are now three times minimum (see the design failures). On the schematic stage the earlier benches gave codes within 0.5 LSB at ff_hot with the step limit at 2 ns and at 1 ns, a firing time of 355.1 ns with 17.8 mV of overshoot at ss_cold, and a stage gain error of 0.125% at tt without mismatch.
 
