@@ -75,7 +75,7 @@ The plan was reviewed before design work began by readers who had no part in it 
    * - S2
      - A search over 50 mV either side of the design residue rejects a good die with 45 mV of overshoot and a comparator offset of +30 mV.
      - medium
-     - The first search covers 200 mV either side of the design residue. The first swapped search covers 100 mV either side of the first direct null, which holds twice a comparator offset of 45 mV. Every later search is centred on the null that the earlier ones predict and falls back to the full bracket when its null is not inside. Every search ends within 195 uV.
+     - The first search covers 200 mV either side of the design residue. The first swapped search covers 100 mV either side of the first direct null, which holds twice a comparator offset of 45 mV. Every later search is centred on the null that the earlier ones predict and falls back to the full bracket when its null is not inside. Every search now ends within 24.4 uV (E3).
      - testmode bench; the bracket cases in ``tests/test_testmode_bench.py`` with 45 mV of overshoot and 45 mV of comparator offset
    * - S3
      - With the detector's noise at the residue near 240 uV rms, a single bisection ends near a random decision, so one null carries an error of that order and the gain misses 0.1% on many good dies.
