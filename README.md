@@ -18,7 +18,7 @@ and the drawn stage's
 
     SIGNOFF PASS zcstage: 5 passed; not applicable: lock, lef, rebuilt, goals
 
-The clone had no locked files beside it, so the lock check had nothing to compare there. Only SIGNOFF PASS is signed off. `signoff/pending` still lists the open items that no locked row judges: the detector noise against its budget, CI time on two cores, the hand floorplan and the power of the test gate's hold capacitors. `doc/datasheet.rst` gives the same figures as a datasheet.
+The clone had no locked files beside it, so the lock check had nothing to compare there. Only SIGNOFF PASS is signed off. `signoff/pending` still lists the open items that no locked row judges: the detector noise against its budget, CI time on two cores, the hand floorplan and the power bench's uneven frames. `doc/datasheet.rst` gives the same figures as a datasheet.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -44,7 +44,7 @@ The clone had no locked files beside it, so the lock check had nothing to compar
 
 Leaving test mode (`make exit` at tt on commit 924bde0, extracted stage, before the test gate's hold capacitors), the frames that started as HALT fell left DOUT at the code before them, and the next reported codes were 1297 at 0.87 V after VTEST at 0 V and 1461 at 0.95 V after VTEST at VDD, with the trim code at 334, within 0.375 LSB of ideal.
 
-The flow's slow corner is the worse of ss_n40C_1v60 and ss_100C_1v60, and its fast corner the worse of ff_n40C_1v95 and ff_100C_1v95, because the kit has no 1.98 V Liberty. Hold binds at both. The parameters are the flow's SPEF from its single nominal RC set.
+The flow's slow corner is the worse of ss_n40C_1v60 and ss_100C_1v60, and its fast corner the worse of ff_n40C_1v95 and ff_100C_1v95, because the kit has no 1.98 V Liberty. Hold binds at both. The parasitics are the flow's SPEF from its single nominal RC set.
 
 The stage gain of zcstage alone is about a fifth of the core's stage bench figure at the same corner without mismatch (0.119% at tt in the CI run of e53ffd6), so most of the core's figure comes from the blocks around the stage: the bootstrapped switch, the comparators' strobe kick and the phase generator's timing. The power rose from 33.1 uW in the CI run of e53ffd6, and the power bench's figure is not a clean measurement. Its gate-level controller does not keep 20-cycle frames at transistor level: in a rerun of the CI run's power deck at tt with BIAS_EN, RUNA, TRACK and DRDY saved, frames started at 5, 25, 33 and 53 us at reltol 1e-4, and the controller alone in ngspice restarted its frames after 12 and 19 cycles at reltol 1e-3, the deck's own setting, but kept 20 cycles at 1e-4. Reruns at reltol 1e-3 with the test gate of e53ffd6 and with the new test gate less its hold capacitors read 30.5 and 30.8 uW, and at 1e-4 the old and the new test gate read 37.25 and 37.31 uW, so the spread comes from the frame sequence and not from the test gate. The controller's RTL through d_cosim keeps its frames in every other bench. This stands in `signoff/pending`.
 
