@@ -2,8 +2,9 @@ unazca power: whole converter with the gate-level controller, two frames after t
 
 .include ../spice/unazca_core.spice
 
-* an average current needs no finer tolerance, and the gate-level controller triples the circuit
-.options reltol=1e-3
+* the gate-level controller's transistor flip-flops restarted frames after 8 to 19 cycles at reltol 1e-3
+* and 1e-4, which averaged frames of uneven length; at 1e-5 every frame takes its 20 cycles
+.options reltol=1e-5
 
 vdd vdd 0 pwl(0 0 1u {vdd})
 vrefp refp_src 0 pwl(0 0 1u 1.3)

@@ -106,15 +106,15 @@ The power bench runs the whole converter with the controller as its gate-level n
    * - source
      - power at tt, 50 kS/s
    * - VDD: the analog core, the phase generator and the controller
-     - 36.77 uW
+     - 30.45 uW
    * - references VREFP, VCM, VREFN
-     - 0.52 uW
+     - 0.55 uW
    * - clock pin
      - 0.02 uW
    * - total (at most 40 uW)
-     - 37.31 uW
+     - 31.02 uW
 
-These figures come from the power bench in the CI run of commit c5e2c6f, with the stage extracted and the other blocks from their schematics. The gate-level controller in this bench does not keep 20-cycle frames at transistor level (see ``power_frames`` in ``signoff/pending``), so these figures average over frames of uneven length and are not a clean measurement. The bench does not split VDD between blocks, because they share the supply pin. The detectors and ramps draw only in cycles 0 to 5 of each frame.
+These figures come from the CI run's power deck of commit c5e2c6f, rerun by hand at reltol 1e-5, with the stage extracted and the other blocks from their schematics. At the deck's earlier reltol of 1e-3 the gate-level controller's transistor flip-flops restarted frames early, and the CI run read 37.31 uW over frames of uneven length. The bench does not split VDD between blocks, because they share the supply pin. The detectors and ramps draw only in cycles 0 to 5 of each frame.
 
 Trim
 ----

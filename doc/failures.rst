@@ -208,7 +208,7 @@ Simulation time at phase edges
    A first whole-converter run at tt took 29 CPU minutes for seven frames against a plan of about 10. Each phase edge cost about 700 time points in the first 40 ns, because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges, while a ramp cost only a few points. The KLU solver and a 50 ns step limit bring the run to 24 minutes. The rest of the gap is still open and is described in the README.
 
 Uneven frames of the gate-level controller
-   The power bench read 37.3 uW at tt where the CI run of e53ffd6 had read 33.1 uW, and near-equal circuits read 21.2 to 37.3 uW in reruns. Saving the mode outputs showed why: with the gate-level controller at transistor level the frames started at 5, 25, 33 and 53 us at reltol 1e-4 instead of every 20 us, and the controller alone restarted its frames after 12 and 19 cycles at the bench's reltol 1e-3 while it kept 20 cycles at 1e-4. A reading over two frames then depends on where the restarts fall. The controller's RTL keeps its frames in every bench that runs it through d_cosim. The cause in the gate-level netlist is not found, and this is open.
+   At its reltol of 1e-3 the power bench read 37.3 uW at tt where the CI run of e53ffd6 had read 33.1 uW, and near-equal circuits read 21.2 to 37.3 uW in reruns. Saving the mode outputs showed why: with the gate-level controller at transistor level the frames started at 5, 25, 33 and 53 us at reltol 1e-4 instead of every 20 us, and the controller alone restarted its frames after 12 and 19 cycles at the bench's reltol 1e-3 while it kept 20 cycles at 1e-4. A reading over two frames then depends on where the restarts fall. At reltol 1e-5 every frame took its 20 cycles and the deck read 31.0 uW, so the power deck now runs at 1e-5. The controller's RTL keeps its frames in every bench that runs it through d_cosim.
 
 Test comparator offset moves with level
    The first level bench reported the comparator's offset moving 4.6 mV between 0.7 V and 0.9 V. That bench drove eight comparators from two shared 1 kOhm sources and swept only upward, so most of the figure was its own. On the rebuilt bench, on the real test path with the CMPIN capacitor, the null moves 0.65 to 1.57 mV over three mismatch draws, which the tester still reads as gain. Swap gates now let the tester take each null with the comparator's inputs both ways (see below).

@@ -18,7 +18,7 @@ and the drawn stage's
 
     SIGNOFF PASS zcstage: 5 passed; not applicable: lock, lef, rebuilt, goals
 
-The clone had no locked files beside it, so the lock check had nothing to compare there. Only SIGNOFF PASS is signed off. `signoff/pending` still lists the open items that no locked row judges: the detector noise against its budget, CI time on two cores, the hand floorplan and the power bench's uneven frames. `doc/datasheet.rst` gives the same figures as a datasheet.
+The clone had no locked files beside it, so the lock check had nothing to compare there. Only SIGNOFF PASS is signed off. `signoff/pending` still lists the open items that no locked row judges: the detector noise against its budget, CI time on two cores, and the hand floorplan. `doc/datasheet.rst` gives the same figures as a datasheet.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -33,7 +33,7 @@ The clone had no locked files beside it, so the lock check had nothing to compar
 | testmode gain | 0.1% | 0.0031% | 0.0011% | 0.0025% | extracted stage, testmode |
 | testmode offset | 2 mV | 0.049 mV | 0.020 mV | 0.005 mV | extracted stage, testmode |
 | test comparator's level shift, 3 seeds, worst of three forced decisions | 0.2 mV | 0.007, 0.008 and 0.059 mV | | | strongarm_levels |
-| power at 50 kS/s | 40 uW at tt | 37.3 uW | | | extracted stage, power with the gate-level controller |
+| power at 50 kS/s | 40 uW at tt | 31.0 uW at reltol 1e-5 (37.3 uW in the CI run, at reltol 1e-3 over uneven frames) | | | extracted stage, power with the gate-level controller; the CI run's deck rerun by hand at 1e-5 |
 | model SNDR, 1013 Hz full-scale sine | 54 dB | 57.93 dB, below the 58 dB stretch | 60.07 dB | 55.94 dB, below the 58 dB stretch | model, model bench |
 | model against transistors before trim, five DC inputs | 1 LSB | 0.625 LSB | 0 LSB | 0.625 LSB | model and extracted stage, model bench |
 | controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus, logic |
@@ -46,7 +46,7 @@ Leaving test mode (`make exit` at tt on commit 924bde0, extracted stage, before 
 
 The flow's slow corner is the worse of ss_n40C_1v60 and ss_100C_1v60, and its fast corner the worse of ff_n40C_1v95 and ff_100C_1v95, because the kit has no 1.98 V Liberty. Hold binds at both. The parasitics are the flow's SPEF from its single nominal RC set.
 
-The stage gain of zcstage alone is about a fifth of the core's stage bench figure at the same corner without mismatch (0.119% at tt in the CI run of e53ffd6), so most of the core's figure comes from the blocks around the stage: the bootstrapped switch, the comparators' strobe kick and the phase generator's timing. The power rose from 33.1 uW in the CI run of e53ffd6, and the power bench's figure is not a clean measurement. Its gate-level controller does not keep 20-cycle frames at transistor level: in a rerun of the CI run's power deck at tt with BIAS_EN, RUNA, TRACK and DRDY saved, frames started at 5, 25, 33 and 53 us at reltol 1e-4, and the controller alone in ngspice restarted its frames after 12 and 19 cycles at reltol 1e-3, the deck's own setting, but kept 20 cycles at 1e-4. Reruns at reltol 1e-3 with the test gate of e53ffd6 and with the new test gate less its hold capacitors read 30.5 and 30.8 uW, and at 1e-4 the old and the new test gate read 37.25 and 37.31 uW, so the spread comes from the frame sequence and not from the test gate. The controller's RTL through d_cosim keeps its frames in every other bench. This stands in `signoff/pending`.
+The stage gain of zcstage alone is about a fifth of the core's stage bench figure at the same corner without mismatch (0.119% at tt in the CI run of e53ffd6), so most of the core's figure comes from the blocks around the stage: the bootstrapped switch, the comparators' strobe kick and the phase generator's timing. The power bench's figure in the CI run, 37.3 uW against 33.1 uW in that of e53ffd6, was not a clean measurement. Its gate-level controller did not keep 20-cycle frames at transistor level at the deck's reltol of 1e-3: in reruns of the CI run's power deck at tt with BIAS_EN, RUNA, TRACK and DRDY saved, frames started at 5, 25, 33 and 53 us at reltol 1e-4, the controller alone restarted its frames after 12 and 19 cycles at 1e-3, and near-equal circuits read 21.2 to 37.3 uW at 1e-3. At reltol 1e-5 every frame took its 20 cycles, DRDY came at 31 and 51 us, and the deck read 31.0 uW (30.45 uW from VDD, 0.55 uW from the references, 0.02 uW at the clock pin) in 1244 s. The power deck now runs at reltol 1e-5, a change made after the CI run above. Its 1e-5 figure was not seen again at reltol 1e-6 or at half the step limit, which stands in `signoff/pending`.
 
 The drawn stage first read its gain 0.5 to 0.8% low. The cause was the top-plate switch opening late on the drawn wiring of its two minimum SAMPE inverters, which are now three times minimum (see the design failures). On the schematic stage the earlier benches gave codes within 0.5 LSB at ff_hot with the step limit at 2 ns and at 1 ns, a firing time of 355.1 ns with 17.8 mV of overshoot at ss_cold, and a stage gain error of 0.125% at tt without mismatch.
 
@@ -187,7 +187,7 @@ CPU time of one run, one thread each, from the analysis time in the run logs of 
 | model, with its five conversions | 136 us, 14.5 us and short runs | 11.2 (tt), 12.1 (ss_cold), 10.7 (ff_hot) | 3 | 34.0 | 20 |
 | residue | 33 us | 2.8 (tt), 3.2 (ss_cold), 2.8 (ff_hot) | 3 | 8.7 | 3 |
 | timing | 17 us | 0.6 (ss_cold) | 1 | 0.6 | 1 |
-| power | 65 us | 4.3 (tt) | 1 | 4.3 | 10 |
+| power | 65 us | 4.3 (tt) at reltol 1e-3; 20.7 alone at 1e-5, as the deck now runs | 1 | 4.3 | 10 |
 | strongarm_levels, per sample | | 3.1 | 3 | 9.3 | |
 | flow | | 1.2, OpenROAD and OpenSTA | 1 | 1.2 | |
 | logic | | seconds, Icarus | 1 | 0 | |
