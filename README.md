@@ -18,7 +18,7 @@ and the drawn stage's
 
     SIGNOFF PASS zcstage: 5 passed; not applicable: lock, lef, rebuilt, goals
 
-The clone had no locked files beside it, so the lock check had nothing to compare there. Only SIGNOFF PASS is signed off. `signoff/pending` still lists the open items that no locked row judges: the detector noise against its budget, CI time on two cores, and the hand floorplan. `doc/datasheet.rst` gives the same figures as a datasheet.
+The clone had no locked files beside it, so the lock check had nothing to compare there. Only SIGNOFF PASS is signed off. `signoff/pending` still lists the open items that no locked row judges: the detector noise against its budget, CI time on two cores, the hand floorplan and the power deck's convergence at its new tolerance. `doc/datasheet.rst` gives the same figures as a datasheet.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
