@@ -171,6 +171,7 @@ Every figure that this revision changed was run again at half the step limit and
 | testmode | tt | 0.0031% of gain error, 0.049 mV of offset error (2 ns, reltol 1e-4) | 0.0028% and 0.005 mV at 1 ns | 0.0075% and 0.021 mV at 1e-5 (3490 s) |
 | strongarm_levels | tt, 3 seeds | 0.007, 0.008 and 0.059 mV | 0.014, 0.010 and 0.049 mV | |
 | model | tt | 57.923 dB and 0.625 LSB | 57.917 dB and 0.625 LSB (`MODEL_STEP_SCALE=0.5`) | 57.880 dB and 0.625 LSB, the converter at 1e-5 and the stage deck at 1e-6 |
+| power | tt | 31.02 uW at reltol 1e-5 and a 50 ns limit, the deck as it now runs (1244 s; 37.31 uW at the CI run's 1e-3) | 31.02 uW at 25 ns (1324 s) | not run at 1e-6 |
 
 The first rows at sign-off settings are the working session's runs, within 0.005% of gain and 0.3 ns of the CI run's. The gains of the stage benches resolve to about 0.01 to 0.02%, and the six gains of sample 1 agree with the old deck's at 1.25 ns within 1e-5. The convert bench at ss_cold and ff_hot, the stage bench with mismatch at ss_cold and ff_hot, the testmode bench at ss_cold and ff_hot at a tighter reltol, and the level bench at a tighter reltol were not run.
 
