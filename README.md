@@ -18,7 +18,7 @@ and the drawn stage's
 
     SIGNOFF PASS zcstage: 5 passed; not applicable: lock, lef, rebuilt, goals
 
-The clone had no locked files beside it, so the lock check had nothing to compare there. Only SIGNOFF PASS is signed off. `signoff/pending` still lists the open items that no locked row judges: the detector noise against its budget, CI time on two cores, the hand floorplan and the power deck's convergence at its new tolerance. `doc/datasheet.rst` gives the same figures as a datasheet.
+The clone had no locked files beside it, so the lock check had nothing to compare there. Only SIGNOFF PASS is signed off. `signoff/pending` still lists the open items that no locked row judges: the detector noise against its budget, CI time on two cores and the hand floorplan. `doc/datasheet.rst` gives the same figures as a datasheet.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ Leaving test mode (`make exit` at tt on commit 924bde0, extracted stage, before 
 
 The flow's slow corner is the worse of ss_n40C_1v60 and ss_100C_1v60, and its fast corner the worse of ff_n40C_1v95 and ff_100C_1v95, because the kit has no 1.98 V Liberty. Hold binds at both. The parasitics are the flow's SPEF from its single nominal RC set.
 
-The stage gain of zcstage alone is about a fifth of the core's stage bench figure at the same corner without mismatch (0.119% at tt in the CI run of e53ffd6), so most of the core's figure comes from the blocks around the stage: the bootstrapped switch, the comparators' strobe kick and the phase generator's timing. The power bench's figure in the CI run, 37.3 uW against 33.1 uW in that of e53ffd6, was not a clean measurement. Its gate-level controller did not keep 20-cycle frames at transistor level at the deck's reltol of 1e-3: in reruns of the CI run's power deck at tt with BIAS_EN, RUNA, TRACK and DRDY saved, frames started at 5, 25, 33 and 53 us at reltol 1e-4, the controller alone restarted its frames after 12 and 19 cycles at 1e-3, and near-equal circuits read 21.2 to 37.3 uW at 1e-3. At reltol 1e-5 every frame took its 20 cycles, DRDY came at 31 and 51 us, and the deck read 31.0 uW (30.45 uW from VDD, 0.55 uW from the references, 0.02 uW at the clock pin) in 1244 s. The power deck now runs at reltol 1e-5, a change made after the CI run above. At half its 50 ns step limit the frames kept their 20 cycles and the deck read 31.02 uW again (1324 s). The 1e-5 figure was not seen at reltol 1e-6, which stands in `signoff/pending`.
+The stage gain of zcstage alone is about a fifth of the core's stage bench figure at the same corner without mismatch (0.119% at tt in the CI run of e53ffd6), so most of the core's figure comes from the blocks around the stage: the bootstrapped switch, the comparators' strobe kick and the phase generator's timing. The power bench's figure in the CI run, 37.3 uW against 33.1 uW in that of e53ffd6, was not a clean measurement. Its gate-level controller did not keep 20-cycle frames at transistor level at the deck's reltol of 1e-3: in reruns of the CI run's power deck at tt with BIAS_EN, RUNA, TRACK and DRDY saved, frames started at 5, 25, 33 and 53 us at reltol 1e-4, the controller alone restarted its frames after 12 and 19 cycles at 1e-3, and near-equal circuits read 21.2 to 37.3 uW at 1e-3. At reltol 1e-5 every frame took its 20 cycles, DRDY came at 31 and 51 us, and the deck read 31.0 uW (30.45 uW from VDD, 0.55 uW from the references, 0.02 uW at the clock pin) in 1244 s. The power deck now runs at reltol 1e-5, a change made after the CI run above. At half its 50 ns step limit the frames kept their 20 cycles and the deck read 31.02 uW again (1324 s). At reltol 1e-6 the frames were the same and the deck read 31.00 uW (2653 s).
 
 The drawn stage first read its gain 0.5 to 0.8% low. The cause was the top-plate switch opening late on the drawn wiring of its two minimum SAMPE inverters, which are now three times minimum (see the design failures). On the schematic stage the earlier benches gave codes within 0.5 LSB at ff_hot with the step limit at 2 ns and at 1 ns, a firing time of 355.1 ns with 17.8 mV of overshoot at ss_cold, and a stage gain error of 0.125% at tt without mismatch.
 
@@ -171,7 +171,7 @@ Every figure that this revision changed was run again at half the step limit and
 | testmode | tt | 0.0031% of gain error, 0.049 mV of offset error (2 ns, reltol 1e-4) | 0.0028% and 0.005 mV at 1 ns | 0.0075% and 0.021 mV at 1e-5 (3490 s) |
 | strongarm_levels | tt, 3 seeds | 0.007, 0.008 and 0.059 mV | 0.014, 0.010 and 0.049 mV | |
 | model | tt | 57.923 dB and 0.625 LSB | 57.917 dB and 0.625 LSB (`MODEL_STEP_SCALE=0.5`) | 57.880 dB and 0.625 LSB, the converter at 1e-5 and the stage deck at 1e-6 |
-| power | tt | 31.02 uW at reltol 1e-5 and a 50 ns limit, the deck as it now runs (1244 s; 37.31 uW at the CI run's 1e-3) | 31.02 uW at 25 ns (1324 s) | not run at 1e-6 |
+| power | tt | 31.02 uW at reltol 1e-5 and a 50 ns limit, the deck as it now runs (1244 s; 37.31 uW at the CI run's 1e-3) | 31.02 uW at 25 ns (1324 s) | 31.00 uW at 1e-6 (2653 s) |
 
 The first rows at sign-off settings are the working session's runs, within 0.005% of gain and 0.3 ns of the CI run's. The gains of the stage benches resolve to about 0.01 to 0.02%, and the six gains of sample 1 agree with the old deck's at 1.25 ns within 1e-5. The convert bench at ss_cold and ff_hot, the stage bench with mismatch at ss_cold and ff_hot, the testmode bench at ss_cold and ff_hot at a tighter reltol, and the level bench at a tighter reltol were not run.
 
