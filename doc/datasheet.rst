@@ -79,7 +79,7 @@ Operating conditions
      - 1 kOhm
      -
 
-The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Skewed process corners are outside the conditions that the sign-off and ``make crossings`` cover. At sf, 1.62 V and -40 C the converter fails, because stage A's detector can fire as its ramp starts.
 
 Conversion
 ----------
@@ -126,7 +126,7 @@ The overshoot drifts with temperature. On the extracted stage at tt (``make cros
 Test mode
 ---------
 
-Production test measures stage A's gain and offset through stage B's upper comparator. With HALT high every frame is one clock cycle. Stage A samples VIN and amplifies with d1 forced by FORCE (00 free, 01 for -1, 10 for 0, 11 for +1), stage B samples that residue, and its upper comparator compares it with VTEST in place of the upper ladder tap. TDEC gives the decision at the next rising edge, high when the residue lies above VTEST. FORCE = 11 at the edge that enters test mode swaps the comparator's inputs until HALT falls, and TDEC keeps its sense in both orders. In test mode both comparator inputs are held on equal capacitors of about 250 fF that are released about 0.5 ns before the strobe, so the strobe kick lands on both alike. The frame that starts as HALT falls gives no DRDY.
+Production test measures stage A's gain and offset as loaded in test mode, through stage B's upper comparator. Both lie below the gain and offset with which the stage converts, because in test mode stage A's output also carries the test path. With HALT high every frame is one clock cycle. Stage A samples VIN and amplifies with d1 forced by FORCE (00 free, 01 for -1, 10 for 0, 11 for +1), stage B samples that residue, and its upper comparator compares it with VTEST in place of the upper ladder tap. TDEC gives the decision at the next rising edge, high when the residue lies above VTEST. FORCE = 11 at the edge that enters test mode swaps the comparator's inputs until HALT falls, and TDEC keeps its sense in both orders. In test mode both comparator inputs are held on equal capacitors of about 250 fF that are released about 0.5 ns before the strobe, so the strobe kick lands on both alike. The frame that starts as HALT falls gives no DRDY.
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +138,7 @@ Production test measures stage A's gain and offset through stage B's upper compa
    * - 2
      - re-enter test mode in the swapped order and find the same six nulls
    * - 3
-     - fit residue = VCM + G (VIN - VCM) - d D + O to the mean of the two nulls at each input, which gives gain G, step D and offset O without the comparator's offset
+     - fit residue = VCM + G (VIN - VCM) - d D + O to the mean of the two nulls at each input, which gives gain G, step D and offset O without the comparator's offset. G and O are stage A's gain and offset as loaded in test mode.
    * - 4
      - take half the difference of the two nulls as the comparator's offset
 

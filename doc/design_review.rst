@@ -172,3 +172,8 @@ The converter with its stage drawn was read once more, from the specification, t
      - medium
      - The model now takes the factor from an ac deck at each corner (2.125 at tt on the drawn stage) and applies it to the detector noise, which stays a .noise estimate. The noise itself is open (``noise_estimate`` in ``signoff/pending``) and goes with the next revision's detector.
      - model bench at every corner (``feedback_a``, ``feedback_b``, ``noise_estimate_uv``, ``sndr``)
+   * - E7
+     - Neither document said that at sf, 1.62 V, -40 C stage A's detector fires as its ramp starts, or that test mode's G and O lie below the converting stage's.
+     - low
+     - Both documents now say so.
+     - README and datasheet

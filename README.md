@@ -42,6 +42,8 @@ The clone had no locked files beside it, so the lock check had nothing to compar
 | zcstage alone: DRC, LVS | zero errors, match | clean, match | | | layout, `signoff/zcstage.toml` |
 | planted faults | caught | ramp_cascode and correction_weight in `signoff/unazca.toml`, feedback_cap and mim_unit in `signoff/zcstage.toml` | | | sign-off fault checks |
 
+The columns are the sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Skewed process corners are outside the conditions that the sign-off and `make crossings` cover. At sf, 1.62 V and -40 C the converter fails in hand runs outside CI, because stage A's detector can fire as its ramp starts. There stage B begins to sample OUTA only after stage A's preset has ended, since slow nfets with fast pfets bring the phase generator's falling-edge and rising-edge chains together, and B's held charge lifts the summing node above VCM before the ramp starts.
+
 Leaving test mode (`make exit` at tt on commit 924bde0, extracted stage, before the test gate's hold capacitors), the frames that started as HALT fell left DOUT at the code before them, and the next reported codes were 1297 at 0.87 V after VTEST at 0 V and 1461 at 0.95 V after VTEST at VDD, with the trim code at 334, within 0.375 LSB of ideal.
 
 The flow's slow corner is the worse of ss_n40C_1v60 and ss_100C_1v60, and its fast corner the worse of ff_n40C_1v95 and ff_100C_1v95, because the kit has no 1.98 V Liberty. Hold binds at both. The parasitics are the flow's SPEF from its single nominal RC set.
@@ -82,7 +84,7 @@ so the code step is 1.0 V/2048 = 0.488 mV. Every residue carries the same positi
 
 ## Test mode
 
-Production test measures stage A's gain and offset through stage B's upper comparator. While HALT is high every frame is one clock cycle: stage A samples VIN while CLK is low and amplifies with d1 forced by FORCE while CLK is high, and stage B samples that residue and strobes its upper comparator at the falling edge. The test gate then puts VTEST (CMPIN, held on about 250 fF) in place of the THI tap, and stage B's lower comparator is not strobed. In test mode the gate also holds both comparator inputs on equal MIM capacitors of about 250 fF, behind equal small gates that open as STROBE_B rises, and strobes the comparator one delay cell later (0.53 ns at tt). The strobe kick then lands on two equal held capacitors, whatever network stands behind INB for the forced decision. TDEC shows the decision at the next rising edge, high when the residue lies above VTEST.
+Production test measures stage A's gain and offset as loaded in test mode, through stage B's upper comparator. In test mode stage A's output also carries the test path as it ramps, so both lie below the gain and offset with which the stage converts. While HALT is high every frame is one clock cycle: stage A samples VIN while CLK is low and amplifies with d1 forced by FORCE while CLK is high, and stage B samples that residue and strobes its upper comparator at the falling edge. The test gate then puts VTEST (CMPIN, held on about 250 fF) in place of the THI tap, and stage B's lower comparator is not strobed. In test mode the gate also holds both comparator inputs on equal MIM capacitors of about 250 fF, behind equal small gates that open as STROBE_B rises, and strobes the comparator one delay cell later (0.53 ns at tt). The strobe kick then lands on two equal held capacitors, whatever network stands behind INB for the forced decision. TDEC shows the decision at the next rising edge, high when the residue lies above VTEST.
 
 The comparator's inputs can be swapped. FORCE = 11 at the rising edge that enters test mode connects VTEST to the comparator's positive input and the residue to its negative one, and any other FORCE code keeps the direct order. The order holds until HALT falls, so to change it the tester drops HALT for one cycle and raises it again with FORCE at 11, then sets FORCE to the decision that it wants. TDEC keeps its sense in both orders because the controller inverts HIB while the inputs are swapped.
 
@@ -90,7 +92,7 @@ The comparator's inputs can be swapped. FORCE = 11 at the rising edge that enter
 |---|---|
 | 1 | enter test mode in the direct order and, for each forced decision, find the null of VTEST at two inputs (0.50 and 0.60 V for d = -1, 0.75 and 0.85 V for 0, 1.00 and 1.10 V for +1), which put the residue near 0.72 and 0.92 V |
 | 2 | re-enter test mode in the swapped order and find the same six nulls |
-| 3 | fit residue = VCM + G (VIN - VCM) - d D + O to the mean of the two nulls at each input, which gives gain G, step D and offset O without the comparator's offset |
+| 3 | fit residue = VCM + G (VIN - VCM) - d D + O to the mean of the two nulls at each input, which gives gain G, step D and offset O without the comparator's offset. G and O are stage A's gain and offset as loaded in test mode |
 | 4 | take half the difference of the two nulls (direct less swapped) as the comparator's offset |
 
 `unazca.tester.fit_swapped` does steps 3 and 4. The swap cancels the comparator's own offset, which with mismatch still moves by 0.9 to 2.7 mV between the two residue levels in one order alone. The testmode bench holds the procedure's gain against a fit of the residues probed at OUTA in the same run, and the procedure's offset against the direct offset plus the test path's offset, read at the d = 0 inputs as the null less the probed residue. A bisection needs one conversion for each halving, and every search ends within 24.4 uV (`unazca.tester.steps_for`). The first search spans 200 mV either side of the design residue in 14 steps, and later searches are centred on what the nulls found so far predict, 117 steps in all. Because a residue carries detector noise, a tester repeats the conversion at each of the last levels and takes the 50% point (`unazca.tester.null_from_decisions`).
