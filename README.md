@@ -198,6 +198,8 @@ CPU time of one run, one thread each, from the analysis time in the run logs of 
 
 The faults took 39 s after the converter's rows and 174 s in the stage's configuration. The runs' CPU time adds up to about 243 minutes, under the 300 that CI may spend but over the 200 at which two cores would end within CI's 120 minutes (about 122 minutes of CPU a core before any wait). Every bench meets its budget except testmode, at 27 to 31 against 20, and residue at ss_cold, at 3.2 against 3, so `ci_time` stays in `signoff/pending`. The runs cost less than in the CI run of e53ffd6 for three reasons: the step limits hold only where a detector is armed, the drawn stage is signed on its own short bench, and the Makefile no longer starts more simulations than there are cores, where before 8 to 11 runs shared 8 cores. In the stage bench the edges that start a measurement still cost most of the time points, about 1800 of the 2280 in each 1.2 us window, because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges, and reltol cannot change at a pause. The signoff command dispatches runs in the order of the specification's rows, so the three testmode runs started about 16 minutes in, after every stage and model run, and the last ended about 47 minutes in.
 
+The CI run of commit af30867, which changed only documents, ran on a machine where every run took 2.3 to 3.5 times as long (convert 33 to 36, stage 5 to 7, testmode 89 to 102, model 38 to 42 and power 47 CPU minutes). `make check` took 9279 s on 8 cores and the runs about 810 CPU minutes. Both configurations ended with `SIGNOFF PASS`, every worst figure was the one in the table under "Results", and the power deck read 31.02 uW at reltol 1e-5.
+
 ## Model
 
 `model/unazca_model.sv` is a real-number model of the analog core, written as plain modules with real variables. Each stage holds
