@@ -114,7 +114,7 @@ The power bench runs the whole converter with the controller as its gate-level n
    * - total (at most 40 uW)
      - 31.02 uW
 
-These figures come from the CI run's power deck of commit c5e2c6f, rerun by hand at reltol 1e-5, with the stage extracted and the other blocks from their schematics. At the deck's earlier reltol of 1e-3 the gate-level controller's transistor flip-flops restarted frames early, and the CI run read 37.31 uW over frames of uneven length. The bench does not split VDD between blocks, because they share the supply pin. The detectors and ramps draw only in cycles 0 to 5 of each frame.
+These figures come from the CI run's power deck of commit c5e2c6f, rerun by hand at reltol 1e-5, with the stage extracted and the other blocks from their schematics. The CI run of commit af30867, whose power deck runs at reltol 1e-5, gave the same four figures. At the deck's earlier reltol of 1e-3 the gate-level controller's transistor flip-flops restarted frames early, and the CI run read 37.31 uW over frames of uneven length. The bench does not split VDD between blocks, because they share the supply pin. The detectors and ramps draw only in cycles 0 to 5 of each frame.
 
 Trim
 ----

@@ -18,7 +18,7 @@ and the drawn stage's
 
     SIGNOFF PASS zcstage: 5 passed; not applicable: lock, lef, rebuilt, goals
 
-The clone had no locked files beside it, so the lock check had nothing to compare there. Only SIGNOFF PASS is signed off. `signoff/pending` still lists the open items that no locked row judges: the detector noise against its budget, CI time on two cores and the hand floorplan. `doc/datasheet.rst` gives the same figures as a datasheet.
+The clone had no locked files beside it, so the lock check had nothing to compare there. The CI run of commit af30867, which changed only documents, ended with the same two lines, and its worst figures were those in the table to the digits shown, except that its power deck, now at reltol 1e-5, read 31.02 uW. Only SIGNOFF PASS is signed off. `signoff/pending` still lists the open items that no locked row judges: the detector noise against its budget, CI time on two cores and the hand floorplan. `doc/datasheet.rst` gives the same figures as a datasheet.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -33,7 +33,7 @@ The clone had no locked files beside it, so the lock check had nothing to compar
 | testmode gain | 0.1% | 0.0031% | 0.0011% | 0.0025% | extracted stage, testmode |
 | testmode offset | 2 mV | 0.049 mV | 0.020 mV | 0.005 mV | extracted stage, testmode |
 | test comparator's level shift, 3 seeds, worst of three forced decisions | 0.2 mV | 0.007, 0.008 and 0.059 mV | | | strongarm_levels |
-| power at 50 kS/s | 40 uW at tt | 31.0 uW at reltol 1e-5 (37.3 uW in the CI run, at reltol 1e-3 over uneven frames) | | | extracted stage, power with the gate-level controller; the CI run's deck rerun by hand at 1e-5 |
+| power at 50 kS/s | 40 uW at tt | 31.02 uW at reltol 1e-5 (37.3 uW in the CI run of c5e2c6f, at reltol 1e-3 over uneven frames) | | | extracted stage, power with the gate-level controller; CI run of af30867 |
 | model SNDR, 1013 Hz full-scale sine | 54 dB | 57.93 dB, below the 58 dB stretch | 60.07 dB | 55.94 dB, below the 58 dB stretch | model, model bench |
 | model against transistors before trim, five DC inputs | 1 LSB | 0.625 LSB | 0 LSB | 0.625 LSB | model and extracted stage, model bench |
 | controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus, logic |
@@ -48,7 +48,7 @@ Leaving test mode (`make exit` at tt on commit 924bde0, extracted stage, before 
 
 The flow's slow corner is the worse of ss_n40C_1v60 and ss_100C_1v60, and its fast corner the worse of ff_n40C_1v95 and ff_100C_1v95, because the kit has no 1.98 V Liberty. Hold binds at both. The parasitics are the flow's SPEF from its single nominal RC set.
 
-The stage gain of zcstage alone is about a fifth of the core's stage bench figure at the same corner without mismatch (0.119% at tt in the CI run of e53ffd6), so most of the core's figure comes from the blocks around the stage: the bootstrapped switch, the comparators' strobe kick and the phase generator's timing. The power bench's figure in the CI run, 37.3 uW against 33.1 uW in that of e53ffd6, was not a clean measurement. Its gate-level controller did not keep 20-cycle frames at transistor level at the deck's reltol of 1e-3: in reruns of the CI run's power deck at tt with BIAS_EN, RUNA, TRACK and DRDY saved, frames started at 5, 25, 33 and 53 us at reltol 1e-4, the controller alone restarted its frames after 12 and 19 cycles at 1e-3, and near-equal circuits read 21.2 to 37.3 uW at 1e-3. At reltol 1e-5 every frame took its 20 cycles, DRDY came at 31 and 51 us, and the deck read 31.0 uW (30.45 uW from VDD, 0.55 uW from the references, 0.02 uW at the clock pin) in 1244 s. The power deck now runs at reltol 1e-5, a change made after the CI run above. At half its 50 ns step limit the frames kept their 20 cycles and the deck read 31.02 uW again (1324 s). At reltol 1e-6 the frames were the same and the deck read 31.00 uW (2653 s).
+The stage gain of zcstage alone is about a fifth of the core's stage bench figure at the same corner without mismatch (0.119% at tt in the CI run of e53ffd6), so most of the core's figure comes from the blocks around the stage: the bootstrapped switch, the comparators' strobe kick and the phase generator's timing. The power bench's figure in the CI run, 37.3 uW against 33.1 uW in that of e53ffd6, was not a clean measurement. Its gate-level controller did not keep 20-cycle frames at transistor level at the deck's reltol of 1e-3: in reruns of the CI run's power deck at tt with BIAS_EN, RUNA, TRACK and DRDY saved, frames started at 5, 25, 33 and 53 us at reltol 1e-4, the controller alone restarted its frames after 12 and 19 cycles at 1e-3, and near-equal circuits read 21.2 to 37.3 uW at 1e-3. At reltol 1e-5 every frame took its 20 cycles, DRDY came at 31 and 51 us, and the deck read 31.0 uW (30.45 uW from VDD, 0.55 uW from the references, 0.02 uW at the clock pin) in 1244 s. The power deck now runs at reltol 1e-5, and the CI run of af30867 read 31.02 uW with it. At half its 50 ns step limit the frames kept their 20 cycles and the deck read 31.02 uW again (1324 s). At reltol 1e-6 the frames were the same and the deck read 31.00 uW (2653 s).
 
 The drawn stage first read its gain 0.5 to 0.8% low. The cause was the top-plate switch opening late on the drawn wiring of its two minimum SAMPE inverters, which are now three times minimum (see the design failures). On the schematic stage the earlier benches gave codes within 0.5 LSB at ff_hot with the step limit at 2 ns and at 1 ns, a firing time of 355.1 ns with 17.8 mV of overshoot at ss_cold, and a stage gain error of 0.125% at tt without mismatch.
 
@@ -179,26 +179,24 @@ The first rows at sign-off settings are the working session's runs, within 0.005
 
 `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges that the sign-off corners leave out (ss at 1.62 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors), and the whole converter at tt from -40 to 85 C with a trim taken at 27 C. It writes `doc/crossings.rst`, a generated file, from `signoff/crossings.toml`.
 
-CPU time of one run, one thread each, from the analysis time in the run logs of the CI run of commit c5e2c6f, with seven converter runs and one stage run sharing the 8 cores and the runs named under "Results" beside them:
+CPU time of one run, one thread each, from the analysis time in the run logs of the CI run of commit af30867, with seven converter runs and one stage run sharing the 8 cores and nothing else beside them:
 
 | bench | simulated time | CPU minutes per run | runs | CPU minutes | budget per run |
 |---|---|---|---|---|---|
-| convert | 136 us | 12.9 (tt), 13.0 (ss_cold), 12.4 (ff_hot) | 3 | 38.2 | 15 |
-| stage, per sample | 27.5 us | 1.4 to 2.2 | 30 | 56.7 | 3 |
-| stage, drawn stage alone | 13 us | 1.0, 1.0 and 0.9 | 3 | 2.9 | 2 |
-| testmode | 117 bisection steps | 28.7 (tt), 30.7 (ss_cold), 27.2 (ff_hot) | 3 | 86.6 | 20 |
-| model, with its five conversions | 136 us, 14.5 us and short runs | 11.2 (tt), 12.1 (ss_cold), 10.7 (ff_hot) | 3 | 34.0 | 20 |
-| residue | 33 us | 2.8 (tt), 3.2 (ss_cold), 2.8 (ff_hot) | 3 | 8.7 | 3 |
-| timing | 17 us | 0.6 (ss_cold) | 1 | 0.6 | 1 |
-| power | 65 us | 4.3 (tt) at reltol 1e-3; 20.7 alone at 1e-5, as the deck now runs | 1 | 4.3 | 10 |
-| strongarm_levels, per sample | | 3.1 | 3 | 9.3 | |
-| flow | | 1.2, OpenROAD and OpenSTA | 1 | 1.2 | |
+| convert | 136 us | 33.2 (tt), 36.2 (ss_cold), 32.7 (ff_hot) | 3 | 102.0 | 15 |
+| stage, per sample | 27.5 us | 5.2 to 7.3 | 30 | 191.0 | 3 |
+| stage, drawn stage alone | 13 us | 3.9 (tt), 3.1 (ss_cold), 3.2 (ff_hot) | 3 | 10.2 | 2 |
+| testmode | 117 bisection steps | 99.1 (tt), 102.2 (ss_cold), 89.1 (ff_hot) | 3 | 290.4 | 20 |
+| model, with its five conversions | 136 us, 14.5 us and short runs | 38.2 (tt), 42.5 (ss_cold), 37.9 (ff_hot) | 3 | 118.5 | 20 |
+| residue | 33 us | 10.1 (tt), 11.8 (ss_cold), 9.9 (ff_hot) | 3 | 31.8 | 3 |
+| timing | 17 us | 2.3 (ss_cold) | 1 | 2.3 | 1 |
+| power | 65 us | 46.5 (tt) at reltol 1e-5 | 1 | 46.5 | 10 |
+| strongarm_levels, per sample | | 5.5 to 6.2 | 3 | 17.7 | |
+| flow | | 2.2, OpenROAD and OpenSTA | 1 | 2.2 | |
 | logic | | seconds, Icarus | 1 | 0 | |
-| total | | | | 242.5 | |
+| total | | | | 812.6 | |
 
-The faults took 39 s after the converter's rows and 174 s in the stage's configuration. The runs' CPU time adds up to about 243 minutes, under the 300 that CI may spend but over the 200 at which two cores would end within CI's 120 minutes (about 122 minutes of CPU a core before any wait). Every bench meets its budget except testmode, at 27 to 31 against 20, and residue at ss_cold, at 3.2 against 3, so `ci_time` stays in `signoff/pending`. The runs cost less than in the CI run of e53ffd6 for three reasons: the step limits hold only where a detector is armed, the drawn stage is signed on its own short bench, and the Makefile no longer starts more simulations than there are cores, where before 8 to 11 runs shared 8 cores. In the stage bench the edges that start a measurement still cost most of the time points, about 1800 of the 2280 in each 1.2 us window, because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges, and reltol cannot change at a pause. The signoff command dispatches runs in the order of the specification's rows, so the three testmode runs started about 16 minutes in, after every stage and model run, and the last ended about 47 minutes in.
-
-The CI run of commit af30867, which changed only documents, ran on a machine where every run took 2.3 to 3.5 times as long (convert 33 to 36, stage 5 to 7, testmode 89 to 102, model 38 to 42 and power 47 CPU minutes). `make check` took 9279 s on 8 cores and the runs about 810 CPU minutes. Both configurations ended with `SIGNOFF PASS`, every worst figure was the one in the table under "Results", and the power deck read 31.02 uW at reltol 1e-5.
+`make check` took 9279 s. The faults took 111 s after the converter's rows and 505 s in the stage's configuration. The runs' CPU time adds up to about 813 minutes, far over the 300 that CI may spend and the 200 at which two cores would end within CI's 120 minutes, and every bench misses its budget, so `ci_time` stays in `signoff/pending`. The machine of that run was slower: the same decks took 1.8 to 3.9 times as long per run as in the CI run of c5e2c6f, where the runs added up to about 243 CPU minutes, `make check` took 2871 s, and only testmode (27.2 to 30.7) and residue at ss_cold (3.2) missed their budgets. The testmode run at ss_cold took 102 of the 120 minutes that `signoff/unazca.toml` allows it. The step limits hold only where a detector is armed, the drawn stage is signed on its own short bench, and the Makefile starts no more simulations than there are cores. In the stage bench the edges that start a measurement still cost most of the time points, about 1800 of the 2280 in each 1.2 us window, because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges, and reltol cannot change at a pause. The signoff command dispatches runs in the order of the specification's rows, so the three testmode runs started about 50 minutes in, after every stage and model run, and the last ended about 153 minutes in.
 
 ## Model
 
