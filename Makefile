@@ -6,7 +6,6 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/unazca.toml
 
 CORES := $(shell nproc)
-CONVERTER_JOBS := $(shell echo $$(( $(CORES) > 1 ? $(CORES) - 1 : 1 )))
 
 .PHONY: convert setup netlists rtl layout check test signoff crossings model exit flow clean
 
@@ -43,10 +42,10 @@ build/rtl/unazca_ctrl.vvp: rtl/unazca_ctrl.sv
 test: setup rtl
 	python3 -m pytest -q tests
 
-# the drawn stage's short configuration runs on one core beside the converter's on the others
+# the drawn stage's short configuration ends early, so it shares the cores with the converter's
 signoff: setup netlists rtl layout
 	( signoff run signoff/zcstage.toml -j 1 > build/zcstage.signoff.log 2>&1; echo $$? > build/zcstage.signoff.status ) & \
-	signoff run $(CONFIG) -j $(CONVERTER_JOBS); converter=$$?; wait; \
+	signoff run $(CONFIG) -j $(CORES); converter=$$?; wait; \
 	cat build/zcstage.signoff.log; stage=$$(cat build/zcstage.signoff.status); \
 	test $$converter -eq 0 -a "$$stage" = 0
 

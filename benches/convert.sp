@@ -2,11 +2,14 @@ unazca convert: five dc inputs after a one-point trim, whole converter from powe
 
 .include ../spice/unazca.spice
 
-* the overshoot moved by 13 mV with the step limit at trtol 7 and was settled to 0.1 mV
-* at trtol 1, so trtol stays at 1 under d_cosim
-.param step_max = 2n
+* trtol 7 in place of the 1 that ngspice sets under d_cosim, which cost about 900 time points
+* at each phase edge. At 0.5 ns the residues of frames 1 and 2 lay within 0.05 LSB at the input
+* of those at trtol 1, and 0.25 ns agreed within 0.04 LSB. The overshoot needs this fine limit,
+* since at 1 ns the residues sat up to 0.13 LSB lower at the input and frame 6 read one code lower
+.param step_max = 0.5n
 .csparam step_limit = {step_max}
-.options xtrtol=1
+.csparam on_level = {vdd / 2}
+.options xtrtol=7
 
 * supplies and references ramp up from 0 v
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -48,30 +51,36 @@ xdut vin refp cm refn ibias clk rst_n halt force1 force0 vtest
 set num_threads=1
 save vdd dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy
 
-* the step limit holds from cycle 1 to the middle of cycle 5 of each frame, 100 ns either side of
-* the ramps, and elsewhere the truncation error alone sets the step. The transient pauses at each
-* window edge and resumes with nostepsizelimit changed; the pauses lie 0.37 ns off the grid of
-* source corners. delete all also clears the save list, but the running plot keeps its vectors.
+* the step limit holds only while a stage ramps, from the rise of its on signal to its fall at
+* the fire or at the end of the phase, and elsewhere the truncation error alone sets the step. The
+* transient pauses at each of those edges and resumes with nostepsizelimit changed. delete all also
+* clears the save list, but the running plot keeps its vectors.
 echo step limit $&step_limit
+save xdut.xcore.xa.on xdut.xcore.xb.on
 set nostepsizelimit
-let frame = 0
-let pause = 5.90037e-6
-stop when time > $&pause
+stop when v(xdut.xcore.xa.on) > $&on_level
+stop when v(xdut.xcore.xb.on) > $&on_level
 tran $&step_limit 136u
-while frame < 7
+let now = time[length(time) - 1]
+let before = -1
+
+* a resume that gains no time ends the loop
+while now < 135.9e-6 and now > before
+  let before = now
   delete all
+  if v(xdut.xcore.xa.on)[length(time) - 1] > on_level
+    stop when v(xdut.xcore.xa.on) < $&on_level
+  else
+    stop when v(xdut.xcore.xb.on) < $&on_level
+  end
   unset nostepsizelimit
-  let pause = 5.90037e-6 + frame * 20e-6 + 4.7e-6
-  stop when time > $&pause
   resume
   delete all
   set nostepsizelimit
-  let frame = frame + 1
-  if frame < 7
-    let pause = 5.90037e-6 + frame * 20e-6
-    stop when time > $&pause
-  end
+  stop when v(xdut.xcore.xa.on) > $&on_level
+  stop when v(xdut.xcore.xb.on) > $&on_level
   resume
+  let now = time[length(time) - 1]
 end
 unset nostepsizelimit
 let points = length(time)
@@ -91,16 +100,27 @@ let frame = 0
 while frame < 7
   let at = 15e-6 + frame * 20e-6
   let code = 0
+  let unread = 0
   let bit = 0
   while bit < 11
+    let level = -1
     meas tran level find v(dout$&bit) at=$&at
+    if level < 0
+      let unread = unread + 1
+    end
     if level > vth
       let code = code + 2^bit
     end
     let bit = bit + 1
   end
+
+  * a failed meas keeps its old value, so a frame with an unread bit is left out of the log
   let vin_now = vin_frame[frame]
-  echo "frame $&frame code $&code vin $&vin_now"
+  if unread = 0
+    echo "frame $&frame code $&code vin $&vin_now"
+  else
+    echo "frame $&frame: $&unread bits unread at $&at"
+  end
   let frame = frame + 1
 end
 .endc

@@ -1,4 +1,4 @@
-unazca power: whole converter with the gate-level controller, two frames after the first
+unazca power: whole converter with the gate-level controller, the frame after the first
 
 .include ../spice/unazca_core.spice
 
@@ -21,7 +21,8 @@ ibias ibias 0 1u
 ribias ibias 0 10meg
 cibias ibias 0 1p
 
-* frame k starts at 5 + 20 k us; power is taken over frames 1 and 2
+* frame k starts at 5 + 20 k us; power is taken over frame 1, since frame 2 read
+* within 0.06% of it
 vclk clk_src 0 pulse(0 {vdd} 2u 1n 1n 499n 1u)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 4.25u 0 4.251u {vdd})
@@ -39,14 +40,14 @@ xctrl clk rst_n 0 0 0 hia loa hib lob bias_en runa runb track frc fhi flo test s
 .control
 set num_threads=1
 save vdd i(vdd) refp_src i(vrefp) cm_src i(vcm) refn_src i(vrefn) clk_src i(vclk)
-tran 10n 65u 0 50n
+tran 10n 45u 0 50n
 rusage time
 let supply = -v(vdd) * i(vdd)
 let reference = -v(refp_src) * i(vrefp) - v(cm_src) * i(vcm) - v(refn_src) * i(vrefn)
 let clocking = -v(clk_src) * i(vclk)
-meas tran supply_w avg supply from=25u to=65u
-meas tran reference_w avg reference from=25u to=65u
-meas tran clock_w avg clocking from=25u to=65u
+meas tran supply_w avg supply from=25u to=45u
+meas tran reference_w avg reference from=25u to=45u
+meas tran clock_w avg clocking from=25u to=45u
 let supply_uw = supply_w * 1e6
 let reference_uw = reference_w * 1e6
 let clock_uw = clock_w * 1e6

@@ -13,6 +13,7 @@
 * the step limit holds only while a stage amplifies (see the control section)
 .param step_max = 2.5n
 .csparam step_limit = {step_max}
+.csparam supply = {vdd}
 
 vvdd vdd 0 {vdd}
 
@@ -84,29 +85,44 @@ rvin vin_drive vin 1k
 
 .control
 set num_threads=1
-save v(vdd) v(cm) v(hib) v(lob) v(xcore.ina) v(xcore.outa) v(xcore.inb) v(xcore.outb) v(xcore.xa.x) v(xcore.xb.x) v(xcore.ramp_a) v(xcore.ramp_b)
+save v(vdd) v(cm) v(hib) v(lob) v(xcore.xa.fire) v(xcore.xb.fire) v(xcore.ina) v(xcore.outa) v(xcore.inb) v(xcore.outb) v(xcore.xa.x) v(xcore.xb.x) v(xcore.ramp_a) v(xcore.ramp_b)
 
-* the step limit holds from 100 ns before a stage amplifies until 100 ns after, and elsewhere the
-* truncation error alone sets the step, since no detector is armed. The transient pauses at each
-* window edge and resumes with the nostepsizelimit flag changed, which every resume reads again
-* (without the flag the limit is the tran step). The pauses fall about 0.4 ns off the grid of source
-* corners, because limited steps that met a corner exactly stepped over its edge. delete all
-* also clears the save list, but the running plot keeps its vectors.
+* the step limit holds from 5 ns before each clock edge that starts an amplify phase until 20 ns
+* after its detector has fired, or 470 ns into the phase for a detector that has not, and elsewhere
+* the truncation error alone sets the step, since no detector is armed. The transient pauses at
+* each of these points and resumes with the nostepsizelimit flag changed, which every resume reads
+* again (without the flag the limit is the tran step). The timed pauses fall 0.37 ns off the grid
+* of source corners, because limited steps that met a corner exactly stepped over its edge.
+* delete all also clears the save list, but the running plot keeps its vectors.
 echo step limit $&step_limit
-unset nostepsizelimit
-stop when time > 1.60037e-6
+let half = supply / 2
+compose edges values 0.5 1 16.5 17 18.5 19 20.5 21 22.5 23 24.5 25 26.5 27
+let from = edges[0] * 1e-6 - 4.63e-9
+set nostepsizelimit
+stop when time > $&from
 tran $&step_limit 27500n
 let k = 0
-while k < 6
-  let from = (16.4 + 2 * k) * 1e-6 + 0.37e-9
-  let to = from + 1.2e-6
-  delete all
-  set nostepsizelimit
-  stop when time > $&from
-  resume
+while k < 14
+  let bound = edges[k] * 1e-6 + 470.37e-9
   delete all
   unset nostepsizelimit
+  if k = 2 * floor(k / 2)
+    stop when v(xcore.xa.fire) > $&half
+  else
+    stop when v(xcore.xb.fire) > $&half
+  end
+  stop when time > $&bound
+  resume
+  let to = time[length(time) - 1] + 20e-9
+  delete all
   stop when time > $&to
+  resume
+  delete all
+  set nostepsizelimit
+  if k < 13
+    let from = edges[k + 1] * 1e-6 - 4.63e-9
+    stop when time > $&from
+  end
   resume
   let k = k + 1
 end

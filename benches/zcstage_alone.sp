@@ -6,6 +6,7 @@ zcstage alone: gain of stages a and b in their loop, three forced decisions each
 .csparam tolerance = {rel_tol}
 .param step_max = 2.5n
 .csparam step_limit = {step_max}
+.csparam supply = {vdd}
 .options trtol=20
 
 * phasegen's edges stretch by about 1.5 at ss_cold and shrink to 0.77 at ff_hot against tt,
@@ -110,9 +111,46 @@ cw_outb outb 0 20f
 .control
 set num_threads=1
 option reltol=$&tolerance
-save v(ina) v(outa) v(inb) v(outb)
+save v(ina) v(outa) v(inb) v(outb) v(xa.fire) v(xb.fire)
 echo step limit $&step_limit reltol $&tolerance
-tran 1n 13u 0 $&step_limit
+
+* the step limit holds from 5 ns before each amplify phase until 20 ns after its detector has
+* fired, or 470 ns into the phase for a detector that has not, and elsewhere the truncation error
+* alone sets the step. The transient pauses at each of these points and resumes with the
+* nostepsizelimit flag changed, which every resume reads again (without the flag the limit is the
+* tran step). delete all also clears the save list, but the running plot keeps its vectors.
+let half = supply / 2
+compose edges start=1e-6 stop=12.6e-6 step=0.5e-6
+let from = edges[0] - 5e-9
+set nostepsizelimit
+stop when time > $&from
+tran $&step_limit 13u
+let k = 0
+while k < 24
+  let bound = edges[k] + 470e-9
+  delete all
+  unset nostepsizelimit
+  if k = 2 * floor(k / 2)
+    stop when v(xa.fire) > $&half
+  else
+    stop when v(xb.fire) > $&half
+  end
+  stop when time > $&bound
+  resume
+  let to = time[length(time) - 1] + 20e-9
+  delete all
+  stop when time > $&to
+  resume
+  delete all
+  set nostepsizelimit
+  if k < 23
+    let from = edges[k + 1] - 5e-9
+    stop when time > $&from
+  end
+  resume
+  let k = k + 1
+end
+delete all
 
 * frame f starts at ta + 2f us: a amplifies vin, b amplifies that residue while a samples it,
 * then a amplifies b's residue; a's loop samples only load b, since the gain of a loop sample

@@ -47,11 +47,13 @@ def pulses(times):
     return "pwl(" + " ".join(text) + ")"
 
 
-def stub_core(nodes, x_a, x_b, fire=None):
+def stub_core(nodes, x_a, x_b, fire=None, fire_b=None):
     """Stand-in for the core that plays known waveforms on the nodes that the decks measure."""
     lines = [".subckt stub_x_a vss", f"vx x vss {x_a}"]
     lines.append(f"vfire fire vss {fire}" if fire else "rfire fire vss 1k")
-    lines += [".ends", ".subckt stub_x_b vss", f"vx x vss {x_b}", ".ends"]
+    lines += [".ends", ".subckt stub_x_b vss", f"vx x vss {x_b}"]
+    lines.append(f"vfire fire vss {fire_b}" if fire_b else "rfire fire vss 1k")
+    lines += [".ends"]
     lines.append(f".subckt unazca_core {CORE_PORTS}")
     for port in CORE_PORTS.split()[:-1]:
         lines.append(f"rport_{port} {port} VSS 1e9")
@@ -76,7 +78,8 @@ def run(deck, core, tmp_path):
     return figures, result.stdout
 
 
-def stage_core(gain_a, gain_b, decisions_b=None, vx=None, drop_ramp_b=None, plan=STAGE_PLAN, first=STAGE_FIRST):
+def stage_core(gain_a, gain_b, decisions_b=None, vx=None, drop_ramp_b=None, plan=STAGE_PLAN, first=STAGE_FIRST,
+               fires=True):
     cycles = [first + 2 * k for k in range(len(plan))]
     ina, outa, outb, hib, lob, ramp_a, ramp_b, x_a, x_b = ([] for _ in range(9))
     for k, (cycle, (decision_a, vin, decision_b)) in enumerate(zip(cycles, plan)):
@@ -97,7 +100,9 @@ def stage_core(gain_a, gain_b, decisions_b=None, vx=None, drop_ramp_b=None, plan
     nodes = {"ina": held(ina), "outa": held(outa), "inb": held(outa),
              "outb": held(outb), "HIB": held(hib), "LOB": held(lob),
              "ramp_a": pulses(ramp_a), "ramp_b": pulses(ramp_b)}
-    return stub_core(nodes, held(x_a), held(x_b))
+    fire_a = pulses([t + 150e-9 for t in ramp_a]) if fires else None
+    fire_b = pulses([t + 150e-9 for t in ramp_b]) if fires else None
+    return stub_core(nodes, held(x_a), held(x_b), fire=fire_a, fire_b=fire_b)
 
 
 def ideal(value=2.0):
@@ -148,6 +153,13 @@ def test_stage_gain_known_answer_in_both_orders(stage, tmp_path):
     figures, log = run(BENCHES / "stage.sp", core, tmp_path)
     assert figures["gain_error_pct"] == pytest.approx(0.2, abs=1e-4), log
     assert figures["vx_start_mv"] == pytest.approx(150, abs=0.01)
+
+
+@needs_ngspice
+def test_stage_gain_without_detector_firing(tmp_path):
+    core = stage_core(ideal(), {-1: 2.0, 0: 2.0, 1: 1.997}, fires=False)
+    figures, log = run(BENCHES / "stage.sp", core, tmp_path)
+    assert figures["gain_error_pct"] == pytest.approx(0.15, abs=1e-4), log
 
 
 @needs_ngspice

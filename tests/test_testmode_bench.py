@@ -85,9 +85,31 @@ def test_first_searches_hold_a_large_overshoot_and_comparator_offset():
     _, decision, _, vin = testmode_bench.SEARCHES[0]
     assert abs(direct[0] - testmode_bench.design_residue(vin, decision)) < half_width
 
-    # the first swapped null lies twice the comparator's offset below the first direct one
+    # the first swapped null lies twice the comparator's offset below the first direct one, inside its
+    # bracket for 10 mV and inside the full bracket that a miss falls back on for 45 mV
     half_width, _, centre = testmode_bench.PLAN[6]
-    assert centre == "null_0" and 2 * comparator < half_width
+    assert centre == "null_0" and 2 * 0.01 < half_width
+    swapped = direct[0] - 2 * comparator
+    assert abs(swapped - testmode_bench.design_residue(vin, decision)) < testmode_bench.HALF_WIDTH
+
+
+def nulls_of(text):
+    return {f"null_{index}": (low + high) / 2 for index, (_, _, _, low, high, *_) in
+            testmode_bench.parse(text).items()}
+
+
+@pytest.mark.parametrize("level_slope", [0.004, -0.004])
+def test_predicted_brackets_hold_the_nulls(level_slope):
+    nulls = nulls_of(log(comparator=0.003, level_slope=level_slope))
+    for index, (half_width, _, centre) in enumerate(testmode_bench.PLAN[1:], 1):
+        error = abs(nulls[f"null_{index}"] - eval(centre, {}, nulls))
+        assert error < half_width, index
+
+    # a level-dependent offset moves the swap's shift by 1.6 mV between the two levels, so each swapped
+    # search after the first two takes its shift from the search at its own level
+    for index in range(8, 12):
+        half_width, _, centre = testmode_bench.PLAN[index]
+        assert abs(nulls[f"null_{index}"] - eval(centre, {}, nulls)) < 0.1 * half_width
 
 
 def test_every_search_ends_at_the_same_resolution():
@@ -132,7 +154,7 @@ def test_deck_runs_every_search_for_its_steps(tmp_path):
     steps = sum(steps for _, steps, _ in testmode_bench.PLAN)
     fallbacks = sum(1 for _, _, centre in testmode_bench.PLAN if centre is not None)
     assert text.count("if v(tdec)") == steps + fallbacks * testmode_bench.STEPS
-    assert "0 2.0n" in text and ".options xtrtol=1" in text
+    assert re.search(r"(?m)^tran 0.5n \S+u$", text) and ".options xtrtol=7" in text
     assert text.count("let null_") == 2 * len(testmode_bench.SEARCHES)
 
     # one change of order, with HALT low for one cycle and FORCE at 11 as it rises
@@ -140,8 +162,23 @@ def test_deck_runs_every_search_for_its_steps(tmp_path):
     assert re.search(r"alter vhalt dc = 0\nalter vforce1 dc = 1.8\nalter vforce0 dc = 1.8\n", text)
 
 
+def test_step_limit_holds_on_the_ramp_and_the_strobe():
+    # the ramp's bound and the strobe's window lie inside the high phase and across the falling edge,
+    # and the next window opens before the rising edge, each off the 1 ns corners
+    strobe_from, strobe_until = testmode_bench.STROBE_US
+    assert testmode_bench.FIRE_BOUND_US < strobe_from < 0.45 < strobe_until < testmode_bench.NEXT_EDGE_US < 0.95
+    for edge in (testmode_bench.FIRE_BOUND_US, strobe_from, strobe_until, testmode_bench.NEXT_EDGE_US):
+        assert 0.3 < (edge * 1e3) % 1 < 0.7
+    lines = testmode_bench.advance("wait")
+    fire = lines.index("  stop when v(xdut.xcore.xa.fire) > $&fire_level")
+    frees = [index for index, line in enumerate(lines) if line == "    set nostepsizelimit"]
+    holds = [index for index, line in enumerate(lines) if line == "  unset nostepsizelimit"]
+    assert len(frees) == len(holds) == 2
+    assert fire < frees[0] < holds[0] < frees[1] < holds[1] < lines.index("  stop when time = $&tnext")
+
+
 def test_deck_takes_its_step_limit(tmp_path):
-    assert "0 1.0n" in testmode_bench.deck("header.spice", "cells.spice", 1.8, tmp_path, 1.0)
+    assert "tran 1.0n " in testmode_bench.deck("header.spice", "cells.spice", 1.8, tmp_path, 1.0)
 
 
 def test_step_limit_must_be_positive():
@@ -158,3 +195,10 @@ def test_run_without_missed_stops_passes():
 def test_missed_or_unreported_stops_fail(tail):
     with pytest.raises(ValueError):
         testmode_bench.check_stops(log() + tail)
+
+
+def test_time_points_are_read_once():
+    assert testmode_bench.time_points("missed stops 0\ntime points 67593\n") == 67593
+    for text in ["missed stops 0\n", "time points 12\ntime points 12\n", "time points x\n"]:
+        with pytest.raises(ValueError):
+            testmode_bench.time_points(text)

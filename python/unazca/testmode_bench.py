@@ -14,7 +14,7 @@ STEP = 0.5
 OVERSHOOT = 0.02
 HALF_WIDTH = 0.2
 STEPS = 11
-MAX_STEP_NS = 2.0
+MAX_STEP_NS = 0.5
 PERIOD_US = 1.0
 
 # A test frame is one cycle. Each stop falls 50 ns after the rising edge that latches TDEC, early in
@@ -23,6 +23,18 @@ PERIOD_US = 1.0
 # a stop was formed in the amplify phase that ended 552 ns earlier, so that is where the residue is probed.
 FIRST_STOP_US = 9.05
 RESIDUE_BEFORE_STOP_US = 0.552
+
+# Within each cycle the step limit holds from 5 ns before the rising edge until 20 ns after stage A's
+# detector fires (or 480 ns into the phase if it does not), and again around the test comparator's
+# strobe, from 10 ns before the falling edge until 50 ns after. Elsewhere the truncation error sets the
+# step: stage A then holds or tracks, and stage B's ramp reads into no decision. Each entry is a pause
+# from the stop, 0.37 ns off the grid of source corners.
+FIRE_BOUND_US = 0.43037
+STROBE_US = (0.44037, 0.50037)
+NEXT_EDGE_US = 0.94537
+
+# the supply ramp runs without the limit up to the first stop after the clock starts
+SETTLE_CYCLES = 7
 
 # forced decision and force pins, two inputs each
 INPUTS = [(-1, "0 vdd", 0.50), (-1, "0 vdd", 0.60), (0, "vdd 0", 0.75), (0, "vdd 0", 0.85),
@@ -33,21 +45,27 @@ SEARCHES = [(order, *entry) for order in range(len(ORDERS)) for entry in INPUTS]
 # Every decision costs a whole conversion, so only the first search spans the full bracket, since the
 # overshoot and the comparator's offset are common to every search. The others are centred on what the
 # nulls found so far predict, and fall back to the full bracket if the null is not inside. The first
-# swapped null lies twice the comparator's offset from the first direct one. Each entry is the half
-# width in volts and the centre as an expression of earlier nulls. Every search takes the steps that
-# bring its bracket within NULL_WIDTH.
+# swapped null lies twice the comparator's offset from the first direct one, and the later ones add the
+# shift that the swap gave at the same residue level, since the comparator's offset moves with level.
+# Each entry is the half width in volts and the centre as an expression of earlier nulls. Every search
+# takes the steps that bring its bracket within NULL_WIDTH.
 NULL_WIDTH = 25e-6
 STEPS = tester.steps_for(HALF_WIDTH, NULL_WIDTH)
 GAIN_PAIR = "((null_1 - null_0) / 0.1)"
 BRACKETS = [
     (HALF_WIDTH, None),
-    (6.25e-3, "null_0 + 0.2"),
-    (12.5e-3, f"null_1 + {GAIN_PAIR} * 0.15 - {STEP}"),
-    (3.125e-3, f"null_2 + {GAIN_PAIR} * 0.1"),
-    (12.5e-3, f"null_3 + {GAIN_PAIR} * 0.15 - (null_1 + {GAIN_PAIR} * 0.15 - null_2)"),
-    (3.125e-3, f"null_4 + {GAIN_PAIR} * 0.1"),
-    (HALF_WIDTH / 2, "null_0"),
-] + [(6.25e-3, f"null_{index} + (null_6 - null_0)") for index in range(1, 6)]
+    (HALF_WIDTH / 32, "null_0 + 0.2"),
+    (HALF_WIDTH / 16, f"null_1 + {GAIN_PAIR} * 0.15 - {STEP}"),
+    (HALF_WIDTH / 128, f"null_2 + {GAIN_PAIR} * 0.1"),
+    (HALF_WIDTH / 32, f"null_3 + {GAIN_PAIR} * 0.15 - (null_1 + {GAIN_PAIR} * 0.15 - null_2)"),
+    (HALF_WIDTH / 128, f"null_4 + {GAIN_PAIR} * 0.1"),
+    (HALF_WIDTH / 8, "null_0"),
+    (HALF_WIDTH / 64, "null_1 + (null_6 - null_0)"),
+    (HALF_WIDTH / 256, "null_2 + (null_6 - null_0)"),
+    (HALF_WIDTH / 256, "null_3 + (null_7 - null_1)"),
+    (HALF_WIDTH / 256, "null_4 + (null_6 - null_0)"),
+    (HALF_WIDTH / 256, "null_5 + (null_7 - null_1)"),
+]
 PLAN = [(half_width, tester.steps_for(half_width, NULL_WIDTH), centre) for half_width, centre in BRACKETS]
 RESOLUTION = 2 * HALF_WIDTH / 2 ** STEPS
 
@@ -80,8 +98,29 @@ def inline(path, folder):
 
 
 def advance(cycles="1"):
-    return [f"let tnext = tnext + {cycles} * {PERIOD_US}e-6", "stop when time = $&tnext", "resume",
-            "if abs(time[length(time) - 1] - tnext) > 1e-9", "  let missed = missed + 1", "end"]
+    """Runs `cycles` clock cycles on to the next stop, with the step limit held only in each cycle's windows.
+
+    Every resume reads nostepsizelimit again. delete all clears the pauses already passed, and the running
+    plot keeps its saved vectors.
+    """
+    def pause(offset):
+        return [f"let pause = tnext + {offset}e-6", "stop when time > $&pause"]
+
+    def free(until):
+        return (["  delete all", f"  let pause = tnext + {until}e-6", "  if time[length(time) - 1] < pause",
+                 "    set nostepsizelimit", "    stop when time > $&pause", "    resume", "  end",
+                 "  unset nostepsizelimit"])
+
+    return (["let cycle = 0", f"while cycle < {cycles}", "  delete all", "  stop when v(xdut.xcore.xa.fire) > $&fire_level"]
+            + ["  " + line for line in pause(FIRE_BOUND_US)]
+            + ["  resume", "  delete all", "  let pause = time[length(time) - 1] + 20e-9", "  stop when time > $&pause",
+               "  resume"]
+            + free(STROBE_US[0])
+            + ["  delete all"] + ["  " + line for line in pause(STROBE_US[1])] + ["  resume"]
+            + free(NEXT_EDGE_US)
+            + ["  delete all", f"  let tnext = tnext + {PERIOD_US}e-6", "  stop when time = $&tnext", "  resume",
+               "  if abs(time[length(time) - 1] - tnext) > 1e-9", "    let missed = missed + 1", "  end",
+               "  let cycle = cycle + 1", "end"])
 
 
 def set_input(search, vdd):
@@ -121,8 +160,9 @@ def deck(header, netlist, vdd, folder, max_step_ns=MAX_STEP_NS, searches=None):
     lines = ["unazca testmode: tester null search on vtest, comparator inputs in both orders",
              f".include {header}", f".include {netlist}",
              inline(ROOT / "spice" / "unazca.spice", folder),
-             "* the nulls moved by up to 0.49 mV at trtol 7, so trtol stays at 1 under d_cosim",
-             ".options xtrtol=1",
+             "* trtol 7 in place of the 1 that ngspice sets under d_cosim, with a 0.5 ns limit on the ramp,",
+             "* where trtol 7 with a 2 ns limit had moved the nulls by up to 0.49 mV",
+             ".options xtrtol=7",
              f"vdd vdd 0 pwl(0 0 1u {vdd})",
              "vrefp refp_src 0 pwl(0 0 1u 1.3)", "vcm cm_src 0 pwl(0 0 1u 0.8)", "vrefn refn_src 0 pwl(0 0 1u 0.3)",
              "rrefp refp_src refp 100", "rcm cm_src cm 100", "rrefn refn_src refn 100",
@@ -137,10 +177,11 @@ def deck(header, netlist, vdd, folder, max_step_ns=MAX_STEP_NS, searches=None):
              "vvin vin_src 0 dc 0.5", "rvin vin_src vin 1k",
              "xdut vin refp cm refn ibias clk rst_n halt force1 force0 vtest",
              "+ dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy tdec vdd 0 unazca",
-             ".control", "set num_threads=1", "save vdd tdec xdut.xcore.outa",
-             f"let tnext = {FIRST_STOP_US}e-6", "stop when time = $&tnext",
-             f"tran 10n {FIRST_STOP_US + PERIOD_US * 400}u 0 {max_step_ns}n",
-             "let missed = 0", "let wait = 2"]
+             ".control", "set num_threads=1", "save vdd tdec xdut.xcore.outa xdut.xcore.xa.fire",
+             f"let fire_level = {vdd / 2:g}",
+             "let missed = 0", f"let tnext = {FIRST_STOP_US - SETTLE_CYCLES * PERIOD_US:.5f}e-6",
+             "stop when time = $&tnext", "set nostepsizelimit", f"tran {max_step_ns}n {FIRST_STOP_US + PERIOD_US * 400}u"]
+    lines += advance(SETTLE_CYCLES) + ["let wait = 2"]
     lines += [f"let null_{index} = {design_residue(vin, decision)}"
               for index, (_, decision, _, vin) in enumerate(SEARCHES)]
     lines += set_input(searches[0], vdd)
@@ -183,7 +224,8 @@ def deck(header, netlist, vdd, folder, max_step_ns=MAX_STEP_NS, searches=None):
             # after a repeated search the next input was never set, so it waits for a fresh sample
             lines += ["let wait = 1", "if repeated = 1"] + ["  " + line for line in set_input(following, vdd)]
             lines += ["  let wait = 2", "end"]
-    lines += ['echo "missed stops $&missed"', "rusage time", ".endc", ".end"]
+    lines += ["let points = length(time)", 'echo "missed stops $&missed"', 'echo "time points $&points"',
+              "rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -194,6 +236,13 @@ def check_stops(text):
         raise ValueError("the run did not report its missed stops")
     if float(counts[0]) != 0:
         raise ValueError(f"{counts[0]} stops were missed")
+
+
+def time_points(text):
+    counts = re.findall(r"^time points (\d+)\s*$", text, re.MULTILINE)
+    if len(counts) != 1:
+        raise ValueError("the run did not report its time points")
+    return int(counts[0])
 
 
 def parse(text):
@@ -278,6 +327,7 @@ def main(arguments=None):
         if len(found) != len(searches):
             raise ValueError(f"{len(found)} of {len(searches)} searches gave a result")
     print(f"max_step_ns = {options.max_step_ns:g}")
+    print(f"time_points = {time_points(text)}")
     print(f"cpu_s = {seconds:.1f}")
 
 
