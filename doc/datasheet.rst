@@ -3,7 +3,7 @@ UNAZCA datasheet
 
 UNAZCA is a 10-bit, 50 kS/s cyclic ADC on SKY130 for the diagnostics monitor of an optical-transceiver controller. It converts a single-ended input from 0.4 to 1.2 V (LSB 0.78 mV) and draws under 40 uW at 50 kS/s. Two identical 1.5-bit multiplying stages pass the residue back and forth. Each stage replaces the op-amp with a zero-crossing detector and a cascoded current source that ramps its output until the detector fires. A bootstrapped bottom-plate switch samples the input, two StrongARM comparators per stage on a resistor ladder form the sub-ADC, a bias mirror takes 1 uA from the bench, a phase generator of kit standard cells drives the switches, and a SystemVerilog controller corrects the ten 1.5-bit decisions into an 11-bit code.
 
-Every figure below names its run and says whether it comes from the model, the schematic or the extracted layout. Where a block is drawn (the multiplying stage), the transistor benches simulate its extracted netlist, and the other blocks are simulated from their schematics with estimated wire loads. The specification table comes from the CI run of commit c5e2c6f, the model's SNDR and its agreement with the transistors included. Every locked row is met there, and the open items stand in ``signoff/pending`` with their reasons.
+Every figure below names its run and says whether it comes from the model, the schematic or the extracted layout. Where a block is drawn (the multiplying stage), the transistor benches simulate its extracted netlist, and the other blocks are simulated from their schematics with estimated wire loads. The specification table comes from the CI run of commit 1505190, the model's SNDR and its agreement with the transistors included. Every locked row is met there except codes_typical, whose code error at tt is 1.3 LSB against 1 LSB at the top input (1.19 V), and the testmode rows, which gave a figure at ss_cold only, because a log line of the bench was cut at tt and ff_hot. The table marks the testmode rows as not run, because signoff wrote no value for a row that failed. At ss_cold the bench read 0.0040% of gain error and 0.010 mV of offset error. That row and the other open items stand in ``signoff/pending`` with their reasons.
 
 Pins
 ----
@@ -98,7 +98,7 @@ Specification
 Power
 -----
 
-The power bench runs the whole converter with the controller as its gate-level netlist of kit standard cells at transistor level, over two frames after the first.
+The power bench runs the whole converter with the controller as its gate-level netlist of kit standard cells at transistor level, over the frame after the first.
 
 .. list-table::
    :header-rows: 1
@@ -112,9 +112,9 @@ The power bench runs the whole converter with the controller as its gate-level n
    * - clock pin
      - 0.02 uW
    * - total (at most 40 uW)
-     - 31.02 uW
+     - 31.03 uW
 
-These figures come from the CI run's power deck of commit c5e2c6f, rerun by hand at reltol 1e-5, with the stage extracted and the other blocks from their schematics. The CI run of commit af30867, whose power deck runs at reltol 1e-5, gave the same four figures. At the deck's earlier reltol of 1e-3 the gate-level controller's transistor flip-flops restarted frames early, and the CI run read 37.31 uW over frames of uneven length. The bench does not split VDD between blocks, because they share the supply pin. The detectors and ramps draw only in cycles 0 to 5 of each frame.
+These figures come from the power deck in the CI run of commit 1505190, with the stage extracted and the other blocks from their schematics. The next frame read 31.01 uW in a hand run of the earlier two-frame deck, whose average over both was 31.02 uW. At the deck's earlier reltol of 1e-3 the gate-level controller's transistor flip-flops restarted frames early, and the CI run of c5e2c6f read 37.31 uW over frames of uneven length. The bench does not split VDD between blocks, because they share the supply pin. The detectors and ramps draw only in cycles 0 to 5 of each frame.
 
 Trim
 ----
@@ -149,7 +149,7 @@ Model
 
 ``model/unazca_model.sv`` is a real-number model of the analog core. Each stage follows OUT = VCM + G (IN - VCM) - d D + Vos, with the sampling switch's kT/C noise on its input and the detector's input noise brought to its output by the summing node's factor (C1 + C2 + Cx)/C2, and compares IN with its own two thresholds. The model runs with the controller's RTL. Its parameters come from the model bench, which converts the five DC inputs on the transistors and runs a short stage deck, the four comparators on the ladder, an ac run for the summing node's factor and a .noise analysis of the detector at the corner, all in one ngspice process. The detector noise is a .noise estimate.
 
-The SNDR, the agreement, the noise estimate and the parameters come from the model bench in the CI run of commit c5e2c6f, with the stage extracted and the other blocks from their schematics. The model's figures come from the model and its parameters from the transistor runs.
+The SNDR, the agreement, the noise estimate and the parameters come from the model bench in the CI run of commit 1505190, with the stage extracted and the other blocks from their schematics. The model's figures come from the model and its parameters from the transistor runs.
 
 .. list-table::
    :header-rows: 1
@@ -167,7 +167,7 @@ The SNDR, the agreement, the noise estimate and the parameters come from the mod
    * - worst model code less transistor code before trim, five DC inputs (at most 1 LSB)
      - 0.625 LSB
      - 0 LSB
-     - 0.625 LSB
+     - 0 LSB
      - model and extracted stage
    * - detector input noise, .noise estimate
      - 241 uV
@@ -205,7 +205,7 @@ The SNDR, the agreement, the noise estimate and the parameters come from the mod
      - 70.3 uV
      - kT/C
 
-The one code of difference is at 0.80 V at tt and ff_hot, and at tt also at 1.19 V. The model meets the transistors with its noise sources at zero, because ngspice's devices are silent in a transient. The SNDR includes both noise sources, and the detector noise in it is a .noise estimate.
+The one code of difference is at 0.80 V at tt. At 1.19 V the model and the transistors both read 1954 at tt, one code above the 1953 that the convert deck gave at its earlier, coarser step limit. The model meets the transistors with its noise sources at zero, because ngspice's devices are silent in a transient. The SNDR includes both noise sources, and the detector noise in it is a .noise estimate.
 
 Planted faults
 --------------

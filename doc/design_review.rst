@@ -125,8 +125,8 @@ The first whole converter was read once more, from the specification, the plan a
    * - D6
      - The converter's codes depended on the time step. At ff_hot with a 50 ns step limit, stage A's detector latch flipped within one 0.76 ns step after a 7.6 ns step, 27 mV short of the crossing, and the frame read 605 instead of about 695.
      - high
-     - The detector's output node has no feedback and one solution, and a NAND latch holds the fire. The overshoot also depended on the step at trtol 7 (22.3 to 30.5 mV between 2 and 0.25 ns), and is settled at trtol 1, so the convert bench runs at trtol 1 with a 2 ns limit. The stage benches run at reltol 1e-5 with a 2.5 ns limit.
-     - convert bench at ff_hot with the step limit 2 ns and 1 ns; the stage benches at 2.5 and 1.25 ns
+     - The detector's output node has no feedback and one solution, and a NAND latch holds the fire. The overshoot also depended on the step at trtol 7 (22.3 to 30.5 mV between 2 and 0.25 ns) and is settled there at 0.5 ns, so the convert and testmode benches hold 0.5 ns while a ramp runs at trtol 7. The stage benches run at reltol 1e-5 with a 2.5 ns limit.
+     - convert bench at ff_hot with the step limit 2 ns and 1 ns, and at tt with 1, 0.5 and 0.25 ns on the ramps; the stage benches at 2.5 and 1.25 ns
 
 Review of the drawn stage
 -------------------------
@@ -145,7 +145,7 @@ The converter with its stage drawn was read once more, from the specification, t
    * - E1
      - Simulation cost. ``make check`` took 106 minutes on 8 cores and about 611 CPU minutes, near CI's 120, and the model's agreement was kept out of CI for time. The stage bench at tt took 24,459 time points, a quarter of them in the idle frame at the 2.5 ns step limit, and every residue needs reltol 1e-5 and a step limit while its ramp runs.
      - high
-     - The stage, residue and timing decks are written by hand and hold their 2.5 ns step limit only from 100 ns before a stage amplifies until 100 ns after, pausing the transient and resuming with the nostepsizelimit flag changed; the stage bench went from 25,300 to 18,200 time points at tt and timing from 13,286 to 7,599. The convert deck holds its 2 ns limit only from cycle 1 to the middle of cycle 5 of each frame, which took 585 s at tt against 748 s for a 124 us run with the limit throughout. The drawn stage is signed on a short bench of its own (E2), and the feedback-capacitor fault moved there from the model bench, so no fault reruns the model. The model bench runs its five conversions in CI. The Makefile gives the converter's configuration one core fewer than the machine has and the stage's configuration that one, so no more simulations run than there are cores. The edges that start a measurement still cost most of the time points, so the CPU budgets are not all met, and ``ci_time`` stays open with the final run's figures.
+     - The stage, residue and timing decks are written by hand and hold their 2.5 ns step limit only from 100 ns before a stage amplifies until 100 ns after, pausing the transient and resuming with the nostepsizelimit flag changed; the stage bench went from 25,300 to 18,200 time points at tt and timing from 13,286 to 7,599. The convert deck holds its 2 ns limit only from cycle 1 to the middle of cycle 5 of each frame, which took 585 s at tt against 748 s for a 124 us run with the limit throughout (since replaced, E8). The drawn stage is signed on a short bench of its own (E2), and the feedback-capacitor fault moved there from the model bench, so no fault reruns the model. The model bench runs its five conversions in CI. The Makefile runs both configurations on all the machine's cores (E8). The edges that start a measurement still cost most of the time points, so the CPU budgets are not all met, and ``ci_time`` stays open with the final run's figures.
      - README's CPU table from the final CI run; the convergence table (each changed bench at half the step limit and at reltol a decade tighter); ``ci_time`` in ``signoff/pending``
    * - E2
      - The drawn stage's own row was judged on the schematic, because its configuration ran the whole core's stage bench, whose other blocks are not drawn.
@@ -177,3 +177,8 @@ The converter with its stage drawn was read once more, from the specification, t
      - low
      - Both documents now say so.
      - README and datasheet
+   * - E8
+     - CI time on a slower machine. The CI run of af30867 took 155 minutes on 8 cores, and the next was stopped at CI's 120 minutes. Signoff starts runs in the order of the rows, so the testmode runs started about 50 minutes in, and at the trtol of 1 that ngspice sets under d_cosim each phase edge cost about 900 time points.
+     - high
+     - The convert and testmode decks run at trtol 7 with a 0.5 ns limit only while a ramp runs, the stage decks hold their limit until 20 ns after each fire, the tester's later brackets are narrower, the power deck averages one frame, and both configurations share all the cores. The converged convert deck reads codes_typical at 1.3 LSB at tt, which is pending. The testmode and model benches keep ngspice's stderr in a file of its own, since its pause notes cut a result line in the CI run of 1505190.
+     - README's CPU table from the final CI run; convert at tt at 1, 0.5 and 0.25 ns; the testmode deck's first two searches at 0.5 and 0.25 ns and at reltol 1e-5

@@ -196,7 +196,10 @@ Loop and input samples in one fit
    A fit of stage A's gain over four points, some sampled through the input switch and some through the loop gate, left residuals of up to 180 uV between the two kinds at tt, which reads as about 0.1% of gain. A held output and the 1 kOhm input source take the top-plate switch's charge differently. The bench of zcstage alone now fits stage A on its input samples and stage B on its loop samples, two points per decision, as the core's stage bench does.
 
 Testmode nulls at trtol 7
-   The testmode bench ran at trtol 7 to save time in the sign-off run, and its nulls there lay up to 0.49 mV from those at trtol 1, which read as 0.236% of gain error at tt against 0.196%. With device bypass the bench takes about 40 CPU minutes a corner at trtol 1, little more than at trtol 7 under load, so it runs at trtol 1.
+   The testmode bench ran at trtol 7 with a 2 ns step limit to save time in the sign-off run, and its nulls there lay up to 0.49 mV from those at trtol 1, which read as 0.236% of gain error at tt against 0.196%. The limit was too coarse for trtol 7 (see Overshoot set by the time step at trtol 7). The bench ran at trtol 1 until the 0.5 ns limit on stage A's ramp described below.
+
+CI stopped at its time-out on a slower machine
+   The CI run of af30867 took 155 minutes on 8 cores, where the same decks had taken 48 minutes in that of c5e2c6f, and the CI run of the next revision was stopped at its 120-minute time-out. Each run took 1.8 to 3.9 times as long, and signoff starts runs in the order of the rows, so the three testmode runs started about 50 minutes in and took about 100 minutes each. A profile of the convert deck at tt showed about 2,300 time points a microsecond while the stages amplify, against the 500 that its 2 ns limit needs. At the trtol of 1 that ngspice sets under d_cosim, each phase edge cost about 900 points. The convert and testmode decks now run at trtol 7 and hold a 0.5 ns limit only while a ramp runs, which settles the overshoot at trtol 7. At tt the convert deck took 59,612 time points against 101,573, and the testmode deck's first two searches 43,044 against 67,593. The tester's later searches are centred more tightly on what the earlier nulls predict (99 steps against 117). The stage decks hold their limit only until 20 ns after each detector fires (16,436 against 18,235 points at tt), the power deck averages one frame, since the next read within 0.06%, and both configurations share all the machine's cores. Looser settings moved the figures: chgtol 1e-13 halved the stage bench's points but moved its gains by up to 0.24%, and one idle cycle in place of 14 moved stage A's gain at ff_hot by 0.026%.
 
 Converter
 ---------
@@ -206,6 +209,12 @@ Loose simulator tolerance moved the codes
 
 Simulation time at phase edges
    A first whole-converter run at tt took 29 CPU minutes for seven frames against a plan of about 10. Each phase edge cost about 700 time points in the first 40 ns, because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges, while a ramp cost only a few points. The KLU solver and a 50 ns step limit bring the run to 24 minutes. The rest of the gap is still open and is described in the README.
+
+Result lines cut by ngspice's pause notes
+   In the CI run of 1505190 the testmode bench gave no figure at tt and ff_hot, because the echoed result of search 2 was cut in the middle by the note that ngspice writes to stderr at each pause ("condition met: stop when ..."). The bench sent stdout and stderr to one file, and the new deck pauses five times a cycle. The testmode and model benches now write stderr to a file of their own, and the result lines stay whole.
+
+Top code set by the step limit
+   With trtol 7 and the limit held only on the ramps, the convert deck at tt read frame 6 (1.19 V) as 1954 at 0.5 and 0.25 ns and 1953 at 1 ns, as the old deck did at 2 and 1 ns. Between 1 and 0.5 ns the residues rose by up to 0.13 LSB at the input, and from 0.5 to 0.25 ns by at most 0.04 LSB. The input lies within that distance of a code edge about 1 LSB from its ideal code after the one-point trim, so codes_typical reads 1.3 LSB at tt against 1 LSB, and the 0.750 LSB of earlier CI runs was not converged. No design fix has been tried yet, and the row stands in signoff/pending.
 
 Uneven frames of the gate-level controller
    At its reltol of 1e-3 the power bench read 37.3 uW at tt where the CI run of e53ffd6 had read 33.1 uW, and near-equal circuits read 21.2 to 37.3 uW in reruns. Saving the mode outputs showed why: with the gate-level controller at transistor level the frames started at 5, 25, 33 and 53 us at reltol 1e-4 instead of every 20 us, and the controller alone restarted its frames after 12 and 19 cycles at the bench's reltol 1e-3 while it kept 20 cycles at 1e-4. A reading over two frames then depends on where the restarts fall. At reltol 1e-5 every frame took its 20 cycles and the deck read 31.0 uW, so the power deck now runs at 1e-5. The controller's RTL keeps its frames in every bench that runs it through d_cosim.
@@ -226,7 +235,7 @@ Detector fired early after a long time step
    At ff_hot the whole converter missed by up to 59 LSB, and the cause first given, a weak loop gate after the idle between frames, does not hold: that booster keeps over 1.5 V of drive. Probing VIN = 0.60 V showed stage A's detector output latch going from 0 to 1.5 V within one 0.76 ns step that followed a 7.6 ns step across the ramp, with the summing node still 27 mV short of VCM and the preamplifier not crossed. The latch's low state was held only by a 1 uA sink against a regenerative pull-up, so the node had two solutions and the solver jumped between them. The detector's output node now has no feedback and one solution, and a static NAND latch reset by PRESET holds the fire.
 
 Overshoot set by the time step at trtol 7
-   With trtol kept at 7 under d_cosim and a 2 ns step limit, the ff_hot converter gave a trim code of 268 and with 1 ns 279, so the offset moved by 5.4 mV. The timing bench at ff_hot with reltol 1e-4 showed why: the overshoot read 22.3, 26.4, 30.4 and 30.5 mV at step limits of 2, 1, 0.5 and 0.25 ns with trtol 7, and 30.45 mV within 0.03 mV at every limit from 1 to 20 ns with trtol 1. Trtol 3 was no better than 7. The truncation-error control at trtol 7 lets the detector's delay stretch over long steps. At trtol 1 the ff_hot converter still read frames out of order with a 5 ns step limit (the 0.41 V input gave a code below the trim) and converted within 0.5 LSB with 2.5 ns, so the convert bench keeps trtol at 1 with a 2 ns step limit.
+   With trtol kept at 7 under d_cosim and a 2 ns step limit, the ff_hot converter gave a trim code of 268 and with 1 ns 279, so the offset moved by 5.4 mV. The timing bench at ff_hot with reltol 1e-4 showed why: the overshoot read 22.3, 26.4, 30.4 and 30.5 mV at step limits of 2, 1, 0.5 and 0.25 ns with trtol 7, and 30.45 mV within 0.03 mV at every limit from 1 to 20 ns with trtol 1. Trtol 3 was no better than 7. The truncation-error control at trtol 7 lets the detector's delay stretch over long steps. At trtol 1 the ff_hot converter still read frames out of order with a 5 ns step limit (the 0.41 V input gave a code below the trim) and converted within 0.5 LSB with 2.5 ns, The convert deck now holds 0.5 ns on the ramps at trtol 7 (see CI stopped at its time-out on a slower machine, and Top code set by the step limit).
 
 Swap gates made the level shift worse at first
    With the swap gates in and 125 fF on CMPIN the level bench's shift grew to 1.23 and 1.18 mV, against 0.89 and 0.59 mV in one order. INB took the kicks of both of stage B's comparators and CMPIN that of one, and the lower comparator's kick changes with the residue, which the swap cannot cancel. In test mode the lower comparator is no longer strobed, and CMPIN's capacitor is about 250 fF (0.154 mV without mismatch). The swapped null still moves 0.76, 0.52 and 0.12 mV over three mismatch draws. This is open.

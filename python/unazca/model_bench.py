@@ -190,11 +190,12 @@ def main(argv=None):
     decks = [CONVERTER] * args.transistors + PARTS
     names = [part_deck(deck, header, netlist, folder, step_scale) for deck in decks]
     (folder / "model.sp").write_text(master_deck(names))
-    with open(folder / "model.log", "w") as log:
-        code = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    # the converter's pauses write notes to stderr, which can cut the frame lines in a shared file
+    with open(folder / "model.log", "w") as log, open(folder / "model.err", "w") as notes:
+        code = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, stdout=log, stderr=notes).returncode
     text = (folder / "model.log").read_text()
     if code != 0:
-        raise RuntimeError(f"ngspice exited with {code}, see model.log")
+        raise RuntimeError(f"ngspice exited with {code}, see model.log and model.err")
     found = parse(text, converter=args.transistors)
     seconds = convert_report.analysis_seconds(text)
 

@@ -309,11 +309,12 @@ def main(arguments=None):
     header, netlist, vdd = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
     searches = list(range(options.searches))
     (folder / "testmode.sp").write_text(deck(header, netlist, vdd, folder, options.max_step_ns, searches))
-    with open(folder / "testmode.log", "w") as log:
-        code = subprocess.run(["ngspice", "-b", "testmode.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    # ngspice writes each pause's note to stderr, which cut echoed result lines when both shared one file
+    with open(folder / "testmode.log", "w") as log, open(folder / "testmode.err", "w") as notes:
+        code = subprocess.run(["ngspice", "-b", "testmode.sp"], cwd=folder, stdout=log, stderr=notes).returncode
     text = (folder / "testmode.log").read_text()
     if code != 0:
-        raise RuntimeError(f"ngspice exited with {code}, see testmode.log")
+        raise RuntimeError(f"ngspice exited with {code}, see testmode.log and testmode.err")
     seconds = sum(float(line.split("=")[1]) for line in text.splitlines() if "Total analysis time" in line)
     for line in text.splitlines():
         if line.startswith("search "):

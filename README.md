@@ -10,32 +10,32 @@ The diagram is drawn by `scripts/block_diagram.py`.
 
 ## Results
 
-The stage is drawn, and the converter's rows are judged with its extracted netlist. The figures below come from the CI run of commit c5e2c6f (`.ci/run` in a fresh clone under /tmp with an empty HOME, run in the working session), unless the source column names another run. One other simulation ran beside it throughout (the testmode deck at reltol 1e-5 of the convergence table), one more in its first ten minutes and two power runs in its last ten. Both configurations ended with `SIGNOFF PASS`, and `make check` took 2871 s. The converter's last line was
+The stage is drawn, and the converter's rows are judged with its extracted netlist. The figures below come from the CI run of commit 1505190 (`.ci/run` in a fresh clone under /tmp with an empty HOME, run in the working session), unless the source column names another run. Up to three runs of the convergence table ran beside it in its first 16 minutes, and two in its last 40. `make check` took 6790 s and failed. The converter's last line was
 
-    SIGNOFF PASS unazca: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+    SIGNOFF FAIL unazca (not signed off): 1 passed; failed: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 
 and the drawn stage's
 
     SIGNOFF PASS zcstage: 5 passed; not applicable: lock, lef, rebuilt, goals
 
-The clone had no locked files beside it, so the lock check had nothing to compare there. The CI run of commit af30867, which changed only documents, ended with the same two lines, and its worst figures were those in the table to the digits shown, except that its power deck, now at reltol 1e-5, read 31.02 uW. Only SIGNOFF PASS is signed off. `signoff/pending` still lists the open items that no locked row judges: the detector noise against its budget, CI time on two cores and the hand floorplan. `doc/datasheet.rst` gives the same figures as a datasheet.
+The clone had no locked files beside it, so the lock check had nothing to compare there. The testmode rows gave no figure at tt and ff_hot. The testmode bench wrote ngspice's stdout and stderr to one file, ngspice writes a note to stderr at every pause, and with the new deck's five pauses a cycle such a note cut the result line of search 2 at both corners, so the bench failed as it must. The bench and the model bench now write stderr to a file of their own. This fix came after the CI run, so CI has not run it, and a hand run of the testmode bench's first search at tt is recorded under the convergence table. Apart from the testmode rows, the converter's configuration is open and not signed off, because codes_typical reads 1.3 LSB at tt against 1 LSB now that the convert deck's step limit has converged, and the row stands in `signoff/pending` (see the design failures). Only SIGNOFF PASS is signed off. `signoff/pending` also lists the open items that no locked row judges: the detector noise against its budget, CI time and the hand floorplan. `doc/datasheet.rst` gives the same figures as a datasheet.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| codes_typical, worst code error after trim | 1 LSB at tt | 0.750 LSB | | | extracted stage, convert |
-| codes, worst code error after trim | 2 LSB | 0.750 LSB | 0.750 LSB | 1.300 LSB | extracted stage, convert |
+| codes_typical, worst code error after trim | 1 LSB at tt | 1.300 LSB, missed and pending | | | extracted stage, convert |
+| codes, worst code error after trim | 2 LSB | 1.300 LSB | 0.750 LSB | 1.300 LSB | extracted stage, convert |
 | offset before trim | 80 mV | 63.1 mV | 49.4 mV | 70.9 mV | extracted stage, convert |
-| stage gain error, worse stage | 0.2% | 0.086 to 0.149% in 10 seeds | 0.054 to 0.172% in 10 seeds | 0.076 to 0.143% in 10 seeds | extracted stage, stage |
-| stage gain error, drawn stage alone, no mismatch | 0.2% | 0.021% | 0.014% | 0.066% | extracted stage, `signoff/zcstage.toml` |
+| stage gain error, worse stage | 0.2% | 0.085 to 0.148% in 10 seeds | 0.056 to 0.181% in 10 seeds | 0.076 to 0.137% in 10 seeds | extracted stage, stage |
+| stage gain error, drawn stage alone, no mismatch | 0.2% | 0.023% | 0.012% | 0.064% | extracted stage, `signoff/zcstage.toml` |
 | residue nonlinearity | 0.5 mV | 0.131 mV | 0.074 mV | 0.136 mV | extracted stage, residue |
 | detector firing for a 1.2 V residue | 400 ns at ss_cold | | 386.06 ns | | extracted stage, timing |
 | overshoot | 50 mV at ss_cold | | 42.423 mV | | extracted stage, timing |
-| testmode gain | 0.1% | 0.0031% | 0.0011% | 0.0025% | extracted stage, testmode |
-| testmode offset | 2 mV | 0.049 mV | 0.020 mV | 0.005 mV | extracted stage, testmode |
+| testmode gain | 0.1% | no figure (a cut log line) | 0.0040% | no figure (a cut log line) | extracted stage, testmode |
+| testmode offset | 2 mV | no figure (a cut log line) | 0.010 mV | no figure (a cut log line) | extracted stage, testmode |
 | test comparator's level shift, 3 seeds, worst of three forced decisions | 0.2 mV | 0.007, 0.008 and 0.059 mV | | | strongarm_levels |
-| power at 50 kS/s | 40 uW at tt | 31.02 uW at reltol 1e-5 (37.3 uW in the CI run of c5e2c6f, at reltol 1e-3 over uneven frames) | | | extracted stage, power with the gate-level controller; CI run of af30867 |
+| power at 50 kS/s | 40 uW at tt | 31.03 uW over one frame at reltol 1e-5 (37.3 uW in the CI run of c5e2c6f, at reltol 1e-3 over uneven frames) | | | extracted stage, power with the gate-level controller |
 | model SNDR, 1013 Hz full-scale sine | 54 dB | 57.93 dB, below the 58 dB stretch | 60.07 dB | 55.94 dB, below the 58 dB stretch | model, model bench |
-| model against transistors before trim, five DC inputs | 1 LSB | 0.625 LSB | 0 LSB | 0.625 LSB | model and extracted stage, model bench |
+| model against transistors before trim, five DC inputs | 1 LSB | 0.625 LSB | 0 LSB | 0 LSB | model and extracted stage, model bench |
 | controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus, logic |
 | controller flow: violations | 0 | 0 | | | sky130hd, flow |
 | controller flow: worst slack, slow and fast with a 5% derate | 0 ns | 0.301 ns (slow), 0.161 ns (fast) | | | sky130hd, flow |
@@ -95,7 +95,7 @@ The comparator's inputs can be swapped. FORCE = 11 at the rising edge that enter
 | 3 | fit residue = VCM + G (VIN - VCM) - d D + O to the mean of the two nulls at each input, which gives gain G, step D and offset O without the comparator's offset. G and O are stage A's gain and offset as loaded in test mode |
 | 4 | take half the difference of the two nulls (direct less swapped) as the comparator's offset |
 
-`unazca.tester.fit_swapped` does steps 3 and 4. The swap cancels the comparator's own offset, which with mismatch still moves by 0.9 to 2.7 mV between the two residue levels in one order alone. The testmode bench holds the procedure's gain against a fit of the residues probed at OUTA in the same run, and the procedure's offset against the direct offset plus the test path's offset, read at the d = 0 inputs as the null less the probed residue. A bisection needs one conversion for each halving, and every search ends within 24.4 uV (`unazca.tester.steps_for`). The first search spans 200 mV either side of the design residue in 14 steps, and later searches are centred on what the nulls found so far predict, 117 steps in all. Because a residue carries detector noise, a tester repeats the conversion at each of the last levels and takes the 50% point (`unazca.tester.null_from_decisions`).
+`unazca.tester.fit_swapped` does steps 3 and 4. The swap cancels the comparator's own offset, which with mismatch still moves by 0.9 to 2.7 mV between the two residue levels in one order alone. The testmode bench holds the procedure's gain against a fit of the residues probed at OUTA in the same run, and the procedure's offset against the direct offset plus the test path's offset, read at the d = 0 inputs as the null less the probed residue. A bisection needs one conversion for each halving, and every search ends within 24.4 uV (`unazca.tester.steps_for`). The first search spans 200 mV either side of the design residue in 14 steps, and later searches are centred on what the nulls found so far predict, 99 steps in all. Each swapped search after the first two adds the shift that the swap gave at the same residue level. Because a residue carries detector noise, a tester repeats the conversion at each of the last levels and takes the 50% point (`unazca.tester.null_from_decisions`).
 
 Leaving test mode, CMPIN's capacitor still holds VTEST when it joins THI, which settles through the ladder. The frame that starts as HALT falls is therefore not reported, and the one after it is.
 
@@ -146,7 +146,7 @@ The schematics are typed out by `xschem/stage_cells.py` (zcstage, biasgen) and `
 | stage (drawn stage alone) | benches/zcstage_alone.sp | zcstage alone for `signoff/zcstage.toml`: stages A and B in their loop, phases from ideal sources with phasegen's edge spacing at each corner, the bias from ideal currents into biasgen's diodes, each stage input loaded by two StrongARM input gates; six frames of two cycles, stage A fitted on its input samples and stage B on its loop samples | gain_error_pct |
 | residue | benches/residue.sp | the analog core, one stage over 0.8 V of output | inl_mv |
 | timing | benches/timing.sp | the analog core, a 1.2 V residue | fire_ns, overshoot_mv |
-| power | benches/power.sp | whole converter with the gate-level controller, two frames after the first | total_uw |
+| power | benches/power.sp | whole converter with the gate-level controller, the frame after the first | total_uw |
 | testmode | python/unazca/testmode_bench.py | the tester's bisection on VTEST at six inputs and three forced decisions in both input orders, and the residues probed at OUTA, in one ngspice process | gain_error_pct, offset_error_mv |
 | strongarm_levels | benches/blocks/strongarm_levels.sp | stage B's upper comparator on its real input path through the test gate cell, at each of the three forced decisions, nulls at residues of 0.72 and 0.92 V found by bisection to 25 uV and then swept both ways in both input orders | level_shift_mv, threshold_error_mv |
 | logic | python/unazca/logic_bench.py | the controller's self-checking bench and reset test in Icarus around the real-number model, no corners | failures, reset_unknowns |
@@ -156,47 +156,47 @@ The schematics are typed out by `xschem/stage_cells.py` (zcstage, biasgen) and `
 
 The stage, residue and timing decks and the model's stage deck are written by hand, with their measurements in .control loops. They run the analog core from a 1 MHz clock through the phase generator, with the controller's mode inputs as sources that change at the controller's clock edges, and load each stage input with its real comparator pair. Benches feed VIN through 1 kOhm, each reference through 100 Ohm with 100 pF at the pin, CLK with 1 ns edges through 50 Ohm, and IBIAS as 1 uA with 10 MOhm and 1 pF. Every ngspice run uses one thread and saves only the nodes that it measures. Short benches of the leaf cells are in benches/blocks/.
 
-The converter benches run at reltol 1e-4 and trtol 1 with a 2 ns step limit, because the overshoot depended on the time step at trtol 7. The stage, residue and timing benches run at reltol 1e-5 with a 2.5 ns step limit, and the stage bench at trtol 20. Each deck holds its step limit only while a detector is armed: the convert deck from cycle 1 to the middle of cycle 5 of every frame, and the stage decks from 100 ns before a stage amplifies until 100 ns after. The transient pauses at each window's edge (`stop when`) and resumes with ngspice's nostepsizelimit flag changed, which every resume reads again, and elsewhere the truncation error alone sets the step. The pauses lie 0.37 ns off the grid of source corners, because limited steps that met a corner exactly once stepped over a 1 ns edge. reltol cannot change at a pause, so it holds for the whole run. The bench of zcstage alone has a ramp running in every phase and keeps its limit throughout. Every simulation bypasses devices whose terminal voltages have not moved (ngspice's bypass option), which cut the stage bench's device evaluation by 30%. A reltol of 1e-4 in the stage bench moved the schematic stage's gain error from 0.125 to 2.08%, so those benches keep 1e-5. The testmode bench runs at trtol 1, because at trtol 7 its nulls lay up to 0.49 mV from those at trtol 1 (see the design failures).
+The convert and testmode decks run at reltol 1e-4 and trtol 7 and hold a 0.5 ns step limit only while a ramp runs. ngspice sets trtol to 1 wherever XSPICE devices are present, and there each phase edge cost about 900 time points, while at trtol 7 the overshoot is settled only at 0.5 ns (see the design failures). The convert deck holds the limit from the rise of either stage's ON signal to its fall at the fire or at the end of the phase. The testmode deck holds it from 5 ns before each rising edge until 20 ns after stage A's detector fires, and again from 10 ns before the falling edge until 50 ns after, around the test comparator's strobe. Stage B's ramp, which in test mode runs while stage A tracks, reads into no decision and has no limit. The exit deck of `make exit` keeps trtol 1 and a 2 ns limit from cycle 1 to the middle of cycle 5 of every frame. The stage, residue and timing benches run at reltol 1e-5 with a 2.5 ns step limit, and the stage bench at trtol 20. The residue and timing decks hold the limit from 100 ns before a stage amplifies until 100 ns after. The stage deck and the bench of zcstage alone hold it from 5 ns before each clock edge that starts an amplify phase until 20 ns after that stage's detector has fired, watched on its FIRE node, or 470 ns into the phase if it has not. The transient pauses at each window's edge (`stop when`) and resumes with ngspice's nostepsizelimit flag changed, which every resume reads again, and elsewhere the truncation error alone sets the step. Timed pauses lie 0.37 ns off the grid of source corners, because limited steps that met a corner exactly once stepped over a 1 ns edge. reltol cannot change at a pause, so it holds for the whole run. Every simulation bypasses devices whose terminal voltages have not moved (ngspice's bypass option), which cut the stage bench's device evaluation by 30%. A reltol of 1e-4 in the stage bench moved the schematic stage's gain error from 0.125 to 2.08%, so those benches keep 1e-5.
 
-Every figure that this revision changed was run again at half the step limit and at reltol one decade tighter, one bench at one corner, on the drawn stage. The reltol runs are ngspice on copies of sign-off run folders with the option line edited, under the sign-off's own .spiceinit, except the model's, which ran through `signoff sim` on a copy of the project with its options edited.
+The benches that this revision changed were run again at half the step limit and at reltol one decade tighter, one bench at one corner, on the drawn stage, through `signoff sim` with a copy of the configuration that differs only in its name and, for the reltol runs, its option line. The stage benches' runs were made without mismatch, because `signoff sim` runs no single sample. Rows that this revision did not change keep the runs of earlier revisions.
 
 | bench | corner | at the sign-off settings | step limit halved | reltol a decade tighter |
 |---|---|---|---|---|
-| convert | tt | codes 334, 355, 744, 1153, 1564, 1953 (2 ns windows, reltol 1e-4; 585 s) | the same codes at 1 ns (645 s) | the same codes at 1e-5 (1079 s) |
-| convert | ss_cold, ff_hot | 0.750 and 1.300 LSB, offsets 49.4 and 70.9 mV, the codes of the CI run of e53ffd6, which held the limit throughout | | |
-| stage | tt, sample 1 | 0.1183% (2.5 ns, reltol 1e-5) | 0.1201% | 0.1150% at 1e-6 |
-| stage | tt, sample 2 | 0.1417% | 0.1202%, stage A's gain at d = -1 moving 0.021% | 0.1400% |
-| stage, drawn stage alone | tt | 0.0214% | 0.0381% | 0.0207% |
-| stage, drawn stage alone | ss_cold, ff_hot | 0.0141%, 0.0661% | 0.0246%, 0.0747% | |
+| convert | tt | codes 334, 355, 744, 1153, 1564, 1954 (0.5 ns on the ramps, trtol 7, reltol 1e-4; 1364 s, 59,612 time points) | the same codes at 0.25 ns (1605 s), residues within 0.04 LSB at the input; at 1 ns frame 6 read 1953 (1134 s) | at 1 ns and 1e-5 the codes of 1 ns and 1e-4, residues within 0.062 LSB (2301 s); 0.5 ns at 1e-5 not run |
+| convert | ss_cold, ff_hot | 0.750 and 1.300 LSB, offsets 49.4 and 70.9 mV (1472 s and 1301 s), the codes of the CI run of e53ffd6, which held a 2 ns limit throughout at trtol 1 | | |
+| stage | tt, no mismatch | 0.1159% (2.5 ns until each fire, reltol 1e-5; 0.1143% with the old 1.2 us windows) | 0.1105% | 0.1126% at 1e-6 |
+| stage | ss_cold, ff_hot, no mismatch | 0.1204% and 0.0972% (0.1104% and 0.0967% with the old windows, the six gains within 0.0115%) | | |
+| stage, drawn stage alone | tt | 0.0227% (2.5 ns until each fire; 0.0214% with the limit throughout) | 0.0331% | 0.0202% |
+| stage, drawn stage alone | ss_cold, ff_hot | 0.0119%, 0.0635% | | |
 | residue | tt | 0.1309 mV | 0.1204 mV | 0.1278 mV |
 | timing | ss_cold | 386.36 ns, 42.396 mV | 386.36 ns, 42.379 mV | 386.36 ns, 42.374 mV |
-| testmode | tt | 0.0031% of gain error, 0.049 mV of offset error (2 ns, reltol 1e-4) | 0.0028% and 0.005 mV at 1 ns | 0.0075% and 0.021 mV at 1e-5 (3490 s) |
+| testmode | tt, first two searches | nulls 0.756658 and 0.956328 V, the pair's gain 1.99670 against 1.99605 from the probed residues (0.5 ns on stage A's ramp and the strobe, trtol 7; 908 s, 43,044 time points) | the same nulls at 0.25 ns, residues within 41 uV (1127 s) | nulls 49 and 122 uV lower at 1e-5, the pair's gain 0.037% lower and its residues' gain 0.005% higher (1816 s) |
 | strongarm_levels | tt, 3 seeds | 0.007, 0.008 and 0.059 mV | 0.014, 0.010 and 0.049 mV | |
 | model | tt | 57.923 dB and 0.625 LSB | 57.917 dB and 0.625 LSB (`MODEL_STEP_SCALE=0.5`) | 57.880 dB and 0.625 LSB, the converter at 1e-5 and the stage deck at 1e-6 |
-| power | tt | 31.02 uW at reltol 1e-5 and a 50 ns limit, the deck as it now runs (1244 s; 37.31 uW at the CI run's 1e-3) | 31.02 uW at 25 ns (1324 s) | 31.00 uW at 1e-6 (2653 s) |
+| power | tt | 31.03 uW over frame 1 and 31.01 uW over frame 2 at reltol 1e-5 and a 50 ns limit (the two-frame deck, 2959 s under load) | 31.02 uW over both frames at 25 ns (1324 s) | 31.00 uW over both frames at 1e-6 (2653 s) |
 
-The first rows at sign-off settings are the working session's runs, within 0.005% of gain and 0.3 ns of the CI run's. The gains of the stage benches resolve to about 0.01 to 0.02%, and the six gains of sample 1 agree with the old deck's at 1.25 ns within 1e-5. The convert bench at ss_cold and ff_hot, the stage bench with mismatch at ss_cold and ff_hot, the testmode bench at ss_cold and ff_hot at a tighter reltol, and the level bench at a tighter reltol were not run.
+The testmode bench's nulls reproduce to about two bisection steps (49 uV), so its gain figure moves by a few hundredths of a percent between runs that differ only in reltol, against a limit of 0.1%. The gains of the stage benches resolve to about 0.01 to 0.02%, and the new stage decks agree with the old ones within 0.0115% at each corner. The convert deck at 0.5 ns and reltol 1e-5, the stage bench with mismatch at half step or tighter reltol, the testmode bench at ss_cold and ff_hot at half step or tighter reltol, the model bench at half step, and the level bench at a tighter reltol were not run.
 
 `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges that the sign-off corners leave out (ss at 1.62 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors), and the whole converter at tt from -40 to 85 C with a trim taken at 27 C. It writes `doc/crossings.rst`, a generated file, from `signoff/crossings.toml`.
 
-CPU time of one run, one thread each, from the analysis time in the run logs of the CI run of commit af30867, with seven converter runs and one stage run sharing the 8 cores and nothing else beside them:
+CPU time of one run, one thread each, from the analysis time in the run logs of the CI run of commit 1505190, with eight converter runs and the stage's configuration sharing the 8 cores:
 
 | bench | simulated time | CPU minutes per run | runs | CPU minutes | budget per run |
 |---|---|---|---|---|---|
-| convert | 136 us | 33.2 (tt), 36.2 (ss_cold), 32.7 (ff_hot) | 3 | 102.0 | 15 |
-| stage, per sample | 27.5 us | 5.2 to 7.3 | 30 | 191.0 | 3 |
-| stage, drawn stage alone | 13 us | 3.9 (tt), 3.1 (ss_cold), 3.2 (ff_hot) | 3 | 10.2 | 2 |
-| testmode | 117 bisection steps | 99.1 (tt), 102.2 (ss_cold), 89.1 (ff_hot) | 3 | 290.4 | 20 |
-| model, with its five conversions | 136 us, 14.5 us and short runs | 38.2 (tt), 42.5 (ss_cold), 37.9 (ff_hot) | 3 | 118.5 | 20 |
-| residue | 33 us | 10.1 (tt), 11.8 (ss_cold), 9.9 (ff_hot) | 3 | 31.8 | 3 |
-| timing | 17 us | 2.3 (ss_cold) | 1 | 2.3 | 1 |
-| power | 65 us | 46.5 (tt) at reltol 1e-5 | 1 | 46.5 | 10 |
-| strongarm_levels, per sample | | 5.5 to 6.2 | 3 | 17.7 | |
-| flow | | 2.2, OpenROAD and OpenSTA | 1 | 2.2 | |
+| convert | 136 us | 26.1 (tt), 28.9 (ss_cold), 25.6 (ff_hot) | 3 | 80.6 | 15 |
+| stage, per sample | 27.5 us | 6.0 to 8.2 | 30 | 212.5 | 3 |
+| stage, drawn stage alone | 13 us | 3.3 (tt), 3.6 (ss_cold), 3.4 (ff_hot) | 3 | 10.3 | 2 |
+| testmode | 99 bisection steps, 112 us | 59.0 (tt), 61.8 (ss_cold), 57.1 (ff_hot) | 3 | 177.9 | 20 |
+| model, with its five conversions | 136 us, 14.5 us and short runs | 30.7 (tt), 34.8 (ss_cold), 30.7 (ff_hot) | 3 | 96.2 | 20 |
+| residue | 33 us | 12.7 (tt), 13.8 (ss_cold), 12.3 (ff_hot) | 3 | 38.8 | 3 |
+| timing | 17 us | 3.2 (ss_cold) | 1 | 3.2 | 1 |
+| power | 45 us | 34.7 (tt) at reltol 1e-5 | 1 | 34.7 | 10 |
+| strongarm_levels, per sample | | 5.4 to 7.0 | 3 | 18.2 | |
+| flow | | about 2, OpenROAD and OpenSTA | 1 | 2 | |
 | logic | | seconds, Icarus | 1 | 0 | |
-| total | | | | 812.6 | |
+| total | | | | 687 | |
 
-`make check` took 9279 s. The faults took 111 s after the converter's rows and 505 s in the stage's configuration. The runs' CPU time adds up to about 813 minutes, far over the 300 that CI may spend and the 200 at which two cores would end within CI's 120 minutes, and every bench misses its budget, so `ci_time` stays in `signoff/pending`. The machine of that run was slower: the same decks took 1.8 to 3.9 times as long per run as in the CI run of c5e2c6f, where the runs added up to about 243 CPU minutes, `make check` took 2871 s, and only testmode (27.2 to 30.7) and residue at ss_cold (3.2) missed their budgets. The testmode run at ss_cold took 102 of the 120 minutes that `signoff/unazca.toml` allows it. The step limits hold only where a detector is armed, the drawn stage is signed on its own short bench, and the Makefile starts no more simulations than there are cores. In the stage bench the edges that start a measurement still cost most of the time points, about 1800 of the 2280 in each 1.2 us window, because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges, and reltol cannot change at a pause. The signoff command dispatches runs in the order of the specification's rows, so the three testmode runs started about 50 minutes in, after every stage and model run, and the last ended about 153 minutes in.
+`make check` took 6790 s, against 9279 s in the CI run of af30867 on the same kind of machine, where the same decks had taken 1.8 to 3.9 times as long per run as in the CI run of c5e2c6f. The convert deck took a quarter less CPU than there, the model bench a fifth less, and the power deck a quarter less, while the stage, residue and level runs took about a fifth more with eight converter runs on the 8 cores in place of seven. The signoff command dispatches runs in the order of the specification's rows, so the three testmode runs started 40 to 49 minutes in, after every stage and model run, and the run ended 113 minutes in with most cores idle behind them. That is too close to CI's 120 minutes, every bench misses its budget, and two cores would need about 345 minutes, so `ci_time` stays in `signoff/pending`. In the testmode deck each cycle still costs about 1,400 time points, and in the stage bench the edges that start a measurement cost about 1,900 of the 2,270 points of each pair, because the phase generator, the switch drivers and the comparators switch in sequence with sharp edges at reltol 1e-5, which cannot change at a pause.
 
 ## Model
 
