@@ -175,7 +175,7 @@ The benches that this revision changed were run again at half the step limit and
 | model | tt | 57.923 dB and 0.625 LSB | 57.917 dB and 0.625 LSB (`MODEL_STEP_SCALE=0.5`) | 57.880 dB and 0.625 LSB, the converter at 1e-5 and the stage deck at 1e-6 |
 | power | tt | 31.03 uW over frame 1 and 31.01 uW over frame 2 at reltol 1e-5 and a 50 ns limit (the two-frame deck, 2959 s under load) | 31.02 uW over both frames at 25 ns (1324 s) | 31.00 uW over both frames at 1e-6 (2653 s) |
 
-The testmode bench's nulls reproduce to about two bisection steps (49 uV), so its gain figure moves by a few hundredths of a percent between runs that differ only in reltol, against a limit of 0.1%. The gains of the stage benches resolve to about 0.01 to 0.02%, and the new stage decks agree with the old ones within 0.0115% at each corner. The convert deck at 0.5 ns and reltol 1e-5, the stage bench with mismatch at half step or tighter reltol, the testmode bench at ss_cold and ff_hot at half step or tighter reltol, the model bench at half step, and the level bench at a tighter reltol were not run.
+After the CI run, the testmode bench with ngspice's stderr in a file of its own ran its first search at tt through `signoff sim`. Its result line was whole, the null lay between 0.756646 and 0.756670 V as in the runs above, no stop was missed, and it took 710.8 s. The testmode bench's nulls reproduce to about two bisection steps (49 uV), so its gain figure moves by a few hundredths of a percent between runs that differ only in reltol, against a limit of 0.1%. The gains of the stage benches resolve to about 0.01 to 0.02%, and the new stage decks agree with the old ones within 0.0115% at each corner. The convert deck at 0.5 ns and reltol 1e-5, the stage bench with mismatch at half step or tighter reltol, the testmode bench at ss_cold and ff_hot at half step or tighter reltol, the model bench at half step, and the level bench at a tighter reltol were not run.
 
 `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges that the sign-off corners leave out (ss at 1.62 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors), and the whole converter at tt from -40 to 85 C with a trim taken at 27 C. It writes `doc/crossings.rst`, a generated file, from `signoff/crossings.toml`.
 
